@@ -1,0 +1,54 @@
+* rx_slicer bench: 10 mV overdrive in the upper sub-eye
+.param period=178.57p
+.param vmid={0.875*vdd}
+
+* supplies, one per slicer for its power
+Vdd vdd 0 {vdd}
+Vsa vsa 0 {vdd}
+Vsb vsb 0 {vdd}
+
+* clock through 50 ohm, 20 ps edges
+Vck ckraw 0 pulse(0 {vdd} 50p 20p 20p {period/2-20p} {period})
+Rck ckraw ck 50
+
+* pad and reference
+Vin inraw 0 {vmid}
+Rina inraw ina 20
+Rinb inraw inb 20
+Vrefa refraw_a 0 {vmid-10m}
+Vrefb refraw_b 0 {vmid+10m}
+Rrefa refraw_a refa 1k
+Rrefb refraw_b refb 1k
+Cra refa 0 1p
+Crb refb 0 1p
+Cpad_a ina 0 200f
+Cpad_b inb 0 200f
+
+* slicers above and below the reference
+Xa ina refa ck opa ona vsa 0 rx_slicer
+Xb inb refb ck opb onb vsb 0 rx_slicer
+
+* each loaded by the class-2 upper inputs of a selecting latch
+Xla 0 0 0 0 0 0 0 0 0 0 opa ona vdd vdd ck ta1 ta0 vdd 0 rx_select
+Xlb 0 0 0 0 0 0 0 0 0 0 opb onb vdd vdd ck tb1 tb0 vdd 0 rx_select
+
+.tran 0.5p 1.1n
+.control
+run
+let vhalf = v(vdd)[0]/2
+let vhigh = 0.9*v(vdd)[0]
+meas tran t_a trig v(ck) val=$&vhalf rise=4 targ v(opa) val=$&vhigh rise=4
+meas tran t_b trig v(ck) val=$&vhalf rise=4 targ v(onb) val=$&vhigh rise=4
+meas tran qa integ i(vsa) from=535.71p to=1071.43p
+meas tran qb integ i(vsb) from=535.71p to=1071.43p
+let tworst = 1e12*max(t_a, t_b)
+let puw = -1e6*v(vdd)[0]*(qa+qb)/2/(1071.43p-535.71p)
+echo "t_resolve_ps = $&tworst"
+echo "slicer_uw = $&puw"
+let tap = 1e12*t_a
+let tbp = 1e12*t_b
+echo "t_above_ps = $&tap"
+echo "t_below_ps = $&tbp"
+wrdata slicer_wave.txt v(ck) v(opa) v(ona) v(opb) v(onb) v(ta1) v(tb1)
+.endc
+.end

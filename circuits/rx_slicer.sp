@@ -1,0 +1,49 @@
+* StrongARM slicer with buffered outputs
+.subckt rx_slicer in ref ck outp outn vdd vss
+
+* clocked tail
+* 16 fins: tail current for 30 ps resolution at ss, below the pair's 24
+N1 tail ck vss vss nmos_lvt nfin=16
+
+* input pair
+* 24 fins each: 8.7 mV offset at 3 sigma; slvt keeps a 0.29 V reference in strong inversion
+N2 dp in tail vss nmos_slvt nfin=24
+N3 dn ref tail vss nmos_slvt nfin=24
+
+* regenerative pair
+* 6 fins: regeneration gain against the drain and output load
+N4 xp xn dp vss nmos_lvt nfin=6
+* 6 fins: mirror of N4
+N5 xn xp dn vss nmos_lvt nfin=6
+* 4 fins: pulls the winning side back to vdd
+N6 xp xn vdd vdd pmos_lvt nfin=4
+* 4 fins: mirror of N6
+N7 xn xp vdd vdd pmos_lvt nfin=4
+
+* reset to vdd while ck is low
+* 3 fins: xp back to vdd within a quarter period
+N8 xp ck vdd vdd pmos_lvt nfin=3
+* 3 fins: mirror of N8
+N9 xn ck vdd vdd pmos_lvt nfin=3
+* 2 fins: drain node reset, removes memory of the last decision
+N10 dp ck vdd vdd pmos_lvt nfin=2
+* 2 fins: mirror of N10
+N11 dn ck vdd vdd pmos_lvt nfin=2
+
+* output buffers, both low in reset
+* 4 fins: drives one 4-fin select gate plus wire in 8 ps
+N12 outp xp vdd vdd pmos_lvt nfin=4
+* 2 fins: returns outp low during reset
+N13 outp xp vss vss nmos_lvt nfin=2
+* 4 fins: mirror of N12
+N14 outn xn vdd vdd pmos_lvt nfin=4
+* 2 fins: mirror of N13
+N15 outn xn vss vss nmos_lvt nfin=2
+
+* wire load
+Ctail tail vss {0.15f*wire_scale*cscale}
+Cdp dp vss {0.15f*wire_scale*cscale}
+Cdn dn vss {0.15f*wire_scale*cscale}
+Cxp xp vss {0.15f*wire_scale*cscale}
+Cxn xn vss {0.15f*wire_scale*cscale}
+.ends

@@ -1,0 +1,1 @@
+"""saddle-trit behavioural model."""

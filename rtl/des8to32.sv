@@ -1,0 +1,30 @@
+// 8:32 trit deserializer
+
+module des8to32 (
+    input  logic        ck1g4,
+    input  logic        rst_n,
+    input  logic [15:0] d,
+    output logic [63:0] word,
+    output logic        word_valid
+);
+
+    logic [47:0] held;
+    logic [1:0]  count;
+
+    // Gather four groups, the first captured in trit 0
+    always_ff @(posedge ck1g4 or negedge rst_n) begin
+        if (!rst_n) begin
+            held       <= '1;
+            count      <= '0;
+            word       <= '1;
+            word_valid <= 1'b0;
+        end else begin
+            count      <= count + 2'd1;
+            held       <= {d, held[47:16]};
+            word_valid <= count == 2'd3;
+            if (count == 2'd3)
+                word <= {d, held};
+        end
+    end
+
+endmodule

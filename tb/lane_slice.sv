@@ -1,0 +1,158 @@
+// Lane slice for ngspice cosimulation
+
+`timescale 1ps / 1ps
+
+module lane_slice #(
+    parameter int MAX_TRITS  = 1024,
+    parameter int TERM_DELAY = 2
+) (
+    input  logic [17:0] spice_in,
+    output logic [16:0] spice_out
+);
+
+    logic        tx_ck1g4, rx_ck1g4, term_en_n;
+    logic [15:0] rx_q, tx_d;
+
+    assign {tx_ck1g4, rx_ck1g4, rx_q} = spice_in;
+    assign spice_out = {term_en_n, tx_d};
+
+    // Settings from plusargs
+    string tx_path = "tx_trits.txt";
+    string rx_path = "rx_log.txt";
+    int    term_delay = TERM_DELAY;
+    int    rx_log;
+
+    logic [1:0] trits [MAX_TRITS];
+    int         trit_count;
+
+    // Read write trits, digits 0..2 with '#' comments
+    task automatic read_trits();
+        int file, code;
+        bit comment;
+        file = $fopen(tx_path, "r");
+        if (file == 0)
+            $fatal(1, "lane_slice: cannot open write trits %s", tx_path);
+        trit_count = 0;
+        comment = 0;
+        for (code = $fgetc(file); code != -1; code = $fgetc(file)) begin
+            if (code == "\n")
+                comment = 0;
+            else if (comment || code == " " || code == "\t" || code == "\r")
+                ;
+            else if (code == "#")
+                comment = 1;
+            else if (code >= "0" && code <= "2") begin
+                if (trit_count == MAX_TRITS)
+                    $fatal(1, "lane_slice: more than %0d trits in %s", MAX_TRITS, tx_path);
+                trits[trit_count] = 2'(code - "0");
+                trit_count++;
+            end else
+                $fatal(1, "lane_slice: character '%c' in %s is not a trit", code, tx_path);
+        end
+        $fclose(file);
+    endtask
+
+    function automatic logic [1:0] thermometer(int index);
+        if (index >= trit_count)
+            return 2'b11;
+        case (trits[index])
+            2'd0:    return 2'b00;
+            2'd1:    return 2'b01;
+            default: return 2'b11;
+        endcase
+    endfunction
+
+    function automatic string digits(logic [15:0] group);
+        string text = "";
+        for (int k = 0; k < 8; k++)
+            case (group[2*k +: 2])
+                2'b00:   text = {text, "0"};
+                2'b01:   text = {text, "1"};
+                2'b11:   text = {text, "2"};
+                2'b10:   text = {text, "e"};
+                default: text = {text, "x"};
+            endcase
+        return text;
+    endfunction
+
+    // Reset for 1 ps at time zero. The #0 lets every flop wait on rst_n
+    // before it falls, so the reset edge is never missed.
+    logic rst_n = 1'b1;
+
+    initial begin
+        void'($value$plusargs("tx_trits+%s", tx_path));
+        void'($value$plusargs("rx_log+%s", rx_path));
+        void'($value$plusargs("term_delay+%d", term_delay));
+        read_trits();
+        rx_log = $fopen(rx_path, "w");
+        if (rx_log == 0)
+            $fatal(1, "lane_slice: cannot write read log %s", rx_path);
+        $display("lane_slice: %0d trits from %s, read log %s, term_delay %0d",
+                 trit_count, tx_path, rx_path, term_delay);
+        #0 rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+    end
+
+    // Write side
+    logic [1:0]  phase;
+    int          word_index, edges, last_edge;
+    logic [63:0] word;
+    logic        word_valid;
+
+    always_comb begin
+        for (int k = 0; k < 32; k++)
+            word[2*k +: 2] = thermometer(32*word_index + k);
+        word_valid = 32*word_index < trit_count;
+    end
+
+    always_ff @(posedge tx_ck1g4 or negedge rst_n) begin
+        if (!rst_n) begin
+            phase      <= '0;
+            word_index <= 0;
+            edges      <= 0;
+        end else begin
+            phase <= phase + 2'd1;
+            edges <= edges + 1;
+            if (phase == 2'd0)
+                word_index <= word_index + 1;
+        end
+    end
+
+    ser32to8 serializer (
+        .ck1g4 (tx_ck1g4),
+        .rst_n (rst_n),
+        .strobe(phase == 2'd0),
+        .valid (word_valid),
+        .word  (word),
+        .q     (tx_d)
+    );
+
+    // Release the driver once the last group and term_delay cycles are out
+    assign last_edge = (trit_count + 7) / 8;
+
+    always_ff @(posedge tx_ck1g4 or negedge rst_n) begin
+        if (!rst_n)
+            term_en_n <= 1'b1;
+        else if (edges + 1 >= last_edge + term_delay)
+            term_en_n <= 1'b0;
+    end
+
+    // Read side
+    logic [63:0] rx_word;
+    logic        rx_word_valid;
+
+    des8to32 deserializer (
+        .ck1g4     (rx_ck1g4),
+        .rst_n     (rst_n),
+        .d         (rx_q),
+        .word      (rx_word),
+        .word_valid(rx_word_valid)
+    );
+
+    always @(posedge rx_ck1g4)
+        if (rst_n && rx_log != 0) begin
+            $fdisplay(rx_log, "%0d %s", $time, digits(rx_q));
+            $fflush(rx_log);
+        end
+
+endmodule
