@@ -38,22 +38,21 @@ rf5 f5s f5 1k
 rf6 f6s f6 1k
 rf7 f7s f7 1k
 
-* clock loads: six slicer clock inputs of 4 fins, one rx_select and the rx_demux on each phase
+* clock loads, six 4-fin slicer clock inputs, rx_select and rx_demux on each phase
 Nl1 lo1 ck_out 0 0 nmos_lvt nfin=16
 Nl2 lo1 ck_out vdd_load vdd_load pmos_lvt nfin=16
 Nl3 lo2 ckb_out 0 0 nmos_lvt nfin=16
 Nl4 lo2 ckb_out vdd_load vdd_load pmos_lvt nfin=16
 Cl1 lo1 0 1f
 Cl2 lo2 0 1f
-Cw1 ck_out 0 {1f*cscale}
-Cw2 ckb_out 0 {1f*cscale}
+Cw1 ck_out 0 {1f*wire_scale*cscale}
+Cw2 ckb_out 0 {1f*wire_scale*cscale}
 
 .control
 set num_threads=1
 let vh = @vcode[dc]
 let vm = vh / 2
 set vmid = "$&vm"
-set vhigh = "$&vh"
 echo "code,delay_ps" > delay_table.csv
 
 * sweep state, kept in variables because vectors die with each plot
@@ -97,8 +96,7 @@ while code < 144
   alter vf6 dc = g6
   alter vf7 dc = g7
   set codetext = "$&code"
-  set finetext = "$&fine"
-  let stop = 170e-12 + $prev * 1e-12
+  let stop = 150e-12 + $prev * 1e-12
   if code = 0
     let stop = 400e-12
   end
@@ -106,19 +104,23 @@ while code < 144
   tran 0.5p $stoptext
 
   * delay, crossing skew and high time of the first clock edge
-  meas tran tin when v(ckin)=$vmid rise=1
-  meas tran tout when v(ck_out)=$vmid rise=1
-  meas tran toutf when v(ck_out)=$vmid fall=1
-  meas tran tbar when v(ckb_out)=$vmid fall=1
+  meas tran tin_s when v(ckin)=$vmid rise=1
+  meas tran tout_s when v(ck_out)=$vmid rise=1
+  meas tran toutf_s when v(ck_out)=$vmid fall=1
+  meas tran tbar_s when v(ckb_out)=$vmid fall=1
   if code = 0
-    meas tran iavg avg i(vdly) from=208.6p to=387.2p
-    let pw = -iavg * vh * 1e3
+    wrdata delay_wave_code0.txt v(ckin) v(ck) v(ck_out) v(ckb_out)
+    meas tran iavg_a avg i(vdly) from=208.6p to=387.2p
+    let pw = -iavg_a * vh * 1e3
     set power = "$&pw"
   end
-  let d = (tout - tin) * 1e12
-  let sk = abs(tbar - tout) * 1e12
-  let du = abs(toutf - tout - 89.285e-12) * 1e12
+  let d = (tout_s - tin_s) * 1e12
+  let sk = abs(tbar_s - tout_s) * 1e12
+  let du = abs(toutf_s - tout_s - 89.285e-12) * 1e12
   set dtext = "$&d"
+  if code = 143
+    wrdata delay_wave_code143.txt v(ckin) v(ck) v(ck_out) v(ckb_out)
+  end
   echo "$codetext,$dtext" >> delay_table.csv
 
   let dprev = $prev

@@ -10,6 +10,8 @@ Ven40 en40_src 0 pwl(0 0 {2*tstate} 0 {2*tstate+15p} {vdd})
 Ven120 en120_src 0 pwl(0 0 {tstate} 0 {tstate+15p} {vdd} {2*tstate} {vdd} {2*tstate+15p} 0)
 Ren40 en40_src en40 1k
 Ren120 en120_src en120 1k
+Cen40_wire en40 0 {0.15f*wire_scale*cscale}
+Cen120_wire en120 0 {0.15f*wire_scale*cscale}
 
 * driver, channel and far-end termination
 Xdrv en40 en120 pad vdrv 0 tx_driver
@@ -17,24 +19,40 @@ Vsense near pad 0
 Xch near far channel
 Rterm far vterm 40
 
-* Stand in for channel/channel.sp until the fitted model is committed.
-.subckt channel a b
-T1 a 0 b 0 z0=40 td=180p
-Ca a 0 200f
-Cb b 0 200f
-.ends channel
+* channel model with its 200 fF pads
+.include channel/channel.sp
 
 .tran 1p {3*tstate}
 .control
-run
-meas tran far_trit2 avg v(far) from=1.0n to=1.2n
-meas tran far_trit1 avg v(far) from=2.2n to=2.4n
-meas tran far_trit0 avg v(far) from=3.4n to=3.6n
-meas tran pad_trit1 avg v(near) from=2.2n to=2.4n
-meas tran pad_trit0 avg v(near) from=3.4n to=3.6n
-meas tran cur_trit1 avg i(vsense) from=2.2n to=2.4n
-meas tran cur_trit0 avg i(vsense) from=3.4n to=3.6n
-meas tran cur_trit2 avg i(vsense) from=1.0n to=1.2n
+* The skin-effect tail of the channel is still moving after a few ns, so the settled
+* levels come from operating points with the enables held, one for each trit. Each op
+* makes a new plot, so the values are carried in variables.
+op
+let vd = v(vdrv)
+set vd_value = $&vd
+let level = v(far)
+set far_trit2_value = $&level
+let level = i(vsense)
+set cur_trit2_value = $&level
+alter ven120 pwl = [ 0 $vd_value 1 $vd_value ]
+op
+let level = v(far)
+set far_trit1_value = $&level
+let level = v(near)
+set pad_trit1_value = $&level
+let level = i(vsense)
+set cur_trit1_value = $&level
+alter ven120 pwl = [ 0 0 1 0 ]
+alter ven40 pwl = [ 0 $vd_value 1 $vd_value ]
+op
+let far_trit0 = v(far)
+let pad_trit0 = v(near)
+let cur_trit0 = i(vsense)
+let far_trit1 = $far_trit1_value
+let pad_trit1 = $pad_trit1_value
+let cur_trit1 = $cur_trit1_value
+let far_trit2 = $far_trit2_value
+let cur_trit2 = $cur_trit2_value
 
 let upper = far_trit2 - far_trit1
 let lower = far_trit1 - far_trit0
@@ -52,6 +70,17 @@ echo "r_ratio = $&rratio"
 echo "upper_eye_mv = $&upper_mv"
 echo "lower_eye_mv = $&lower_mv"
 echo "off_leakage_ua = $&off_ua"
+let mv2 = 1e3*far_trit2
+let mv1 = 1e3*far_trit1
+let mv0 = 1e3*far_trit0
+echo "far_trit2_mv = $&mv2"
+echo "far_trit1_mv = $&mv1"
+echo "far_trit0_mv = $&mv0"
+
+* step responses for a look at edges and settling
+alter ven40 pwl = [ 0 0 2.4n 0 2.415n $vd_value ]
+alter ven120 pwl = [ 0 0 1.2n 0 1.215n $vd_value 2.4n $vd_value 2.415n 0 ]
+run
 wrdata driver_wave.txt v(near) v(far) v(xdrv.gate40) v(xdrv.gate120)
 .endc
 .end

@@ -1,20 +1,22 @@
 * rx_select bench: both read phases on a PAM3 pattern with one-tap ISI
 .param period=178.57p
+
+* estimate the termination, switch included, for the ideal thresholds
 .param rt={40.1+44*(rscale-1)}
 .param kt={rt/(rt+40)}
 
-* supplies: front end, termination, bench
+* split the supplies: front end, termination, bench
 Vfe vfe 0 {vdd}
 Vterm vterm 0 {vdd}
 Vdd vdd 0 {vdd}
 
-* complementary clocks through 50 ohm, 20 ps edges
+* drive complementary clocks through 50 ohm, 20 ps edges, both low at the start
 Vck ckraw 0 pulse(0 {vdd} 100p 20p 20p {period/2-20p} {period})
-Vckb ckbraw 0 pulse({vdd} 0 100p 20p 20p {period/2-20p} {period})
+Vckb ckbraw 0 pulse(0 {vdd} {100p-period/2} 20p 20p {period/2-20p} {period})
 Rck ckraw ck 50
 Rckb ckbraw ckb 50
 
-* PAM3 source, 40 ohm, 25 ps edges, h1 = 0.16 h0 built into the levels
+* send PAM3 through 40 ohm with 25 ps edges, h1 = 0.16 h0 built into the levels
 Vsrc src 0 pwl(
 + 0.00p {0.50000*vdd}
 + 142.14p {0.50000*vdd}
@@ -117,7 +119,7 @@ Rsrc src pad 40
 Cpad pad 0 200f
 Xterm pad 0 vterm rx_term
 
-* references at the ideal DFE thresholds, class p and threshold j
+* set the references at the ideal DFE thresholds, vref(2p+j) for class p and threshold j
 Vr0 r0 0 {vdd*(1-kt*(0.5-0.5*(-0.5-0.16)/1.16))}
 Vr1 r1 0 {vdd*(1-kt*(0.5-0.5*(0.5-0.16)/1.16))}
 Vr2 r2 0 {vdd*(1-kt*(0.5-0.5*(-0.5)/1.16))}
@@ -137,7 +139,7 @@ Cr3 vref3 0 1p
 Cr4 vref4 0 1p
 Cr5 vref5 0 1p
 
-* phase a slicers on ck
+* sample phase a on ck
 Xa0 pad vref0 ck a0p a0n vfe 0 rx_slicer
 Xa1 pad vref1 ck a1p a1n vfe 0 rx_slicer
 Xa2 pad vref2 ck a2p a2n vfe 0 rx_slicer
@@ -145,7 +147,7 @@ Xa3 pad vref3 ck a3p a3n vfe 0 rx_slicer
 Xa4 pad vref4 ck a4p a4n vfe 0 rx_slicer
 Xa5 pad vref5 ck a5p a5n vfe 0 rx_slicer
 
-* phase b slicers on ckb
+* sample phase b on ckb
 Xb0 pad vref0 ckb b0p b0n vfe 0 rx_slicer
 Xb1 pad vref1 ckb b1p b1n vfe 0 rx_slicer
 Xb2 pad vref2 ckb b2p b2n vfe 0 rx_slicer
@@ -153,11 +155,11 @@ Xb3 pad vref3 ckb b3p b3n vfe 0 rx_slicer
 Xb4 pad vref4 ckb b4p b4n vfe 0 rx_slicer
 Xb5 pad vref5 ckb b5p b5n vfe 0 rx_slicer
 
-* selecting latches, each led by the other phase
+* select, each phase steered by the other
 Xsa a0p a0n a1p a1n a2p a2n a3p a3n a4p a4n a5p a5n tb1 tb0 ck ta1 ta0 vfe 0 rx_select
 Xsb b0p b0n b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n ta1 ta0 ckb tb1 tb0 vfe 0 rx_select
 
-* demux input load, a 2-fin inverter on each trit wire
+* load each trit wire with a 2-fin inverter for the demux
 Nla1p la1 ta1 vdd vdd pmos_lvt nfin=2
 Nla1n la1 ta1 0 0 nmos_lvt nfin=2
 Nla0p la0 ta0 vdd vdd pmos_lvt nfin=2
@@ -171,17 +173,23 @@ Nlb0n lb0 tb0 0 0 nmos_lvt nfin=2
 .control
 run
 
-* front-end power over 20 clock periods
+* average the front-end power over 20 clock periods
 meas tran qfe integ i(vfe) from=500p to=4071.4p
 let fe_uw = -1e6*v(vdd)[0]*qfe/3571.4p
 echo "frontend_uw = $&fe_uw"
-linearize v(ta0) v(ta1) v(tb0) v(tb1) v(vdd) v(ck) v(pad)
+
+* read the termination at the quiet start, pad at the trit-1 level
+let term_ohm = (v(vdd)[0] - v(pad)[0])/(-i(vterm)[0])
+echo "term_ohm = $&term_ohm"
+
+* resample on the 1 ps grid
+linearize v(ta0) v(ta1) v(tb0) v(tb1) v(vdd) v(ck) v(pad) v(a0p) v(a0n) v(a1p) v(a1n) v(a2p) v(a2n) v(a3p) v(a3n) v(a4p) v(a4n) v(a5p) v(a5n) v(b0p) v(b0n) v(b1p) v(b1n) v(b2p) v(b2n) v(b3p) v(b3n) v(b4p) v(b4n) v(b5p) v(b5n) v(xsa.sn0) v(xsa.rn0) v(xsa.sn1) v(xsa.rn1) v(xsb.sn0) v(xsb.rn0) v(xsb.sn1) v(xsb.rn1)
 let vd = v(vdd)[0]
 let vh = vd/2
 let hi = 0.9*vd
 let lo = 0.1*vd
 
-* decided trits against sent, phase a even and phase b odd
+* compare decided trits with sent ones, phase a even and phase b odd
 compose sent values 1 1 1 1 1 0 1 2 0 0 2 0 1 2 0 2 0 0 0 1 1 0 0 0 2 1 0 2 0 0 2 2 2 0 2 2 1 0 0 0 2 0 1 1 0 2 0 2
 let errors = 0
 let k = 4
@@ -193,13 +201,14 @@ while k < 48
   end
   if got ne sent[k]
     let errors = errors + 1
-    echo "trit $&k sent $&sent[$&k] got $&got"
+    let sk = sent[k]
+    echo "trit $&k sent $&sk got $&got"
   end
   let k = k + 1
 end
 echo "select_errors = $&errors"
 
-* last settling of each trit wire after its own clock rise
+* find the last settling of each trit wire after its own clock rise
 let nl = length(time) - 1
 let tnow = time[1,nl]
 let pha = tnow - 110p - 178.57p*floor((tnow - 110p)/178.57p)
@@ -229,6 +238,95 @@ if tdd gt td
 end
 let td = 1e12*td
 echo "t_decide_ps = $&td"
+
+* check that a phase's slicers are back in reset before the other phase's trit moves
+let first_a = 1
+foreach node ta0 ta1
+  let x = v($node)
+  let c = ((x[1,nl] gt hi)*(x[0,nl-1] le hi) + (x[1,nl] lt lo)*(x[0,nl-1] ge lo))*late
+  let z = vecmin(c*pha + (1 - c))
+  if z lt first_a
+    let first_a = z
+  end
+end
+let first_b = 1
+foreach node tb0 tb1
+  let x = v($node)
+  let c = ((x[1,nl] gt hi)*(x[0,nl-1] le hi) + (x[1,nl] lt lo)*(x[0,nl-1] ge lo))*late
+  let z = vecmin(c*phb + (1 - c))
+  if z lt first_b
+    let first_b = z
+  end
+end
+let reset_a = 0
+foreach node a0p a0n a1p a1n a2p a2n a3p a3n a4p a4n a5p a5n
+  let x = v($node)
+  let z = vecmax((x[1,nl] lt lo)*(x[0,nl-1] ge lo)*late*phb)
+  if z gt reset_a
+    let reset_a = z
+  end
+end
+let reset_b = 0
+foreach node b0p b0n b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n
+  let x = v($node)
+  let z = vecmax((x[1,nl] lt lo)*(x[0,nl-1] ge lo)*late*pha)
+  if z gt reset_b
+    let reset_b = z
+  end
+end
+let margin = first_b - reset_a
+if first_a - reset_b lt margin
+  let margin = first_a - reset_b
+end
+let margin = 1e12*margin
+let reset_worst = reset_a
+if reset_b gt reset_worst
+  let reset_worst = reset_b
+end
+let reset_worst = 1e12*reset_worst
+let t_hold = first_a
+if first_b lt t_hold
+  let t_hold = first_b
+end
+let t_hold = 1e12*t_hold
+echo "t_hold_ps = $&t_hold"
+echo "t_reset_ps = $&reset_worst"
+echo "race_margin_ps = $&margin"
+
+* check that a dynamic node left alone stays high through its evaluation
+let dyn = vd
+foreach node xsa.sn0 xsa.rn0 xsa.sn1 xsa.rn1
+  let x = v($node)
+  let k = 3
+  while k < 23
+    let i0 = floor(110 + k*178.57 + 5)
+    let i1 = floor(110 + k*178.57 + 85)
+    let z = vecmin(x[i0,i1])
+    if z gt vh
+      if z lt dyn
+        let dyn = z
+      end
+    end
+    let k = k + 1
+  end
+end
+foreach node xsb.sn0 xsb.rn0 xsb.sn1 xsb.rn1
+  let x = v($node)
+  let k = 3
+  while k < 23
+    let i0 = floor(199.29 + k*178.57 + 5)
+    let i1 = floor(199.29 + k*178.57 + 85)
+    let z = vecmin(x[i0,i1])
+    if z gt vh
+      if z lt dyn
+        let dyn = z
+      end
+    end
+    let k = k + 1
+  end
+end
+let dynamic_min_frac = dyn/vd
+echo "dynamic_min_frac = $&dynamic_min_frac"
 wrdata select_wave.txt v(ck) v(pad) v(ta1) v(ta0) v(tb1) v(tb0)
 .endc
 .end

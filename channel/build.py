@@ -1,4 +1,4 @@
-"""Channel generator"""
+# Channel generator
 
 import argparse
 import pathlib
@@ -33,9 +33,13 @@ F_STEP = 20e6
 F_STOP = 40e9
 
 # fit
-POLES_REAL = 2
-POLES_COMPLEX = 14
+POLES_REAL = 4
+POLES_COMPLEX = 20
+FIT_DENSE_BELOW = 1e9
+FIT_DECIMATION = 4
+FIT_ITERATIONS = 30
 DELAY_MARGIN = 0.97
+PASSIVITY_CHECK_STOP = 400e9
 
 OUT_DIR = pathlib.Path(__file__).resolve().parent
 
@@ -173,24 +177,64 @@ def flight_time(freqs, r_skin):
     return beta * length / (2 * np.pi * freqs[-1])
 
 
-def delay_free(network, delay):
-    s = network.s.copy()
-    advance = np.exp(2j * np.pi * network.f * delay)
-    s[:, 1, 0] *= advance
-    s[:, 0, 1] *= advance
-    return skrf.Network(frequency=network.frequency, s=s, z0=Z_REF, name="channel_delay_free")
+def fit_target(network, delay):
+    """Interior two-port for the fit, with both pads and the bulk delay taken out.
+
+    The pads go back into the subcircuit as plain capacitors and the delay as a
+    matched line in front of the DRAM pad. S22 is set to zero because the fit
+    feeds that line, which removes the only part of the data that the delay
+    would turn non-causal. The DRAM pad's first echo then comes from the real
+    pad behind the line, so it is taken out of S11 here.
+    """
+    omega = 2 * np.pi * network.f
+    admittance = 1j * omega * PAD_C * Z_REF
+    pad_reflection = -admittance / (2 + admittance)
+    pad_transmission = 2 / (2 + admittance)
+    s11 = network.s[:, 0, 0]
+    s21 = network.s[:, 1, 0]
+
+    behind_pad = (s11 - pad_reflection) / (pad_transmission ** 2 + pad_reflection * (s11 - pad_reflection))
+    transmission = s21 * (1 - pad_reflection * behind_pad) / pad_transmission ** 2
+    reflection = behind_pad - transmission ** 2 * pad_reflection
+
+    s = np.zeros_like(network.s)
+    s[:, 0, 0] = reflection
+    s[:, 1, 0] = transmission * np.exp(1j * omega * delay)
+    s[:, 0, 1] = s[:, 1, 0]
+    return skrf.Network(frequency=network.frequency, s=s, z0=Z_REF, name="channel_interior")
+
+
+def subcircuit_s(fitter, freqs, delay):
+    """S-parameters of the whole subcircuit: pad, fit, delay line, pad."""
+    s = np.array([[fitter.get_model_response(i, j, freqs) for j in range(2)] for i in range(2)])
+    s = s.transpose(2, 0, 1)
+    fitted = skrf.network.s2a(s, Z_REF)
+    omega = 2 * np.pi * freqs
+    pad = shunt_abcd(1j * omega * PAD_C)
+    line = np.zeros((len(freqs), 2, 2), dtype=complex)
+    line[:, 0, 0] = np.cos(omega * delay)
+    line[:, 0, 1] = 1j * Z_REF * np.sin(omega * delay)
+    line[:, 1, 0] = 1j * np.sin(omega * delay) / Z_REF
+    line[:, 1, 1] = np.cos(omega * delay)
+    return skrf.network.a2s(pad @ fitted @ line @ pad, Z_REF)
 
 
 def fit(network):
-    fitter = skrf.vectorFitting.VectorFitting(network)
+    # Keep every point below 1 GHz, where the skin branch bends, and thin out the rest
+    index = np.arange(len(network.f))
+    keep = (network.f < FIT_DENSE_BELOW) | (index % FIT_DECIMATION == 0)
+    fitter = skrf.vectorFitting.VectorFitting(network[np.flatnonzero(keep)])
+    fitter.max_iterations = FIT_ITERATIONS
     fitter.vector_fit(n_poles_real=POLES_REAL, n_poles_cmplx=POLES_COMPLEX,
                       init_pole_spacing="lin", fit_constant=True, fit_proportional=False)
-    passive = fitter.is_passive()
-    if not passive:
-        print("fit: not passive, enforcing passivity")
-        fitter.passivity_enforce(f_max=4 * F_STOP)
-        passive = fitter.is_passive()
-    return fitter, passive
+    return fitter
+
+
+def largest_singular_value(fitter, delay):
+    # Sample far past the grid because the Hamiltonian test cannot see the delay line
+    freqs = np.linspace(0.0, PASSIVITY_CHECK_STOP, 40001)
+    s = subcircuit_s(fitter, freqs, delay)
+    return np.max(np.linalg.svd(s, compute_uv=False))
 
 
 def fit_error(fitter, network):
@@ -228,10 +272,14 @@ def write_subcircuit(path, fitter, delay, summary):
     lines += [f"* {text}" for text in summary]
     lines += [
         "*",
-        "* Port a is the controller pad and b the DRAM pad, both with their 200 fF.",
-        "* Reflections from a load on b other than 40 ohm arrive late by twice the",
-        "* delay, because the delay line sits between the fit and b.",
+        "* Port a is the controller pad and b the DRAM pad. Seen from b, the interior",
+        "* reflections (package, ball, line) are left out, so b must be loaded with",
+        "* 40 ohm (the bench DRAM's source and termination) for waveforms at a to hold.",
         ".subckt channel a b",
+        "",
+        "* pads and ESD",
+        f"Cpad_a a 0 {spice_value(PAD_C)}",
+        f"Cpad_b b 0 {spice_value(PAD_C)}",
     ]
 
     for i, port in enumerate(ports):
@@ -241,6 +289,8 @@ def write_subcircuit(path, fitter, delay, summary):
 
         for j, source in enumerate(ports):
             index = i * 2 + j
+            if index == 3:
+                continue
             d = constants[index]
             if d != 0.0:
                 lines.append(f"Gd_{port}_{source} 0 s_{port} {source} 0 {spice_value(gain_b * d * wave_v)}")
@@ -293,7 +343,8 @@ def write_subcircuit(path, fitter, delay, summary):
 
 
 def write_touchstone(path, network, summary):
-    body = network.write_touchstone(return_string=True, form="ri", skrf_comment=False)
+    body = network.write_touchstone(return_string=True, form="ri", skrf_comment=False,
+                                     format_spec_A="{:.10g}", format_spec_B="{:.10g}")
     header = [
         "! Generated by channel/build.py from the channel's RLGC model. Do not edit.",
         "! Port 1 is the controller pad and port 2 the DRAM pad, both with their 200 fF.",
@@ -310,34 +361,51 @@ def build(out_dir=OUT_DIR):
     # Set conductor loss for the target
     r_skin = solve_skin()
     table = rlgc_table(np.array([1e9, F_NYQUIST]), r_skin)
-    print(f"skin resistance {r_skin:.2f} ohm/m at 1 GHz, R_DC {R_DC} ohm/m")
+    print(f"skin resistance {r_skin:.2f} ohm/m at 1 GHz, R_DC {R_DC} ohm/m", flush=True)
     for key, unit, scale in (("R", "ohm/m", 1), ("L", "nH/m", 1e9), ("G", "S/m", 1), ("C", "pF/m", 1e12)):
         print(f"  {key}: {table[key][0] * scale:.4g} at 1 GHz, {table[key][1] * scale:.4g} {unit} at 5.6 GHz")
 
     # Build the network
     network = to_network(channel_abcd(freqs, r_skin), freqs, "channel")
     loss = loss_db(np.array([F_NYQUIST]), r_skin)[0]
-    print(f"loss at 5.6 GHz: {loss:.3f} dB")
+    print(f"loss at 5.6 GHz: {loss:.3f} dB", flush=True)
 
-    # Remove the bulk delay and fit
+    # Remove pads and bulk delay, then fit
     delay = DELAY_MARGIN * flight_time(freqs, r_skin)
-    print(f"bulk delay {delay * 1e12:.2f} ps")
-    fitter, passive = fit(delay_free(network, delay))
+    print(f"bulk delay {delay * 1e12:.2f} ps", flush=True)
+    target = fit_target(network, delay)
+    fitter = fit(target)
+    fitter.residues[3] = 0
+    fitter.constant_coeff[3] = 0
     order = model_order(fitter.poles)
-    error = fit_error(fitter, delay_free(network, delay))
+    error = fit_error(fitter, target)
     stable = bool(np.all(np.real(fitter.poles) < 0))
-    print(f"fit: {order} poles, max error {error:.2e}, stable {stable}, passive {passive}")
+    fitted_passive = bool(fitter.is_passive())
+    singular = largest_singular_value(fitter, delay)
+    passive = fitted_passive and singular <= 1.0
+    print(f"fit: {order} poles, largest error {error:.2e} against its target, stable {stable}, "
+          f"passive {fitted_passive} (Hamiltonian test of the fitted two-port)", flush=True)
+    print(f"subcircuit: largest singular value {singular:.5f} from DC to 400 GHz", flush=True)
     if not (stable and passive):
         sys.exit("fit is not stable and passive")
 
+    # Compare the whole subcircuit with the network
+    whole = np.abs(subcircuit_s(fitter, freqs, delay) - network.s)
+    s11_error = np.max(whole[:, 0, 0])
+    s21_error = np.max(whole[:, 1, 0])
+    s22_error = np.max(whole[:, 1, 1])
+    print(f"subcircuit against network: largest error {s11_error:.2e} in S11, {s21_error:.2e} in S21, "
+          f"{s22_error:.2e} in S22", flush=True)
+
     summary = [
         f"Loss at 5.6 GHz {loss:.3f} dB, 40 ohm reference. Bulk delay {delay * 1e12:.3f} ps.",
-        f"Fit of {order} poles, largest S-parameter error {error:.2e}, stable and passive.",
+        f"Fit of {order} poles, stable and passive. Largest error {s11_error:.2e} in S11, {s21_error:.2e} in S21.",
     ]
     write_touchstone(out_dir / "channel.s2p", network, summary[:1])
     write_subcircuit(out_dir / "channel.sp", fitter, delay, summary)
     print(f"wrote {out_dir / 'channel.s2p'} and {out_dir / 'channel.sp'}")
-    return {"loss_db": loss, "delay": delay, "poles": order, "fit_error": error, "r_skin": r_skin}
+    return {"loss_db": loss, "delay": delay, "poles": order, "s11_error": s11_error, "s21_error": s21_error,
+            "s22_error": s22_error, "r_skin": r_skin, "singular": singular}
 
 
 if __name__ == "__main__":

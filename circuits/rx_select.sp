@@ -1,7 +1,7 @@
 * Selecting latch of one read phase
 .subckt rx_select s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n prev1 prev0 ck t1 t0 vdd vss
 
-* class decode
+* decode the class
 * 2 fins: drives four class gates within the half period left after the other phase decides
 N1 nprev0 prev0 vdd vdd pmos_lvt nfin=2
 * 2 fins: same load as N1
@@ -11,93 +11,138 @@ N3 nprev1 prev1 vdd vdd pmos_lvt nfin=2
 * 2 fins: same load as N3
 N4 nprev1 prev1 vss vss nmos_lvt nfin=2
 
-* bit 0 set and reset stacks, slicer gate on top
-* 4 fins: class 0 set of bit 0, pulls qb0 through the 1-fin keeper
-N5 qb0 s0p set0_0 vss nmos_lvt nfin=4
-N6 set0_0 nprev0 vss vss nmos_lvt nfin=4
-* 5 fins: class 1 set of bit 0, three high so a fin wider
-N7 qb0 s2p set0_1 vss nmos_lvt nfin=5
-N8 set0_1 prev0 set0_1x vss nmos_lvt nfin=5
-N9 set0_1x nprev1 vss vss nmos_lvt nfin=5
+* precharge the set and reset nodes of bit 0 while ck is low
+* 2 fins: back to vdd within the 90 ps reset half period
+N5 sn0 ck vdd vdd pmos_lvt nfin=2
+N6 rn0 ck vdd vdd pmos_lvt nfin=2
+
+* pull down the set and reset nodes of bit 0, slicer gate on top
+* 4 fins: class 0 set of bit 0
+N7 sn0 s0p set0_0 vss nmos_lvt nfin=4
+N8 set0_0 nprev0 foot_set0 vss nmos_lvt nfin=4
+* 5 fins: class 1 set of bit 0, four high with the foot, so a fin wider
+N9 sn0 s2p set0_1 vss nmos_lvt nfin=5
+N10 set0_1 prev0 set0_1x vss nmos_lvt nfin=5
+N11 set0_1x nprev1 foot_set0 vss nmos_lvt nfin=5
 * 4 fins: class 2 set of bit 0
-N10 qb0 s4p set0_2 vss nmos_lvt nfin=4
-N11 set0_2 prev1 vss vss nmos_lvt nfin=4
-* 4 fins: class 0 reset of bit 0, pulls q0 through the 1-fin keeper
-N12 q0 s0n reset0_0 vss nmos_lvt nfin=4
-N13 reset0_0 nprev0 vss vss nmos_lvt nfin=4
-* 5 fins: class 1 reset of bit 0, three high so a fin wider
-N14 q0 s2n reset0_1 vss nmos_lvt nfin=5
-N15 reset0_1 prev0 reset0_1x vss nmos_lvt nfin=5
-N16 reset0_1x nprev1 vss vss nmos_lvt nfin=5
+N12 sn0 s4p set0_2 vss nmos_lvt nfin=4
+N13 set0_2 prev1 foot_set0 vss nmos_lvt nfin=4
+* 4 fins: class 0 reset of bit 0
+N14 rn0 s0n reset0_0 vss nmos_lvt nfin=4
+N15 reset0_0 nprev0 foot_reset0 vss nmos_lvt nfin=4
+* 5 fins: class 1 reset of bit 0, four high with the foot, so a fin wider
+N16 rn0 s2n reset0_1 vss nmos_lvt nfin=5
+N17 reset0_1 prev0 reset0_1x vss nmos_lvt nfin=5
+N18 reset0_1x nprev1 foot_reset0 vss nmos_lvt nfin=5
 * 4 fins: class 2 reset of bit 0
-N17 q0 s4n reset0_2 vss nmos_lvt nfin=4
-N18 reset0_2 prev1 vss vss nmos_lvt nfin=4
+N19 rn0 s4n reset0_2 vss nmos_lvt nfin=4
+N20 reset0_2 prev1 foot_reset0 vss nmos_lvt nfin=4
 
-* bit 0 keeper
-* 1 fin: weak, so one stack overturns it
-N19 qb0 q0 vdd vdd pmos_lvt nfin=1
-N20 qb0 q0 vss vss nmos_lvt nfin=1
-N21 q0 qb0 vdd vdd pmos_lvt nfin=1
-N22 q0 qb0 vss vss nmos_lvt nfin=1
-* bit 0 output
-* 4 fins: drives the demux and the other phase's class gates
-N23 t0 qb0 vdd vdd pmos_lvt nfin=4
-N24 t0 qb0 vss vss nmos_lvt nfin=3
+* keep the undisturbed node of bit 0 high
+* 1 fin: a falling t0 couples through its NAND gate into sn0, and a falling tb0 into rn0,
+* so each node is held up by a PMOS gated by the output of the NAND it feeds
+N21 sn0 t0 vdd vdd pmos_lvt nfin=1
+N22 rn0 tb0 vdd vdd pmos_lvt nfin=1
 
-* bit 1 set and reset stacks, slicer gate on top
-* 4 fins: class 0 set of bit 1, pulls qb1 through the 1-fin keeper
-N25 qb1 s1p set1_0 vss nmos_lvt nfin=4
-N26 set1_0 nprev0 vss vss nmos_lvt nfin=4
-* 5 fins: class 1 set of bit 1, three high so a fin wider
-N27 qb1 s3p set1_1 vss nmos_lvt nfin=5
-N28 set1_1 prev0 set1_1x vss nmos_lvt nfin=5
-N29 set1_1x nprev1 vss vss nmos_lvt nfin=5
+* hold bit 0 in a NAND set-reset latch
+* 3 and 4 fins: t0 drives the demux and the other phase's class gates
+N23 t0 sn0 vdd vdd pmos_lvt nfin=3
+N24 t0 tb0 vdd vdd pmos_lvt nfin=3
+N25 t0 sn0 nand_t0 vss nmos_lvt nfin=4
+N26 nand_t0 tb0 vss vss nmos_lvt nfin=4
+* 3 fins: tb0 rises fast on a reset and drives the 7 fins of the t0 gate
+N27 tb0 rn0 vdd vdd pmos_lvt nfin=3
+* 1 fin: only holds tb0 high after a set
+N28 tb0 t0 vdd vdd pmos_lvt nfin=1
+* 3 fins: pulls tb0 low after a set, off the critical path
+N29 tb0 rn0 nand_tb0 vss nmos_lvt nfin=3
+N30 nand_tb0 t0 vss vss nmos_lvt nfin=3
+
+* precharge the set and reset nodes of bit 1 while ck is low
+* 2 fins: back to vdd within the 90 ps reset half period
+N31 sn1 ck vdd vdd pmos_lvt nfin=2
+N32 rn1 ck vdd vdd pmos_lvt nfin=2
+
+* pull down the set and reset nodes of bit 1, slicer gate on top
+* 4 fins: class 0 set of bit 1
+N33 sn1 s1p set1_0 vss nmos_lvt nfin=4
+N34 set1_0 nprev0 foot_set1 vss nmos_lvt nfin=4
+* 5 fins: class 1 set of bit 1, four high with the foot, so a fin wider
+N35 sn1 s3p set1_1 vss nmos_lvt nfin=5
+N36 set1_1 prev0 set1_1x vss nmos_lvt nfin=5
+N37 set1_1x nprev1 foot_set1 vss nmos_lvt nfin=5
 * 4 fins: class 2 set of bit 1
-N30 qb1 s5p set1_2 vss nmos_lvt nfin=4
-N31 set1_2 prev1 vss vss nmos_lvt nfin=4
-* 4 fins: class 0 reset of bit 1, pulls q1 through the 1-fin keeper
-N32 q1 s1n reset1_0 vss nmos_lvt nfin=4
-N33 reset1_0 nprev0 vss vss nmos_lvt nfin=4
-* 5 fins: class 1 reset of bit 1, three high so a fin wider
-N34 q1 s3n reset1_1 vss nmos_lvt nfin=5
-N35 reset1_1 prev0 reset1_1x vss nmos_lvt nfin=5
-N36 reset1_1x nprev1 vss vss nmos_lvt nfin=5
+N38 sn1 s5p set1_2 vss nmos_lvt nfin=4
+N39 set1_2 prev1 foot_set1 vss nmos_lvt nfin=4
+* 4 fins: class 0 reset of bit 1
+N40 rn1 s1n reset1_0 vss nmos_lvt nfin=4
+N41 reset1_0 nprev0 foot_reset1 vss nmos_lvt nfin=4
+* 5 fins: class 1 reset of bit 1, four high with the foot, so a fin wider
+N42 rn1 s3n reset1_1 vss nmos_lvt nfin=5
+N43 reset1_1 prev0 reset1_1x vss nmos_lvt nfin=5
+N44 reset1_1x nprev1 foot_reset1 vss nmos_lvt nfin=5
 * 4 fins: class 2 reset of bit 1
-N37 q1 s5n reset1_2 vss nmos_lvt nfin=4
-N38 reset1_2 prev1 vss vss nmos_lvt nfin=4
+N45 rn1 s5n reset1_2 vss nmos_lvt nfin=4
+N46 reset1_2 prev1 foot_reset1 vss nmos_lvt nfin=4
 
-* bit 1 keeper
-* 1 fin: weak, so one stack overturns it
-N39 qb1 q1 vdd vdd pmos_lvt nfin=1
-N40 qb1 q1 vss vss nmos_lvt nfin=1
-N41 q1 qb1 vdd vdd pmos_lvt nfin=1
-N42 q1 qb1 vss vss nmos_lvt nfin=1
-* bit 1 output
-* 4 fins: drives the demux and the other phase's class gates
-N43 t1 qb1 vdd vdd pmos_lvt nfin=4
-N44 t1 qb1 vss vss nmos_lvt nfin=3
+* keep the undisturbed node of bit 1 high
+* 1 fin: a falling t1 couples through its NAND gate into sn1, and a falling tb1 into rn1,
+* so each node is held up by a PMOS gated by the output of the NAND it feeds
+N47 sn1 t1 vdd vdd pmos_lvt nfin=1
+N48 rn1 tb1 vdd vdd pmos_lvt nfin=1
 
-* wire load
+* hold bit 1 in a NAND set-reset latch
+* 3 and 4 fins: t1 drives the demux and the other phase's class gates
+N49 t1 sn1 vdd vdd pmos_lvt nfin=3
+N50 t1 tb1 vdd vdd pmos_lvt nfin=3
+N51 t1 sn1 nand_t1 vss nmos_lvt nfin=4
+N52 nand_t1 tb1 vss vss nmos_lvt nfin=4
+* 3 fins: tb1 rises fast on a reset and drives the 7 fins of the t1 gate
+N53 tb1 rn1 vdd vdd pmos_lvt nfin=3
+* 1 fin: only holds tb1 high after a set
+N54 tb1 t1 vdd vdd pmos_lvt nfin=1
+* 3 fins: pulls tb1 low after a set, off the critical path
+N55 tb1 rn1 nand_tb1 vss nmos_lvt nfin=3
+N56 nand_tb1 t1 vss vss nmos_lvt nfin=3
+
+* cut the stacks while ck is low
+* 8 fins each: one per dynamic node, so no stack conducts once ck has fallen, whatever the other phase does
+N57 foot_set0 ck vss vss nmos_lvt nfin=8
+N58 foot_reset0 ck vss vss nmos_lvt nfin=8
+N59 foot_set1 ck vss vss nmos_lvt nfin=8
+N60 foot_reset1 ck vss vss nmos_lvt nfin=8
+
+* add wire load
 Cnprev0 nprev0 vss {0.15f*wire_scale*cscale}
 Cnprev1 nprev1 vss {0.15f*wire_scale*cscale}
-Cqb0 qb0 vss {0.15f*wire_scale*cscale}
-Cq0 q0 vss {0.15f*wire_scale*cscale}
+Csn0 sn0 vss {0.15f*wire_scale*cscale}
+Crn0 rn0 vss {0.15f*wire_scale*cscale}
+Cfoot_set0 foot_set0 vss {0.15f*wire_scale*cscale}
 Cset0_0 set0_0 vss {0.15f*wire_scale*cscale}
 Cset0_1 set0_1 vss {0.15f*wire_scale*cscale}
 Cset0_1x set0_1x vss {0.15f*wire_scale*cscale}
 Cset0_2 set0_2 vss {0.15f*wire_scale*cscale}
+Cfoot_reset0 foot_reset0 vss {0.15f*wire_scale*cscale}
 Creset0_0 reset0_0 vss {0.15f*wire_scale*cscale}
 Creset0_1 reset0_1 vss {0.15f*wire_scale*cscale}
 Creset0_1x reset0_1x vss {0.15f*wire_scale*cscale}
 Creset0_2 reset0_2 vss {0.15f*wire_scale*cscale}
-Cqb1 qb1 vss {0.15f*wire_scale*cscale}
-Cq1 q1 vss {0.15f*wire_scale*cscale}
+Ctb0 tb0 vss {0.15f*wire_scale*cscale}
+Cnand_t0 nand_t0 vss {0.15f*wire_scale*cscale}
+Cnand_tb0 nand_tb0 vss {0.15f*wire_scale*cscale}
+Csn1 sn1 vss {0.15f*wire_scale*cscale}
+Crn1 rn1 vss {0.15f*wire_scale*cscale}
+Cfoot_set1 foot_set1 vss {0.15f*wire_scale*cscale}
 Cset1_0 set1_0 vss {0.15f*wire_scale*cscale}
 Cset1_1 set1_1 vss {0.15f*wire_scale*cscale}
 Cset1_1x set1_1x vss {0.15f*wire_scale*cscale}
 Cset1_2 set1_2 vss {0.15f*wire_scale*cscale}
+Cfoot_reset1 foot_reset1 vss {0.15f*wire_scale*cscale}
 Creset1_0 reset1_0 vss {0.15f*wire_scale*cscale}
 Creset1_1 reset1_1 vss {0.15f*wire_scale*cscale}
 Creset1_1x reset1_1x vss {0.15f*wire_scale*cscale}
 Creset1_2 reset1_2 vss {0.15f*wire_scale*cscale}
+Ctb1 tb1 vss {0.15f*wire_scale*cscale}
+Cnand_t1 nand_t1 vss {0.15f*wire_scale*cscale}
+Cnand_tb1 nand_tb1 vss {0.15f*wire_scale*cscale}
 .ends

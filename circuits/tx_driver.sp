@@ -2,24 +2,24 @@
 .subckt tx_driver en40 en120 pad vdd vss
 
 * pre-driver, 40 ohm segment
-N1 p40_a en40 vdd vdd pmos_lvt nfin=3 $ 3 fins: light load on the mux output
-N2 p40_a en40 vss vss nmos_lvt nfin=2 $ 2 fins: with N1 a balanced first stage
+N1 p40_a en40 vdd vdd pmos_lvt nfin=5 $ 5 fins: drives a 3x larger stage b than the 120 ohm chain, same delay
+N2 p40_a en40 vss vss nmos_lvt nfin=4 $ 4 fins: as N1
 N3 p40_b p40_a vdd vdd pmos_lvt nfin=14 $ 14 fins: fan-out of 6 from stage a
 N4 p40_b p40_a vss vss nmos_lvt nfin=10 $ 10 fins: fan-out of 6 from stage a
 N5 p40_c p40_b vdd vdd pmos_lvt nfin=80 $ 80 fins: fan-out of 6 from stage b
 N6 p40_c p40_b vss vss nmos_lvt nfin=60 $ 60 fins: fan-out of 6 from stage b
-N7 gate40 p40_c vdd vdd pmos_lvt nfin=280 $ 280 fins: about 15 ps edges into 1440 switch fins
-N8 gate40 p40_c vss vss nmos_lvt nfin=200 $ 200 fins: matched fall edge on the switch gates
+N7 gate40 p40_c vdd vdd pmos_lvt nfin=150 $ 150 fins: slower rise, because the switches turn on early in it
+N8 gate40 p40_c vss vss nmos_lvt nfin=400 $ 400 fins: fast fall, because the switches turn off late in it
 
 * pre-driver, 120 ohm segment, one third of the 40 ohm chain past stage a
-N9 p120_a en120 vdd vdd pmos_lvt nfin=3 $ 3 fins: same input load as en40
-N10 p120_a en120 vss vss nmos_lvt nfin=2 $ 2 fins: as N2
+N9 p120_a en120 vdd vdd pmos_lvt nfin=3 $ 3 fins: light load on the mux NOR
+N10 p120_a en120 vss vss nmos_lvt nfin=2 $ 2 fins: with N9 a balanced first stage
 N11 p120_b p120_a vdd vdd pmos_lvt nfin=5 $ 5 fins: a third of N3, rounded up
 N12 p120_b p120_a vss vss nmos_lvt nfin=4 $ 4 fins: a third of N4, rounded up
 N13 p120_c p120_b vdd vdd pmos_lvt nfin=27 $ 27 fins: a third of N5
 N14 p120_c p120_b vss vss nmos_lvt nfin=20 $ 20 fins: a third of N6
-N15 gate120 p120_c vdd vdd pmos_lvt nfin=93 $ 93 fins: a third of N7, same edge on one unit
-N16 gate120 p120_c vss vss nmos_lvt nfin=67 $ 67 fins: a third of N8
+N15 gate120 p120_c vdd vdd pmos_lvt nfin=60 $ 60 fins: a third of N7, same edge on one unit
+N16 gate120 p120_c vss vss nmos_lvt nfin=110 $ 110 fins: a third of N8
 
 * 120 ohm units: three form the 40 ohm segment, one the 120 ohm segment
 Rleg1 pad leg1 {108*rscale}

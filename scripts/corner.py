@@ -144,6 +144,59 @@ def code_ties(ladder_codes, coarse, fine):
     return "".join(lines)
 
 
+# RTL stages
+
+RTL_SOURCES = ["tb/lane_slice.sv", "rtl/ser32to8.sv", "rtl/des8to32.sv"]
+RTL_CLOCK_TO_Q = 25e-12
+TERM_DELAY_EDGES = 2
+
+
+def build_rtl(folder):
+    """Compile the lane's RTL stages into the run folder, so that every run uses the sources."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise spice.SimulationError("iverilog is not on PATH")
+    subprocess.run([iverilog, "-g2012", "-o", str(folder / "lane_slice.vvp")]
+                   + [str(ROOT / source) for source in RTL_SOURCES], check=True)
+
+
+def cosim_lines(folder):
+    """Bridges and the d_cosim instance of tb/lane_slice.sv, vectors MSB first."""
+    q = " ".join(f"q{bit}" for bit in range(15, -1, -1))
+    d_q = " ".join(f"d_q{bit}" for bit in range(15, -1, -1))
+    d_d = " ".join(f"d_d{bit}" for bit in range(15, -1, -1))
+    d = " ".join(f"d{bit}_rtl" for bit in range(15, -1, -1))
+    ties = "".join(f"Rrtl_d{bit} d{bit}_rtl d{bit} 1000\n" for bit in range(16))
+    # The model delay stands for the clock-to-q of the synthesised output flops.
+    return f"""Aclocks [ck1g4_tx ck1g4_rx] [d_ck1g4_tx d_ck1g4_rx] threshold
+Aread [{q}] [{d_q}] threshold
+.model threshold adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
+Alane [d_ck1g4_tx d_ck1g4_rx {d_q}] [d_term_en_n {d_d}] lane
+.model lane d_cosim(simulation="ivlng" delay={RTL_CLOCK_TO_Q:.3e}
++ sim_args=["lane_slice.vvp" "+tx_trits+write_trits.txt" "+rx_log+read_trits.txt" "+term_delay+{TERM_DELAY_EDGES}"])
+Awrite [d_term_en_n {d_d}] [term_en_rtl {d}] level
+.model level dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=15p t_fall=15p)
+Rrtl_term term_en_rtl term_en_n 1000
+{ties}"""
+
+
+def read_log(path):
+    """Trits that the RTL logged after rx_demux, in arrival order. An illegal or unknown pair
+    becomes 9, which never equals a sent trit."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"the RTL wrote no read log at {path}")
+    trits = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 2 or not words[0].isdigit() or len(words[1]) != 8 or set(words[1]) - set("012ex"):
+            raise spice.SimulationError(f"{path}:{number}: unreadable line {line!r}")
+        trits += [int(symbol) if symbol.isdigit() else 9 for symbol in words[1]]
+    if not trits:
+        raise spice.SimulationError(f"{path} is empty")
+    return trits
+
+
 # Characterisation
 
 DELAY_DECK = """* read clock characterisation
@@ -162,7 +215,9 @@ Vc1 c1s 0 0
 Vc2 c2s 0 0
 Vc3 c3s 0 0
 {fine_sources}
-.tran 0.5p {tstop}
+* Start from zero with the supplies up (uic): the operating point of the
+* undivided dividers and set-reset latches does not converge.
+.tran 0.5p {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -178,7 +233,7 @@ def delay_characterisation(corner, folder):
     """Clock insertion delay, bench clock to ck at the slicers, at 16 coarse and 9 fine codes."""
     vdd = corner["vdd"]
     clock_start = 50e-12
-    cycles = 4
+    cycles = 3
     clock = pwl(clock_points(vdd, clock_start, clock_start + cycles * CLOCK_PERIOD + 1e-12))
     loads = []
     for phase, node in (("a", "ck"), ("b", "ckb")):
@@ -239,7 +294,8 @@ Vdram dram_src 0 {dram}
 {ties}
 * RTL stages
 {cosim}
-.tran 0.5p {tstop:.4e} 0 1p
+* uic: the operating point of the dividers and set-reset latches does not converge
+.tran 0.5p {tstop:.4e} 0 1p uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -262,7 +318,7 @@ def run_lane(corner, folder):
     (folder / "write_trits.txt").write_text("".join(str(trit) for trit in write) + "\n")
 
     # pick the codes from the channel and the clock path
-    cursors = channel_model.cursors(r_source=DRAM_OHMS, r_load=TERM_OHMS * rscale)
+    cursors = channel_model.cursors(r_source=DRAM_OHMS, r_load=TERM_OHMS * rscale, source="b")
     h0, h1, t_peak = cursors["h0"], cursors["h1"], cursors["t_peak"]
     levels = read_levels(vdd, rscale)
     wanted = thresholds(levels, h0, h1)
@@ -313,20 +369,11 @@ def judge_lane(corner, folder, write, read, codes, t_peak):
     time, waves = measure.read_wrdata(folder / "lane_wave.txt", VECTORS)
     figures = {}
 
-    # write: bench sampler at the far pad, mid-level thresholds, best phase
-    far = waves["v(dram)"]
-    mid = [vdd * 0.625, vdd * 0.875]
-    best = None
-    for phase in np.arange(0, UI, 2e-12):
-        instants = np.arange(phase + 0.2e-9, T_READ - 0.5e-9, UI)
-        received = measure.decide_trits(time, far, instants, mid)
-        errors, compared, offset = measure.align_and_compare(write, received, (0, len(received) - len(write)))
-        margin = np.min(np.abs(np.interp(instants[offset:offset + len(write)], time, far)[:, None]
-                               - np.array(mid)[None, :]))
-        if best is None or (errors, -margin) < (best[0], -best[3]):
-            best = (errors, compared, instants[offset], margin)
-    write_errors, write_compared, write_first, write_margin = best
-    log(f"write: {write_errors} errors in {write_compared} trits, far-pad margin {write_margin * 1e3:.1f} mV")
+    # write: the bench DRAM's sampler at the far pad
+    write_check = measure.write_receiver(time, waves["v(dram)"], write, 0.2e-9, T_READ - 0.2e-9)
+    write_errors, write_compared = write_check.errors, write_check.compared
+    log(f"write: {write_errors} errors in {write_compared} trits, references "
+        f"{[round(level, 4) for level in write_check.thresholds]} V, far-pad margin {write_check.margin_mv:.1f} mV")
 
     # read: trits logged by the RTL after rx_demux
     received = read_log(folder / "read_trits.txt")
@@ -357,7 +404,7 @@ def judge_lane(corner, folder, write, read, codes, t_peak):
     figures["read_eye_ui"] = eye.width_ui
 
     # energy over each burst at the pad
-    write_start = write_first - UI / 2 - t_peak
+    write_start = write_check.first_instant - UI / 2 - t_peak
     read_start = T_READ + len(PREAMBLE) * UI + t_peak
     write_energy = sum(measure.energy_pj_per_bit(time, vdd * np.ones_like(time), waves[name],
                                                  write_start, write_start + WRITE_TRITS * UI)
@@ -373,7 +420,7 @@ def judge_lane(corner, folder, write, read, codes, t_peak):
         "read_trit_errors": read_errors,
         "write_pj_per_bit": round(write_energy, 4),
         "read_pj_per_bit": round(read_energy, 4),
-        "write_far_margin_mv": round(write_margin * 1e3, 1),
+        "write_far_margin_mv": round(write_check.margin_mv, 1),
     })
     return figures
 

@@ -257,6 +257,58 @@ def align_and_compare(sent, received, window):
 
 
 @dataclass
+class WriteCheck:
+    errors: int
+    compared: int
+    first_instant: float
+    thresholds: tuple
+    margin_mv: float
+
+
+def write_receiver(time, v, sent, t_from, t_to, ui=UI, phase_step=1e-12):
+    """The bench DRAM's write receiver at the far pad: a sampler whose references sit midway
+    between the mean received levels, as a trained DRAM reference would.
+
+    For each sampling phase in steps of phase_step over one UI, the samples from t_from to
+    t_to are aligned with the sent burst by their correlation, the two references are set
+    midway between the class means, and the trits are decided and compared. The phase with
+    the fewest errors, then the widest margin (least distance of a sample from a reference,
+    in mV), wins. Raises when the span cannot hold the burst at any phase.
+    """
+    time = _time_axis(time)
+    v = _waveform(time, v, "v")
+    sent = _symbols(sent, "sent", [0, 1, 2])
+    if not np.all(np.isin([0, 1, 2], sent)):
+        raise MeasureError("the sent burst must hold every trit value to place the references")
+    if not (ui > 0 and 0 < phase_step < ui) or not t_from < t_to:
+        raise MeasureError("ui, phase_step or the span (t_from, t_to) are not valid")
+    centred = sent - sent.mean()
+
+    best = None
+    for phase in np.arange(0.0, ui, phase_step):
+        instants = np.arange(t_from + phase, t_to, ui)
+        if instants.size < sent.size:
+            continue
+        samples = np.interp(_instants(time, instants), time, v)
+        correlation = np.correlate(samples - samples.mean(), centred, mode="valid")
+        offset = int(np.argmax(correlation))
+        window = samples[offset:offset + sent.size]
+        means = [window[sent == trit].mean() for trit in range(3)]
+        if not means[0] < means[1] < means[2]:
+            continue
+        thresholds = ((means[0] + means[1]) / 2, (means[1] + means[2]) / 2)
+        decided = (window > thresholds[0]).astype(int) + (window > thresholds[1]).astype(int)
+        errors = int(np.count_nonzero(decided != sent))
+        margin = float(np.min(np.abs(window[:, None] - np.array(thresholds)[None, :])))
+        if best is None or (errors, -margin) < (best.errors, -best.margin_mv / 1e3):
+            best = WriteCheck(errors, int(sent.size), float(instants[offset]),
+                              tuple(float(level) for level in thresholds), margin * 1e3)
+    if best is None:
+        raise MeasureError(f"no phase gives {sent.size} ordered samples between {t_from:.4e} and {t_to:.4e} s")
+    return best
+
+
+@dataclass
 class ThresholdEye:
     phase: int
     previous: int

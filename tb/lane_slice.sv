@@ -25,7 +25,7 @@ module lane_slice #(
     logic [1:0] trits [MAX_TRITS];
     int         trit_count;
 
-    // Read write trits, digits 0..2 with '#' comments
+    // Read the trits to write
     task automatic read_trits();
         int file, code;
         bit comment;

@@ -4,10 +4,20 @@ import pathlib
 import shutil
 import subprocess
 
+import os
+import random
+
 import numpy as np
 import pytest
 
 from model import code11b7t
+
+try:
+    import cocotb
+    from cocotb.clock import Clock
+    from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+except ImportError:
+    cocotb = None
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "cosim"
@@ -187,3 +197,85 @@ def test_case_trits_are_codewords():
         bits, errors = code11b7t.decode_stream(trits)
         assert errors == 0 and code11b7t.encode_stream(bits) == trits
     print("both case files are 18 clean 11B7T codewords")
+
+
+# RTL stages alone in Icarus under cocotb
+
+if cocotb is not None:
+
+    async def start(dut):
+        cocotb.start_soon(Clock(dut.ck1g4, 714, unit="ps").start())
+        dut.rst_n.value = 0
+        await Timer(200, unit="ps")
+        dut.rst_n.value = 1
+        await FallingEdge(dut.ck1g4)
+
+    @cocotb.test()
+    async def check_ser32to8(dut):
+        dut.strobe.value = 0
+        dut.valid.value = 0
+        dut.word.value = 0
+        await start(dut)
+        assert dut.q.value == 0xFFFF
+        generator = random.Random(7)
+        words = [generator.getrandbits(64) for _ in range(3)]
+
+        # Load two words back to back, skip one slot, load a third
+        schedule = [words[0], words[1], None, words[2], None]
+        expected = []
+        for word in schedule:
+            for slot in range(4):
+                dut.strobe.value = int(slot == 0)
+                dut.valid.value = int(word is not None)
+                dut.word.value = word if word is not None else 0
+                expected.append(0xFFFF if word is None
+                                else (word >> (16 * slot)) & 0xFFFF)
+                await RisingEdge(dut.ck1g4)
+                await ReadOnly()
+                assert dut.q.value == expected[-1], \
+                    f"group {len(expected) - 1}: {int(dut.q.value):04x}"
+                await FallingEdge(dut.ck1g4)
+
+        # A valid word without its strobe is never loaded
+        dut.strobe.value = 0
+        dut.valid.value = 1
+        dut.word.value = 0
+        await ClockCycles(dut.ck1g4, 3)
+        await ReadOnly()
+        assert dut.q.value == 0xFFFF
+
+    @cocotb.test()
+    async def check_des8to32(dut):
+        dut.d.value = 0xFFFF
+        await start(dut)
+        assert dut.word.value == (1 << 64) - 1 and dut.word_valid.value == 0
+        generator = random.Random(11)
+        groups = [generator.getrandbits(16) for _ in range(12)]
+        valid_edges = []
+        for index, group in enumerate(groups):
+            dut.d.value = group
+            await RisingEdge(dut.ck1g4)
+            await ReadOnly()
+            if dut.word_valid.value:
+                valid_edges.append(index)
+                expected = sum(groups[index - 3 + k] << (16 * k) for k in range(4))
+                assert dut.word.value == expected, f"word ending at group {index}"
+            await FallingEdge(dut.ck1g4)
+        assert valid_edges == [3, 7, 11], f"word_valid on groups {valid_edges}"
+
+
+@pytest.mark.parametrize("toplevel", ["ser32to8", "des8to32"])
+def test_rtl_stage(toplevel, tmp_path):
+    assert cocotb is not None, "cocotb is not installed"
+    from cocotb_tools.runner import get_results, get_runner
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / f"{toplevel}.sv"], hdl_toplevel=toplevel,
+                 build_dir=tmp_path, timescale=("1ps", "1ps"))
+    results = runner.test(hdl_toplevel=toplevel, test_module="test_cosim",
+                          testcase=f"check_{toplevel}", build_dir=tmp_path,
+                          test_dir=tmp_path, results_xml=str(tmp_path / "results.xml"),
+                          extra_env={"PYTHONPATH": os.pathsep.join(
+                              [str(ROOT), str(ROOT / "tests")])})
+    total, failed = get_results(results)
+    print(f"{toplevel}: {total} cocotb test, {failed} failed")
+    assert total == 1 and failed == 0

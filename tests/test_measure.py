@@ -511,3 +511,50 @@ def test_read_eye_rejects(change):
         instants = instants[::-1]
     with pytest.raises(MeasureError):
         measure.read_eye(time, v, instants, trits, refs, phases)
+
+
+# write_receiver
+def far_pad(trits, latency, h=(0.7, 0.15, 0.15), start=0.5e-9, lead=2):
+    """Far-pad waveform of a burst behind `latency` idle trits of 2, one-tap-plus-tail ISI,
+    trit centres at start + (n + 0.5) UI, straight lines between centres."""
+    stream = np.concatenate(([2] * (latency + lead), np.asarray(trits), [2] * 12))
+    centres = 0.35 + 0.175 * (h[0] * stream + h[1] * np.roll(stream, 1) + h[2] * np.roll(stream, 2))
+    time = start + (np.arange(stream.size) + 0.5) * UI
+    return time, centres, stream
+
+
+def test_write_receiver_known_burst():
+    say("write receiver: burst of 126 trits, latency 9, ISI 0.15 and 0.15")
+    sent = random_trits(126, seed=3)
+    time, v, stream = far_pad(sent, latency=9)
+    check = measure.write_receiver(time, v, sent, time[0], time[-1] - UI / 2, phase_step=UI / 16)
+    assert check.errors == 0 and check.compared == 126
+    assert check.first_instant == pytest.approx(time[0] + 11 * UI, abs=0.3e-12)
+
+    # references midway between the class means, worked from the same sums
+    window = v[11:11 + 126]
+    means = [window[sent == trit].mean() for trit in range(3)]
+    assert check.thresholds[0] == pytest.approx((means[0] + means[1]) / 2, abs=1e-9)
+    assert check.thresholds[1] == pytest.approx((means[1] + means[2]) / 2, abs=1e-9)
+    margin = np.min(np.abs(window[:, None] - np.array(check.thresholds)[None, :]))
+    assert check.margin_mv == pytest.approx(margin * 1e3, abs=1e-6)
+
+
+def test_write_receiver_counts_a_wrong_trit():
+    say("write receiver: one trit driven wrong is one error")
+    sent = random_trits(126, seed=4)
+    driven = sent.copy()
+    driven[40] = 2 if sent[40] == 0 else 0
+    time, v, _ = far_pad(driven, latency=5, h=(0.9, 0.05, 0.05))
+    check = measure.write_receiver(time, v, sent, time[0], time[-1] - UI / 2, phase_step=UI / 8)
+    assert check.errors == 1
+
+
+def test_write_receiver_rejects():
+    say("write receiver: a span too short for the burst, and a burst missing a level")
+    sent = random_trits(126, seed=5)
+    time, v, _ = far_pad(sent, latency=3)
+    with pytest.raises(MeasureError):
+        measure.write_receiver(time, v, sent, time[0], time[0] + 100 * UI)
+    with pytest.raises(MeasureError):
+        measure.write_receiver(time, v, np.where(sent == 1, 2, sent), time[0], time[-1] - UI / 2)

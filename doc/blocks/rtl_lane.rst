@@ -79,7 +79,8 @@ des8to32
      - the last four groups, the first captured in trits 0 to 7
    * - ``word_valid``
      - 1
-     - high for one ck1g4 cycle after each fourth group
+     - high for one ck1g4 cycle, from the edge that captures each fourth
+       group
 
 The first group captured after reset becomes trits 0 to 7 of a word. Word
 alignment to codewords is the gearbox's job. The read ck1g4 moves with the
@@ -211,7 +212,10 @@ Verification
 ------------
 
 ``make test-code`` runs ``tests/test_code11b7t.py`` and
-``tests/test_cosim.py``. The cosimulation test builds the ``.vvp`` in a
+``tests/test_cosim.py``. The second file checks ``ser32to8`` and
+``des8to32`` alone in Icarus under cocotb (word order, idle after the last
+word, a valid word without a strobe, ``word_valid`` on every fourth group),
+and then the whole wrapper under ngspice. The cosimulation test builds the ``.vvp`` in a
 temporary folder, drives ``lane_slice`` with pulse-source clocks and PWL
 read groups for 13 ns, and fails when iverilog or ngspice fails, when Icarus
 reports ``FATAL``, or on any mismatch. It checks that:

@@ -1,0 +1,155 @@
+* read delay line
+.subckt rx_delay ck c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 ck_out ckb_out vdd vss
+
+* fine section
+N1 fa ck vss vss nmos_lvt nfin=2 $ 2 fins: sets the fine step with the 3-fin loads
+N2 fa ck vdd vdd pmos_lvt nfin=2 $ 2 fins: matches N1
+N3 fb fa vss vss nmos_lvt nfin=2 $ 2 fins: same drive as N1 so both nodes step alike
+N4 fb fa vdd vdd pmos_lvt nfin=2 $ 2 fins: matches N3
+
+* fine loads
+* A set bit takes the channel of its two PMOS loads to vdd, so they invert on the low
+* part of each swing. Loading fa and fb alike delays both clock edges and keeps the duty cycle.
+N10 f0 fa f0 vdd pmos_lvt nfin=3 $ 3 fins: with N11, one ninth of a coarse step
+N11 f0 fb f0 vdd pmos_lvt nfin=3 $ 3 fins: same load on fb
+N12 f1 fa f1 vdd pmos_lvt nfin=3 $ 3 fins: with N13, one ninth of a coarse step
+N13 f1 fb f1 vdd pmos_lvt nfin=3 $ 3 fins: same load on fb
+N14 f2 fa f2 vdd pmos_lvt nfin=3 $ 3 fins: with N15, one ninth of a coarse step
+N15 f2 fb f2 vdd pmos_lvt nfin=3 $ 3 fins: same load on fb
+N16 f3 fa f3 vdd pmos_lvt nfin=3 $ 3 fins: with N17, one ninth of a coarse step
+N17 f3 fb f3 vdd pmos_lvt nfin=3 $ 3 fins: same load on fb
+N18 f4 fa f4 vdd pmos_lvt nfin=3 $ 3 fins: with N19, one ninth of a coarse step
+N19 f4 fb f4 vdd pmos_lvt nfin=3 $ 3 fins: same load on fb
+N20 f5 fa f5 vdd pmos_lvt nfin=3 $ 3 fins: with N21, one ninth of a coarse step
+N21 f5 fb f5 vdd pmos_lvt nfin=3 $ 3 fins: same load on fb
+N22 f6 fa f6 vdd pmos_lvt nfin=3 $ 3 fins: with N23, one ninth of a coarse step
+N23 f6 fb f6 vdd pmos_lvt nfin=3 $ 3 fins: same load on fb
+N24 f7 fa f7 vdd pmos_lvt nfin=3 $ 3 fins: with N25, one ninth of a coarse step
+N25 f7 fb f7 vdd pmos_lvt nfin=3 $ 3 fins: same load on fb
+
+* select complements
+N30 c0b c0 vss vss nmos_lvt nfin=1 $ 1 fin: static select
+N31 c0b c0 vdd vdd pmos_lvt nfin=1 $ 1 fin: static select
+N32 c1b c1 vss vss nmos_lvt nfin=1 $ 1 fin: static select
+N33 c1b c1 vdd vdd pmos_lvt nfin=1 $ 1 fin: static select
+N34 c2b c2 vss vss nmos_lvt nfin=1 $ 1 fin: static select
+N35 c2b c2 vdd vdd pmos_lvt nfin=1 $ 1 fin: static select
+N36 c3b c3 vss vss nmos_lvt nfin=1 $ 1 fin: static select
+N37 c3b c3 vdd vdd pmos_lvt nfin=1 $ 1 fin: static select
+
+* stage 0, one unit
+N40 d0a fb vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
+N41 d0a fb vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
+N42 d0b d0a vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
+N43 d0b d0a vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
+N44 vss d0a vss vss nmos_lvt nfin=27 $ 27 fins: with the next node, one unit of 10 ps at typical
+N45 vdd d0a vdd vdd pmos_lvt nfin=27 $ 27 fins: equal PMOS load so both edges slow alike
+N46 vss d0b vss vss nmos_lvt nfin=27 $ 27 fins: same as the first node
+N47 vdd d0b vdd vdd pmos_lvt nfin=27 $ 27 fins: equal PMOS load so both edges slow alike
+N48 m0 c0b fb vss nmos_lvt nfin=4 $ 4 fins: bypass gate
+N49 m0 c0 fb vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
+N50 m0 c0 d0b vss nmos_lvt nfin=4 $ 4 fins: equal to the bypass gate
+N51 m0 c0b d0b vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
+N52 x1 m0 vss vss nmos_lvt nfin=6 $ 6 fins: restores the mux edge for the next stage
+N53 x1 m0 vdd vdd pmos_lvt nfin=6 $ 6 fins: matches the NMOS
+
+* stage 1, two units
+N60 d1a x1 vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
+N61 d1a x1 vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
+N62 d1b d1a vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
+N63 d1b d1a vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
+N64 vss d1a vss vss nmos_lvt nfin=46 $ 46 fins: with the next node, two units
+N65 vdd d1a vdd vdd pmos_lvt nfin=46 $ 46 fins: equal PMOS load so both edges slow alike
+N66 vss d1b vss vss nmos_lvt nfin=46 $ 46 fins: same as the first node
+N67 vdd d1b vdd vdd pmos_lvt nfin=46 $ 46 fins: equal PMOS load so both edges slow alike
+N68 m1 c1b x1 vss nmos_lvt nfin=4 $ 4 fins: bypass gate
+N69 m1 c1 x1 vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
+N70 m1 c1 d1b vss nmos_lvt nfin=4 $ 4 fins: equal to the bypass gate
+N71 m1 c1b d1b vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
+N72 x2 m1 vss vss nmos_lvt nfin=6 $ 6 fins: restores the mux edge for the next stage
+N73 x2 m1 vdd vdd pmos_lvt nfin=6 $ 6 fins: matches the NMOS
+
+* stage 2, four units
+N80 d2a x2 vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
+N81 d2a x2 vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
+N82 d2b d2a vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
+N83 d2b d2a vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
+N84 vss d2a vss vss nmos_lvt nfin=130 $ 130 fins: most of four units
+N85 vdd d2a vdd vdd pmos_lvt nfin=130 $ 130 fins: equal PMOS load so both edges slow alike
+N86 vss d2b vss vss nmos_lvt nfin=80 $ 80 fins: lighter last node keeps the mux edge sharp
+N87 vdd d2b vdd vdd pmos_lvt nfin=80 $ 80 fins: equal PMOS load so both edges slow alike
+N88 m2 c2b x2 vss nmos_lvt nfin=4 $ 4 fins: bypass gate
+N89 m2 c2 x2 vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
+N90 m2 c2 d2b vss nmos_lvt nfin=4 $ 4 fins: equal to the bypass gate
+N91 m2 c2b d2b vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
+N92 x3 m2 vss vss nmos_lvt nfin=12 $ 12 fins: stage 3 timing must not depend on this stage
+N93 x3 m2 vdd vdd pmos_lvt nfin=12 $ 12 fins: matches the NMOS
+
+* stage 3, eight units
+N100 d3a x3 vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
+N101 d3a x3 vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
+N102 d3b d3a vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
+N103 d3b d3a vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
+N104 d3c d3b vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
+N105 d3c d3b vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
+N106 d3d d3c vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
+N107 d3d d3c vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
+N108 vss d3a vss vss nmos_lvt nfin=93 $ 93 fins: a quarter of eight units
+N109 vdd d3a vdd vdd pmos_lvt nfin=93 $ 93 fins: equal PMOS load so both edges slow alike
+N110 vss d3b vss vss nmos_lvt nfin=93 $ 93 fins: a quarter of eight units
+N111 vdd d3b vdd vdd pmos_lvt nfin=93 $ 93 fins: equal PMOS load so both edges slow alike
+N112 vss d3c vss vss nmos_lvt nfin=93 $ 93 fins: a quarter of eight units
+N113 vdd d3c vdd vdd pmos_lvt nfin=93 $ 93 fins: equal PMOS load so both edges slow alike
+N114 vss d3d vss vss nmos_lvt nfin=93 $ 93 fins: a quarter of eight units
+N115 vdd d3d vdd vdd pmos_lvt nfin=93 $ 93 fins: equal PMOS load so both edges slow alike
+N116 m3 c3b x3 vss nmos_lvt nfin=4 $ 4 fins: bypass gate
+N117 m3 c3 x3 vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
+N118 m3 c3 d3d vss nmos_lvt nfin=4 $ 4 fins: equal to the bypass gate
+N119 m3 c3b d3d vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
+N120 x4 m3 vss vss nmos_lvt nfin=6 $ 6 fins: drives the phase splitter
+N121 x4 m3 vdd vdd pmos_lvt nfin=6 $ 6 fins: matches the NMOS
+
+* phase splitter
+N130 p1 x4 vss vss nmos_lvt nfin=2 $ 2 fins: one inversion, matched by the pass gate N132/N133
+N131 p1 x4 vdd vdd pmos_lvt nfin=2 $ 2 fins: matches N130
+N132 q1 vdd x4 vss nmos_lvt nfin=2 $ 2 fins: always-on pass gate, delay close to N130/N131
+N133 q1 vss x4 vdd pmos_lvt nfin=2 $ 2 fins: other half of the pass gate
+N134 q1 p1 vss vss nmos_lvt nfin=1 $ 1 fin: weak cross-coupling pulls the crossings together
+N135 q1 p1 vdd vdd pmos_lvt nfin=1 $ 1 fin: weak cross-coupling
+N136 p1 q1 vss vss nmos_lvt nfin=1 $ 1 fin: weak cross-coupling
+N137 p1 q1 vdd vdd pmos_lvt nfin=1 $ 1 fin: weak cross-coupling
+
+* clock drivers
+N140 ck_out p1 vss vss nmos_lvt nfin=6 $ 6 fins: 6 slicers, rx_select and rx_demux, about 32 fins of gate
+N141 ck_out p1 vdd vdd pmos_lvt nfin=6 $ 6 fins: matches N140
+N142 ckb_out q1 vss vss nmos_lvt nfin=6 $ 6 fins: same load as ck_out
+N143 ckb_out q1 vdd vdd pmos_lvt nfin=6 $ 6 fins: matches N142
+
+* wire loads
+Cfa fa vss {0.15f*wire_scale*cscale}
+Cfb fb vss {0.15f*wire_scale*cscale}
+Cc0b c0b vss {0.15f*wire_scale*cscale}
+Cc1b c1b vss {0.15f*wire_scale*cscale}
+Cc2b c2b vss {0.15f*wire_scale*cscale}
+Cc3b c3b vss {0.15f*wire_scale*cscale}
+Cd0a d0a vss {0.15f*wire_scale*cscale}
+Cd0b d0b vss {0.15f*wire_scale*cscale}
+Cm0 m0 vss {0.15f*wire_scale*cscale}
+Cx1 x1 vss {0.15f*wire_scale*cscale}
+Cd1a d1a vss {0.15f*wire_scale*cscale}
+Cd1b d1b vss {0.15f*wire_scale*cscale}
+Cm1 m1 vss {0.15f*wire_scale*cscale}
+Cx2 x2 vss {0.15f*wire_scale*cscale}
+Cd2a d2a vss {0.15f*wire_scale*cscale}
+Cd2b d2b vss {0.15f*wire_scale*cscale}
+Cm2 m2 vss {0.15f*wire_scale*cscale}
+Cx3 x3 vss {0.15f*wire_scale*cscale}
+Cd3a d3a vss {0.15f*wire_scale*cscale}
+Cd3b d3b vss {0.15f*wire_scale*cscale}
+Cd3c d3c vss {0.15f*wire_scale*cscale}
+Cd3d d3d vss {0.15f*wire_scale*cscale}
+Cm3 m3 vss {0.15f*wire_scale*cscale}
+Cx4 x4 vss {0.15f*wire_scale*cscale}
+Cp1 p1 vss {0.15f*wire_scale*cscale}
+Cq1 q1 vss {0.15f*wire_scale*cscale}
+.ends

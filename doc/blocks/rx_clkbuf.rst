@@ -1,0 +1,25 @@
+rx_clkbuf
+=========
+
+``rx_clkbuf`` squares the bench read clock, a 5.6 GHz square with 20 ps edges
+that arrives through 50 ohm, into a CMOS clock for ``rx_delay``. It is two
+inverters. The first has a 3-fin NMOS and a 2-fin PMOS, so its trip point sits
+a little below ``vdd/2`` and the high phase of ``ck`` is a few picoseconds
+longer than that of ``ckin``. This offsets the high time that the delay line
+loses, and keeps the duty-cycle error of ``ck_out`` near zero in the middle of
+the code range. The second inverter has 4 fins on each side and drives the
+delay line input with edges of about 6 ps. The block holds 4 transistors and
+one wire capacitor.
+
+======  =========  =============================================
+Port    Direction  Function
+======  =========  =============================================
+ckin    input      bench clock, 5.6 GHz, through 50 ohm
+ck      output     CMOS clock, same polarity, into ``rx_delay``
+vdd     supply
+vss     ground
+======  =========  =============================================
+
+The buffer has no testbench of its own. Its delay is part of every delay in
+the ``delay`` testbench, which measures from ``ckin`` (see ``rx_delay``), and
+its power is part of ``delay_mw`` there.
