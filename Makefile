@@ -3,12 +3,30 @@
 PYTHON   ?= .venv/bin/python
 IVERILOG ?= iverilog
 BUILD    ?= build
+CORNER   ?= tt_0p70v_25c
 
-.PHONY: test vvp test-code test-cosim
+.PHONY: all test lane bench channel vvp test-code test-cosim
+
+all: vvp
 
 # All tests
 
-test: test-code
+test: vvp
+	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests
+
+# Lane and benches through signoff
+
+lane:
+	signoff sim signoff/saddle_trit.toml lane --corner $(CORNER)
+
+bench:
+	signoff sim signoff/saddle_trit.toml $(BENCH) --corner $(CORNER)
+
+# Channel model, regenerated
+
+channel:
+	$(PYTHON) channel/build.py
+	$(PYTHON) channel/plot_loss.py
 
 # RTL lane and cosimulation
 
@@ -21,9 +39,9 @@ $(BUILD)/lane_slice.vvp: $(LANE_SLICE_SOURCES)
 	$(IVERILOG) -g2012 -o $@ $(LANE_SLICE_SOURCES)
 
 test-cosim:
-	$(PYTHON) -m pytest -v -s tests/test_cosim.py
+	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests/test_cosim.py
 
 # Code model
 
 test-code:
-	$(PYTHON) -m pytest -v -s tests/test_code11b7t.py tests/test_cosim.py
+	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests/test_code11b7t.py

@@ -38,15 +38,15 @@ rf5 f5s f5 1k
 rf6 f6s f6 1k
 rf7 f7s f7 1k
 
-* clock loads, six 4-fin slicer clock inputs, rx_select and rx_demux on each phase
-Nl1 lo1 ck_out 0 0 nmos_lvt nfin=16
-Nl2 lo1 ck_out vdd_load vdd_load pmos_lvt nfin=16
-Nl3 lo2 ckb_out 0 0 nmos_lvt nfin=16
-Nl4 lo2 ckb_out vdd_load vdd_load pmos_lvt nfin=16
-Cl1 lo1 0 1f
-Cl2 lo2 0 1f
-Cw1 ck_out 0 {1f*wire_scale*cscale}
-Cw2 ckb_out 0 {1f*wire_scale*cscale}
+* clock loads on each phase, as in the lane
+* Six rx_slicer clock inputs (a 16-fin tail and 10 fins of precharge PMOS each),
+* rx_select (40 fins) and rx_demux (2 fins) come to about 118 NMOS and 80 PMOS fins.
+Nl1 0 ck_out 0 0 nmos_lvt nfin=118
+Nl2 vdd_load ck_out vdd_load vdd_load pmos_lvt nfin=80
+Nl3 0 ckb_out 0 0 nmos_lvt nfin=118
+Nl4 vdd_load ckb_out vdd_load vdd_load pmos_lvt nfin=80
+Cw1 ck_out 0 {2f*wire_scale*cscale}
+Cw2 ckb_out 0 {2f*wire_scale*cscale}
 
 .control
 set num_threads=1

@@ -14,8 +14,8 @@ rck cks ck 50
 rckb ckbs ckb 50
 
 * trit stream, a on the ck phase and b on the ckb phase
-* The early copy moves 20 ps after its clock edge and the late copy 65 ps after,
-* so that each edge ends inside the contract window of 20 to 80 ps.
+* Edges of the early copy start 20 ps after their clock edge and those of the late
+* copy 65 ps after, so that every edge lies inside the contract window of 20 to 80 ps.
 va1e a1es 0 pwl(0.00p {0*vdd} 585.71p {0*vdd} 600.71p {1*vdd} 764.28p {1*vdd} 779.28p {0*vdd} 1835.70p {0*vdd} 1850.70p {1*vdd} 2014.27p {1*vdd} 2029.27p {0*vdd} 2371.41p {0*vdd} 2386.41p {1*vdd} 2907.12p {1*vdd} 2922.12p {0*vdd} 3264.26p {0*vdd} 3279.26p {1*vdd} 3442.83p {1*vdd} 3457.83p {0*vdd} 4157.11p {0*vdd} 4172.11p {1*vdd}) td={early}
 ra1e a1es a1e 1k
 va1l a1ls 0 pwl(0.00p {0*vdd} 585.71p {0*vdd} 600.71p {1*vdd} 764.28p {1*vdd} 779.28p {0*vdd} 1835.70p {0*vdd} 1850.70p {1*vdd} 2014.27p {1*vdd} 2029.27p {0*vdd} 2371.41p {0*vdd} 2386.41p {1*vdd} 2907.12p {1*vdd} 2922.12p {0*vdd} 3264.26p {0*vdd} 3279.26p {1*vdd} 3442.83p {1*vdd} 3457.83p {0*vdd} 4157.11p {0*vdd} 4172.11p {1*vdd}) td={late}
@@ -127,7 +127,6 @@ while state < 4
     let bad = 0
     let offset = -1
     let edge = 0
-    let searched = 0
     let i = 0
     while i < n - 1
       if rk[i] > 0
@@ -136,7 +135,7 @@ while state < 4
         compose group values 0 0 0 0 0 0 0 0
         let k = 0
         while k < 8
-                    let lo = 2 * k
+          let lo = 2 * k
           let hi = 2 * k + 1
           set lotext = "$&lo"
           set hitext = "$&hi"

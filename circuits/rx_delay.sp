@@ -106,24 +106,24 @@ N116 m3 c3b x3 vss nmos_lvt nfin=4 $ 4 fins: bypass gate
 N117 m3 c3 x3 vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
 N118 m3 c3 d3d vss nmos_lvt nfin=4 $ 4 fins: equal to the bypass gate
 N119 m3 c3b d3d vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
-N120 x4 m3 vss vss nmos_lvt nfin=6 $ 6 fins: drives the phase splitter
-N121 x4 m3 vdd vdd pmos_lvt nfin=6 $ 6 fins: matches the NMOS
+N120 x4 m3 vss vss nmos_lvt nfin=9 $ 9 fins: keeps the splitter delay independent of this stage
+N121 x4 m3 vdd vdd pmos_lvt nfin=9 $ 9 fins: matches the NMOS
 
 * phase splitter
-N130 p1 x4 vss vss nmos_lvt nfin=2 $ 2 fins: one inversion, matched by the pass gate N132/N133
-N131 p1 x4 vdd vdd pmos_lvt nfin=2 $ 2 fins: matches N130
-N132 q1 vdd x4 vss nmos_lvt nfin=2 $ 2 fins: always-on pass gate, delay close to N130/N131
-N133 q1 vss x4 vdd pmos_lvt nfin=2 $ 2 fins: other half of the pass gate
+N130 p1 x4 vss vss nmos_lvt nfin=6 $ 6 fins: drives the 24-fin output driver, matched by the pass gate N132/N133
+N131 p1 x4 vdd vdd pmos_lvt nfin=6 $ 6 fins: matches N130
+N132 q1 vdd x4 vss nmos_lvt nfin=6 $ 6 fins: always-on pass gate, delay close to N130/N131
+N133 q1 vss x4 vdd pmos_lvt nfin=6 $ 6 fins: other half of the pass gate
 N134 q1 p1 vss vss nmos_lvt nfin=1 $ 1 fin: weak cross-coupling pulls the crossings together
 N135 q1 p1 vdd vdd pmos_lvt nfin=1 $ 1 fin: weak cross-coupling
 N136 p1 q1 vss vss nmos_lvt nfin=1 $ 1 fin: weak cross-coupling
 N137 p1 q1 vdd vdd pmos_lvt nfin=1 $ 1 fin: weak cross-coupling
 
 * clock drivers
-N140 ck_out p1 vss vss nmos_lvt nfin=6 $ 6 fins: 6 slicers, rx_select and rx_demux, about 32 fins of gate
-N141 ck_out p1 vdd vdd pmos_lvt nfin=6 $ 6 fins: matches N140
-N142 ckb_out q1 vss vss nmos_lvt nfin=6 $ 6 fins: same load as ck_out
-N143 ckb_out q1 vdd vdd pmos_lvt nfin=6 $ 6 fins: matches N142
+N140 ck_out p1 vss vss nmos_lvt nfin=24 $ 24 fins: 8 ps edges into six slicers, rx_select and rx_demux, about 200 fins of gate
+N141 ck_out p1 vdd vdd pmos_lvt nfin=24 $ 24 fins: matches N140
+N142 ckb_out q1 vss vss nmos_lvt nfin=24 $ 24 fins: same load as ck_out
+N143 ckb_out q1 vdd vdd pmos_lvt nfin=24 $ 24 fins: matches N142
 
 * wire loads
 Cfa fa vss {0.15f*wire_scale*cscale}

@@ -2,8 +2,9 @@
 .subckt rx_demux a1 a0 b1 b0 ck ckb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ck1g4 vdd vss
 
 * divide-by-4 Johnson counter on ck
-* Its pass latches are dynamic. Leakage moves a held node by about 1 mV a
-* nanosecond at 105 C, so the counter needs no reset and starts in any state.
+* Every latch in this block is dynamic. At 105 C a low-threshold pass leaks a held
+* node by up to about 100 mV a nanosecond, and no node is held longer than 625 ps.
+* All four counter states are valid, so the counter needs no reset.
 N1 x1m ckb q2b vss nmos_slvt nfin=1 $ 1 fin: low-threshold pass keeps a passed high near 0.5 V
 N2 y1m x1m vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
 N3 y1m x1m vdd vdd pmos_lvt nfin=1 $ matches the NMOS

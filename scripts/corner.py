@@ -41,7 +41,7 @@ CELLS = ["tx_clkgen", "tx_ser2", "tx_mux4", "tx_driver", "rx_term", "rx_ladder",
          "rx_select", "rx_demux", "rx_clkbuf", "rx_delay"]
 
 # lane timeline, seconds
-T_READ = 14.5e-9
+T_READ = 16e-9
 RX_CLOCK_LEAD = 1.5e-9
 TAIL = 2.0e-9
 TX_CLOCK_STOP = T_READ + 0.5e-9
@@ -149,6 +149,7 @@ def code_ties(ladder_codes, coarse, fine):
 RTL_SOURCES = ["tb/lane_slice.sv", "rtl/ser32to8.sv", "rtl/des8to32.sv"]
 RTL_CLOCK_TO_Q = 25e-12
 TERM_DELAY_EDGES = 2
+START_EDGE = 3
 
 
 def build_rtl(folder):
@@ -173,7 +174,7 @@ Aread [{q}] [{d_q}] threshold
 .model threshold adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
 Alane [d_ck1g4_tx d_ck1g4_rx {d_q}] [d_term_en_n {d_d}] lane
 .model lane d_cosim(simulation="ivlng" delay={RTL_CLOCK_TO_Q:.3e}
-+ sim_args=["lane_slice.vvp" "+tx_trits+write_trits.txt" "+rx_log+read_trits.txt" "+term_delay+{TERM_DELAY_EDGES}"])
++ sim_args=["lane_slice.vvp" "+tx_trits+write_trits.txt" "+rx_log+read_trits.txt" "+term_delay+{TERM_DELAY_EDGES}" "+start_edge+{START_EDGE}"])
 Awrite [d_term_en_n {d_d}] [term_en_rtl {d}] level
 .model level dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=15p t_fall=15p)
 Rrtl_term term_en_rtl term_en_n 1000
@@ -292,6 +293,9 @@ Vdram dram_src 0 {dram}
 
 * code ties
 {ties}
+* The references start settled: through the ladder's weak tap switches they would take
+* tens of ns to charge their decoupling from the zero start.
+{reference_start}
 * RTL stages
 {cosim}
 * uic: the operating point of the dividers and set-reset latches does not converge
@@ -324,7 +328,7 @@ def run_lane(corner, folder):
     wanted = thresholds(levels, h0, h1)
     codes = [ladder_code(voltage, vdd, index % 2) for index, voltage in enumerate(wanted)]
     log(f"levels {[round(level, 4) for level in levels]} V, h0 {h0:.3f}, h1/h0 {h1 / h0:.3f}, "
-        f"thresholds {[round(voltage, 4) for voltage in wanted]} V, ladder codes {codes}")
+        f"thresholds {[round(float(voltage), 4) for voltage in wanted]} V, ladder codes {codes}")
     delays, char_seconds = delay_characterisation(corner, folder)
     rx_clock_start = round((T_READ - RX_CLOCK_LEAD) / CLOCK_PERIOD) * CLOCK_PERIOD
     target = T_READ + t_peak - (rx_clock_start + CLOCK_EDGE / 2)
@@ -342,6 +346,8 @@ def run_lane(corner, folder):
         rx_clock=pwl(clock_points(vdd, rx_clock_start, t_stop)),
         dram=pwl(dram_points(vdd, PREAMBLE + read, T_READ)),
         ties=code_ties(codes, coarse, fine), cosim=cosim_lines(folder), tstop=t_stop,
+        reference_start=".ic " + " ".join(f"v(vref{index})={ladder_voltage(code, vdd, index % 2):.5f}"
+                                          for index, code in enumerate(codes)),
         vectors=" ".join(VECTORS))
     (folder / "lane_setup.sp").write_text(setup)
     deck = ROOT / "benches" / "lane.sp"

@@ -20,6 +20,7 @@ module lane_slice #(
     string tx_path = "tx_trits.txt";
     string rx_path = "rx_log.txt";
     int    term_delay = TERM_DELAY;
+    int    start_edge = 0;
     int    rx_log;
 
     logic [1:0] trits [MAX_TRITS];
@@ -83,12 +84,13 @@ module lane_slice #(
         void'($value$plusargs("tx_trits+%s", tx_path));
         void'($value$plusargs("rx_log+%s", rx_path));
         void'($value$plusargs("term_delay+%d", term_delay));
+        void'($value$plusargs("start_edge+%d", start_edge));
         read_trits();
         rx_log = $fopen(rx_path, "w");
         if (rx_log == 0)
             $fatal(1, "lane_slice: cannot write read log %s", rx_path);
-        $display("lane_slice: %0d trits from %s, read log %s, term_delay %0d",
-                 trit_count, tx_path, rx_path, term_delay);
+        $display("lane_slice: %0d trits from %s, read log %s, term_delay %0d, start_edge %0d",
+                 trit_count, tx_path, rx_path, term_delay, start_edge);
         #0 rst_n = 1'b0;
         #1 rst_n = 1'b1;
     end
@@ -97,7 +99,10 @@ module lane_slice #(
     logic [1:0]  phase;
     int          word_index, edges, last_edge;
     logic [63:0] word;
-    logic        word_valid;
+    logic        word_valid, started;
+
+    // Hold the first word for start_edge edges, while the transistor clocks settle
+    assign started = edges >= start_edge;
 
     always_comb begin
         for (int k = 0; k < 32; k++)
@@ -111,24 +116,26 @@ module lane_slice #(
             word_index <= 0;
             edges      <= 0;
         end else begin
-            phase <= phase + 2'd1;
             edges <= edges + 1;
-            if (phase == 2'd0)
-                word_index <= word_index + 1;
+            if (started) begin
+                phase <= phase + 2'd1;
+                if (phase == 2'd0)
+                    word_index <= word_index + 1;
+            end
         end
     end
 
     ser32to8 serializer (
         .ck1g4 (tx_ck1g4),
         .rst_n (rst_n),
-        .strobe(phase == 2'd0),
+        .strobe(started && phase == 2'd0),
         .valid (word_valid),
         .word  (word),
         .q     (tx_d)
     );
 
     // Release the driver once the last group and term_delay cycles are out
-    assign last_edge = (trit_count + 7) / 8;
+    assign last_edge = start_edge + (trit_count + 7) / 8;
 
     always_ff @(posedge tx_ck1g4 or negedge rst_n) begin
         if (!rst_n)

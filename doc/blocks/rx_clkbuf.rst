@@ -20,6 +20,11 @@ vdd     supply
 vss     ground
 ======  =========  =============================================
 
+From ``ckin`` to ``ck`` at ``vdd/2`` it takes 7.5 ps on the rising edge and
+10.1 ps on the falling edge at the typical corner, 9.0 and 12.5 ps at the slow
+corner and 6.0 and 8.5 ps at the fast corner (read from the waveforms that the
+``delay`` testbench writes at code 0, schematic simulation).
+
 The buffer has no testbench of its own. Its delay is part of every delay in
 the ``delay`` testbench, which measures from ``ckin`` (see ``rx_delay``), and
 its power is part of ``delay_mw`` there.

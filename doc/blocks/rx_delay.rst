@@ -14,7 +14,7 @@ the eight fine bits drives the source and drain of two 3-fin PMOS gate loads,
 one on ``fa`` and one on ``fb``. A set bit puts the channel at ``vdd``, so the
 load inverts on the low part of each swing. An unset bit puts it at ground,
 where the gate never inverts. Because one load sits on each node, both clock
-edges are delayed alike and the duty cycle does not move with the fine code.
+edges are delayed alike and the duty cycle moves little with the fine code.
 The fine code is a thermometer code (``f0`` first).
 
 Each coarse stage is a chain of 8-fin inverters, two nodes for stages 0 to 2
@@ -22,15 +22,17 @@ and four for stage 3, with equal NMOS and PMOS gate loads on every node. A
 transmission-gate multiplexer picks either the chain or a bypass, and a buffer
 restores the edge for the next stage. Stage ``k`` adds 2\ :sup:`k` units of
 about 10 ps at the typical corner. Stage 2 keeps its last node light and has a
-12-fin buffer so that stage 3 sees the same edge from either path. Both fine
-and coarse delays come from gate loads, so they track over corners, and the
-wire load is a small share of every chain node, so doubled wire loads change
-the steps little.
+12-fin buffer so that stage 3 sees the same edge from either path, and the
+9-fin stage-3 buffer does the same for the splitter. Both fine and coarse
+delays come from gate loads, so they track over corners, and the wire load is
+a small share of every chain node, so doubled wire loads change the steps
+little.
 
 The splitter drives ``ck_out`` through an inverter and ``ckb_out`` through an
-always-on pass gate, and two weak cross-coupled inverters pull the crossings
-together. The 6-fin output drivers each carry six slicer clock inputs, one
-``rx_select`` and the ``rx_demux``.
+always-on pass gate, both of 6 fins, and two weak cross-coupled inverters pull
+the crossings together. The 24-fin output drivers each carry six slicer clock
+inputs, one ``rx_select`` and the ``rx_demux``, about 200 fins of gate, with
+20 to 80 % edges of 7 to 14 ps over the corners.
 
 =========================  =========  ==========================================
 Port                       Direction  Function
@@ -52,9 +54,9 @@ Results
 -------
 
 The ``delay`` testbench drives ``ckin`` with the bench clock through 50 ohm,
-ties every code pin through 1 kohm, and loads each output with a 16/16-fin
-inverter (the gate load of six 4-fin slicer clock inputs, ``rx_select`` and
-``rx_demux``) and 1 fF of wire. It steps through all 144 codes, each in its
+ties every code pin through 1 kohm, and loads each output with 118 fins of
+NMOS gate and 80 fins of PMOS gate (six ``rx_slicer`` clock inputs,
+``rx_select`` and ``rx_demux``) and 2 fF of wire. It steps through all 144 codes, each in its
 own transient, and measures from the first rising edge of ``ckin`` to the
 first rising edge of ``ck_out`` at ``vdd/2``. The 144 delays are written to
 ``delay_table.csv`` in the run folder. The skew is between the rising
@@ -66,23 +68,24 @@ All figures are schematic simulations.
 ===================  ==============  ==============  ==============
 Figure               tt_0p70v_25c    ss_0p665v_105c  ff_0p735v_0c
 ===================  ==============  ==============  ==============
-step_ps              1.27            1.54            2.07
-range_ps             159.4           201.1           137.9
+step_ps              1.27            1.54            1.81
+range_ps             159.8           201.5           138.4
 fine_step_max_ps     1.27            1.54            1.20
-coarse_step_min_ps   9.05            11.96           7.45
-coarse_step_max_ps   10.78           13.24           9.35
-skew_ps              0.79            1.06            0.69
-duty_error_ps        2.69            3.28            2.72
-delay_min_ps         80.2            108.2           64.0
-delay_mw             0.294           0.240           0.381
+coarse_step_min_ps   9.25            11.96           7.71
+coarse_step_max_ps   10.78           13.38           9.35
+skew_ps              1.05            1.29            0.94
+duty_error_ps        3.65            3.40            3.67
+delay_min_ps         84.8            113.2           68.5
+delay_mw             0.363           0.297           0.470
 ===================  ==============  ==============  ==============
 
-With wire loads doubled (``wire_scale = 2``) the step is 1.27, 1.54 and
-1.86 ps and the range 161.6, 204.9 and 139.3 ps at the same corners, and the
-duty-cycle error grows to 4.26 ps at the slow corner.
+With wire loads doubled (``wire_scale = 2``) the step is 1.27, 1.68 and
+1.50 ps, the range 162.0, 205.2 and 139.7 ps, the skew 1.16, 1.54 and
+0.99 ps and the duty-cycle error 3.76, 3.73 and 3.77 ps at the same corners.
 
 The largest step is a coarse boundary at the fast corner, where the eight
-fine steps (9.6 ps) overshoot the smallest coarse step by 2.1 ps. At the
-typical and slow corners the largest coarse step is 0.6 and 0.9 ps longer
+fine steps (9.6 ps) overshoot the smallest coarse step by 1.8 ps. At the
+typical and slow corners the largest coarse step is 0.6 and 1.0 ps longer
 than the fine span, so the fine span is not quite one coarse step there,
-although every boundary step stays under the fine step.
+although every boundary step stays under the fine step. The high time of
+``ck_out`` is longer than half a period at most codes, by up to 3.7 ps.

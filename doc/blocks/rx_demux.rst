@@ -112,6 +112,9 @@ demux_hold_ps          270             268             270
 demux_mw               0.0108          0.0109          0.0121
 =====================  ==============  ==============  ==============
 
+With wire loads doubled at the slow corner (``--at wire_scale=2.0``) the
+testbench gave 0 order errors, 243 ps of setup, 268 ps of hold and 0.0158 mW.
+
 At every corner the last group checked sat at stream offset 32, 30, 36 and 34
 for the four start states. The offsets differ by whole cycles of ``ck``
 (two trits), because both phases share the one divider.

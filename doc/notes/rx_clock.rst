@@ -33,7 +33,9 @@ The step from coarse code 11 to 12 was 1.3 ps smaller than from 3 to 4. The
 edge leaving stage 2 was slow when its chain was selected, and stage 3 took
 that slow edge differently in its chain and in its bypass. Stage 2 now puts
 most of its load on its first node, keeps its last node light, and has a
-12-fin output buffer.
+12-fin output buffer. The same happened at the phase splitter when it grew to
+6 fins (see below), where the step from coarse code 7 to 8 grew by 1.1 ps at
+the slow corner, and the stage-3 buffer is now 9 fins.
 
 Duty cycle moved with the code
 ------------------------------
@@ -43,6 +45,16 @@ at the slow corner and moved by 4 ps with the coarse code, because an NMOS
 load holds back mainly falling edges and the chain does not cancel it exactly.
 Every chain node now carries equal NMOS and PMOS loads, and the input stage of
 ``rx_clkbuf`` has a stronger NMOS to centre what remains.
+
+Clock load larger than planned
+------------------------------
+
+The first ``delay`` testbench loaded each output with 32 fins of gate, the
+six 4-fin slicer clock inputs of the plan. The ``rx_slicer`` in place carries
+26 fins on its clock and ``rx_select`` 40, about 200 fins a phase, and with
+that load the 6-fin drivers gave 25 to 31 ps edges at the typical corner. The
+drivers are now 24 fins behind a 6-fin splitter, and the testbench carries the
+real gate load.
 
 Operating point of the demultiplexer
 ------------------------------------
