@@ -2,6 +2,7 @@
 # Corner characterisation and lane run
 
 import argparse
+import json
 import shutil
 import subprocess
 import sys
@@ -406,6 +407,15 @@ def judge_lane(corner, folder, write, read, codes, t_peak):
     eye = measure.read_eye(time, waves["v(pad)"], [instant for _, instant, _ in samples],
                            [sequence[index] for index in indices], refs, [phase for _, _, phase in samples])
     log("read eye by threshold:\n" + measure.format_eye_table(eye))
+
+    # keep what the eye plots need
+    summary = {"corner": corner["corner"], "ui": UI,
+               "write_first_instant": write_check.first_instant, "write_trits": len(write),
+               "write_references": list(write_check.thresholds),
+               "read_instants": [instant for _, instant, _ in samples],
+               "read_trits": [sequence[index] for index in indices],
+               "read_phases": [phase for _, _, phase in samples], "read_references": refs}
+    (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
     figures["read_eye_mv"] = eye.height_mv
     figures["read_eye_ui"] = eye.width_ui
 
