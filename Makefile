@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD    ?= build
 CORNER   ?= tt_0p70v_25c
 
-.PHONY: all test lane bench channel vvp test-code test-cosim
+.PHONY: all test lane bench channel figures vvp test-code test-cosim
 
 all: vvp
 
@@ -45,3 +45,11 @@ test-cosim:
 
 test-code:
 	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests/test_code11b7t.py
+
+# Eye plots from the lane runs of the last signoff run
+
+LANE_RUNS = build/signoff/saddle_trit/spec/lane
+
+figures:
+	$(PYTHON) scripts/plot_lane.py $(LANE_RUNS)/tt_0p70v_25c
+	$(PYTHON) scripts/plot_lane.py $(LANE_RUNS)/ss_0p665v_105c --eyes read

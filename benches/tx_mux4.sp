@@ -420,8 +420,8 @@ while phase < 1
   end
   let phase = phase + 0.04
 end
-echo "tx_trit_errors = $&best_errors"
-echo "tx_trit_errors_trained = $&best_trained"
+echo "tx_errors_nominal_refs = $&best_errors"
+echo "tx_trit_errors = $&best_trained"
 echo "sample_phase_ui = $&best_phase"
 echo "trits_sent = 56"
 .endc

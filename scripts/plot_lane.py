@@ -20,9 +20,9 @@ COLOURS = ["tab:blue", "tab:orange", "tab:green"]
 
 def fold(axis, time, v, instants, trits, ui, label_trits=True):
     """Overlay two UI of v around each instant, coloured by the trit sampled there."""
-    span = np.linspace(-ui, ui, 161)
+    span = np.linspace(-ui, ui, 81)
     for instant, trit in zip(instants, trits):
-        axis.plot(span / ui, np.interp(instant + span, time, v) * 1e3, color=COLOURS[trit], lw=0.5, alpha=0.6)
+        axis.plot(span / ui, np.interp(instant + span, time, v) * 1e3, color=COLOURS[trit], lw=0.4)
     if label_trits:
         for trit in range(3):
             axis.plot([], [], color=COLOURS[trit], label=f"trit {trit}")
@@ -36,6 +36,7 @@ def main():
     parser = argparse.ArgumentParser(description="write and read eye plots of one lane run")
     parser.add_argument("run", type=Path, help="the lane's run folder (lane_wave.txt, lane_summary.json)")
     parser.add_argument("--out", type=Path, default=Path("doc/figures"))
+    parser.add_argument("--eyes", nargs="+", choices=["read", "write"], default=["read", "write"])
     arguments = parser.parse_args()
 
     summary = json.loads((arguments.run / "lane_summary.json").read_text())
@@ -49,17 +50,20 @@ def main():
     arguments.out.mkdir(parents=True, exist_ok=True)
 
     # write eye at the far pad
-    print(f"[plot] write eye of {corner_name}", flush=True)
-    figure, axis = plt.subplots(figsize=(4.5, 3.2), dpi=72)
-    instants = summary["write_first_instant"] + np.arange(summary["write_trits"]) * ui
-    fold(axis, time, waves["v(dram)"], instants, write, ui)
-    for level in summary["write_references"]:
-        axis.axhline(level * 1e3, color="k", ls="--", lw=0.6)
-    axis.set_title(f"Write, far pad, {corner_name} (schematic, 126 trits)", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(arguments.out / f"write_eye_{corner_name.split('_')[0]}.png")
+    if "write" in arguments.eyes:
+        print(f"[plot] write eye of {corner_name}", flush=True)
+        figure, axis = plt.subplots(figsize=(4.5, 3.2), dpi=72)
+        instants = summary["write_first_instant"] + np.arange(summary["write_trits"]) * ui
+        fold(axis, time, waves["v(dram)"], instants, write, ui)
+        for level in summary["write_references"]:
+            axis.axhline(level * 1e3, color="k", ls="--", lw=0.6)
+        axis.set_title(f"Write, far pad, {corner_name} (schematic, 126 trits)", fontsize=8)
+        figure.tight_layout()
+        figure.savefig(arguments.out / f"write_eye_{corner_name.split('_')[0]}.png")
 
     # read eye at the slicer input, by previous trit
+    if "read" not in arguments.eyes:
+        return
     print(f"[plot] read eye of {corner_name}", flush=True)
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.2), dpi=72, sharey=True)
     trits = summary["read_trits"]

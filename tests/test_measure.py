@@ -359,7 +359,7 @@ def test_read_eye_centred_refs():
 
 
 def test_read_eye_hand_width():
-    say("read_eye: 1 0 1 2 repeated, worked by hand")
+    say("read_eye: 1 0 1 2 repeated, worked out in closed form")
     # Trits 0 and 2 always follow a 1 and fall on phase 0, and every 1 falls on phase 1
     trits = np.array([1, 0, 1, 2] * 12 + [1])
     time, v, centres, instants, phases = burst(trits)
@@ -514,10 +514,10 @@ def test_read_eye_rejects(change):
 
 
 # write_receiver
-def far_pad(trits, latency, h=(0.7, 0.15, 0.15), start=0.5e-9, lead=2):
+def far_pad(trits, latency, h=(0.7, 0.15, 0.15), start=0.5e-9, idle=2):
     """Far-pad waveform of a burst behind `latency` idle trits of 2, one-tap-plus-tail ISI,
     trit centres at start + (n + 0.5) UI, straight lines between centres."""
-    stream = np.concatenate(([2] * (latency + lead), np.asarray(trits), [2] * 12))
+    stream = np.concatenate(([2] * (latency + idle), np.asarray(trits), [2] * 12))
     centres = 0.35 + 0.175 * (h[0] * stream + h[1] * np.roll(stream, 1) + h[2] * np.roll(stream, 2))
     time = start + (np.arange(stream.size) + 0.5) * UI
     return time, centres, stream

@@ -68,10 +68,11 @@ Setup and hold are taken at the tx_mux4 pins, at vdd/2, against the window
 edges at the clock pins, over every input and every transition of the burst.
 The latency runs from the ck1g4 rise that launches the frame to the pad
 crossing at 0.75 of vdd that starts trit 0. The far pad is sampled once a
-UI, at the phase with the fewest errors, and decided two ways. tx_trit_errors
-uses the nominal mid-levels (0.625 and 0.875 of vdd). tx_trit_errors_trained
-uses thresholds midway between the mean levels of adjacent trit classes at
-the sampling instant, as a trained sampler would. write_mw is the average
+UI, at the phase with the fewest errors, and decided two ways.
+tx_errors_nominal_refs uses the nominal mid-levels (0.625 and 0.875 of vdd).
+tx_trit_errors uses thresholds midway between the mean levels of adjacent
+trit classes at the sampling instant, as a trained sampler would, which is
+also how the lane's bench DRAM decides. write_mw is the average
 supply power of the four blocks over six frames (the far-end termination is
 not included). All figures are schematic simulations.
 
@@ -80,8 +81,8 @@ Figure                 tt_0p70v_25c ss_0p665v_105c ff_0p735v_0c ss, wires double
 ====================== ============ ============== ============ =================
 setup_ui               0.63         0.49           0.71         0.36
 hold_ui                1.30         1.40           1.24         1.50
-tx_trit_errors         2 of 56      9 of 56        1 of 56      8 of 56
-tx_trit_errors_trained 0 of 56      0 of 56        0 of 56      0 of 56
+tx_errors_nominal_refs 2 of 56      9 of 56        1 of 56      8 of 56
+tx_trit_errors         0 of 56      0 of 56        0 of 56      0 of 56
 sample_phase_ui        0.58         0.54           0.66         0.54
 tx_latency_ps          314.6        331.5          304.9        342.6
 write_mw               0.258        0.211          0.331        0.222

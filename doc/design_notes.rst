@@ -1,0 +1,396 @@
+Design notes
+============
+
+Each design failure met while the blocks and the lane were built is kept here with its cause and its fix.
+
+Write path
+----------
+
+Operating point of the write-chain bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mux4 bench failed its operating point (gmin and source stepping both gave
+up). The divider latches of tx_clkgen have a metastable solution with every
+node near 0.34 V, and with the serializer and the XSPICE data source behind it
+the solver did not find a way out. The bench now sets the master and slave
+nodes of both dividers with ``.ic``. The operating point stays fragile: with
+the 2.8 GHz master preset high instead of low it failed again, while a
+transient started with ``uic`` and no presets ran and brought the phases up
+in order. A deck that contains tx_clkgen should use the presets of the mux4
+testbench or ``uic``.
+
+Trapezoidal integration at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_0p735v_0c the write-chain transient stopped near 4.2 ns with
+"timestep too small" on the tx_mux4 supply branch, and the figures printed
+afterwards came from a truncated run. The bench uses ``.option method=gear``,
+which ran to the end at every corner with the same figures as a run with a
+looser relative tolerance.
+
+Trit 0 shortened at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_0p665v_105c the first trit 0 at the pad lasted about 0.7 UI and the
+following trit 1 about 1.3 UI, and five trits were decided wrong. At each
+window boundary the stack of the new window fights the stack of the old one
+for a few picoseconds, and the 2-fin PMOS stacks lost to the 2-fin NMOS stacks,
+so every rise of the mux sum nodes came late. The PMOS stacks now have 3 fins.
+
+en120 pulses between trit 0 and trit 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first decode, en120 = NOR(sum0_n, t1), pulsed to full swing when a trit
+went from 0 to 2, because t1 passed through one more inverter than sum0_n.
+en40, the late copy of t0, now drives the NOR in place of sum0_n, and the t1
+inverter has a 2-fin PMOS so that t1 rises before en40 falls. From trit 2 to
+trit 0 a pulse of up to 12 ps remains just ahead of the en40 rise. It starts
+the pad fall slightly early and leaves it monotonic. A weaker pull-down in
+the t1 inverter (1 fin LVT, then 1 fin RVT) shortened that pulse but delayed
+every change from trit 2 to trit 1 by more than 10 ps, which cost more eye
+width on the lossy channel than the pulse, so the inverter is symmetric.
+
+Pattern-dependent mux delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the clock devices next to the summing node and the data device next to
+the rail, the widths of the en40 and en120 pulses differed from whole UIs by
+up to 20 ps at tt_0p70v_25c and 30 ps at ss_0p665v_105c, depending on the
+pattern. The inner stack nodes kept charge from earlier trits, and each window
+started from a different state. With the data device next to the summing
+node and the clock pair next to the rail, the deviation fell to 13 ps and
+19 ps, and the far-pad eye on the fitted channel grew from 22 mV to 41 mV
+at ss_0p665v_105c.
+
+Driver turn-off later than turn-on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A one-UI pulse on en40 came out 6 ps wider at the pad. The switches stay
+close to fully on until the gate is near threshold, so they turn on early in
+the gate rise and off late in the gate fall. The last pre-driver stage is now
+skewed towards a fast fall (400-fin NMOS and 150-fin PMOS on the 40 ohm
+chain, 110 and 60 fins on the 120 ohm chain), and stage a of the 40 ohm chain
+was enlarged so that both chains have the same delay. The widening is now
+under 1.1 ps on both segments.
+
+Measurements after ``linearize``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the ngspice control block, ``linearize`` makes a new current plot, and the
+scalars measured before it were no longer visible. The bench copies them into
+shell variables with ``set`` before linearizing.
+
+Driver levels on the fitted channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the fitted channel in place of the lossless stand-in, the far-pad level
+of trit 0 was still moving by about 2 mV every 200 ps at the end of a 1.2 ns
+state, and the level ratio at ff_0p735v_0c read 0.823 from those levels.
+The skin-effect tail of the channel settles over many nanoseconds. The driver
+testbench now takes the settled levels from operating points with the enables
+held, which gives 0.871 at ff_0p735v_0c.
+
+Read front end
+--------------
+
+Operating point fails with one clock phase high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ladder testbench stopped with ``Transient op failed, timestep too
+small`` and every node at ``nan``, although the ladder alone solved. Its
+``ckb`` started high, so two slicers were evaluating at the operating point.
+With ``ckb`` starting low the same deck solved at once, so the likely cause
+is that a StrongARM in evaluation is a latch with two stable states, which
+gmin and source stepping did not resolve. Both clocks now start low and
+``ckb`` rises half a period before the first ``ck`` edge. Any deck that holds slicers,
+the lane included, should start with both clocks low.
+
+Latch race when the other phase decides
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without a clock on the stacks, a latch was protected only by its slicers
+falling back to reset before the other phase's trit moved, and the select
+testbench showed 14.7 ps of margin at the slow corner. A slicer still high
+when the class changed would have set the latch from the wrong class. A
+``ck`` foot now cuts the stacks of each latch node as ``ck`` falls. It cost
+about 4 ps of ``t_decide_ps`` at the slow corner.
+
+Slow reset through a ratioed latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``rx_select`` held each bit in two cross-coupled 1-fin inverters
+that the stacks overpowered. At the slow corner a reset took 62 ps to settle,
+against 44 ps for a set, because the latch node that drove the output rose
+only through its 1-fin keeper with the output inverter as load. A 2-fin keeper
+sped the reset but slowed the set by as much, since the stacks then fought it
+harder. The latch is now a NAND set-reset pair fed by precharged set and reset
+nodes, so the output never waits on a weak keeper, and ``t_decide_ps`` at the
+slow corner fell from 62.6 ps to 55.6 ps.
+
+Droop of the dynamic set and reset nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first NAND latch, a set or reset node that no stack pulled down fell
+from 0.665 V to 0.48 V at the slow corner during its evaluation. The cause was
+the falling output of the NAND that the node feeds, which couples back through
+the gate. Moving the class gates above the slicer gate did not help. A 1-fin
+PMOS on each node, gated by the output of the NAND it feeds, now holds it at
+0.85 of ``vdd`` or more at the slow corner, and the select testbench prints the
+lowest such node as ``dynamic_min_frac``.
+
+Leakage at the top of the ladder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With NMOS tap switches, upper code 31 (the ``vdd`` tap) read 4.8 mV low at
+typical and 10.7 mV low at the fast corner. Above about 0.55 V the on switch
+is in weak inversion and the leakage of the 31 off switches pulls the
+reference down. This is not fixed, because active-high pins would need an
+inverter per tap for PMOS switches and the selectors have no device budget
+for them. Codes up to tap 54 stay within 0.8 mV, which covers the trained
+thresholds.
+
+Testbench traps
+~~~~~~~~~~~~~~~
+
+ngspice warns about every line that begins with ``$`` before it turns the
+line into a comment, so device reasons on their own line begin with ``*``. The last trit of the first select testbench was sampled past the
+end of the run, and ngspice clamped the index with only a warning, so the run
+now ends 150 ps after the last trit. ngspice has no ``max`` of several
+vectors in a control block, so the worst of several figures is taken with
+``vecmax`` and explicit comparisons.
+
+Read clock path
+---------------
+
+Coarse stages out of ratio at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first coarse stages used 1-fin and 2-fin inverters and larger gate loads
+for the heavier stages. The binary ratio held at the typical corner but
+the steps spread from 8 to 13 ps at the slow corner. The fixed 0.15 fF wire
+load was a larger share of the light stage-0 nodes, and wires scale with
+``cscale`` while gate loads do not. The chain inverters are now 8 fins and
+every gate load doubled, so wire is a small share of every node.
+
+Doubled wire loads broke the fine span
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An intermediate fix added wire-like capacitors in proportion to each stage's
+weight, which kept the binary ratio but made every coarse step grow with
+``wire_scale``, while the fine step, set by gate loads alone, did not. With
+doubled wire loads the slow corner reached a 6.4 ps step at a coarse
+boundary. The wire-like capacitors were removed when the gate loads were
+doubled (see above), and the step with doubled wire loads is now within
+0.01 ps of the step with nominal loads at the typical and slow corners.
+
+Stage 3 delay depended on stage 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step from coarse code 11 to 12 was 1.3 ps smaller than from 3 to 4. The
+edge leaving stage 2 was slow when its chain was selected, and stage 3 took
+that slow edge differently in its chain and in its bypass. Stage 2 now puts
+most of its load on its first node, keeps its last node light, and has a
+12-fin output buffer. The same happened at the phase splitter when it grew to
+6 fins (see below), where the step from coarse code 7 to 8 grew by 1.1 ps at
+the slow corner, and the stage-3 buffer is now 9 fins.
+
+Duty cycle moved with the code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With NMOS gate loads alone, the high time of ``ck_out`` was up to 7 ps short
+at the slow corner and moved by 4 ps with the coarse code, because an NMOS
+load holds back mainly falling edges and the chain does not cancel it exactly.
+Every chain node now carries equal NMOS and PMOS loads, and the input stage of
+``rx_clkbuf`` has a stronger NMOS to centre what remains.
+
+Clock load larger than planned
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``delay`` testbench loaded each output with 32 fins of gate, the
+six 4-fin slicer clock inputs first assumed. The ``rx_slicer`` in place carries
+26 fins on its clock and ``rx_select`` 40, about 200 fins a phase, and with
+that load the 6-fin drivers gave 25 to 31 ps edges at the typical corner. The
+drivers are now 24 fins behind a 6-fin splitter, and the testbench carries the
+real gate load.
+
+Operating point of the demultiplexer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``demux`` testbench stopped with ``Transient op failed, timestep too
+small``. The dynamic latch nodes of ``rx_demux`` have no DC path, and neither gmin
+nor source stepping converged. Weak keepers on the two counter slaves let the
+counter and the sample latches solve, but not the whole block. A shunt of 100 Gohm on every node (``rshunt``) let one copy of the
+block solve at the typical corner, but the testbench still failed at the slow
+corner. The testbench now runs ``tran`` with ``uic`` and forces the counter
+state for the first 30 ps through bench switches, which is also how it sets
+each start state.
+
+Stale charge in series pass gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first output latches were opened by two NMOS passes in series, each gated
+by a counter phase. The late-data copy of the ``demux`` testbench lost trit 0
+in one group, and an output moved 10 ps after the rising edge of ``ck1g4``.
+The node between the passes kept data from the previous opening of the first
+pass and was shared onto the held node when the second opened alone. Each
+window is now a NOR gate of two counter phases that drives single pass
+devices.
+
+Channel
+-------
+
+Delay removal broke passivity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit took the bulk delay out of S21 and S12 of the whole channel
+and left S11 and S22 as they were, with the delay line at port b. That data
+is not passive: its largest singular value was 1.0086 near 260 MHz, because
+taking a phase out of the transmission terms alone no longer matches the
+reflections. No fit of it passed the passivity test, and scikit-rf's
+passivity enforcement gave up after about six minutes.
+
+The fit now leaves S22 at zero. With the delay line behind the fitted port,
+S22 only matters for a load on b other than 40 ohm, and the bench DRAM is
+40 ohm both ways. The data then has a largest singular value of 0.9916, at DC.
+
+The pads made S11 hard to fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 200 fF pads inside the fit, |S11| reached 0.85 near 40 GHz and
+rippled with the package and far-end echoes. Even 66 poles left an S11 error
+of 0.03, and with S22 at zero the 42-pole and 50-pole models were non-passive
+between 37 GHz and 125 GHz.
+
+The pads are now plain capacitors in the subcircuit, outside the fit. The
+fitted two-port is the channel with the controller pad taken out exactly and
+the DRAM pad's transmission divided out, and the DRAM pad's first echo is
+subtracted from its S11 because the real pad behind the delay line makes
+that echo. The composition is exact, and the fitted data again has a largest
+singular value of 0.9916, at DC. 44 poles give 6.0e-3 in S11 and 1.1e-3 in
+S21. The fitted two-port passes the Hamiltonian test, and the whole
+subcircuit's singular values stay below 1 from DC to 400 GHz.
+
+State scaling in the SPICE subcircuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+scikit-rf's own SPICE writer gives each state a 1 F capacitor and a
+resistor of one over the pole's real part. For poles near 1e11 rad/s the
+resistors are about 1e-11 ohm and the state voltages about 1e-12 V, far below
+ngspice's voltage tolerance. ``channel/build.py`` writes the same state
+equations with 1 pF capacitors and state voltages scaled by the pole's
+magnitude, so every state sits near the port waves and every conductance
+lies between about 1 mS and 1 S.
+
+Fit time
+~~~~~~~~
+
+On the shared machine one fit of the full 2001-point grid took 30 s to
+160 s. The fit now keeps every point below 1 GHz, where the skin branch
+bends, and every fourth point above, and stops after 30 iterations. The
+whole build takes about 10 s to 35 s, depending on load, which keeps the
+regeneration check in ``tests/test_channel.py`` under a minute.
+
+RTL stages and cosimulation
+---------------------------
+
+No ``=`` in a d_cosim string parameter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A plusarg such as ``"+tx_trits=tx_trits.txt"`` in ``sim_args`` stops
+ngspice with ``Undefined parameter [tx_trits.txt]``. The netlist parser
+treats the ``=`` as a parameter assignment even inside quotes, and neither
+single quotes nor a backslash help. ``lane_slice`` reads its plusargs with
+``+`` as separator (``+tx_trits+PATH``), which passes unchanged to
+``$value$plusargs``.
+
+An Icarus ``$fatal`` does not stop ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the Verilog calls ``$fatal`` (a missing trit file, for example), Icarus
+prints ``FATAL`` and stops, but ngspice runs to the end and exits with 0. The
+d_cosim outputs then hold their last value. A script that runs the lane must
+search the ngspice output for ``FATAL`` and fail on it, as
+``tests/test_cosim.py`` does.
+
+Vectors wider than 32 bits hang ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Icarus shim keeps each port's value in a 32-bit word. In a trial with a
+40-bit output vector ngspice hung in its first time step, while the same
+deck with a 32-bit vector ran. Keep every d_cosim port at 32 bits or less.
+``lane_slice`` has an 18-bit input and a 17-bit output, so a wrapper for
+more than one pin needs more ports or a second instance.
+
+Outputs are low at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+d_cosim outputs are at logic 0 during the DC operating point and take the
+Verilog values only after the first step plus the d_cosim delay. With 15 ps
+dac_bridge edges, ``tx_d`` and ``term_en_n`` are at 0 V at time zero and
+reach the supply about 17 ps later, so the driver pull-downs and the
+termination are both on for that time. This is not fixed in the wrapper.
+Start the lane deck's write clock late enough for the pad to settle from
+it before the first tx_ck1g4 edge.
+
+Reset at time zero
+~~~~~~~~~~~~~~~~~~
+
+A variable initialised in its declaration gives no event, so an
+asynchronous reset written as ``logic rst_n = 1'b0`` is never seen and the
+flops stay unknown until the first clock edge. ``lane_slice`` starts
+``rst_n`` high, drops it after a ``#0`` so that every flop already waits
+on it, and raises it again 1 ps later, before the first clock edge.
+
+Clock bridges
+~~~~~~~~~~~~~
+
+An adc_bridge with ``in_low`` below ``in_high`` passes each clock edge
+through an unknown state, and the Verilog ``posedge`` fires twice. All
+bridges in the cosimulation deck have ``in_low`` equal to ``in_high`` at
+half the supply, and ``rise_delay`` and ``fall_delay`` set to 1 ps, because
+XSPICE bridges default to 1 ns.
+
+Lane
+----
+
+Operating point of the whole lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first lane runs failed their operating point: gmin and source stepping both gave up on the
+undivided clock dividers, the dynamic demultiplexer and the set-reset latches, which have no single
+DC solution. The lane and its delay-line characterisation now start their transient from zero with
+the supplies up (``uic``), and every block settles within the first nanosecond.
+
+References far from their codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first lane run with the references starting from zero, the six references were still 60 to
+140 mV below their taps when the read burst arrived, and 70 of 126 read trits were wrong. Each reference
+charges its 1 pF decoupling through a weak NMOS tap switch, with a time constant of tens of ns. The
+lane now starts each reference at its tap voltage with ``.ic``, as a reference that has been set long
+before a burst would be. Note that a code change on a running lane takes as long to settle.
+
+First written trits lost
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The RTL stage sent its first word on the first rising edge of ck1g4, while the transistor clock
+generator and tx_ser2 were still settling from the zero start, and the first 12 written trits never
+reached the pad. ``tb/lane_slice.sv`` now holds the first word for ``start_edge`` edges (3 in the
+lane), as the sequencer will hold a write until the clocks run.
+
+Stand-in channel and time steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A lossless-line stand-in channel used before the fitted channel existed made the lane take steps
+of 0.2 ps, about 60 CPU s for each simulated ns, because each T element set a breakpoint at every
+slope change of its input. The fitted channel has ``rel=10`` on its delay line, and the lane then
+keeps to its 1 ps step at about 20 CPU s for each simulated ns.
+
+Write references at the far pad
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With no write equalisation, the received levels at the far pad close in by the channel's main cursor
+(about 0.7 of the step), and a bench sampler at the nominal mid-levels (0.625 and 0.875 of vdd)
+decided 1 to 9 of 56 trits wrongly in the tx_mux4 bench. The bench DRAM's sampler now places its
+references midway between the received class means, as a DRAM's trained reference would
+(``measure.write_receiver``).
