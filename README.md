@@ -14,7 +14,25 @@ A pseudo-open-drain driver with 40 ohm and 120 ohm pull-down segments writes the
 
 ## Results
 
-RESULTS_TABLE
+Each figure is a schematic simulation (ngspice on the transistor netlists with estimated wire loads) from `signoff run signoff/saddle_trit.toml` on this tree. The lane figures come from one transient a corner of 252 trits (126 written, 126 read, 396 data bits), which proves no low error rate. No figure comes from the model yet. [doc/datasheet.rst](doc/datasheet.rst) has the per-corner table and the block figures.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| Lane trit errors, write then read | 0 | 0 of 252 at tt, ss and ff | every | met |
+| Read inner eye height, DFE active | at least 60 mV | 83.6 mV (70.3 at tt, 61.8 at ff) | ss | met |
+| Read inner eye width | at least 0.30 UI | 0.595 UI | ss | met |
+| Read energy, termination and clocks included | at most 0.7 pJ/bit (stretch 0.5) | 0.217 pJ/bit | tt | met |
+| Write energy, far-end termination excluded | at most 0.7 pJ/bit (stretch 0.5) | 0.018 pJ/bit | tt | met |
+| Driver level ratio | at least 0.85 | 0.871 (worst, ff) | every | met |
+| Read delay step | at most 3 ps | 1.81 ps (worst, ff) | every | met |
+| Read delay range | at least 100 ps | 138 ps (worst, ff) | every | met |
+| Read eye, wire loads doubled | 60 mV, 0.30 UI (reported) | 83.4 mV, 0.594 UI | ss | met |
+| Untrimmed slicer offset | at most 12 mV at 3 sigma | not built | every | pending |
+| Error propagation a, decoded BER estimate | 0.15, 1e-12 | not built (model) | ss | pending |
+| Model and IBIS-AMI eye agreement | within 20 % | not built | every, tt | pending |
+| Logic bench, reset test, flow slack | see `signoff/pending` | not built | | pending |
+
+The lane holds 979 transistors. One lane transient took 666 to 769 CPU s and its clock characterisation about 205 CPU s at each corner, with four lanes running side by side on 8 cores. The whole `signoff run` took CI_SIGNOFF_TIME and the whole of `.ci/run` took CI_TOTAL_TIME on 8 cores.
 
 ## Running it
 
