@@ -123,8 +123,7 @@ def ladder_voltage(code, vdd, group):
 
 def delay_code(delays, target):
     """The code whose delay lands closest to target modulo one UI (both clock phases sample)."""
-    best = min(range(len(delays)), key=lambda code: abs(((delays[code] - target) / UI + 0.5) % 1 - 0.5))
-    return best
+    return min(range(len(delays)), key=lambda code: abs(((delays[code] - target) / UI + 0.5) % 1 - 0.5))
 
 
 def tie_lines(name, level_high, resistor=1000):
@@ -357,7 +356,7 @@ def run_lane(corner, folder):
     text, lane_seconds = spice.run(deck, folder, "lane.log", minutes=38)
     log(f"lane transient: {lane_seconds:.0f} CPU s")
 
-    figures = judge_lane(corner, folder, write, read, codes, t_peak)
+    figures = judge_lane(corner, folder, write, read, t_peak)
     figures.update({
         "lane_transistors": devices["transistors"],
         "lane_devices": sum(devices.values()),
@@ -371,7 +370,7 @@ def run_lane(corner, folder):
         print(f"{name} = {value}")
 
 
-def judge_lane(corner, folder, write, read, codes, t_peak):
+def judge_lane(corner, folder, write, read, t_peak):
     vdd = corner["vdd"]
     time, waves = measure.read_wrdata(folder / "lane_wave.txt", VECTORS)
     figures = {}

@@ -32,7 +32,7 @@ Each figure is a schematic simulation (ngspice on the transistor netlists with e
 | Model and IBIS-AMI eye agreement | within 20 % | not built | every, tt | pending |
 | Logic bench, reset test, flow slack | see `signoff/pending` | not built | | pending |
 
-The lane holds 979 transistors. One lane transient took 666 to 769 CPU s and its clock characterisation about 205 CPU s at each corner, with four lanes running side by side on 8 cores. The whole `signoff run` took CI_SIGNOFF_TIME and the whole of `.ci/run` took CI_TOTAL_TIME on 8 cores.
+The lane holds 979 transistors. One lane transient took 627 to 769 CPU s and its clock characterisation 200 to 363 CPU s at each corner, with four lanes and the block benches running side by side on 8 cores. In the CI run of this landing on a fresh clone, the spec check of `signoff run` took 1048 s and the whole of `.ci/run` took 1093 s on 8 cores, ending SIGNOFF OPEN.
 
 ## Running it
 
@@ -42,7 +42,7 @@ You need the machine's EDA tools on PATH (ngspice 45, Icarus Verilog 13 and `sig
 /usr/bin/python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 ```
 
-Run the lane at the typical corner (126 trits written, then 126 read, every data-path block as transistors):
+Run the lane at the typical corner (126 trits written, then 126 read, every data-path block as transistors), through `signoff sim`, which leaves the run's deck, log and waveforms under `build/signoff/saddle_trit.sim.lane/`:
 
 ```
 make lane
