@@ -364,8 +364,9 @@ the supplies up (``uic``), and every block settles within the first nanosecond.
 References far from their codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the first lane run with the references starting from zero, the six references were still 60 to
-140 mV below their taps when the read burst arrived, and 70 of 126 read trits were wrong. Each reference
+In the first lane run at the typical corner, with the references starting from zero, the six
+references were still 60 to 140 mV below their taps when the read burst arrived, and 70 of 126 read
+trits were wrong. Each reference
 charges its 1 pF decoupling through a weak NMOS tap switch, with a time constant of tens of ns. The
 lane now starts each reference at its tap voltage with ``.ic``, as a reference that has been set long
 before a burst would be. Note that a code change on a running lane takes as long to settle.
@@ -382,15 +383,16 @@ Stand-in channel and time steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A lossless-line stand-in channel used before the fitted channel existed made the lane take steps
-of 0.2 ps, about 60 CPU s for each simulated ns, because each T element set a breakpoint at every
-slope change of its input. The fitted channel has ``rel=10`` on its delay line, and the lane then
-keeps to its 1 ps step at about 20 CPU s for each simulated ns.
+of 0.2 ps, because each T element set a breakpoint at every slope change of its input. In 2 ns
+trial runs of the lane deck at the typical corner this cost 61 CPU s for each simulated ns. The
+fitted channel has ``rel=10`` on its delay line, and the same trial then kept to the 1 ps step at
+20 CPU s for each simulated ns.
 
 Write references at the far pad
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With no write equalisation, the received levels at the far pad close in by the channel's main cursor
 (about 0.7 of the step), and a bench sampler at the nominal mid-levels (0.625 and 0.875 of vdd)
-decided 1 to 9 of 56 trits wrongly in the tx_mux4 bench. The bench DRAM's sampler now places its
+decided 1 to 9 of 56 trits wrongly in bench mux4 at the three corners. The bench DRAM's sampler now places its
 references midway between the received class means, as a DRAM's trained reference would
 (``measure.write_receiver``).
