@@ -299,7 +299,7 @@ Vdram dram_src 0 {dram}
 * RTL stages
 {cosim}
 * uic: the operating point of the dividers and set-reset latches does not converge
-.tran 0.5p {tstop:.4e} 0 1p uic
+.tran 0.5p {tstop:.6e} 0 1p uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -311,6 +311,10 @@ echo "run_done"
 
 VECTORS = ["v(pad)", "v(dram)", "v(ck)", "v(ckb)"] + [f"v(vref{index})" for index in range(6)] + \
           ["i(vtx)", "i(vtxck)", "i(vrx)", "i(vrxck)", "i(vterm)"]
+
+
+def lane_stop():
+    return T_READ + (len(PREAMBLE) + READ_TRITS) * UI + TAIL
 
 
 def run_lane(corner, folder):
@@ -338,7 +342,7 @@ def run_lane(corner, folder):
         f"sampling {t_peak * 1e12:.1f} ps after the DRAM edge")
 
     # write the set-up and run the lane
-    t_stop = T_READ + (len(PREAMBLE) + READ_TRITS) * UI + TAIL
+    t_stop = lane_stop()
     setup = LANE_SETUP.format(
         corner=corner["corner"], header=corner["header"], netlist=corner["netlist"],
         channel=ROOT / "channel" / "channel.sp",
@@ -372,7 +376,7 @@ def run_lane(corner, folder):
 
 def judge_lane(corner, folder, write, read, t_peak):
     vdd = corner["vdd"]
-    time, waves = measure.read_wrdata(folder / "lane_wave.txt", VECTORS)
+    time, waves = measure.read_wrdata(folder / "lane_wave.txt", VECTORS, t_end=lane_stop() - 1e-12)
     figures = {}
 
     # write: the bench DRAM's sampler at the far pad
