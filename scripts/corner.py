@@ -407,17 +407,17 @@ def judge_lane(corner, folder, write, read, t_peak):
         raise spice.SimulationError(f"read clock instants do not fall one a UI: trit indices {indices[:12]}...")
     window = (time >= T_READ) & (time <= T_READ + len(sequence) * UI)
     refs = [float(np.mean(waves[f"v(vref{index})"][window])) for index in range(6)]
-    eye = measure.read_eye(time, waves["v(pad)"], [instant for _, instant, _ in samples],
-                           [sequence[index] for index in indices], refs, [phase for _, _, phase in samples])
+    instants = [instant for _, instant, _ in samples]
+    trits = [sequence[index] for index in indices]
+    phases = [phase for _, _, phase in samples]
+    eye = measure.read_eye(time, waves["v(pad)"], instants, trits, refs, phases)
     log("read eye by threshold:\n" + measure.format_eye_table(eye))
 
     # keep what the eye plots need
     summary = {"corner": corner["corner"], "ui": UI,
                "write_first_instant": write_check.first_instant, "write_trits": len(write),
                "write_references": list(write_check.thresholds),
-               "read_instants": [instant for _, instant, _ in samples],
-               "read_trits": [sequence[index] for index in indices],
-               "read_phases": [phase for _, _, phase in samples], "read_references": refs}
+               "read_instants": instants, "read_trits": trits, "read_phases": phases, "read_references": refs}
     (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
     figures["read_eye_mv"] = eye.height_mv
     figures["read_eye_ui"] = eye.width_ui
@@ -425,12 +425,14 @@ def judge_lane(corner, folder, write, read, t_peak):
     # energy over each burst at the pad
     write_start = write_check.first_instant - UI / 2 - t_peak
     read_start = T_READ + len(PREAMBLE) * UI + t_peak
-    write_energy = sum(measure.energy_pj_per_bit(time, vdd * np.ones_like(time), waves[name],
-                                                 write_start, write_start + WRITE_TRITS * UI)
-                       for name in ("i(vtx)", "i(vtxck)"))
-    read_energy = sum(measure.energy_pj_per_bit(time, vdd * np.ones_like(time), waves[name],
-                                                read_start, read_start + READ_TRITS * UI)
-                      for name in ("i(vrx)", "i(vrxck)", "i(vterm)"))
+    supply = np.full_like(time, vdd)
+
+    def path_energy(sources, start, trits):
+        return sum(measure.energy_pj_per_bit(time, supply, waves[name], start, start + trits * UI)
+                   for name in sources)
+
+    write_energy = path_energy(("i(vtx)", "i(vtxck)"), write_start, WRITE_TRITS)
+    read_energy = path_energy(("i(vrx)", "i(vrxck)", "i(vterm)"), read_start, READ_TRITS)
 
     figures.update({
         "trit_errors": write_errors + read_errors,
