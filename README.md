@@ -32,7 +32,7 @@ Each figure is a schematic simulation (ngspice on the transistor netlists with e
 | Model and IBIS-AMI eye agreement | within 20 % | not built | every, tt | pending |
 | Logic bench, reset test, flow slack | see `signoff/pending` | not built | | pending |
 
-The lane holds 979 transistors. One lane transient took 627 to 769 CPU s and its clock characterisation 200 to 363 CPU s at each corner, with four lanes and the block benches running side by side on 8 cores. In the CI run of this landing on a fresh clone, the spec check of `signoff run` took 971 s and the whole of `.ci/run` took 1011 s on 8 cores, ending SIGNOFF OPEN.
+The lane holds 979 transistors. One lane transient took 627 to 769 CPU s and its clock characterisation 200 to 363 CPU s at each corner, with four lanes and the block benches running side by side on 8 cores. In the CI run of this landing on a fresh clone, the spec check of `signoff run` took 986 s and the whole of `.ci/run` took 1015 s on 8 cores, ending SIGNOFF OPEN.
 
 ## Running it
 
