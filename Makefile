@@ -1,6 +1,7 @@
 # saddle-trit build and test targets
 
-PYTHON   ?= .venv/bin/python
+VENV     ?= .venv
+PYTHON   ?= $(VENV)/bin/python
 IVERILOG ?= iverilog
 BUILD    ?= build
 CORNER   ?= tt_0p70v_25c
@@ -9,18 +10,40 @@ CORNER   ?= tt_0p70v_25c
 
 all: vvp
 
+# Python environment, made once from requirements.txt
+
+VENV_READY = $(VENV)/.installed
+
+$(VENV_READY): requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
+
 # All tests
 
-test: vvp
+test: vvp $(VENV_READY)
 	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests
 
 # Lane and benches through signoff
 
-lane:
+lane: $(VENV_READY)
 	signoff sim signoff/saddle_trit.toml lane --corner $(CORNER)
 
-bench:
+bench: $(VENV_READY)
 	signoff sim signoff/saddle_trit.toml $(BENCH) --corner $(CORNER)
+
+# Model parameter sets of the three corners, from the blocks bench
+
+MODEL_CORNERS = tt_0p70v_25c ss_0p665v_105c ff_0p735v_0c
+
+.PHONY: model-cases
+
+model-cases: $(VENV_READY)
+	@mkdir -p tests/cases/model
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/saddle_trit.toml blocks --corner $$corner -j 1 --out $(BUILD)/model-cases/$$corner || exit 1; \
+	  cp $(BUILD)/model-cases/$$corner/spec/blocks/$$corner/model_parameters.json tests/cases/model/$$corner.json || exit 1; \
+	done
 
 # Channel model, regenerated
 
@@ -30,7 +53,7 @@ channel:
 
 # RTL lane and cosimulation
 
-LANE_SLICE_SOURCES = tb/lane_slice.sv rtl/ser32to8.sv rtl/des8to32.sv
+LANE_SLICE_SOURCES = tb/lane_slice.sv rtl/ser32to8.sv rtl/des8to32.sv rtl/direction.sv
 
 vvp: $(BUILD)/lane_slice.vvp
 
@@ -53,3 +76,9 @@ LANE_RUNS = build/signoff/saddle_trit/spec/lane
 figures:
 	$(PYTHON) scripts/plot_lane.py $(LANE_RUNS)/tt_0p70v_25c
 	$(PYTHON) scripts/plot_lane.py $(LANE_RUNS)/ss_0p665v_105c --eyes read
+
+# Block benches at the crossed corners, one run at a time (not run by CI)
+
+.PHONY: crossed
+crossed:
+	$(PYTHON) scripts/crossed.py

@@ -46,21 +46,21 @@ Xladder
 + sel5_16 sel5_17 sel5_18 sel5_19 sel5_20 sel5_21 sel5_22 sel5_23 sel5_24 sel5_25 sel5_26 sel5_27 sel5_28 sel5_29 sel5_30 sel5_31
 + vref0 vref1 vref2 vref3 vref4 vref5 vdd_rx 0 rx_ladder
 
-* slicers, ck phase
-Xsa0 pad vref0 ck sa0p sa0n vdd_rx 0 rx_slicer
-Xsa1 pad vref1 ck sa1p sa1n vdd_rx 0 rx_slicer
-Xsa2 pad vref2 ck sa2p sa2n vdd_rx 0 rx_slicer
-Xsa3 pad vref3 ck sa3p sa3n vdd_rx 0 rx_slicer
-Xsa4 pad vref4 ck sa4p sa4n vdd_rx 0 rx_slicer
-Xsa5 pad vref5 ck sa5p sa5n vdd_rx 0 rx_slicer
+* slicers, ck phase, each with the threshold mismatch of its seed (lane_setup.sp)
+Xsa0 pad vref0 ck sa0p sa0n vdd_rx 0 rx_slicer dvt_in={dvt_in_0} dvt_ref={dvt_ref_0}
+Xsa1 pad vref1 ck sa1p sa1n vdd_rx 0 rx_slicer dvt_in={dvt_in_1} dvt_ref={dvt_ref_1}
+Xsa2 pad vref2 ck sa2p sa2n vdd_rx 0 rx_slicer dvt_in={dvt_in_2} dvt_ref={dvt_ref_2}
+Xsa3 pad vref3 ck sa3p sa3n vdd_rx 0 rx_slicer dvt_in={dvt_in_3} dvt_ref={dvt_ref_3}
+Xsa4 pad vref4 ck sa4p sa4n vdd_rx 0 rx_slicer dvt_in={dvt_in_4} dvt_ref={dvt_ref_4}
+Xsa5 pad vref5 ck sa5p sa5n vdd_rx 0 rx_slicer dvt_in={dvt_in_5} dvt_ref={dvt_ref_5}
 
 * slicers, ckb phase
-Xsb0 pad vref0 ckb sb0p sb0n vdd_rx 0 rx_slicer
-Xsb1 pad vref1 ckb sb1p sb1n vdd_rx 0 rx_slicer
-Xsb2 pad vref2 ckb sb2p sb2n vdd_rx 0 rx_slicer
-Xsb3 pad vref3 ckb sb3p sb3n vdd_rx 0 rx_slicer
-Xsb4 pad vref4 ckb sb4p sb4n vdd_rx 0 rx_slicer
-Xsb5 pad vref5 ckb sb5p sb5n vdd_rx 0 rx_slicer
+Xsb0 pad vref0 ckb sb0p sb0n vdd_rx 0 rx_slicer dvt_in={dvt_in_6} dvt_ref={dvt_ref_6}
+Xsb1 pad vref1 ckb sb1p sb1n vdd_rx 0 rx_slicer dvt_in={dvt_in_7} dvt_ref={dvt_ref_7}
+Xsb2 pad vref2 ckb sb2p sb2n vdd_rx 0 rx_slicer dvt_in={dvt_in_8} dvt_ref={dvt_ref_8}
+Xsb3 pad vref3 ckb sb3p sb3n vdd_rx 0 rx_slicer dvt_in={dvt_in_9} dvt_ref={dvt_ref_9}
+Xsb4 pad vref4 ckb sb4p sb4n vdd_rx 0 rx_slicer dvt_in={dvt_in_10} dvt_ref={dvt_ref_10}
+Xsb5 pad vref5 ckb sb5p sb5n vdd_rx 0 rx_slicer dvt_in={dvt_in_11} dvt_ref={dvt_ref_11}
 
 * selecting latches, each steered by the other phase
 Xselecta sa0p sa0n sa1p sa1n sa2p sa2n sa3p sa3n sa4p sa4n sa5p sa5n b1 b0 ck a1 a0 vdd_rx 0 rx_select

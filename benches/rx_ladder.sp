@@ -12,13 +12,15 @@ Rhi vdd hi 1k
 Rlo lo 0 1k
 
 * set codes vref0 0, vref1 31, vref2 31, vref3 22, vref4 16, vref5 0
-Xladder hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vref0 vref1
-+ vref2 vref3 vref4 vref5 vlad 0 rx_ladder
+* Lower selectors are one-hot, upper selectors one-cold.
+Xladder
++ hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi
++ hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo hi hi hi hi hi hi hi hi hi
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
++ vref0 vref1 vref2 vref3 vref4 vref5 vlad 0 rx_ladder
 
 * drive complementary clocks through 50 ohm, 20 ps edges, both low at the start
 Vck ckraw 0 pulse(0 {vdd} 290p 20p 20p {period/2-20p} {period})

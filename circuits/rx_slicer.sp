@@ -1,14 +1,15 @@
 * StrongARM slicer with buffered outputs
-.subckt rx_slicer in ref ck outp outn vdd vss
+.subckt rx_slicer in ref ck outp outn vdd vss dvt_in=0 dvt_ref=0
 
 * switch the tail with ck
 * 16 fins: resolves 10 mV in 21 ps at ss for about 12 uW
 N1 tail ck vss vss nmos_lvt nfin=16
 
 * compare on the input pair
+* dvt_in and dvt_ref take the threshold mismatch of the mismatch bench, 0 elsewhere
 * 24 fins each: 8.7 mV offset at 3 sigma. slvt keeps a 0.29 V reference in strong inversion
-N2 dp in tail vss nmos_slvt nfin=24
-N3 dn ref tail vss nmos_slvt nfin=24
+N2 dp in tail vss nmos_slvt nfin=24 delvtrand={dvt_in}
+N3 dn ref tail vss nmos_slvt nfin=24 delvtrand={dvt_ref}
 
 * regenerate
 * 6 fins: regeneration gain against the drain and output load

@@ -144,10 +144,37 @@ Leakage at the top of the ladder
 With NMOS tap switches, upper code 31 (the ``vdd`` tap) read 4.8 mV low at
 typical and 10.7 mV low at the fast corner. Above about 0.55 V the on switch
 is in weak inversion and the leakage of the 31 off switches pulls the
-reference down. This is not fixed, because active-high pins would need an
-inverter per tap for PMOS switches and the selectors have no device budget
-for them. Codes up to tap 54 stay within 0.8 mV, which covers the trained
-thresholds.
+reference down. The upper selectors now use PMOS switches on active-low
+pins, as the next note describes.
+
+Tap switches in weak inversion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the lane at typical the upper references sat at 0.57 to 0.61 V, where the
+2-fin slvt NMOS tap switches were in weak inversion. A new upper code took
+microseconds to settle, which level search and tap adaptation cannot wait
+for. The upper selectors now use rvt PMOS switches on active-low (one-cold)
+pins, with 0.47 V or more of gate drive at every corner. slvt and lvt PMOS
+were tried first. At 105 C their off leakage from the taps near ``vdd``
+moved the references by up to 3.4 and 0.8 mV (bench ladder_taps,
+ss_0p665v_105c, switches of about 6 kohm), against 0.12 mV with rvt.
+
+The lower selectors keep slvt NMOS on active-high pins. At tap 35 (0.733 of
+``vdd``) an NMOS has only 0.18 V of gate drive, about 30 mV above its
+threshold, so it conducts 58 kohm a fin at ss_0p665v_105c. Every switch is
+now sized to about 2.5 kohm at its own tap at that corner, from 5 fins at tap
+4 to 24 fins at tap 35.
+
+Two further traps showed up. When all six selectors step together, the
+discharge of six 1 pF references flows through the string itself, whose
+1.5 to 1.9 kohm Thevenin resistance then sets most of the time constant, so
+the down step settles slowest (78 ns at ss_0p665v_105c, 53 ns at typical,
+bench ladder_settle, 2026-12-20). Second, at the default ``reltol`` an operating point
+through a weak switch stopped up to 0.5 mV short of its tap, so the tap
+testbench sets ``reltol=1e-5``. A transient with clocked slicers failed with
+``Timestep too small`` at any maximum step above 3 ps, and at 3 ps it still
+failed 1.4 ns after the code step, so bench ladder_settle holds the slicer
+clocks low and the clocked kickback stays with bench ladder.
 
 Testbench traps
 ~~~~~~~~~~~~~~~
@@ -350,6 +377,48 @@ bridges in the cosimulation deck have ``in_low`` equal to ``in_high`` at
 half the supply, and ``rise_delay`` and ``fall_delay`` set to 1 ps, because
 XSPICE bridges default to 1 ns.
 
+PRBS checker depth
+~~~~~~~~~~~~~~~~~~
+
+A Yosys longest-path run (``synth`` then ``ltp -noff`` on generic gates, 20
+December 2026) of ``prbs_check`` at 55 bits, as ``rx_datapath`` uses it,
+gave 82 levels from ``order`` to ``bit_errors``. The first version shifted
+either its own prediction or the received bit into one register, chosen by
+``locked`` on every bit, so the 55 predictions formed a chain through the
+multiplexers that no XOR balancing could flatten. The checker now runs its
+own LFSR and the prediction from the received bits side by side, picks one
+result after both, and counts mismatches with ``$countones``. The same run
+gives 52 levels, most of them in the 16-bit saturating count.
+
+Read-path clear left open in the PHY
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A Yosys ``check -assert`` of ``phy`` with one pin (20 December 2026) found
+the ``clear`` input of ``des8to32`` without a driver. The first ``phy`` reset
+``des8to32`` through its asynchronous reset, gated by the FIFO's ``wclear``,
+and was not updated when ``des8to32`` gained a synchronous ``clear``. Icarus
+reads the open input as false, so no simulation showed it. ``wclear`` now
+drives ``clear`` and ``rst_n`` is the PHY's own reset, and the same check
+passes.
+
+Delay table shorter than a UI and a window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the measured parameters of ff_0p735v_0c, the logic bench (case
+``training_ff``, 20 December 2026) timed out: the pins at phases 47.6 and
+58.8 ps found no complete passing window, and every pin restarted until the
+budget was spent. The fast table spans 138 ps, and the NRZ window at the
+middle threshold is about 0.85 UI wide, so for those phases the table held a
+window cut by code 0, a gap of 14 codes and a window cut by code 143. The
+rule of the first complete window assumes a table of at least one UI plus a
+window. ``delay_centre`` now takes the centre of the longer partial window
+when the table ends inside the first window after the gap. Both partial
+windows are the same eye a UI apart, so the longer one lacks at most
+(window + UI - table) / 2 of its codes, and the eight phases at ff then
+landed within 0.05 UI of the eye centre. A first fallback that placed the
+centre half a gap beyond the window edge assumed an eye of half a UI and
+missed by 0.27 UI.
+
 Lane
 ----
 
@@ -396,3 +465,63 @@ With no write equalisation, the received levels at the far pad close in by the c
 decided 1 to 9 of 56 trits wrongly in bench mux4 at the three corners. The bench DRAM's sampler now places its
 references midway between the received class means, as a DRAM's trained reference would
 (``measure.write_receiver``).
+
+Lane cost and the time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane transient cost 1447 to 1577 CPU s a corner at a 1 ps maximum step on the slower machine
+class, near the lane bench's limit. The lane at the slow and fast corners was run again on the
+landed tree (lane bench, ``signoff sim``, 2026-12-20) with a 2 ps maximum step and compared with
+the 1 ps figures of the landed CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1 ps
+     - ss, 2 ps
+     - ff, 1 ps
+     - ff, 2 ps
+   * - Read eye height (mV)
+     - 83.6
+     - 83.41
+     - 61.8
+     - 61.55
+   * - Read eye width (UI)
+     - 0.595
+     - 0.5951
+     - 0.553
+     - 0.5517
+   * - Far-pad write margin (mV)
+     - 7.9
+     - 7.8
+     - 22.3
+     - 22.0
+   * - Read energy (pJ/bit)
+     - 0.176
+     - 0.1764
+     - 0.268
+     - 0.2675
+   * - Trit errors
+     - 0 of 252
+     - 0 of 252
+     - 0 of 252
+     - 0 of 252
+
+Every figure agrees within 2 % (the worst is the write margin, 1.3 %), as the typical corner did in
+an earlier trial (0.3 %). The 2 ps runs kept 19,853 time points at ss against about 32,600 at 1 ps.
+The lane now runs at a 2 ps maximum step. The delay line is characterised at a 1 ps step, and only
+its binary coarse stages and fine codes are run, because the stages add.
+
+Read burst placed off the enable edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first lane run with trained codes (lane bench at tt_0p70v_25c, 2026-12-20) placed the read
+burst from the turnaround that an Icarus run with ideal clocks gave (read window at tx_ck1g4
+edge 25, nominally 17.88 ns). The termination came on 4.51 ns before the burst, not the one core
+cycle (2.86 ns) of the read latency, although no trit was wrong. While tx_clkgen starts from
+zero, ck1g4_tx crosses mid-swing at 0.9, 27 and 243 ps before it settles into its 1.4 GHz
+rhythm at 967 ps, and the RTL counts those edges too. The lane bench now runs the write clock
+path alone for the first 3 ns (about 12 CPU s), takes the crossing that the RTL counts as its
+read-window edge, and starts the burst on the bench clock edge that launches it, so the burst
+keeps the clock-to-data phase of training and follows the enable by whole core cycles.

@@ -21,13 +21,13 @@ First review
      - high
      - One divide-by-4 on ck serves both phases, and the ckb phase is retimed into it. des8to32 crosses into the core through a small Gray-pointer FIFO, constrained in the flow.
      - Bench demux starts the divider from each of its four states (``demux_order_errors``). A logic bench case sweeping the delay code across the crossing.
-     - rx_demux built with one divider; bench demux gives 0 at tt, ss and ff (row demux_order). FIFO and logic case not built, listed in signoff/pending.
+     - Built. rx_demux has one divider, and bench demux gives 0 at tt, ss and ff (row demux_order). rx_fifo with des8to32 passes data at six read-clock phases by four word phases and restarts after a pointer reset (tests/test_logic_datapath.py). Logic bench case crossing: 76 delay changes through coarse 7 to 8 on phy, one pointer reset each, no word counted before it. The FIFO's flow constraints are listed in signoff/pending (fifo).
    * - 2
      - Delay centring ran first on reset codes with no h1. No code passed a PRBS check, so training timed out on a channel that can train.
      - high
      - Blind level search first, then delay centring and tap estimation on NRZ PRBS with a self-synchronising checker, PAM3 alignment last, with retries and a time-out flag.
      - Logic bench cases from reset codes on the slow and fast models, and the lossy channel.
-     - Not built. The training logic is listed in signoff/pending.
+     - Built. Level search, delay centring and tap estimation train 8 of 8 pins from reset codes on the tt, ss and ff parameter sets, and the channel with 20 dB of extra loss ends in the time-out flag after four retries (logic bench, rows logic_failures and logic_timeout).
    * - 3
      - tx_ser2 changed all four trits on each ck1g4 edge, which always lands inside some tx_mux4 window, so about one written trit in six was wrong.
      - high
@@ -39,7 +39,7 @@ First review
      - high
      - For agreement, the model and the AMI model replay the lane's own burst at its sampling instants and trained thresholds, and take the same eye.
      - Model test with a synthetic pulse and burst, and the rows model_eye_agreement and ami_eye_agreement.
-     - Not built. The model and the AMI model are listed in signoff/pending.
+     - Model part built. tests/test_model.py::test_replay_known_eye gives 70.000 mV and 0.500 UI for a triangle pulse and a burst with every three-trit pattern. The lane bench replays its own read burst in the model at every corner (row model_eye_agreement). The AMI model is listed in signoff/pending.
    * - 5
      - Independent segment scales allowed a level ratio of 0.839 against the 0.85 limit.
      - high
@@ -57,7 +57,7 @@ First review
      - medium
      - Up/down filters step a code only at a count of 32, and the lane eye is measured about the trained thresholds.
      - Logic bench over 20 seeds reports the worst threshold error. The lane's ``read_eye_mv`` is taken about the ladder references.
-     - Lane part built: the lane's eye is taken about the ladder references. The logic bench over 20 seeds is not built.
+     - Built. The logic bench trains 20 seeds at ss and prints the worst threshold error, 9.6 mV in its last run (model, a figure with no bar). The lane's eye is taken about the trained references.
    * - 8
      - Six 64:1 transmission-gate trees and a 41 ns run made each lane run 25 to 33 minutes.
      - medium
@@ -69,7 +69,7 @@ First review
      - medium
      - 24-fin input pairs, 64 fixed seeds, equal loads on outp and outn.
      - Bench mismatch at every corner and with doubled wires.
-     - 24-fin pairs and equal output loads built. The mismatch bench is not built, listed in signoff/pending.
+     - Built. Bench mismatch (64 fixed seeds, references at 0.45 and 0.95 of vdd) gives 8.95 to 8.99 mV at 3 sigma at tt, ss and ff and 8.89 mV at ss with wire loads doubled (row slicer_offset).
 
 Second reading
 --------------
@@ -95,16 +95,68 @@ Second reading
      - high
      - ser32to8 resets to trit 2 and sends trit 2 whenever no word is loaded. The lane's RTL stage drives rx_term's enable once the write has drained.
      - Lane run at every corner, whose read half runs with the driver released by the RTL.
-     - Fixed in the lane's RTL stage, which resets and idles at trit 2 and switches the termination on after the write drains. The sequencer's direction state is not built, listed in signoff/pending.
+     - Built. The sequencer's direction module sends trit 2 in reset, idle, training and read and enables rx_term two core cycles after the last write word. The lane's RTL stage instantiates it, and the logic bench checks its cycles (case turnaround).
    * - R3
      - Delay codes change on a running clock. A binary coarse code passing 0111 to 1000 can select a far tap for a moment and cut a clock pulse, which can upset the divide-by-4 and the FIFO pointers.
      - medium
      - The read clock is stopped around each code change, and des8to32 and both FIFO pointers are reset before data are checked.
-     - A simulation of one coarse code change through rx_delay and rx_demux.
-     - Not built. Listed in signoff/pending (code_change).
+     - A simulation of one coarse code change through rx_delay and rx_demux, and a logic bench case across the change.
+     - Built. The logic ignores data for 16 core cycles after a delay-code change and then resets des8to32 and both FIFO pointers (logic bench case crossing). Bench codechange steps the coarse code from 7 to 8 on a running clock through rx_clkbuf, rx_delay and the loaded rx_demux at every corner (rows codechange_ck_pulse, codechange_ckb_pulse, codechange_recovery).
    * - R4
      - The 1.4 GHz boundary between rx_demux and the routed logic had no timing contract, so a hold violation at the capturing flops could mix words.
      - medium
      - rx_demux launches q on the falling edge of ck1g4, so des8to32 captures on the rising edge with half a period each side. The flow takes its input delays from rx_demux simulations.
      - Bench demux prints ``demux_setup_ps`` and ``demux_hold_ps``.
      - rx_demux part built: q settled 250 ps before and held 268 ps after ck1g4 at the worst corner (rows demux_setup, demux_hold). Flow constraints not built.
+
+Second round
+------------
+
+The plan for the logic, the model, the doubled wire loads, the flow and IBIS-AMI was read again against the landed lane and its measured costs. Findings 10 to 15 are the result, and the fixes are in the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 10
+     - The upper references sit at 0.57 to 0.61 V at typical, where 2-fin NMOS tap switches are in weak inversion. A new upper code settled in microseconds, and tap 63 read 4.8 mV low at typical and 10.7 mV at ff.
+     - high
+     - Every tap switch is strong at its own tap: PMOS on active-low select pins for the upper group. The logic waits for the ladder after a tap-code change.
+     - Bench ladder_settle and bench ladder_taps at every corner.
+     - Fixed. rvt PMOS upper switches and tapered slvt NMOS lower switches, about 2.5 kohm at their own taps at ss. Settling 52.9, 78.1 and 33.7 ns at tt, ss and ff (row ladder_settle_ns), worst tap error 0.004, 0.207 and 0.006 mV (row ladder_tap_error_mv). The slicers are not clocked during the settling steps, because the clocked run stopped on a time step that was too small. Kickback is measured by bench ladder.
+   * - 11
+     - The sequencer acts on 350 MHz edges, while the lane's read burst started at a fixed time, so the termination enable could land on the last written trits or after most of the preamble. The eye and the replay included the unterminated preamble.
+     - high
+     - A fixed read latency in core cycles. The lane places the burst from the enable edge in whole core cycles and takes the eye and the replay over the 126 read trits.
+     - Logic bench case turnaround. The lane's turnaround comes from the direction module in its RTL stage.
+     - Built. The lane starts the burst on the bench clock edge that launches the RTL's read-window edge, one core cycle after the enable, and prints ``termination_lead_ns`` (row read_turnaround). The eye and the replay are taken over the read trits only.
+   * - 12
+     - With both phases sampling a line of 1.55 to 2.26 UI, two or three windows pass, and the centre of all passing codes falls between them.
+     - high
+     - The centre of the first complete window in delay order, bridging single-code dips, searching one UI past the first failing code.
+     - Logic bench cases phases_ss and phases_ff at eight clock-to-data phases. The blocks and lane benches print the trained instant against the model's eye centre.
+     - Built. Every trained instant lands within 0.05 UI of the model's eye centre at ss and ff. Where the table ends inside the first window after the gap, the longer partial window's centre is taken (design notes).
+   * - 13
+     - The lane transient took 1447 to 1577 CPU s and its characterisation 632 to 660 s on the slower machine class, and the blocks steps repeated in every lane bench would pass the bench's minutes.
+     - high
+     - Measure the step first, characterise only what training needs, set each bench's minutes from its loaded wall time, record the CI time.
+     - The lane bench prints ``lane_cpu_s``, ``blocks_cpu_s`` and ``lane_max_step_ps``. The README records the clean-clone CI time.
+     - Built. The lane runs at a 2 ps step, which agreed with 1 ps within 2 % at ss and ff (design notes). The read clock is characterised from 13 runs and 2 additivity checks at a 1 ps step, 129 to 156 CPU s a corner.
+   * - 14
+     - The IBIS-AMI agreement passed by construction, because GetWave on the transistor pad waveform returns the lane's own eye whatever the .ibs holds.
+     - high
+     - The AMI eye is built as a board team would build it, from the bench DRAM source, channel.s2p and the .ibs receiver by convolution.
+     - Row ami_eye_agreement at tt, and a test in which the .ibs with C_comp doubled moves the figure.
+     - Not built. Listed in signoff/pending (ibis_ami).
+   * - 15
+     - No run joined the RTL's code pins to the transistors, so a wrong decode of the active-low upper selectors would pass every row.
+     - medium
+     - The lane takes its 204 code-pin levels from a short Icarus run of the pin slice loaded with the trained codes through its registers.
+     - Logic bench case code_pins, every code of every selector against the ladder netlist.
+     - Built. 0 wrong decodes of 192 switches. The lane ties exactly the pins that tb/code_pins.py reads from the RTL.

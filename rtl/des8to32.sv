@@ -1,8 +1,11 @@
 // 8:32 trit deserializer
 
+`timescale 1ps / 1ps
+
 module des8to32 (
     input  logic        ck1g4,
     input  logic        rst_n,
+    input  logic        clear,
     input  logic [15:0] d,
     output logic [63:0] word,
     output logic        word_valid
@@ -17,6 +20,10 @@ module des8to32 (
             held       <= '1;
             count      <= '0;
             word       <= '1;
+            word_valid <= 1'b0;
+        end else if (clear) begin
+            held       <= '1;
+            count      <= '0;
             word_valid <= 1'b0;
         end else begin
             count      <= count + 2'd1;

@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import resource
 import shutil
 import subprocess
 import sys
@@ -13,11 +14,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tb"))
 
 import measure  # noqa: E402
 import spice  # noqa: E402
 from model import code11b7t, prbs  # noqa: E402
-from channel import model as channel_model  # noqa: E402
 
 UI = 1 / 11.2e9
 CLOCK_PERIOD = 2 * UI
@@ -41,11 +42,12 @@ CODES = 32
 CELLS = ["tx_clkgen", "tx_ser2", "tx_mux4", "tx_driver", "rx_term", "rx_ladder", "rx_slicer",
          "rx_select", "rx_demux", "rx_clkbuf", "rx_delay"]
 
-# lane timeline, seconds
-T_READ = 16e-9
+# lane timeline, seconds; the read burst is placed from the RTL's turnaround
+TX_CLOCK_START = 20e-12
+CORE_EDGE_PERIODS = 4
 RX_CLOCK_LEAD = 1.5e-9
 TAIL = 2.0e-9
-TX_CLOCK_STOP = T_READ + 0.5e-9
+TRAINING_SEED = 7
 
 
 def log(message):
@@ -103,52 +105,35 @@ def read_levels(vdd, rscale):
     return [x * vdd / 2 + (vdd - x * vdd / 2) * DRAM_OHMS / (DRAM_OHMS + r_term) for x in range(3)]
 
 
-def thresholds(levels, h0, h1):
-    """Six DFE thresholds, index 2p+j: mid +- h0/2 + h1 (p - 1), in volts, cursors in units of the step."""
-    step = levels[1] - levels[0]
-    mid = levels[1]
-    return [mid + step * (h0 * (j - 0.5) + h1 * (p - 1)) for p in range(3) for j in range(2)]
+def tap_of(reference, code):
+    """Ladder tap that a selector code picks: lower references from tap 4, upper from tap 32."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} of reference {reference} is outside 0..{CODES - 1}")
+    return code + CODE_ORIGIN[reference % 2]
 
 
-def ladder_code(voltage, vdd, group):
-    """Nearest code of a selector group (0 lower, 1 upper), clipped to the group's reach."""
-    tap = round((voltage / vdd - LADDER_BOTTOM) * LADDER_STEPS / LADDER_SPAN)
-    return int(min(max(tap - CODE_ORIGIN[group], 0), CODES - 1))
-
-
-def ladder_voltage(code, vdd, group):
-    tap = code + CODE_ORIGIN[group]
-    return vdd * (LADDER_BOTTOM + LADDER_SPAN * tap / LADDER_STEPS)
-
-
-def delay_code(delays, target):
-    """The code whose delay lands closest to target modulo one UI (both clock phases sample)."""
-    return min(range(len(delays)), key=lambda code: abs(((delays[code] - target) / UI + 0.5) % 1 - 0.5))
-
-
-def tie_lines(name, level_high, resistor=1000):
-    """A code pin tied high or low through its own resistor."""
-    node = "tie_hi" if level_high else "tie_lo"
-    return f"Rtie_{name} {node} {name} {resistor}\n"
-
-
-def code_ties(ladder_codes, coarse, fine):
+def pin_ties(pins):
+    """Code pins tied through 1 kohm to the levels that the RTL drives."""
+    expected = {f"sel{reference}_{tap}" for reference in range(6) for tap in range(CODES)}
+    expected |= {f"c{bit}" for bit in range(4)} | {f"f{bit}" for bit in range(8)}
+    if set(pins) != expected:
+        missing, extra = sorted(expected - set(pins)), sorted(set(pins) - expected)
+        raise spice.SimulationError(f"code pins do not match the lane's: missing {missing[:4]}, extra {extra[:4]}")
     lines = ["Vtie_hi tie_hi 0 {vdd}\n", "Vtie_lo tie_lo 0 0\n"]
-    for index, code in enumerate(ladder_codes):
-        for tap in range(CODES):
-            lines.append(tie_lines(f"sel{index}_{tap}", tap == code))
-    for bit in range(4):
-        lines.append(tie_lines(f"c{bit}", (coarse >> bit) & 1))
-    for bit in range(8):
-        lines.append(tie_lines(f"f{bit}", bit < fine))
+    for name in sorted(pins):
+        if pins[name] not in (0, 1):
+            raise spice.SimulationError(f"code pin {name} is {pins[name]!r}, not 0 or 1")
+        node = "tie_hi" if pins[name] else "tie_lo"
+        lines.append(f"Rtie_{name} {node} {name} 1000\n")
     return "".join(lines)
 
 
 # RTL stages
 
-RTL_SOURCES = ["tb/lane_slice.sv", "rtl/ser32to8.sv", "rtl/des8to32.sv"]
+RTL_SOURCES = ["tb/lane_slice.sv", "rtl/ser32to8.sv", "rtl/des8to32.sv", "rtl/direction.sv"]
 RTL_CLOCK_TO_Q = 25e-12
-TERM_DELAY_EDGES = 2
+DRAIN_CYCLES = 2
+READ_LATENCY = 1
 START_EDGE = 3
 
 
@@ -159,6 +144,54 @@ def build_rtl(folder):
         raise spice.SimulationError("iverilog is not on PATH")
     subprocess.run([iverilog, "-g2012", "-o", str(folder / "lane_slice.vvp")]
                    + [str(ROOT / source) for source in RTL_SOURCES], check=True)
+
+
+def rtl_plusargs():
+    return f'"+drain_cycles+{DRAIN_CYCLES}" "+read_latency+{READ_LATENCY}" "+start_edge+{START_EDGE}"'
+
+
+def turnaround(folder):
+    """tx_ck1g4 edges at which the direction logic enables the termination and opens the read
+    window, from an Icarus run of the lane's RTL with ideal clocks."""
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        raise spice.SimulationError("iverilog or vvp is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(ROOT / "tb" / "lane_turnaround.sv")] + [str(ROOT / source) for source in RTL_SOURCES]
+    subprocess.run([iverilog, "-g2012", "-o", str(folder / "turnaround.vvp")] + sources, check=True)
+    words = rtl_plusargs().replace('"', "").split()
+    done = subprocess.run([vvp, "-n", "turnaround.vvp", "+tx_trits+write_trits.txt", "+rx_log+turnaround_rx.txt"]
+                          + words, cwd=folder, capture_output=True, text=True, timeout=120)
+    text = done.stdout + done.stderr
+    found = {}
+    for key, pattern in (("term", "termination on at tx_ck1g4 edge "), ("open", "read open at tx_ck1g4 edge ")):
+        lines = [line for line in text.splitlines() if pattern in line]
+        if len(lines) != 1:
+            raise spice.SimulationError(f"turnaround run printed {len(lines)} lines with {pattern!r}:\n{text[-2000:]}")
+        found[key] = int(lines[0].split(pattern)[1].split()[0])
+    if done.returncode != 0 or "FATAL" in text:
+        raise spice.SimulationError(f"turnaround run failed (exit {done.returncode}):\n{text[-2000:]}")
+    return found
+
+
+def timeline(folder):
+    """Times of the lane run. The read burst starts at the bench core edge of the read window,
+    a whole number of core cycles from the enable edge, so its phase to the read clock is fixed."""
+    (folder / "write_trits.txt").write_text("".join(str(trit) for trit in burst_trits()[0]) + "\n")
+    edges = turnaround(folder)
+    times = {"term_edge": edges["term"], "open_edge": edges["open"]}
+    times.update(place_burst(TX_CLOCK_START + CORE_EDGE_PERIODS * edges["open"] * CLOCK_PERIOD))
+    return times
+
+
+def place_burst(t_burst):
+    """Read clock, stop time and clock-to-data phase for a burst that starts on the bench grid."""
+    rx_clock_start = round((t_burst - RX_CLOCK_LEAD) / CLOCK_PERIOD) * CLOCK_PERIOD
+    t_stop = t_burst + (len(PREAMBLE) + READ_TRITS) * UI + TAIL
+    # The read clock's source crosses mid-swing half an edge after each period starts.
+    phase = (rx_clock_start + CLOCK_EDGE / 2 - t_burst) % CLOCK_PERIOD
+    return {"t_burst": t_burst, "rx_clock_start": rx_clock_start, "t_stop": t_stop,
+            "phase_ps": phase * 1e12, "tx_clock_stop": t_stop}
 
 
 def cosim_lines(folder):
@@ -174,7 +207,7 @@ Aread [{q}] [{d_q}] threshold
 .model threshold adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
 Alane [d_ck1g4_tx d_ck1g4_rx {d_q}] [d_term_en_n {d_d}] lane
 .model lane d_cosim(simulation="ivlng" delay={RTL_CLOCK_TO_Q:.3e}
-+ sim_args=["lane_slice.vvp" "+tx_trits+write_trits.txt" "+rx_log+read_trits.txt" "+term_delay+{TERM_DELAY_EDGES}" "+start_edge+{START_EDGE}"])
++ sim_args=["lane_slice.vvp" "+tx_trits+write_trits.txt" "+rx_log+read_trits.txt" {rtl_plusargs()}])
 Awrite [d_term_en_n {d_d}] [term_en_rtl {d}] level
 .model level dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=15p t_fall=15p)
 Rrtl_term term_en_rtl term_en_n 1000
@@ -198,85 +231,148 @@ def read_log(path):
     return trits
 
 
-# Characterisation
+# Blocks and training
 
-DELAY_DECK = """* read clock characterisation
+def cpu_seconds():
+    """CPU time of this process and of every finished child, simulators included."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def trained_references(params, tap_codes):
+    """Reference voltages of the trained codes, read from the measured ladder taps."""
+    return [params.tap_volts[tap_of(reference, code)] for reference, code in enumerate(tap_codes)]
+
+
+def wrap_ui(seconds):
+    """A time difference folded into -UI/2..UI/2."""
+    return (seconds / UI + 0.5) % 1 * UI - UI / 2
+
+
+def run_blocks(corner, folder):
+    """Characterise every block at the corner, train the real logic on the model at the lane's
+    clock-to-data phase, and estimate the errors at the trained codes."""
+    import characterise
+    import training
+    from model import stateye
+    from model.frontend import FrontEnd
+
+    started = cpu_seconds()
+    times = timeline(folder)
+    log(f"turnaround: termination on at tx_ck1g4 edge {times['term_edge']}, read window at edge "
+        f"{times['open_edge']}; burst at {times['t_burst'] * 1e9:.3f} ns, clock-to-data phase "
+        f"{times['phase_ps']:.2f} ps")
+
+    params = characterise.characterise(corner, folder)
+    params.to_json(folder / "model_parameters.json")
+    log(f"model parameters written to {folder / 'model_parameters.json'}")
+
+    trained = training.train(params, times["phase_ps"], TRAINING_SEED, folder / "training", trace=True)
+    (folder / "training_trace.json").write_text(json.dumps(trained.get("trace", []), indent=0))
+    log(f"training: timeout {trained['timeout']}, cause {trained['cause']!r}, {trained['core_cycles']} core "
+        f"cycles, delay code {trained['delay_code']} (coarse {trained['coarse']}, fine {trained['fine']}), "
+        f"tap codes {trained['tap_codes']}")
+    figures = {"training_timeout": int(trained["timeout"]), "training_core_cycles": trained["core_cycles"]}
+    if trained["timeout"]:
+        log(f"training on the model timed out ({trained['cause']}); the estimates below are at the codes "
+            "that the logic was left with")
+
+    refs = trained_references(params, trained["tap_codes"])
+    sample_ps = times["phase_ps"] + params.delay_ps[trained["delay_code"]] + params.aperture_ps
+    estimate = stateye.estimate(params, refs, sample_ps)
+    centre_ps = FrontEnd(params, times["phase_ps"], TRAINING_SEED).eye_centre_ps()
+    instant_error = wrap_ui((sample_ps - centre_ps) * 1e-12) / UI
+    log(f"trained instant {sample_ps % (UI * 1e12):.1f} ps after the DRAM edge, model eye centre "
+        f"{centre_ps:.1f} ps: {instant_error:+.3f} UI; references {[round(value, 4) for value in refs]} V")
+
+    figures.update({
+        "blocks_cpu_s": round(cpu_seconds() - started),
+        "error_propagation": estimate["error_propagation"],
+        "ber_estimate": estimate["ber_estimate"],
+        "ser_estimate": estimate["ser"],
+        "stat_eye_mv": round(estimate["eye_height_mv"], 2),
+        "stat_eye_ui": round(estimate["eye_width_ui"], 4),
+        "h1_over_h0": round(estimate["h1_over_h0"], 4),
+        "trained_instant_error_ui": round(instant_error, 4),
+        "delay_code": trained["delay_code"],
+        "coarse_code": trained["coarse"],
+        "fine_code": trained["fine"],
+    })
+    for index, code in enumerate(trained["tap_codes"]):
+        figures[f"tap_code_{index}"] = code
+    return params, trained, times, figures
+
+
+# Lane
+
+START_DECK = """* tx clock start-up at {corner}
 .include "{header}"
 .include "{netlist}"
-Vrxck vdd_rxck 0 {{vdd}}
-Vrx vdd_rx 0 {{vdd}}
-Vsrc ck_rx_src 0 {clock}
-Rsrc ck_rx_src ck_rx_in 50
-Xclkbuf ck_rx_in ck_rx vdd_rxck 0 rx_clkbuf
-Xdelay ck_rx c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 ck ckb vdd_rxck 0 rx_delay
-{loads}
+Vtxclk ck_tx_src 0 {tx_clock}
+Vtx vdd_tx 0 {{vdd}}
+Vtxck vdd_txck 0 {{vdd}}
+Vidle idle 0 {{vdd}}
+Rtxclk ck_tx_src ck_tx 50
+Xclkgen ck_tx ck2g8_0 ck2g8_90 ck2g8_180 ck2g8_270 ck1g4_tx vdd_txck 0 tx_clkgen
+Xser2 {idle_pins} ck1g4_tx ck2g8_0 ck2g8_180 w0 w1 w2 w3 w4 w5 w6 w7 vdd_tx 0 tx_ser2
+Xmux4 w0 w1 w2 w3 w4 w5 w6 w7 ck2g8_0 ck2g8_90 ck2g8_180 ck2g8_270 en40 en120 vdd_tx 0 tx_mux4
+Xdriver en40 en120 pad vdd_tx 0 tx_driver
+Rfar pad vdd_tx 40
 {ties}
-Vc0 c0s 0 0
-Vc1 c1s 0 0
-Vc2 c2s 0 0
-Vc3 c3s 0 0
-{fine_sources}
-* Start from zero with the supplies up (uic): the operating point of the
-* undivided dividers and set-reset latches does not converge.
-.tran 0.5p {tstop} uic
+.tran 0.5p {tstop:.4e} 0 2p uic
 .control
 set wr_singlescale
 set wr_vecnames
-let index = 0
-{runs}
+run
+wrdata start_wave.txt v(ck1g4_tx)
 echo "run_done"
 .endc
 .end
 """
+START_WINDOW = 3e-9
 
 
-def delay_characterisation(corner, folder):
-    """Clock insertion delay, bench clock to ck at the slicers, at 16 coarse and 9 fine codes."""
+def tx_clock_edges(corner, folder):
+    """Rising mid-swing crossings of ck1g4_tx in the first START_WINDOW of the lane, as the
+    RTL counts them, from the write clock path alone with the lane's clock source and loads."""
     vdd = corner["vdd"]
-    clock_start = 50e-12
-    cycles = 3
-    clock = pwl(clock_points(vdd, clock_start, clock_start + cycles * CLOCK_PERIOD + 1e-12))
-    loads = []
-    for phase, node in (("a", "ck"), ("b", "ckb")):
-        for index in range(6):
-            loads.append(f"Xs{phase}{index} vin vr {node} o{phase}{index}p o{phase}{index}n vdd_rx 0 rx_slicer")
-        loads.append(f"Xsel{phase} " + " ".join(f"o{phase}{index}{side}" for index in range(6) for side in "pn")
-                     + f" p1{phase} p0{phase} {node} t1{phase} t0{phase} vdd_rx 0 rx_select")
-    loads.append("Xdemux t1a t0a t1b t0b ck ckb " + " ".join(f"q{bit}" for bit in range(16)) + " ck1g4 vdd_rx 0 rx_demux")
-    loads.append("Vin vin 0 {0.6*vdd}\nVr vr 0 {0.62*vdd}\nVp1a p1a 0 0\nVp0a p0a 0 0\nVp1b p1b 0 0\nVp0b p0b 0 0")
-    ties = "".join(f"Rtie_c{bit} c{bit}s c{bit} 1000\n" for bit in range(4))
-    ties += "".join(f"Rtie_f{bit} f{bit}s f{bit} 1000\n" for bit in range(8))
-    fine_sources = "".join(f"Vf{bit} f{bit}s 0 0\n" for bit in range(8))
-    codes = [(coarse, 0) for coarse in range(16)] + [(0, fine) for fine in range(1, 9)]
-    runs = []
-    for number, (coarse, fine) in enumerate(codes):
-        lines = [f"alter Vc{bit} dc = {vdd if (coarse >> bit) & 1 else 0}" for bit in range(4)]
-        lines += [f"alter Vf{bit} dc = {vdd if bit < fine else 0}" for bit in range(8)]
-        lines += ["run", f"wrdata delay_{number}.txt v(ck_rx_src) v(ck) v(ckb)", "destroy all"]
-        runs.append("\n".join(lines))
-    deck = folder / "delay_char.sp"
-    deck.write_text(DELAY_DECK.format(header=corner["header"], netlist=corner["netlist"], clock=clock,
-                                      loads="\n".join(loads), ties=ties, fine_sources=fine_sources,
-                                      tstop=f"{clock_start + cycles * CLOCK_PERIOD:.4e}",
-                                      runs="\n".join(runs)))
-    text, seconds = spice.run(deck, folder, "delay_char.log", minutes=15)
-    log(f"delay characterisation: {len(codes)} codes in {seconds:.0f} CPU s")
+    idle = " ".join(f"d{bit}" for bit in range(16))
+    ties = "".join(f"Rtie_d{bit} idle d{bit} 1000\n" for bit in range(16))
+    deck = folder / "start.sp"
+    deck.write_text(START_DECK.format(corner=corner["corner"], header=corner["header"], netlist=corner["netlist"],
+                                      tx_clock=pwl(clock_points(vdd, TX_CLOCK_START, START_WINDOW)),
+                                      idle_pins=idle, ties=ties, tstop=START_WINDOW))
+    text, seconds = spice.run(deck, folder, "start.log", minutes=10)
+    time, waves = measure.read_wrdata(folder / "start_wave.txt", ["v(ck1g4_tx)"])
+    edges = measure.crossings(time, waves["v(ck1g4_tx)"], vdd / 2, rising=True)
+    log(f"tx clock start-up: ck1g4 rises at {[round(edge * 1e12, 1) for edge in edges]} ps ({seconds:.0f} CPU s)")
+    if len(edges) < 2 or not np.allclose(np.diff(edges[-2:]), CORE_EDGE_PERIODS * CLOCK_PERIOD, atol=5e-12):
+        raise spice.SimulationError(f"ck1g4_tx does not run at 1.4 GHz by {START_WINDOW * 1e9:.1f} ns: {edges}")
+    return edges
 
-    delays = []
-    for number in range(len(codes)):
-        time, waves = measure.read_wrdata(folder / f"delay_{number}.txt", ["v(ck_rx_src)", "v(ck)", "v(ckb)"])
-        source = measure.crossings(time, waves["v(ck_rx_src)"], vdd / 2, rising=True)
-        clock_out = measure.crossings(time, waves["v(ck)"], vdd / 2, rising=True)
-        # Take the last source edge with a ck edge after it, once the line has filled.
-        edge = source[-2]
-        after = clock_out[clock_out > edge]
-        if len(after) == 0:
-            raise spice.SimulationError(f"no ck edge after the bench clock edge at code {codes[number]}")
-        delays.append(after[0] - edge)
-    coarse = np.array(delays[:16])
-    fine = np.array([0.0] + [delay - delays[0] for delay in delays[16:]])
-    table = (coarse[:, None] + fine[None, :]).ravel()
-    return table, seconds
+
+def burst_start(edges, open_edge):
+    """The bench tx clock edge that launches ck1g4 edge open_edge (counted from 1), where the read
+    window opens: the read burst starts there, on the bench clock grid."""
+    if open_edge <= len(edges):
+        instant = edges[open_edge - 1]
+    else:
+        instant = edges[-1] + (open_edge - len(edges)) * CORE_EDGE_PERIODS * CLOCK_PERIOD
+    return TX_CLOCK_START + np.floor((instant - TX_CLOCK_START) / CLOCK_PERIOD) * CLOCK_PERIOD
+
+
+def slicer_mismatch(corner):
+    """Threshold shifts of the lane's 12 slicers, drawn from the seeds that the model's offsets
+    were measured with, so that the transistors and the model carry the same slicers."""
+    import characterise
+    import slicer
+    fins = slicer.input_pair_fins(Path(corner["netlist"]).read_text())
+    sigma = slicer.SIGMA_ONE_FIN / np.sqrt(fins)
+    lines = []
+    for index, seed in enumerate(characterise.SLICER_SEEDS):
+        dvt_in, dvt_ref = slicer.draw(seed, sigma)
+        lines.append(f".param dvt_in_{index}={dvt_in:.6e} dvt_ref_{index}={dvt_ref:.6e}")
+    return "\n".join(lines) + "\n"
 
 
 LANE_SETUP = """* lane set-up at {corner}
@@ -291,15 +387,17 @@ Vrxclk ck_rx_src 0 {rx_clock}
 * bench DRAM
 Vdram dram_src 0 {dram}
 
-* code ties
+* code pins as the RTL drives them
 {ties}
-* The references start settled: through the ladder's weak tap switches they would take
-* tens of ns to charge their decoupling from the zero start.
+* slicer input-pair mismatch, the seeds of the blocks characterisation
+{mismatch}
+* Start the references at their taps: the decoupling would take longer than the
+* run to charge from zero.
 {reference_start}
 * RTL stages
 {cosim}
 * uic: the operating point of the dividers and set-reset latches does not converge
-.tran 0.5p {tstop:.6e} 0 1p uic
+.tran 0.5p {tstop:.6e} 0 2p uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -309,90 +407,97 @@ echo "run_done"
 .endc
 """
 
-VECTORS = ["v(pad)", "v(dram)", "v(ck)", "v(ckb)"] + [f"v(vref{index})" for index in range(6)] + \
+VECTORS = ["v(pad)", "v(dram)", "v(ck)", "v(ckb)", "v(term_en_n)"] + [f"v(vref{index})" for index in range(6)] + \
           ["i(vtx)", "i(vtxck)", "i(vrx)", "i(vrxck)", "i(vterm)"]
 
 
-def lane_stop():
-    return T_READ + (len(PREAMBLE) + READ_TRITS) * UI + TAIL
-
-
 def run_lane(corner, folder):
-    vdd, rscale = corner["vdd"], corner["rscale"]
+    import code_pins
 
-    # build the RTL stages
+    vdd = corner["vdd"]
+    params, trained, times, figures = run_blocks(corner, folder)
+    if trained["timeout"]:
+        for name, value in figures.items():
+            print(f"{name} = {value}")
+        raise spice.SimulationError(f"training on the model timed out ({trained['cause']}), so the lane has no codes")
+
+    # place the read burst where the RTL opens its read window in this run's clocks
+    edges = tx_clock_edges(corner, folder)
+    placed = place_burst(burst_start(edges, times["open_edge"]))
+    if abs(placed["phase_ps"] - times["phase_ps"]) > 1e-3:
+        raise spice.SimulationError(f"the burst left the bench grid: phase {placed['phase_ps']:.3f} ps, "
+                                    f"trained at {times['phase_ps']:.3f} ps")
+    times.update(placed)
+    log(f"read burst at {times['t_burst'] * 1e9:.3f} ns, on the bench edge that launches ck1g4 edge "
+        f"{times['open_edge']}")
+
+    # build the RTL stages and the code pins that the RTL drives
     build_rtl(folder)
     write, read = burst_trits()
-    (folder / "write_trits.txt").write_text("".join(str(trit) for trit in write) + "\n")
-
-    # pick the codes from the channel and the clock path
-    cursors = channel_model.cursors(r_source=DRAM_OHMS, r_load=TERM_OHMS * rscale, source="b")
-    h0, h1, t_peak = cursors["h0"], cursors["h1"], cursors["t_peak"]
-    levels = read_levels(vdd, rscale)
-    wanted = thresholds(levels, h0, h1)
-    codes = [ladder_code(voltage, vdd, index % 2) for index, voltage in enumerate(wanted)]
-    log(f"levels {[round(level, 4) for level in levels]} V, h0 {h0:.3f}, h1/h0 {h1 / h0:.3f}, "
-        f"thresholds {[round(float(voltage), 4) for voltage in wanted]} V, ladder codes {codes}")
-    delays, char_seconds = delay_characterisation(corner, folder)
-    rx_clock_start = round((T_READ - RX_CLOCK_LEAD) / CLOCK_PERIOD) * CLOCK_PERIOD
-    target = T_READ + t_peak - (rx_clock_start + CLOCK_EDGE / 2)
-    code = delay_code(delays, target)
-    coarse, fine = divmod(code, 9)
-    log(f"delay code {code} (coarse {coarse}, fine {fine}), {delays[code] * 1e12:.1f} ps; "
-        f"sampling {t_peak * 1e12:.1f} ps after the DRAM edge")
+    pins = code_pins.code_pins(trained["tap_codes"], trained["coarse"], trained["fine"], folder / "pins")
+    refs = trained_references(params, trained["tap_codes"])
 
     # write the set-up and run the lane
-    t_stop = lane_stop()
+    t_stop = times["t_stop"]
     setup = LANE_SETUP.format(
         corner=corner["corner"], header=corner["header"], netlist=corner["netlist"],
         channel=ROOT / "channel" / "channel.sp",
-        tx_clock=pwl(clock_points(vdd, 20e-12, TX_CLOCK_STOP)),
-        rx_clock=pwl(clock_points(vdd, rx_clock_start, t_stop)),
-        dram=pwl(dram_points(vdd, PREAMBLE + read, T_READ)),
-        ties=code_ties(codes, coarse, fine), cosim=cosim_lines(folder), tstop=t_stop,
-        reference_start=".ic " + " ".join(f"v(vref{index})={ladder_voltage(code, vdd, index % 2):.5f}"
-                                          for index, code in enumerate(codes)),
+        tx_clock=pwl(clock_points(vdd, TX_CLOCK_START, times["tx_clock_stop"])),
+        rx_clock=pwl(clock_points(vdd, times["rx_clock_start"], t_stop)),
+        dram=pwl(dram_points(vdd, PREAMBLE + read, times["t_burst"])),
+        ties=pin_ties(pins), mismatch=slicer_mismatch(corner), cosim=cosim_lines(folder), tstop=t_stop,
+        reference_start=".ic " + " ".join(f"v(vref{index})={value:.5f}" for index, value in enumerate(refs)),
         vectors=" ".join(VECTORS))
     (folder / "lane_setup.sp").write_text(setup)
     deck = ROOT / "benches" / "lane.sp"
     devices = spice.count_devices(Path(corner["netlist"]).read_text(), deck.read_text(), set(CELLS))
     log(f"lane devices: {devices}")
-    text, lane_seconds = spice.run(deck, folder, "lane.log", minutes=38)
+    text, lane_seconds = spice.run(deck, folder, "lane.log", minutes=50)
     log(f"lane transient: {lane_seconds:.0f} CPU s")
 
-    figures = judge_lane(corner, folder, write, read, t_peak)
+    figures.update(judge_lane(corner, folder, write, read, times, params))
     figures.update({
         "lane_transistors": devices["transistors"],
         "lane_devices": sum(devices.values()),
         "lane_cpu_s": round(lane_seconds),
-        "characterisation_cpu_s": round(char_seconds),
-        "delay_code": code,
+        "lane_max_step_ps": 2,
     })
-    for index, value in enumerate(codes):
-        figures[f"tap_code_{index}"] = value
     for name, value in figures.items():
         print(f"{name} = {value}")
 
 
-def judge_lane(corner, folder, write, read, t_peak):
-    vdd = corner["vdd"]
-    time, waves = measure.read_wrdata(folder / "lane_wave.txt", VECTORS, t_end=lane_stop() - 1e-12)
+def judge_lane(corner, folder, write, read, times, params):
+    from model.frontend import FrontEnd
+    from model.pulse import pulse_response
+    from model.replay import replay_eye
+
+    vdd, t_burst = corner["vdd"], times["t_burst"]
+    time, waves = measure.read_wrdata(folder / "lane_wave.txt", VECTORS, t_end=times["t_stop"] - 1e-12)
     figures = {}
 
     # write: the bench DRAM's sampler at the far pad
-    write_check = measure.write_receiver(time, waves["v(dram)"], write, 0.2e-9, T_READ - 0.2e-9)
+    write_check = measure.write_receiver(time, waves["v(dram)"], write, 0.2e-9, t_burst - 0.2e-9)
     write_errors, write_compared = write_check.errors, write_check.compared
     log(f"write: {write_errors} errors in {write_compared} trits, references "
         f"{[round(level, 4) for level in write_check.thresholds]} V, far-pad margin {write_check.margin_mv:.1f} mV")
+
+    # turnaround: termination enable against the burst
+    enables = measure.crossings(time, waves["v(term_en_n)"], vdd / 2, rising=False)
+    if len(enables) != 1:
+        raise spice.SimulationError(f"term_en_n fell {len(enables)} times in the lane run")
+    lead = t_burst - enables[0]
+    log(f"termination on at {enables[0] * 1e9:.3f} ns, {lead * 1e9:.3f} ns before the read burst")
 
     # read: trits logged by the RTL after rx_demux
     received = read_log(folder / "read_trits.txt")
     read_errors, read_compared, read_offset = measure.align_and_compare(read, received, (0, len(received) - len(read)))
     log(f"read: {read_errors} errors in {read_compared} trits, latency offset {read_offset}")
 
-    # read eye at the slicer input about the ladder references
+    # read eye at the slicer input about the ladder references, over the read trits
     sequence = PREAMBLE + read
-    start = T_READ + t_peak
+    pulse = pulse_response(params)
+    t_peak = pulse.peak()[0]
+    start = t_burst + t_peak
     ck = measure.crossings(time, waves["v(ck)"], vdd / 2, rising=True)
     ckb = measure.crossings(time, waves["v(ckb)"], vdd / 2, rising=True)
     samples = []
@@ -403,28 +508,38 @@ def judge_lane(corner, folder, write, read, t_peak):
                 samples.append((index, instant, phase))
     samples.sort()
     indices = [index for index, _, _ in samples]
-    if indices != list(range(indices[0], indices[0] + len(indices))):
-        raise spice.SimulationError(f"read clock instants do not fall one a UI: trit indices {indices[:12]}...")
-    window = (time >= T_READ) & (time <= T_READ + len(sequence) * UI)
+    if indices != list(range(len(sequence))):
+        raise spice.SimulationError(f"read clock instants do not fall one a trit: trit indices {indices[:12]}...")
+    window = (time >= t_burst) & (time <= t_burst + len(sequence) * UI)
     refs = [float(np.mean(waves[f"v(vref{index})"][window])) for index in range(6)]
     instants = [instant for _, instant, _ in samples]
-    trits = [sequence[index] for index in indices]
     phases = [phase for _, _, phase in samples]
-    eye = measure.read_eye(time, waves["v(pad)"], instants, trits, refs, phases)
+    first = len(PREAMBLE) - 1
+    eye = measure.read_eye(time, waves["v(pad)"], instants[first:], sequence[first:], refs, phases[first:])
     log("read eye by threshold:\n" + measure.format_eye_table(eye))
+
+    # the same burst replayed in the model at the lane's instants and references
+    model_eye = replay_eye(params, sequence, instants, refs, phases, t_burst, pulse=pulse)
+    error_pct = 100 * abs(model_eye.height_mv - eye.height_mv) / eye.height_mv
+    centre_ps = FrontEnd(params, times["phase_ps"], TRAINING_SEED).eye_centre_ps()
+    lane_instant = float(np.mean([instant - (t_burst + index * UI) for index, instant, phase in samples
+                                  if phase == 0])) + params.aperture_ps * 1e-12
+    log(f"model replay eye {model_eye.height_mv:.2f} mV, {model_eye.width_ui:.3f} UI against the lane's "
+        f"{eye.height_mv:.2f} mV, {eye.width_ui:.3f} UI: {error_pct:.1f} %")
+    log(f"lane sampling instant {lane_instant * 1e12 % (UI * 1e12):.1f} ps after the DRAM edge, model eye "
+        f"centre {centre_ps:.1f} ps")
 
     # keep what the eye plots need
     summary = {"corner": corner["corner"], "ui": UI,
                "write_first_instant": write_check.first_instant, "write_trits": len(write),
                "write_references": list(write_check.thresholds),
-               "read_instants": instants, "read_trits": trits, "read_phases": phases, "read_references": refs}
+               "read_instants": instants[first:], "read_trits": sequence[first:],
+               "read_phases": phases[first:], "read_references": refs}
     (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
-    figures["read_eye_mv"] = eye.height_mv
-    figures["read_eye_ui"] = eye.width_ui
 
     # energy over each burst at the pad
     write_start = write_check.first_instant - UI / 2 - t_peak
-    read_start = T_READ + len(PREAMBLE) * UI + t_peak
+    read_start = t_burst + len(PREAMBLE) * UI + t_peak
     supply = np.full_like(time, vdd)
 
     def path_energy(sources, start, trits):
@@ -439,6 +554,13 @@ def judge_lane(corner, folder, write, read, t_peak):
         "trits_checked": write_compared + read_compared,
         "write_trit_errors": write_errors,
         "read_trit_errors": read_errors,
+        "read_eye_mv": eye.height_mv,
+        "read_eye_ui": eye.width_ui,
+        "model_eye_mv": round(model_eye.height_mv, 2),
+        "model_eye_ui": round(model_eye.width_ui, 4),
+        "model_eye_error_pct": round(error_pct, 2),
+        "lane_instant_error_ui": round(wrap_ui(lane_instant - centre_ps * 1e-12) / UI, 4),
+        "termination_lead_ns": round(lead * 1e9, 3),
         "write_pj_per_bit": round(write_energy, 4),
         "read_pj_per_bit": round(read_energy, 4),
         "write_far_margin_mv": round(write_check.margin_mv, 1),
@@ -446,15 +568,24 @@ def judge_lane(corner, folder, write, read, t_peak):
     return figures
 
 
+def print_blocks(corner, folder):
+    figures = run_blocks(corner, folder)[3]
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="characterise the blocks at a corner and run the lane")
-    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("bench", choices=["blocks", "lane"])
     arguments = parser.parse_args()
     corner = spice.corner_from_environment()
     folder = corner["dir"]
     log(f"corner {corner['corner']}: vdd {corner['vdd']} V, {corner['temp']} C, rscale {corner['rscale']}, "
         f"wire_scale {corner['wire_scale']}")
-    run_lane(corner, folder)
+    if arguments.bench == "blocks":
+        print_blocks(corner, folder)
+    else:
+        run_lane(corner, folder)
 
 
 if __name__ == "__main__":

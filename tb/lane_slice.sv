@@ -3,8 +3,9 @@
 `timescale 1ps / 1ps
 
 module lane_slice #(
-    parameter int MAX_TRITS  = 1024,
-    parameter int TERM_DELAY = 2
+    parameter int MAX_TRITS    = 1024,
+    parameter int DRAIN_CYCLES = 2,
+    parameter int READ_LATENCY = 1
 ) (
     input  logic [17:0] spice_in,
     output logic [16:0] spice_out
@@ -19,7 +20,8 @@ module lane_slice #(
     // Settings from plusargs
     string tx_path = "tx_trits.txt";
     string rx_path = "rx_log.txt";
-    int    term_delay = TERM_DELAY;
+    int    drain_cycles = DRAIN_CYCLES;
+    int    read_latency = READ_LATENCY;
     int    start_edge = 0;
     int    rx_log;
 
@@ -83,23 +85,25 @@ module lane_slice #(
     initial begin
         void'($value$plusargs("tx_trits+%s", tx_path));
         void'($value$plusargs("rx_log+%s", rx_path));
-        void'($value$plusargs("term_delay+%d", term_delay));
+        void'($value$plusargs("drain_cycles+%d", drain_cycles));
+        void'($value$plusargs("read_latency+%d", read_latency));
         void'($value$plusargs("start_edge+%d", start_edge));
         read_trits();
         rx_log = $fopen(rx_path, "w");
         if (rx_log == 0)
             $fatal(1, "lane_slice: cannot write read log %s", rx_path);
-        $display("lane_slice: %0d trits from %s, read log %s, term_delay %0d, start_edge %0d",
-                 trit_count, tx_path, rx_path, term_delay, start_edge);
+        $display("lane_slice: %0d trits from %s, read log %s, drain %0d, read latency %0d, start_edge %0d",
+                 trit_count, tx_path, rx_path, drain_cycles, read_latency, start_edge);
         #0 rst_n = 1'b0;
         #1 rst_n = 1'b1;
     end
 
     // Write side
     logic [1:0]  phase;
-    int          word_index, edges, last_edge;
+    int          word_index, edges;
     logic [63:0] word;
     logic        word_valid, started;
+    logic        core_ck, tx_idle, read_open;
 
     // Hold the first word for start_edge edges, while the transistor clocks settle
     assign started = edges >= start_edge;
@@ -129,20 +133,32 @@ module lane_slice #(
         .ck1g4 (tx_ck1g4),
         .rst_n (rst_n),
         .strobe(started && phase == 2'd0),
-        .valid (word_valid),
+        .valid (word_valid && !tx_idle),
         .word  (word),
         .q     (tx_d)
     );
 
-    // Release the driver once the last group and term_delay cycles are out
-    assign last_edge = start_edge + (trit_count + 7) / 8;
+    // Turn the pin round on the core clock, a quarter of tx_ck1g4
+    assign core_ck = phase[1];
 
-    always_ff @(posedge tx_ck1g4 or negedge rst_n) begin
-        if (!rst_n)
-            term_en_n <= 1'b1;
-        else if (edges + 1 >= last_edge + term_delay)
-            term_en_n <= 1'b0;
-    end
+    direction turnaround (
+        .clk         (core_ck),
+        .rst_n       (rst_n),
+        .write_valid (started && word_valid),
+        .drain_cycles(8'(drain_cycles)),
+        .read_latency(8'(read_latency)),
+        .tx_idle     (tx_idle),
+        .term_en_n   (term_en_n),
+        .read_open   (read_open)
+    );
+
+    // Report the turnaround in tx_ck1g4 edges, which place the read burst
+    always @(negedge term_en_n)
+        if (rst_n)
+            $display("lane_slice: termination on at tx_ck1g4 edge %0d", edges);
+
+    always @(posedge read_open)
+        $display("lane_slice: read open at tx_ck1g4 edge %0d", edges);
 
     // Read side
     logic [63:0] rx_word;
@@ -151,6 +167,7 @@ module lane_slice #(
     des8to32 deserializer (
         .ck1g4     (rx_ck1g4),
         .rst_n     (rst_n),
+        .clear     (1'b0),
         .d         (rx_q),
         .word      (rx_word),
         .word_valid(rx_word_valid)

@@ -24,38 +24,54 @@ def test_read_levels_follow_termination():
     assert corner.read_levels(1.0, 1.2)[0] == pytest.approx(40 / 88)
 
 
-def test_thresholds_by_class():
-    say("thresholds: mid +- h0/2 + h1 (p - 1), index 2p + j")
-    levels = [0.35, 0.525, 0.70]
-    refs = corner.thresholds(levels, h0=0.6, h1=0.2)
-    step = 0.175
-    assert refs[0] == pytest.approx(0.525 - 0.3 * step - 0.2 * step)
-    assert refs[1] == pytest.approx(0.525 + 0.3 * step - 0.2 * step)
-    assert refs[4] == pytest.approx(0.525 - 0.3 * step + 0.2 * step)
-    assert refs[5] == pytest.approx(0.525 + 0.3 * step + 0.2 * step)
-    assert refs[2] < refs[3] and refs[0] < refs[2] < refs[4]
+def test_tap_of_origins():
+    say("ladder: lower references take code c at tap c + 4, upper ones at tap c + 32")
+    assert [corner.tap_of(reference, 0) for reference in range(6)] == [4, 32] * 3
+    assert corner.tap_of(4, 31) == 35 and corner.tap_of(5, 31) == 63
+    for code in (-1, 32):
+        with pytest.raises(ValueError):
+            corner.tap_of(0, code)
 
 
-def test_ladder_codes_and_origins():
-    say("ladder: lower code 0 is tap 4, upper code 0 is tap 32; codes clip at 0 and 31")
-    vdd = 0.7
-    assert corner.ladder_voltage(0, vdd, 0) == pytest.approx(vdd * (0.40 + 0.60 * 4 / 63))
-    assert corner.ladder_voltage(0, vdd, 1) == pytest.approx(vdd * (0.40 + 0.60 * 32 / 63))
-    for group in (0, 1):
-        for code in (0, 7, 31):
-            assert corner.ladder_code(corner.ladder_voltage(code, vdd, group), vdd, group) == code
-    assert corner.ladder_code(0.1, vdd, 0) == 0
-    assert corner.ladder_code(0.9, vdd, 1) == 31
-    assert corner.ladder_code(0.60, vdd, 0) > corner.ladder_code(0.50, vdd, 0)
+def all_pins(level=0):
+    pins = {f"sel{reference}_{tap}": level for reference in range(6) for tap in range(32)}
+    pins.update({f"c{bit}": level for bit in range(4)})
+    pins.update({f"f{bit}": level for bit in range(8)})
+    return pins
 
 
-def test_delay_code_modulo_ui():
-    say("delay code: nearest to the target modulo one UI, from either side")
-    delays = np.arange(144) * 1.0e-12 + 50e-12
-    assert corner.delay_code(delays, 60e-12) == 10
-    assert corner.delay_code(delays, 60e-12 + UI) in (10, 99)
-    target = 50e-12 + 120e-12 - UI
-    assert abs(((delays[corner.delay_code(delays, target)] - target) / UI + 0.5) % 1 - 0.5) * UI < 0.6e-12
+def test_pin_ties_exactly_the_lane_pins():
+    say("pin ties: the 204 code pins, each through 1 kohm to its level; a missing, extra or odd pin fails")
+    pins = all_pins()
+    pins["sel1_5"] = 1
+    text = corner.pin_ties(pins)
+    assert text.count("Rtie_") == 204
+    assert "Rtie_sel1_5 tie_hi sel1_5 1000" in text and "Rtie_sel1_4 tie_lo sel1_4 1000" in text
+    short = dict(pins)
+    del short["f7"]
+    for bad in (short, dict(pins, extra=1), dict(pins, c0=2)):
+        with pytest.raises(spice.SimulationError):
+            corner.pin_ties(bad)
+
+
+def test_wrap_ui_folds_both_ways():
+    say("time differences fold into half a UI either side")
+    assert corner.wrap_ui(0.3 * UI) == pytest.approx(0.3 * UI)
+    assert corner.wrap_ui(0.7 * UI) == pytest.approx(-0.3 * UI)
+    assert corner.wrap_ui(-0.7 * UI) == pytest.approx(0.3 * UI)
+
+
+def test_turnaround_from_the_rtl(tmp_path):
+    say("turnaround: the direction logic enables the termination two core cycles after the last "
+        "write word and opens the read window one core cycle later")
+    times = corner.timeline(tmp_path)
+    say(f"termination at tx_ck1g4 edge {times['term_edge']}, read window at {times['open_edge']}, "
+        f"phase {times['phase_ps']:.2f} ps")
+    assert times["open_edge"] - times["term_edge"] == 4 * corner.READ_LATENCY
+    assert times["t_burst"] == pytest.approx(corner.TX_CLOCK_START + 4 * times["open_edge"] * corner.CLOCK_PERIOD)
+    assert 0 <= times["phase_ps"] < corner.CLOCK_PERIOD * 1e12
+    assert times["phase_ps"] == pytest.approx((corner.CLOCK_EDGE / 2 - corner.TX_CLOCK_START) * 1e12
+                                              % (corner.CLOCK_PERIOD * 1e12))
 
 
 def test_dram_points_levels_and_edges():
@@ -125,3 +141,18 @@ R1 a y 1k
 def test_values_takes_last_of_each_name():
     say("values: name = number lines, the last one wins")
     assert spice.values("a = 1\nb = 2.5e-3\na = 3\nnot a value\n") == {"a": 3.0, "b": 2.5e-3}
+
+
+def test_burst_start_on_the_launching_bench_edge():
+    say("burst start: the bench edge before the counted ck1g4 crossing, glitches counted, "
+        "extrapolated at 1.4 GHz past the start-up window")
+    period = corner.CLOCK_PERIOD
+    settled = corner.TX_CLOCK_START + 5 * period + 60e-12
+    edges = np.array([1e-12, 27e-12, 240e-12] + [settled + 4 * period * k for k in range(3)])
+    assert corner.burst_start(edges, 4) == pytest.approx(corner.TX_CLOCK_START + 5 * period)
+    assert corner.burst_start(edges, 6) == pytest.approx(corner.TX_CLOCK_START + 13 * period)
+    assert corner.burst_start(edges, 25) == pytest.approx(corner.TX_CLOCK_START + (5 + 4 * 21) * period)
+    placed = corner.place_burst(corner.burst_start(edges, 25))
+    assert placed["phase_ps"] == pytest.approx((corner.CLOCK_EDGE / 2 - corner.TX_CLOCK_START) * 1e12
+                                               % (period * 1e12))
+    assert placed["rx_clock_start"] < placed["t_burst"] < placed["t_stop"]

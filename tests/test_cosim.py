@@ -22,14 +22,14 @@ except ImportError:
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "cosim"
 SOURCES = [ROOT / "tb" / "lane_slice.sv", ROOT / "rtl" / "ser32to8.sv",
-           ROOT / "rtl" / "des8to32.sv"]
+           ROOT / "rtl" / "des8to32.sv", ROOT / "rtl" / "direction.sv"]
 
 # Stand-in clocks of the deck, mid-swing crossings
 PERIOD = 1 / 1.4e9
 TX_FIRST_EDGE = 110e-12
 RX_FIRST_EDGE = 310e-12
 STOP = 13e-9
-TERM_DELAY = 2
+DRAIN_CYCLES = 2
 VDD = 0.7
 RX_EDGE = 20e-12
 
@@ -170,7 +170,10 @@ def test_termination_release(run):
     launch = edges[edges <= falls[0]][-1]
     edge_number = int(np.argmin(abs(edges - launch))) + 1
     print(f"term_en_n falls {(falls[0] - launch) * 1e12:.2f} ps after edge {edge_number}")
-    assert edge_number == 16 + TERM_DELAY
+    # Core edges fall on tx_ck1g4 edges 2, 6, 10, ... The last one that sees a write word
+    # is edge 10 (the word loads on edge 13 and leaves by edge 16), and the termination
+    # is enabled DRAIN_CYCLES core edges later.
+    assert edge_number == 10 + 4 * DRAIN_CYCLES
 
 
 def test_read_log(run):
@@ -247,6 +250,7 @@ if cocotb is not None:
     @cocotb.test()
     async def check_des8to32(dut):
         dut.d.value = 0xFFFF
+        dut.clear.value = 0
         await start(dut)
         assert dut.word.value == (1 << 64) - 1 and dut.word_valid.value == 0
         generator = random.Random(11)

@@ -71,6 +71,9 @@ des8to32
    * - ``rst_n``
      - 1
      - asynchronous reset, active low
+   * - ``clear``
+     - 1
+     - synchronous, restarts the group count and drops ``word_valid``
    * - ``d``
      - 16
      - 8 trits from ``rx_demux`` ``q0``..``q15``

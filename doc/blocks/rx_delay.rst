@@ -89,3 +89,112 @@ typical and slow corners the largest coarse step is 0.6 and 1.0 ps longer
 than the fine span, so the fine span is not quite one coarse step there,
 although every boundary step stays under the fine step. The high time of
 ``ck_out`` is longer than half a period at most codes, by up to 3.7 ps.
+
+Code change on a running clock
+------------------------------
+
+The logic changes the delay code while the bench clock runs, and the coarse
+code is binary. A step from coarse code 7 to 8 (``c3`` ... ``c0`` from 0111
+to 1000) switches every coarse multiplexer at once, and each multiplexer
+passes from one copy of the clock to another that is up to eight units
+(80 to 100 ps) later. When a select changes shortly after an edge on one of
+the two inputs, the output follows the first input for part of a pulse and
+the second for the rest, so one pulse is cut short and the next is long.
+The ``codechange`` testbench measures how short the pulses at the slicers
+get and how long ``rx_demux`` takes to deliver an ordered stream again.
+
+The testbench loads ``rx_clkbuf`` and
+``rx_delay`` as the lane does: 12 slicers, two ``rx_select``, ``rx_demux``
+with its ``des8to32`` loads, and ``rx_term`` on the pad. The 5.6 GHz bench
+clock drives ``rx_clkbuf`` through 50 ohm with 20 ps edges. The code pins are
+driven from logic-level sources through 1 kohm with 30 ps edges, ``c0``
+first and ``c3`` last, 3 ps apart, and the fine code is 0. The pad is
+driven through 40 ohm with 25 ps edges by PAM3 trits made from PRBS7 bit
+pairs, and the references sit midway between the levels, so each slicer
+pair decides the trit whatever the class. A short run at code 7 first
+finds the clock phase, then the data are placed so that the rising ``ck``
+edge samples each trit at its centre, and the code is stepped from 7 to 8
+three times, with ``c3`` crossing half supply 2, 10 and 18 ps after a
+``ck`` edge, and back to 7 twice in between. The output check reads the
+eight trits of ``rx_demux`` at every rising ``ck1g4`` edge and finds them in
+the sent stream, as the ``demux`` testbench does.
+
+The figures are:
+
+=============================  ===========================================================
+Figure                         Meaning
+=============================  ===========================================================
+``ck_pulse_min_ps``            shortest high or low pulse on ``ck`` after start-up
+``ckb_pulse_min_ps``           the same on ``ckb``
+``*_pulse_up_min_ps``          the shortest pulse within 3 UI after a step from 7 to 8
+``*_pulse_back_min_ps``        the shortest pulse within 3 UI after a step back to 7
+``*_pulse_steady_min_ps``      the shortest pulse elsewhere
+``codechange_recover_ns``      last step from 7 to 8 to the first ``ck1g4`` edge from which
+                               every group is the next eight trits of the stream
+=============================  ===========================================================
+
+``codechange_recover_ns`` is printed only when at least three groups follow
+in order to the end of the run, so a missing figure means no recovery.
+
+The limit on the pulses is 35 ps, set by the slicer. While ``ck`` is high
+the slicer must resolve a 10 mV input to full swing, which the slicer row
+bounds at 35 ps. While ``ck`` is low its outputs must return below 10 % of
+``vdd``, which took at most 22.9 ps in the select testbench at the slow
+corner, so the resolve bound is the larger need and covers both. The limit on
+the recovery is the wait of 16 core cycles (45.7 ns) that the logic keeps
+after a delay-code change before it resets ``des8to32`` and the FIFO
+pointers.
+
+Results of the ``codechange`` testbench, schematic simulations (ngspice on
+the transistor netlists), one run of 1.0 ns and one of 7.0 ns at each corner:
+
+==================================  ==============  ==============  ==============
+Figure                              tt_0p70v_25c    ss_0p665v_105c  ff_0p735v_0c
+==================================  ==============  ==============  ==============
+ck_pulse_min_ps (limit 35)          29.8            18.2            25.6
+ckb_pulse_min_ps (limit 35)         27.1            13.9            27.3
+ck_pulse_up_min_ps                  29.8            33.9            25.6
+ckb_pulse_up_min_ps                 27.1            36.6            27.3
+ck_pulse_back_min_ps                42.7            18.2            54.8
+ckb_pulse_back_min_ps               45.0            13.9            56.8
+ck_pulse_steady_min_ps              86.0            84.6            86.0
+ckb_pulse_steady_min_ps             88.3            86.5            88.0
+codechange_recover_ns (max 45.7)    0.86            1.50            0.85
+groups in order after the steps     4               3               4
+stream offset change (trits)        -4              +2              -4
+CPU time (s)                        173             183             192
+==================================  ==============  ==============  ==============
+
+Every step disturbs both phases, and the shortest pulse at the slicers is
+14 to 27 ps, depending on the corner, well under the 35 ps that a decision
+needs. The shortest
+came from a step back to 7 at the slow corner. ``c3`` fell 13 ps before a
+rising ``ck`` edge, and ``ck`` fell again 18 ps later, while ``ckb`` was low
+for 14 ps. Besides the runt, each step leaves one long pulse, so the
+``rx_demux`` divider counts a ``ck`` cycle more or less, and ``ck1g4`` has
+periods of 545 to 915 ps in place of 714 ps for up to 2 ns. The groups read
+across the steps are not in the stream, and from the first ``ck1g4`` edge
+after the disturbance every group is the next eight trits again, shifted by
+a whole number of ``ck`` cycles from the stream before the steps. Because the divider is a ring of four valid
+states, it cannot lock up, and the shift is what the reset of ``des8to32``
+and the FIFO pointers after the wait is for. Note that the shift also moves
+the codeword alignment, so the delay code must not change after the PAM3
+alignment has been found.
+
+The rows ``codechange_ck_pulse`` and ``codechange_ckb_pulse`` fail at every
+corner, and ``codechange_recovery`` passes with a margin of 30 times. The
+runt is hard to avoid by retiming the code pins, because the two inputs of
+the stage-3 multiplexer are 80 ps apart at the typical corner and 96 ps at
+the slow corner, so they agree for only 9 or 7 ps of each half period. The
+fix recorded for case R3 in the design review stops the read clock around
+each code change. Until that is built, the slicers see runt pulses during
+the logic's wait after every step.
+
+The step instants come from an exploratory sweep that was not kept in the
+tree: ``rx_clkbuf`` and ``rx_delay`` alone, with lumped gate loads on the
+outputs, at the typical corner, stepping from 7 to 8 at 18 instants 10 ps
+apart over one period. Seven of the 18 instants gave a pulse between 22 and
+40 ps, all with ``c3`` crossing half supply from about 7 ps before to 23 ps
+after an output edge, and the other eleven left every pulse at 86 ps or
+more. The same sweep at the slow corner gave pulses of 28 to 51 ps at 8 of
+the 18 instants.

@@ -27,7 +27,7 @@ Alane [d_tx_ck1g4 d_rx_ck1g4
 +      d_tx_d7 d_tx_d6 d_tx_d5 d_tx_d4 d_tx_d3 d_tx_d2 d_tx_d1 d_tx_d0] lane
 .model lane d_cosim(simulation="ivlng" delay=1p
 +                   sim_args=["lane_slice.vvp" "+tx_trits+tx_trits.txt" "+rx_log+rx_log.txt"
-+                             "+term_delay+2"])
++                             "+drain_cycles+2"])
 
 * Digital to analog, 15 ps edges
 Awrite [d_term_en_n

@@ -1,0 +1,452 @@
+Training logic
+==============
+
+The PHY logic (``phy``) holds eight pin slices, one register file and one
+training sequencer, all on the 350 MHz core clock. Each pin slice trains its
+own delay code and six ladder codes from reset, with no knowledge of the
+corner: a blind level search, delay centring on NRZ PRBS, sign-sign
+estimation of the DFE levels, and a PAM3 check through the 11B7T receive
+path. The sequencer runs the stages for all pins together, asks the bench
+DRAM for the pattern that each stage needs, and owns the pin's direction and
+the waits after each code change.
+
+.. list-table:: Modules
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Module
+     - Function
+   * - ``phy``
+     - eight pins: ``des8to32``, ``rx_fifo``, ``pin_slice`` and ``ser32to8`` each, with shared ``regs`` and ``sequencer``
+   * - ``regs``
+     - register bus, settings, codes and status
+   * - ``sequencer``
+     - stage order, retries, time-out, pattern request, waits and read-path resets; holds ``direction``
+   * - ``direction``
+     - driver release, termination enable and read turnaround
+   * - ``pin_slice``
+     - ``level_search``, ``delay_centre``, ``tap_adapt``, an NRZ ``prbs_check``, ``rx_datapath``, ``tx_datapath`` and ``code_pins`` of one pin
+   * - ``code_pins``
+     - codes to the 204 pin levels of the ladder and the delay line
+
+Training sequence
+-----------------
+
+Training starts when bit 0 of ``CONTROL`` is written with 1. The stages run
+in this order, and the sequencer moves on when every pin has reported its
+stage done. When any pin fails a stage, every pin starts again from the level
+search, ``RETRIES`` counts up and the stage's number is kept in the cause
+field of ``STATUS``. When ``TRAIN_BUDGET`` core cycles have passed the
+sequencer stops, sets the time-out flag and keeps the codes where they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 22 52
+
+   * - Stage
+     - Name
+     - DRAM pattern
+     - Fails (cause) when
+   * - 1
+     - level search
+     - NRZ PRBS
+     - no low-level crossing, or the levels lie less than 8 taps apart
+   * - 2
+     - delay centring
+     - NRZ PRBS
+     - no window opens after the first gap, within ``SEARCH_SPAN`` codes of it and before the end of the table
+   * - 3
+     - tap estimation
+     - NRZ PRBS
+     - the NRZ checker does not lock within 16 words of a class change
+   * - 4
+     - PAM3 alignment and check
+     - 11B7T-coded PRBS
+     - no lock after 14 one-trit slips, or a bit or decode error in ``ALIGN_WORDS`` words after lock
+
+The pattern request (``pattern``) is 0 for idle, 1 for NRZ PRBS on the outer
+levels (PRBS bit 1 sent as trit 2, bit 0 as trit 0) and 2 for 11B7T-coded
+PRBS. Both use the polynomial of ``PRBS_SELECT``.
+
+Waits after a code change
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pin that changes a code tells the sequencer, which holds that pin's
+``quiet`` low and so makes it ignore every read word. After a tap-code change
+it waits ``TAP_WAIT`` core cycles (default 40, 114 ns) for the ladder to
+settle. After a delay-code change it waits ``DELAY_WAIT`` core cycles
+(default 16, 45.7 ns), then pulses ``rx_restart``, which clears both pointers
+of ``rx_fifo`` and resets ``des8to32`` through the FIFO's write-side clear,
+and then waits four more cycles. When both codes change together the longer
+wait applies and the reset follows it. The entry into every stage counts as a
+delay-code change.
+
+Level search
+~~~~~~~~~~~~
+
+The search runs at the delay code of the ``DELAY`` register (0 after reset)
+with all six references on the same ladder tap, from tap 4 to tap 63. A lower
+reference takes code tap - 4 and an upper one code tap - 32, clamped to 0..31.
+At each tap the pin counts the ones of ``LEVEL_WORDS`` words (default 4, 128
+samples), from the lower comparators up to tap 35 and from the upper ones
+above it. The count falls through three quarters of the samples at the low
+level and through one quarter at the high level, so the first tap with a
+count at or below 3/4 is taken as the low level and the first at or below 1/4
+as the high level. The search stops at the high level or at tap 63, which is
+taken as the high level when it is not crossed. Their mean is the middle
+level, which the next stage uses as its threshold. No alignment is needed.
+
+Delay centring
+~~~~~~~~~~~~~~
+
+All six references sit on the middle level (clamped to each group's reach),
+and the NRZ checker (``prbs_check``, 32 bits a word, two clean words to lock)
+reads the upper comparators. The codes are swept in delay order, n = 9 coarse
++ fine. At each code the pin clears the checker on its first word, allows 8
+words for lock, and passes the code when the checker then counts no error
+over ``CHECK_WORDS`` words (default 4).
+
+Two failing codes in a row form a gap, and a single failing code between
+passing ones is bridged. Passing codes before the first gap belong to a
+window whose start was not seen and are ignored. The first window that opens
+after a gap and closes with the next gap, at least 4 codes wide, is taken,
+and the delay code goes to the rounded mean of its first and last passing
+codes. The sweep stops there, so it never reaches the later windows that the
+second clock phase and the next UI produce. A window must open within
+``SEARCH_SPAN`` codes (default 96, one UI at the fast corner's table) of the
+first gap.
+
+A complete window needs a table longer than one UI plus a window. The fast
+corner's table spans 138 ps (1.55 UI) while its NRZ window at the middle
+threshold is about 0.85 UI wide, so for some phases the table holds only a
+window cut by code 0, a gap and a window cut by code 143. These are the same
+eye a UI apart, and together they cover it, so the one seen over more codes
+lacks at most (window + UI - table) / 2 of its codes, under 0.08 UI there. In
+that case the delay code goes to the centre of that longer partial window.
+The centre of all passing codes is never taken, because it falls near the
+gap.
+
+Tap estimation
+~~~~~~~~~~~~~~
+
+With the read clock centred, the pin estimates the four levels of NRZ PRBS
+by class of current and previous bit: (1, 1) at mid + h0 + h1, (1, 0) at
+mid + h0 - h1, (0, 0) at mid - h0 - h1 and (0, 1) at mid - h0 + h1. One class
+at a time, the class's own reference and the class-1 reference of the same
+group are moved onto the estimate, and the other four stay on the middle
+level, so the comparators of the other group still decide every bit. The NRZ
+checker runs on those bits. A word counts only when the locked checker finds
+no error in it, so its bits are the checker's prediction, and each slot of
+the class gives one sign from the probed comparator (+1 above the estimate).
+
+The signs pass an up/down counter that steps the estimate by one tap only at
+a count of +32 or -32 and then starts again from zero, so each estimate
+settles within one ladder step. A class is finished after its estimate has
+changed direction twice (a step blocked at the end of the group's range
+counts as a change). The (1, 0) estimate starts from the (1, 1) result and
+the (0, 1) estimate from the (0, 0) result.
+
+The six codes then follow from the four levels L, in eighths of a tap:
+
+* mid = (L11 + L10 + L00 + L01) / 4
+* h0 = (L11 + L10 - L00 - L01) / 4
+* h1 = (L11 - L10 + L01 - L00) / 4, held within plus or minus ``CEILING`` / 256 x h0
+* threshold (p, j) = mid + (j - 1/2) h0 + (p - 1) h1, rounded to a tap
+
+PAM3 alignment and check
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trained codes, the DRAM sends 11B7T-coded PRBS and the pin's
+``rx_datapath`` slips one trit every 12 words until its checker locks. The
+pin then counts ``ALIGN_WORDS`` words (default 64) and passes when the
+checker is still locked with no bit error and no decode error.
+
+Codes and pins
+--------------
+
+A register bit per pin overrides training: with bit 0 of ``OVERRIDE`` set
+the delay code comes from ``DELAY``, with bit 1 the six tap codes come from
+``TAP0`` to ``TAP5``, and the stages that train those codes report done at
+once. ``code_pins`` turns the active codes into the 204 pin levels of the
+lane deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Pins
+     - Code
+     - Levels
+   * - ``sel0_c``, ``sel2_c``, ``sel4_c``
+     - lower tap code k
+     - one-hot, active high: ``sel{r}_k`` = 1 (tap k + 4), the rest 0
+   * - ``sel1_c``, ``sel3_c``, ``sel5_c``
+     - upper tap code k
+     - one-cold, active low: ``sel{r}_k`` = 0 (tap k + 32), the rest 1
+   * - ``c0`` .. ``c3``
+     - coarse
+     - binary, ``c0`` the LSB
+   * - ``f0`` .. ``f7``
+     - fine 0..8
+     - thermometer, ``f_i`` = 1 for i < fine
+
+In each pin slice's ``code_pins`` bus, bit 32r + c is ``sel{r}_{c}``, bits 192
+to 195 are ``c0`` to ``c3`` and bits 196 to 203 are ``f0`` to ``f7``.
+
+Direction and read turnaround
+-----------------------------
+
+``direction`` releases the driver and enables the termination. Core edges
+are counted from the edge E that takes the last write word (``write_valid``
+high at E, low at E + 1), and d is ``DRAIN_CYCLES`` (0 acts as 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Output
+     - Behaviour
+   * - ``tx_idle``
+     - high in reset and whenever ``write_valid`` is low, so ``ser32to8`` sends trit 2 (driver off) in reset, idle, training and read
+   * - ``term_en_n``
+     - high in reset and while writing; falls on edge E + d and stays low until the next write word
+   * - ``read_open``
+     - high for one cycle, from edge E + d + ``READ_LATENCY`` to the next edge (on the edge where ``term_en_n`` falls when the latency is 0)
+
+With no write since reset, E is the last edge in reset, so ``term_en_n``
+falls on the d-th edge after reset is released. Training reads with the
+termination on and the driver released.
+
+Registers
+---------
+
+The bus takes a write on a rising edge with ``reg_we`` high, and
+``reg_rdata`` follows ``reg_addr`` in the same cycle. Pin p has its
+registers at 0x40 + 16 p (up to 12 pins fit the address). Reads of the code
+registers return the active code, trained or overridden.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 10 12 50
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0x00
+     - ``CONTROL``
+     - 0
+     - 0
+     - write 1 to start training (reads 0)
+   * - 0x01
+     - ``PRBS_SELECT``
+     - 1:0
+     - 1
+     - 0 PRBS7, 1 PRBS15, 2 PRBS31, for the DRAM pattern and every checker
+   * - 0x02
+     - ``TRAIN_BUDGET``
+     - 23:0
+     - 100000
+     - core cycles before the time-out
+   * - 0x03
+     - ``DELAY_WAIT``
+     - 7:0
+     - 16
+     - core cycles ignored after a delay-code change, before the read-path reset
+   * - 0x04
+     - ``TAP_WAIT``
+     - 7:0
+     - 40
+     - core cycles ignored after a tap-code change
+   * - 0x05
+     - ``READ_LATENCY``
+     - 7:0
+     - 4
+     - core cycles from the termination enable to ``read_open``
+   * - 0x06
+     - ``DRAIN_CYCLES``
+     - 7:0
+     - 2
+     - core cycles from the last write word to the termination enable
+   * - 0x07
+     - ``LEVEL_WORDS``
+     - 3:0
+     - 4
+     - words counted at each tap of the level search
+   * - 0x08
+     - ``CHECK_WORDS``
+     - 3:0
+     - 4
+     - error-free words that pass a delay code
+   * - 0x09
+     - ``SEARCH_SPAN``
+     - 7:0
+     - 96
+     - codes after the first gap within which a window must open
+   * - 0x0a
+     - ``ALIGN_WORDS``
+     - 7:0
+     - 64
+     - words checked after PAM3 lock
+   * - 0x10
+     - ``STATUS``
+     - 10:0
+     - 0
+     - bit 0 done, 1 time-out, 2 busy, 6:4 cause (stage of the last failure), 10:8 stage
+   * - 0x11
+     - ``CYCLES``
+     - 23:0
+     - 0
+     - core cycles of the last training
+   * - 0x12
+     - ``RETRIES``
+     - 7:0
+     - 0
+     - restarts from the level search
+   * - pin + 0
+     - ``OVERRIDE``
+     - 1:0
+     - 0
+     - bit 0 delay code, bit 1 tap codes from the registers
+   * - pin + 1
+     - ``DELAY``
+     - 7:0
+     - 0
+     - 7:4 coarse, 3:0 fine; the level search runs at this code
+   * - pin + 2 .. 7
+     - ``TAP0`` .. ``TAP5``
+     - 4:0
+     - 19, 16
+     - code of vref0 .. vref5 (lower 19, upper 16 after reset)
+   * - pin + 8
+     - ``CEILING``
+     - 7:0
+     - 102
+     - h1/h0 ceiling in 1/256 (0.398)
+   * - pin + 9
+     - ``BIT_ERRORS``
+     - 15:0
+     - 0
+     - PAM3 checker bit errors since lock (read only)
+   * - pin + 10
+     - ``WORD_ERRORS``
+     - 15:0
+     - 0
+     - 11B7T decode errors since lock (read only)
+   * - pin + 11
+     - ``PIN_STATUS``
+     - 21:0
+     - 0
+     - bit 0 PAM3 lock, 1 NRZ lock, 13:8 low level tap, 21:16 high level tap
+
+Logic bench
+-----------
+
+The bench is a cocotb testbench on Icarus around the model front end
+(``FrontEnd`` of the model) and a plain Icarus reset test. Run it with::
+
+    .venv/bin/python tb/logic_bench.py [folder] [step ...]
+
+It prints its progress and ends with ``failures``, ``roundtrip_patterns``,
+``lossy_timeout_flag``, ``unknown_outputs``, ``worst_threshold_error_mv``
+and ``cases`` as ``name = number`` lines. A case that cannot run counts as a
+failure, and every failing case is printed by name as a miss.
+
+For training, the testbench top ``tb/logic/train_top.sv`` holds the registers,
+the sequencer and the pin slices without the 1.4 GHz stages. The testbench
+drives each pin's read word at the core rate from ``FrontEnd.decide``, which
+it calls once every four core cycles with the codes of that moment. A word
+therefore reaches the pin up to four cycles after the codes it was decided
+with, which the waits cover as they cover the read pipeline. Each pin has
+its own clock-to-data phase, its own noise seed, its own skew of the word
+boundary (3 + 5 p trits) and its own slicer offsets, drawn with a sigma of
+10 mV / sqrt(24) per slicer from a fixed seed. Parameters come from
+``tests/cases/model/<corner>.json`` when the set is committed and from
+``BlockParameters.nominal`` otherwise. The testbench, and ``train`` below,
+set ``TRAIN_BUDGET`` to 24000 core cycles (about three nominal trainings).
+
+A trained instant is the pin's phase plus the delay code's entry of the delay
+table plus the aperture, modulo one UI, and is judged against
+``FrontEnd.eye_centre_ps``. A trained threshold is the reference volts of its
+code plus the offset of each phase's slicer, and its error is the larger
+distance to the centre of its class gap (``FrontEnd.ideal_vrefs`` at the
+trained instant). A threshold passes within 15 mV, about two ladder steps and
+a quarter of the 60 mV read eye.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Case
+     - Passes when
+   * - ``training_tt``, ``training_ss``, ``training_ff``
+     - eight pins at eight phases train from reset with no time-out, every instant within 0.1 UI of the eye centre, every threshold within 15 mV, no PAM3 bit error
+   * - ``phases_ss``, ``phases_ff``
+     - the eight instants of the slow and fast delay tables are within 0.1 UI of the eye centre (review finding 12)
+   * - ``lossy_timeout``
+     - a channel with 20 dB of extra loss ends in the time-out flag after at least one retry, with a budget of 20000 cycles
+   * - ``roundtrip``, ``datapath_checks``
+     - the data-path runner round-trips all 2048 patterns, counts a planted PRBS error and relocks, and counts two identifiers in one word, with no failure
+   * - ``turnaround``
+     - ``tx_idle``, ``term_en_n`` and ``read_open`` change on the cycles of the table above, at three settings (review finding 11)
+   * - ``crossing``
+     - ``phy`` with one pin at 1.4 GHz sweeps the delay code from 0 through the coarse step 7 to 8 up to code 76, with the read clock moving by the slow table's step and a runt read-clock pulse carrying a wrong group at every coarse step: every code gets one pointer reset, no word is counted up to it, and the checker ends every code locked with no error (review finding 1 and case R3)
+   * - ``code_pins``
+     - every code of every selector, loaded through the registers, turns on exactly one switch of the ladder netlist, at tap k + 4 (lower) or k + 32 (upper), and the delay pins follow their codes (review finding 15)
+   * - ``threshold_seeds``
+     - 20 pins at the slow corner with their own seeds, phases and offsets all train; the worst threshold error over them is printed (review finding 7). The sweep runs only when the three corner trainings have passed, and counts as a failure otherwise
+   * - ``reset``
+     - no output bit of the eight-pin ``phy`` is unknown in reset or on any of 64 core edges after it
+
+For other benches, ``tb/training.py`` has ``train(params, phase_ps, seed,
+folder)``, which trains one pin slice in Icarus and returns its codes, and
+``tb/code_pins.py`` has ``code_pins(tap_codes, coarse, fine, folder)``, which
+returns the 204 pin levels read from a short Icarus run of the pin slice
+loaded through its registers with the override bits.
+
+Results
+-------
+
+These figures come from one run of the logic bench through ``signoff sim
+signoff/saddle_trit.toml logic`` on this tree (RTL in Icarus around the
+model) with the measured parameter sets of the three corners in
+``tests/cases/model``. The bench took 286 s wall on one core, and printed
+``failures = 0`` over 13 cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (model)
+     - tt_0p70v_25c
+     - ss_0p665v_105c
+     - ff_0p735v_0c
+   * - pins trained, retries
+     - 8 of 8, 0
+     - 8 of 8, 0
+     - 8 of 8, 0
+   * - core cycles of the training
+     - 9225
+     - 8477
+     - 8935
+   * - worst instant from the eye centre
+     - 0.039 UI
+     - 0.042 UI
+     - 0.049 UI
+   * - worst threshold error
+     - 10.8 mV
+     - 11.5 mV
+     - 10.2 mV
+
+Over the 20 seeds at the slow corner the worst threshold error was 9.6 mV,
+about one and a half ladder steps, which includes the slicer offsets of each
+pin. The channel with 20 dB of extra loss found its levels every time, found
+no passing window, restarted four times and ended in the time-out after
+20001 core cycles. The crossing case saw 76 delay changes with eight runt
+read-clock pulses, one pointer reset for each change and no word counted
+before it.
+
+The ``code_pins`` case decoded all 32 codes of the six selectors against the
+192 tap switches of the ladder netlist (NMOS on the lower group, PMOS on the
+upper group) with no wrong decode.

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+"""Logic bench: training around the model, data path, turnaround, code pins and reset."""
+
+import dataclasses
+import math
+import re
+import subprocess
+import sys
+import time
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = ROOT / "tb" / "logic"
+for _path in (str(ROOT), str(LOGIC), str(ROOT / "tb")):
+    if _path not in sys.path:
+        sys.path.insert(0, _path)
+
+import numpy as np  # noqa: E402
+
+import harness  # noqa: E402
+from dram import UI_PS, vref_volts  # noqa: E402
+from model.parameters import BlockParameters  # noqa: E402
+
+CORNERS = {"tt": "tt_0p70v_25c", "ss": "ss_0p665v_105c", "ff": "ff_0p735v_0c"}
+PINS = 8
+OFFSET_SEED = 2024
+OFFSET_SIGMA_MV = 10.0 / math.sqrt(24)
+INSTANT_LIMIT_UI = 0.1
+THRESHOLD_LIMIT_MV = 15.0
+LOSSY_DB = 20.0
+LOSSY_BUDGET = 20000
+SEEDS = 20
+
+# register addresses
+TRAIN_BUDGET = 0x02
+
+
+def corner_params(corner):
+    """Measured parameters of a corner when committed, else the nominal set."""
+    path = ROOT / "tests" / "cases" / "model" / f"{corner}.json"
+    if path.is_file():
+        return BlockParameters.from_json(path), str(path.relative_to(ROOT))
+    return BlockParameters.nominal(corner), "nominal"
+
+
+def with_offsets(params, seed):
+    """A copy of the parameters with the slicer offsets of one pin drawn from a seed."""
+    rng = np.random.default_rng([OFFSET_SEED, seed])
+    offsets = (rng.normal(0.0, OFFSET_SIGMA_MV, 12)).tolist()
+    return dataclasses.replace(params, slicer_offsets_mv=offsets)
+
+
+def pin_set(params, seeds, phases):
+    return [{"params": with_offsets(params, seed), "phase_ps": phase, "seed": seed}
+            for seed, phase in zip(seeds, phases)]
+
+
+def instant_error_ui(sample_ps, centre_ps):
+    """Distance of a sampling instant from the eye centre, modulo one UI, in UI."""
+    miss = (sample_ps - centre_ps + UI_PS / 2) % UI_PS - UI_PS / 2
+    return abs(miss) / UI_PS
+
+
+def judge_pin(pin, trained):
+    """Trained instant against the model's eye centre, and each threshold against the class-gap centre."""
+    from model.frontend import FrontEnd
+
+    params = pin["params"]
+    front = FrontEnd(params, pin["phase_ps"], pin["seed"])
+    code = trained["delay_code"]
+    sample_ps = pin["phase_ps"] + params.delay_ps[code] + params.aperture_ps
+    centre = front.eye_centre_ps()
+    ideal = np.array(front.ideal_vrefs(sample_ps))
+    refs = np.array(vref_volts(params, trained["tap_codes"]))
+    offsets = np.array(params.slicer_offsets_mv).reshape(2, 6) * 1e-3
+    errors = np.abs(refs[None, :] + offsets - ideal[None, :]).max(axis=0) * 1e3
+    return {"instant_ps": sample_ps % UI_PS, "centre_ps": centre, "instant_error_ui": instant_error_ui(sample_ps, centre),
+            "threshold_error_mv": float(errors.max()), "threshold_errors_mv": errors.round(2).tolist()}
+
+
+def judge_turnaround(setting, log):
+    """Edges of term_en_n and read_open after the last write word, against their documented cycles."""
+    written = [row["edge"] for row in log if row["write_valid"]]
+    if not written:
+        raise ValueError("turnaround log holds no write word")
+    last = max(written)
+    falls = [row["edge"] for row in log if row["edge"] > last and row["term_en_n"] == 0][:1]
+    opens = [row["edge"] for row in log if row["read_open"]]
+    drain = max(1, setting["drain_cycles"])
+    want_fall, want_open = last + drain, last + drain + setting["read_latency"]
+    idle_ok = all(row["tx_idle"] == 1 - row["write_valid"] for row in log)
+    term_ok = all(row["term_en_n"] == (0 if row["edge"] >= want_fall else 1) for row in log)
+    return {"ok": idle_ok and term_ok and opens == [want_open], "last": last, "falls": falls,
+            "opens": opens, "want_fall": want_fall, "want_open": want_open}
+
+
+def judge_crossing(log):
+    """Per delay code held until the next change: codes without exactly one pointer reset,
+    words counted up to that reset, and checker errors or missing lock at its end."""
+    changes = [i for i in range(1, len(log)) if log[i]["code"] != log[i - 1]["code"]]
+    early, missing, errors = 0, 0, 0
+    for at, end in zip(changes, changes[1:]):
+        restarts = [i for i in range(at, end) if log[i]["restart"]]
+        if len(restarts) != 1:
+            missing += 1
+            continue
+        early += sum(1 for i in range(at, end) if log[i]["measure"] and i <= restarts[0])
+        errors += log[end - 1]["errors"] + (1 - log[end - 1]["locked"])
+    steps = sum(1 for i in changes if log[i - 1]["code"] == 71 and log[i]["code"] == 72)
+    return {"changes": len(changes), "missing": missing, "early": early, "errors": errors,
+            "coarse_7_to_8": steps}
+
+
+def selector_misses(switches, pins, code):
+    """Selectors whose pins for code turn on anything but the one switch at tap code + 4 or + 32."""
+    misses = []
+    for r in range(6):
+        on = sorted(tap for (ref, tap, pin, kind) in switches
+                    if ref == r and pins[pin] == (1 if kind == "nmos" else 0))
+        want = code + (32 if r % 2 else 4)
+        if on != [want]:
+            misses.append((r, on, want))
+    return misses
+
+
+def parse_unknowns(text):
+    """The unknown_outputs count printed by the reset test."""
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"the reset test printed {len(found)} unknown_outputs lines, not one")
+    return int(found[0])
+
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.results = []
+        self.figures = {}
+
+    def case(self, name, passed, detail=""):
+        self.results.append((name, bool(passed)))
+        print(f"logic: case {name}: {'pass' if passed else 'MISS'} {detail}", flush=True)
+
+    def run(self, name, function):
+        start = time.time()
+        print(f"logic: running {name}", flush=True)
+        try:
+            function()
+        except Exception:
+            traceback.print_exc()
+            self.case(name, False, "(could not run)")
+        print(f"logic: {name} took {time.time() - start:.1f} s", flush=True)
+
+    # Training at each corner, one phase a pin
+    def corners(self, key):
+        import training
+
+        params, source = corner_params(CORNERS[key])
+        print(f"logic: {CORNERS[key]} parameters from {source}", flush=True)
+        seeds = [100 * (list(CORNERS).index(key) + 1) + p for p in range(PINS)]
+        phases = [3.0 + p * UI_PS / PINS for p in range(PINS)]
+        pins = pin_set(params, seeds, phases)
+        result = training.train_pins(pins, self.folder, name=f"training_{key}")
+        print(f"logic: {key}: done {result['done']}, time-out {result['timeout']}, "
+              f"{result['core_cycles']} core cycles, {result['retries']} retries, "
+              f"last cause '{result['cause_text']}'", flush=True)
+        trained_ok, instants_ok = result["done"] == 1 and result["timeout"] == 0, True
+        for p, (pin, trained) in enumerate(zip(pins, result["pins"])):
+            judged = judge_pin(pin, trained)
+            print(f"logic: {key} pin {p}: phase {pin['phase_ps']:.1f} ps, code {trained['delay_code']} "
+                  f"({trained['coarse']}, {trained['fine']}), instant {judged['instant_ps']:.1f} ps "
+                  f"against centre {judged['centre_ps']:.1f} ps ({judged['instant_error_ui']:.3f} UI), "
+                  f"taps {trained['tap_codes']}, threshold errors {judged['threshold_errors_mv']} mV, "
+                  f"PAM3 bit errors {trained['bit_errors']}", flush=True)
+            trained_ok &= judged["threshold_error_mv"] <= THRESHOLD_LIMIT_MV and trained["bit_errors"] == 0
+            instants_ok &= judged["instant_error_ui"] <= INSTANT_LIMIT_UI
+        self.case(f"training_{key}", trained_ok and instants_ok,
+                  f"(every pin trained, thresholds within {THRESHOLD_LIMIT_MV} mV)")
+        if key in ("ss", "ff"):
+            self.case(f"phases_{key}", instants_ok,
+                      f"(eight phases, each instant within {INSTANT_LIMIT_UI} UI of the eye centre)")
+
+    def lossy(self):
+        import training
+
+        params, _ = corner_params(CORNERS["tt"])
+        pin = dict(pin_set(params, [7], [20.0])[0], extra_loss_db=LOSSY_DB)
+        result = training.train_pins([pin], self.folder, name="lossy",
+                                     registers=[(TRAIN_BUDGET, LOSSY_BUDGET)])
+        self.figures["lossy_timeout_flag"] = result["timeout"]
+        print(f"logic: lossy channel (+{LOSSY_DB} dB): time-out {result['timeout']}, done {result['done']}, "
+              f"last cause '{result['cause_text']}', {result['retries']} retries, "
+              f"{result['core_cycles']} core cycles", flush=True)
+        self.case("lossy_timeout", result["timeout"] == 1 and result["done"] == 0 and result["retries"] >= 1)
+
+    def seeds(self):
+        import training
+
+        # Twenty pins that cannot train would only spend their budgets
+        missed = [name for name, passed in self.results if name.startswith("training_") and not passed]
+        if missed:
+            self.case("threshold_seeds", False, f"(not run: {', '.join(missed)} failed)")
+            return
+        params, _ = corner_params(CORNERS["ss"])
+        worst, all_trained = 0.0, True
+        for half in range(2):
+            seeds = [1000 + 10 * half + k for k in range(SEEDS // 2)]
+            phases = [(37.0 * seed) % UI_PS for seed in seeds]
+            pins = pin_set(params, seeds, phases)
+            result = training.train_pins(pins, self.folder, name=f"seeds_{half}")
+            all_trained &= result["done"] == 1
+            for pin, trained in zip(pins, result["pins"]):
+                judged = judge_pin(pin, trained)
+                worst = max(worst, judged["threshold_error_mv"])
+                print(f"logic: seed {pin['seed']}: worst threshold error {judged['threshold_error_mv']:.2f} mV",
+                      flush=True)
+        self.figures["worst_threshold_error_mv"] = round(worst, 2)
+        print(f"logic: worst threshold error over {SEEDS} seeds at ss: {worst:.2f} mV", flush=True)
+        self.case("threshold_seeds", all_trained, f"({SEEDS} seeds trained)")
+
+    def datapath(self):
+        sys.path.insert(0, str(ROOT / "tb" / "datapath"))
+        import run as datapath_run
+
+        summary = datapath_run.run(self.folder / "datapath")
+        self.figures["roundtrip_patterns"] = summary["roundtrip_patterns"]
+        self.case("roundtrip", summary["roundtrip_patterns"] >= 2048 and summary["failures"] == 0,
+                  f"({summary['roundtrip_patterns']} patterns)")
+        self.case("datapath_checks", summary["failures"] == 0,
+                  f"({summary['checks']} checks, planted PRBS error and relock, two identifiers)")
+
+    def turnaround(self):
+        build_dir = harness.build("train_top", self.folder, {"PINS": 1})
+        settings = [{"drain_cycles": 2, "read_latency": 4, "write_cycles": 5, "watch_cycles": 12},
+                    {"drain_cycles": 5, "read_latency": 1, "write_cycles": 3, "watch_cycles": 12},
+                    {"drain_cycles": 1, "read_latency": 0, "write_cycles": 4, "watch_cycles": 8}]
+        result = harness.run("turnaround", "train_top", build_dir, {"settings": settings}, "turnaround")
+        ok = True
+        for run in result["runs"]:
+            judged = judge_turnaround(run["setting"], run["log"])
+            print(f"logic: turnaround drain {run['setting']['drain_cycles']}, latency "
+                  f"{run['setting']['read_latency']}: last write edge {judged['last']}, term_en_n falls "
+                  f"at {judged['falls']} (want {judged['want_fall']}), read_open at {judged['opens']} "
+                  f"(want {judged['want_open']})", flush=True)
+            ok &= judged["ok"]
+        self.case("turnaround", ok)
+
+    def crossing(self):
+        params, _ = corner_params(CORNERS["ss"])
+        build_dir = harness.build("phy", self.folder, {"PINS": 1})
+        result = harness.run("crossing", "phy", build_dir,
+                             {"delay_ps": params.delay_ps, "cycles": 4000, "last_code": 76}, "crossing")
+        log = result["log"]
+        judged = judge_crossing(log)
+        print(f"logic: crossing: {judged['changes']} delay changes up to code {log[-1]['code']}, "
+              f"{result['runts']} runt read-clock pulses at coarse steps, {judged['missing']} codes without "
+              f"one pointer reset, {judged['early']} words counted before the reset, {judged['errors']} "
+              f"checker errors or unlocked codes", flush=True)
+        self.case("crossing", result["runts"] >= 1 and judged["coarse_7_to_8"] == 1 and judged["missing"] == 0
+                  and judged["early"] == 0 and judged["errors"] == 0)
+
+    def code_pins(self):
+        import code_pins
+
+        names, netlist = code_pins.PIN_NAMES, ROOT / "circuits" / "rx_ladder.sp"
+        switches = code_pins.ladder_switches(netlist)
+        loads = [{"tap_codes": [c] * 6, "coarse": c % 16, "fine": c % 9} for c in range(32)]
+        levels = code_pins.load_codes(loads, self.folder, "code_pins")
+        bad = 0
+        for load, pins in zip(loads, levels):
+            c = load["tap_codes"][0]
+            for r, on, want in selector_misses(switches, pins, c):
+                bad += 1
+                if bad <= 6:
+                    print(f"logic: code_pins: vref{r} code {c}: conducting taps {on[:6]}"
+                          f"{'...' if len(on) > 6 else ''}, want [{want}]", flush=True)
+            coarse = sum(pins[f"c{i}"] << i for i in range(4))
+            fine = [pins[f"f{i}"] for i in range(8)]
+            if coarse != load["coarse"] or fine != [int(i < load["fine"]) for i in range(8)]:
+                bad += 1
+        print(f"logic: code_pins: {len(switches)} ladder switches, 32 codes of 6 selectors, "
+              f"{bad} wrong decodes, {len(names)} pins", flush=True)
+        self.case("code_pins", bad == 0 and len(switches) == 192)
+
+    def reset(self):
+        build = self.folder / "reset"
+        build.mkdir(parents=True, exist_ok=True)
+        image = build / "reset_tb.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb",
+                        *map(str, harness.rtl_sources()), str(LOGIC / "reset_tb.sv")],
+                       check=True, capture_output=True, text=True)
+        run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+        print(run.stdout, end="", flush=True)
+        unknown = parse_unknowns(run.stdout)
+        self.figures["unknown_outputs"] = unknown
+        self.case("reset", unknown == 0)
+
+    def summary(self):
+        failures = sum(1 for _, passed in self.results if not passed)
+        for name, passed in self.results:
+            if not passed:
+                print(f"logic: miss: {name}", flush=True)
+        print(f"failures = {failures}")
+        for name in ("roundtrip_patterns", "lossy_timeout_flag", "unknown_outputs",
+                     "worst_threshold_error_mv"):
+            value = self.figures.get(name)
+            if value is None:
+                print(f"logic: no figure {name}, its case did not run", flush=True)
+            else:
+                print(f"{name} = {value}")
+        print(f"cases = {len(self.results)}", flush=True)
+        return failures
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "logic"
+    chosen = set(argv[2:])
+    bench = Bench(folder)
+    start = time.time()
+    steps = [("reset", bench.reset), ("code_pins", bench.code_pins), ("turnaround", bench.turnaround),
+             ("training_tt", lambda: bench.corners("tt")), ("training_ss", lambda: bench.corners("ss")),
+             ("training_ff", lambda: bench.corners("ff")), ("lossy", bench.lossy),
+             ("crossing", bench.crossing), ("seeds", bench.seeds), ("datapath", bench.datapath)]
+    for name, step in steps:
+        if not chosen or name in chosen:
+            bench.run(name, step)
+    print(f"logic: bench took {time.time() - start:.0f} s wall", flush=True)
+    return bench.summary()
+
+
+if __name__ == "__main__":
+    sys.exit(1 if main(sys.argv) else 0)

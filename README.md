@@ -36,23 +36,28 @@ The lane holds 979 transistors. One lane transient took 627 to 769 CPU s and its
 
 ## Running it
 
-You need the machine's EDA tools on PATH (ngspice 45, Icarus Verilog 13 and `signoff`), the ASAP7 PDK under `$PDK_ROOT`, and a Python 3 venv with the packages of `requirements.txt`:
+You need the machine's EDA tools on PATH (ngspice 45, Icarus Verilog 13, Yosys and `signoff`) and the ASAP7 PDK under `$PDK_ROOT`. The first `make lane` or `make test` creates the Python venv `.venv` from `requirements.txt`, so two commands set up and run everything on a fresh machine.
 
-```
-/usr/bin/python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
-```
-
-Run the lane at the typical corner (126 trits written, then 126 read, every data-path block as transistors), through `signoff sim`, which leaves the run's deck, log and waveforms under `build/signoff/saddle_trit.sim.lane/`:
+Run the lane at the typical corner through `signoff sim`. It characterises the blocks, trains the real logic on the model, writes 126 trits and reads 126 trits with every data-path block as transistors, and leaves the run's decks, logs and waveforms under `build/signoff/saddle_trit.sim.lane/`:
 
 ```
 make lane
 ```
 
-Run the tests:
+Run the tests (about 2 minutes), which include the logic's data-path benches in Icarus and a Yosys synthesis of each module:
 
 ```
 make test
 ```
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make bench BENCH=blocks` | one bench of `signoff/saddle_trit.toml` at `CORNER` (default tt_0p70v_25c) |
+| `make model-cases` | regenerates `tests/cases/model/*.json` from the blocks bench at tt, ss and ff |
+| `make crossed` | runs the block benches at four crossed corners (not in CI) and writes doc/crossed_corners.rst |
+| `make channel` | regenerates the channel model and its loss plot |
 
 `signoff` is a tool that this project needs and does not contain. It judges every figure of `signoff/saddle_trit.toml` against the locked limits in `signoff/saddle_trit.limits.toml` with `signoff run signoff/saddle_trit.toml`. Only a last line of SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in `signoff/pending`, which CI prints. `.ci/run` installs what it uses, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
@@ -63,8 +68,9 @@ make test
 | circuits/ | one subcircuit a block |
 | benches/ | ngspice decks, one a bench of `signoff/saddle_trit.toml`, and the lane deck |
 | channel/ | the channel model, its generator and the generated subcircuit and Touchstone file |
-| rtl/, tb/ | the lane's RTL stages and the d_cosim wrapper |
-| model/ | the 11B7T reference code and the PRBS generators |
-| scripts/ | the corner script of the lane bench and its measurements |
+| rtl/ | the logic: encoder, decoder, gearboxes, PRBS, FIFO, registers, sequencer, training loops, pin slice and eight-pin top, and the lane's RTL stages |
+| tb/ | the logic bench, the training and code-pin runners, and the lane's d_cosim wrapper |
+| model/ | the 11B7T reference code, the PRBS generators, block parameters, the pulse response, the front end of the logic bench, the statistical eye and the lane replay |
+| scripts/ | the corner script of the blocks and lane benches, the block characterisation, the slicer and mismatch benches, the crossed corners and the measurements |
 | tests/ | pytest tests, own inputs in tests/cases/ |
 | doc/ | datasheet, design review, design notes, block pages and figures |
