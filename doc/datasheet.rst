@@ -1,7 +1,7 @@
 saddle-trit datasheet
 =====================
 
-saddle-trit is the memory-controller side of one GDDR-style PAM3 data pin on the ASAP7 predictive FinFET PDK. It writes and reads 11B7T-coded trits at 11.2 GBd, which carries 17.6 Gb/s of data, over a 40 ohm single-ended channel that loses 6 dB at 5.6 GHz. Every figure below is labelled with its source. A schematic figure comes from ngspice on the transistor netlists of ``circuits/`` with estimated wire loads (0.15 fF a local net). No layout is drawn, and no figure comes from the statistical model yet.
+saddle-trit is the memory-controller side of one GDDR-style PAM3 data pin on the ASAP7 predictive FinFET PDK. It writes and reads 11B7T-coded trits at 11.2 GBd, which carries 17.6 Gb/s of data, over a 40 ohm single-ended channel that loses 6 dB at 5.6 GHz. Every figure below is labelled with its source. A schematic figure comes from ngspice on the transistor netlists of ``circuits/`` with estimated wire loads (0.15 fF a local net). A model figure comes from the statistical model of ``model/`` on block parameters that the blocks bench measures on those netlists at the same corner. No layout is drawn.
 
 Operating conditions
 --------------------
@@ -129,10 +129,10 @@ The figures are schematic, from each block's own bench in ``signoff/saddle_trit.
      - 40.0 ohm at tt, 49.4 ohm at ss, 31.8 ohm at ff (select)
    * - rx_ladder
      - 192
-     - 93 uA, step 6.7 mV, kickback 0.86 mV, lower code 31 at 0.733 of vdd (ladder)
+     - 93 uA, step 6.7 mV, kickback 0.74 mV, lower code 31 at 0.733 of vdd (ladder); every tap within 0.21 mV of its fraction of vdd at every corner (ladder_taps); every reference within 1 mV 52.9, 78.1 and 33.7 ns after the largest code step at tt, ss and ff (ladder_settle)
    * - rx_slicer
      - 15 (x12)
-     - resolves 10 mV in 15.7 ps at tt and 20.5 ps at ss, 13 uW (slicer)
+     - resolves 10 mV in 15.7 ps at tt and 20.5 ps at ss, 13 uW (slicer); untrimmed offset 8.99, 8.95 and 8.98 mV at 3 sigma at tt, ss and ff over 64 seeds, 8.89 mV at ss with wire loads doubled (mismatch)
    * - rx_select
      - 60 (x2)
      - slicer plus select 44.6 ps at tt and 55.6 ps at ss, 44 trits with no error at every corner (select)
@@ -144,30 +144,9 @@ The figures are schematic, from each block's own bench in ``signoff/saddle_trit.
      - see rx_delay
    * - rx_delay
      - 104
-     - largest step 1.27, 1.54 and 1.81 ps and range 160, 202 and 138 ps at tt, ss and ff, 0.36 mW (delay)
-
-Codes
------
-
-Until the training logic exists, ``scripts/corner.py`` picks the codes of each lane run. The six tap codes follow from the settled read levels and the channel's cursors (h0 = 0.708 and h1/h0 = 0.148 at 40 ohm, from ``channel/model.py``), and the delay code puts the slicer clock at the peak of the channel's pulse response, from a characterisation of the loaded read clock path at 16 coarse and 9 fine codes. The lower references take ladder taps 4 to 35 (0.438 to 0.733 of vdd) and the upper ones taps 32 to 63, so code 0 is tap 4 for a lower reference and tap 32 for an upper one.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Delay code
-     - Tap codes (vref0 to vref5)
-   * - tt_0p70v_25c
-     - 69
-     - 21 11 23 14 26 17
-   * - ss_0p665v_105c
-     - 99
-     - 17 9 20 13 23 16
-   * - ff_0p735v_0c
-     - 4
-     - 25 13 27 16 30 18
+     - largest step 1.27, 1.54 and 1.81 ps and range 160, 202 and 138 ps at tt, ss and ff, 0.36 mW (delay). A coarse step from 7 to 8 on the running clock leaves pulses of 27.1, 13.9 and 25.6 ps at the slicers at tt, ss and ff, and rx_demux is a pure shift of the stream again 0.86, 1.50 and 0.85 ns later (codechange)
 
 Not yet built
 -------------
 
-The statistical-eye model and the blocks bench, the training logic and its bench, the slicer mismatch bench, the IBIS-AMI model, the OpenROAD flow of the logic and the four planted faults are not built. Each is listed in ``signoff/pending``.
+The IBIS-AMI model and the OpenROAD flow of the logic are not built, and the read clock is not stopped around a delay-code change, so the codechange pulse rows are missed. Each open item is listed in ``signoff/pending``.

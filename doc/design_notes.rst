@@ -263,6 +263,16 @@ pass and was shared onto the held node when the second opened alone. Each
 window is now a NOR gate of two counter phases that drives single pass
 devices.
 
+Delay pairing at doubled wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The blocks characterisation of the lane at ss_0p665v_105c with wire loads doubled (CI run of
+2026-12-20) stopped at coarse 0, fine 8: the first ck edge out of the delay line, which starts
+from rest, came 137.0 ps after the first source edge and the next one 134.7 ps after the second,
+and the pairing of the two delays allowed only 2 ps. The line settles over its first edge, so the
+pairing now allows 4 ps and keeps the delay of the second edge. Settling edges from the start of a
+run are tens of ps away from a pair and are still rejected.
+
 Channel
 -------
 
@@ -521,7 +531,12 @@ burst from the turnaround that an Icarus run with ideal clocks gave (read window
 edge 25, nominally 17.88 ns). The termination came on 4.51 ns before the burst, not the one core
 cycle (2.86 ns) of the read latency, although no trit was wrong. While tx_clkgen starts from
 zero, ck1g4_tx crosses mid-swing at 0.9, 27 and 243 ps before it settles into its 1.4 GHz
-rhythm at 967 ps, and the RTL counts those edges too. The lane bench now runs the write clock
-path alone for the first 3 ns (about 12 CPU s), takes the crossing that the RTL counts as its
-read-window edge, and starts the burst on the bench clock edge that launches it, so the burst
-keeps the clock-to-data phase of training and follows the enable by whole core cycles.
+rhythm at 967 ps, and the RTL counts those edges too. The lane bench now runs the write path
+for the first 3 ns (about 12 CPU s), takes the crossing that the RTL counts as its read-window
+edge, and starts the burst on the bench clock edge that launches it, so the burst keeps the
+clock-to-data phase of training and follows the enable by whole core cycles. A first version of
+that start-up run held tx_ser2's inputs idle instead of running the RTL stage, whose outputs
+start low. The divider then started differently at ff_0p735v_0c, and in the CI run of
+2026-12-20 the burst there came three clock periods early (termination 2.01 ns ahead, 2.55 and
+2.71 ns at tt and ss). The start-up run now holds the lane's RTL stage through d_cosim, and it
+puts the burst 2.72 and 2.73 ns after the enable of that CI run at tt and ff.

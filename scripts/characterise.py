@@ -32,7 +32,10 @@ COARSE_STAGES = (1, 2, 4, 8)
 FINE_STEPS = tuple(range(1, 9))
 DIRECT_CODES = ((7, 8), (15, 8))
 CLOCK_START = 80e-12
-PAIRING_PS = 2.0
+# The first edge out of a line that starts from rest came 2.3 ps late at ss with wire loads
+# doubled (coarse 0, fine 8), so a pair may differ by up to 4 ps; settling edges from the
+# start are tens of ps off and still fail the pairing. The second edge's delay is reported.
+PAIRING_PS = 4.0
 
 # Each delay run stops once the second ck edge is in, with room for the slow corner.
 DELAY_ROOM = {"fine": 170e-12, "stage": 260e-12, "direct": 380e-12}

@@ -311,13 +311,15 @@ START_DECK = """* tx clock start-up at {corner}
 Vtxclk ck_tx_src 0 {tx_clock}
 Vtx vdd_tx 0 {{vdd}}
 Vtxck vdd_txck 0 {{vdd}}
-Vidle idle 0 {{vdd}}
 Rtxclk ck_tx_src ck_tx 50
 Xclkgen ck_tx ck2g8_0 ck2g8_90 ck2g8_180 ck2g8_270 ck1g4_tx vdd_txck 0 tx_clkgen
-Xser2 {idle_pins} ck1g4_tx ck2g8_0 ck2g8_180 w0 w1 w2 w3 w4 w5 w6 w7 vdd_tx 0 tx_ser2
+Xser2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g4_tx ck2g8_0 ck2g8_180
++ w0 w1 w2 w3 w4 w5 w6 w7 vdd_tx 0 tx_ser2
 Xmux4 w0 w1 w2 w3 w4 w5 w6 w7 ck2g8_0 ck2g8_90 ck2g8_180 ck2g8_270 en40 en120 vdd_tx 0 tx_mux4
 Xdriver en40 en120 pad vdd_tx 0 tx_driver
 Rfar pad vdd_tx 40
+* the lane's RTL stage, with its read side held
+{cosim}
 {ties}
 .tran 0.5p {tstop:.4e} 0 2p uic
 .control
@@ -334,14 +336,15 @@ START_WINDOW = 3e-9
 
 def tx_clock_edges(corner, folder):
     """Rising mid-swing crossings of ck1g4_tx in the first START_WINDOW of the lane, as the
-    RTL counts them, from the write clock path alone with the lane's clock source and loads."""
+    RTL counts them, from the write path alone with the lane's clock source, its RTL stage
+    and its loads, which start it exactly as in the lane."""
     vdd = corner["vdd"]
-    idle = " ".join(f"d{bit}" for bit in range(16))
-    ties = "".join(f"Rtie_d{bit} idle d{bit} 1000\n" for bit in range(16))
+    ties = "".join(f"Rhold_q{bit} q{bit} 0 1000\n" for bit in range(16))
+    ties += "Rhold_ck ck1g4_rx 0 1000\nRhold_term term_en_n 0 100k\n"
     deck = folder / "start.sp"
     deck.write_text(START_DECK.format(corner=corner["corner"], header=corner["header"], netlist=corner["netlist"],
                                       tx_clock=pwl(clock_points(vdd, TX_CLOCK_START, START_WINDOW)),
-                                      idle_pins=idle, ties=ties, tstop=START_WINDOW))
+                                      cosim=cosim_lines(folder), ties=ties, tstop=START_WINDOW))
     text, seconds = spice.run(deck, folder, "start.log", minutes=10)
     time, waves = measure.read_wrdata(folder / "start_wave.txt", ["v(ck1g4_tx)"])
     edges = measure.crossings(time, waves["v(ck1g4_tx)"], vdd / 2, rising=True)
@@ -422,6 +425,7 @@ def run_lane(corner, folder):
         raise spice.SimulationError(f"training on the model timed out ({trained['cause']}), so the lane has no codes")
 
     # place the read burst where the RTL opens its read window in this run's clocks
+    build_rtl(folder)
     edges = tx_clock_edges(corner, folder)
     placed = place_burst(burst_start(edges, times["open_edge"]))
     if abs(placed["phase_ps"] - times["phase_ps"]) > 1e-3:
@@ -431,8 +435,7 @@ def run_lane(corner, folder):
     log(f"read burst at {times['t_burst'] * 1e9:.3f} ns, on the bench edge that launches ck1g4 edge "
         f"{times['open_edge']}")
 
-    # build the RTL stages and the code pins that the RTL drives
-    build_rtl(folder)
+    # the code pins that the RTL drives
     write, read = burst_trits()
     pins = code_pins.code_pins(trained["tap_codes"], trained["coarse"], trained["fine"], folder / "pins")
     refs = trained_references(params, trained["tap_codes"])
