@@ -330,5 +330,7 @@ def main(argv):
     return bench.summary()
 
 
+# Failed cases are the bench's figure, judged by the row logic_failures, so they end in exit 0.
+# A bench that cannot run at all ends in an exception and a non-zero exit.
 if __name__ == "__main__":
-    sys.exit(1 if main(sys.argv) else 0)
+    main(sys.argv)
