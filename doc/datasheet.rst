@@ -32,12 +32,45 @@ Operating conditions
 
 The channel and the bench DRAM are bench elements and do not change with the corner. The DRAM drives the levels 0, vdd/2 and vdd through 40 ohm with 25 ps edges and terminates the writes with 40 ohm to VDDQ.
 
+Training
+--------
+
+The logic trains each pin on the model before the lane runs. The blocks steps of the lane bench measure the blocks at the corner on the transistor netlists (termination, pad loading, ladder taps, the delay-code table, ck and ckb skew, the 12 slicers' offsets for the seeds 7101 to 7112, the slicer aperture, the driver levels and edges), build the model from them, and run the real RTL's training (one pin slice with its registers and sequencer) in Icarus around the model's front end, at the clock-to-data phase of the lane's bench clocks. Training runs blind level search, delay centring on NRZ PRBS, sign-sign estimation of the DFE levels and a PAM3 check. The lane then loads the trained codes into the pin slice through its registers in a short Icarus run and ties exactly the 204 code-pin levels that the RTL drives. The codes below are from the lane bench of the CI run named under Lane.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt_0p70v_25c
+     - ss_0p665v_105c
+     - ff_0p735v_0c
+   * - Delay code (coarse, fine)
+     - 61 (6, 7)
+     - 29 (3, 2)
+     - 84 (9, 3)
+   * - Tap codes (vref0 to vref5)
+     - 21 10 24 14 28 18
+     - 16 8 21 12 25 16
+     - 24 12 28 15 31 19
+   * - Training (core cycles)
+     - 7120
+     - 6404
+     - 8099
+   * - Trained instant from the eye centre (UI)
+     - -0.015
+     - -0.025
+     - -0.057
+
+.. image:: figures/training_ss.png
+
+The figure shows the references and the delay code during training at ss_0p665v_105c (model, blocks steps of the lane bench in the CI run named under Lane): level search sweeps every reference together, delay centring sweeps the delay codes in order and returns to the centre of the first complete window, and tap estimation moves one reference at a time onto a class level before the six references are set.
+
 Lane
 ----
 
-One transient a corner writes 126 trits (18 codewords of 11B7T-coded PRBS15, 198 data bits) and then reads 126 trits behind an 8-trit preamble. Every data-path block is transistors, and the RTL stages ser32to8 and des8to32 run in Icarus through d_cosim. The written trits are decided at the far pad by the bench DRAM's sampler, whose references sit midway between the received class means. The read trits are the ones that rx_demux hands to des8to32. The read eye is taken at the slicer input at the sampling instants of the lane's own clocks, about the ladder references, as the worst of the six thresholds and two phases. Energy is the energy of the path's own supplies over the burst divided by 198 data bits. The write path excludes the far-end termination, and the read path includes the termination and the read clock path.
+One transient a corner writes 126 trits (18 codewords of 11B7T-coded PRBS15, 198 data bits) and then reads 126 trits behind an 8-trit preamble, with the trained codes. Every data-path block is transistors, the 12 slicers carry the threshold mismatch of the seeds that the model was characterised with, and the RTL stages (ser32to8, des8to32 and the sequencer's direction logic) run in Icarus through d_cosim. The direction logic enables the termination two core cycles after the last write word, and the read burst starts one core cycle later, on the bench clock edge that launches that core edge. The written trits are decided at the far pad by the bench DRAM's sampler, whose references sit midway between the received class means. The read trits are the ones that rx_demux hands to des8to32. The read eye is taken at the slicer input at the sampling instants of the lane's own clocks, about the trained ladder references, over the 126 read trits, as the worst of the six thresholds and two phases. The model replays the same burst by pulse-response superposition at the same instants and references, with noise, jitter and offset off, and takes the same eye. Energy is the energy of the path's own supplies over the burst divided by 198 data bits. The write path excludes the far-end termination, and the read path includes the termination and the read clock path.
 
-All lane figures are schematic, from the lane bench of ``signoff run signoff/saddle_trit.toml`` on this tree, with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
+The lane figures are schematic and the replay figures are model, from the lane bench of ``signoff run signoff/saddle_trit.toml`` in the clean-clone CI run of 2026-12-20 (commit "Logic bench ends in exit 0 when cases fail"), with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -46,60 +79,111 @@ All lane figures are schematic, from the lane bench of ``signoff run signoff/sad
      - tt_0p70v_25c
      - ss_0p665v_105c
      - ff_0p735v_0c
-     - ss, wire loads doubled
-     - Limit
    * - Written trits in error
-     - 0 of 126
-     - 0 of 126
-     - 0 of 126
-     - 1 of 126
+     - 0
+     - 0
      - 0
    * - Read trits in error
-     - 0 of 126
-     - 0 of 126
-     - 0 of 126
-     - 0 of 126
+     - 0
+     - 0
      - 0
    * - Read inner eye height (mV)
-     - 70.3
-     - 83.6
-     - 61.8
-     - 83.4
-     - 60 at ss
+     - 74.8
+     - 75.6
+     - 52.7
    * - Read inner eye width (UI)
-     - 0.555
-     - 0.595
-     - 0.553
-     - 0.594
-     - 0.30 at ss
+     - 0.696
+     - 0.688
+     - 0.677
+   * - Model replay eye height (mV), model
+     - 77.1
+     - 76.6
+     - 54.4
+   * - Model against lane (%)
+     - 3.09
+     - 1.26
+     - 3.30
+   * - Lane sampling instant from the model's eye centre (UI)
+     - -0.014
+     - -0.007
+     - -0.051
+   * - Termination on before the burst (ns)
+     - 2.725
+     - 2.712
+     - 2.728
    * - Write margin at the far pad (mV)
-     - 16.3
-     - 7.9
-     - 22.3
-     - 3.3 (one error)
-     - none
+     - 16.1
+     - 7.8
+     - 22.0
    * - Read energy (pJ/bit)
      - 0.217
      - 0.176
      - 0.268
-     - 0.179
-     - 0.7 at tt (stretch 0.5)
    * - Write energy (pJ/bit)
-     - 0.018
-     - 0.015
-     - 0.023
-     - 0.015
-     - 0.7 at tt (stretch 0.5)
+     - 0.0177
+     - 0.0145
+     - 0.0229
+   * - Lane transient (CPU s)
+     - 1015
+     - 912
+     - 1045
+   * - Blocks steps (CPU s)
+     - 228
+     - 233
+     - 239
 
-The write margin is the least distance of a far-pad sample from the nearer DRAM reference at the chosen sampling phase. It is thin because the write path has no equalisation. With doubled wire loads at the slow corner one written trit of 126 was wrong, while the read path kept its eye. Only the read-eye rows are specified with doubled wire loads, so the write error is reported here and gates nothing. A write-path FFE is the remedy.
+With wire loads doubled at ss_0p665v_105c (the same run, schematic, 252 trits), the read half kept its eye at 74.9 mV and 0.686 UI with no read error, and the model replay agreed within 0.91 %, but one written trit of 126 was wrong at the far pad (write margin 3.4 mV against 7.8 mV at nominal loads). No locked row judges the write at doubled loads, and the case is listed in ``signoff/pending`` (wire_loads).
 
-The statistical eye, the error-propagation probability and the decoded bit error estimate need the model, which is not built yet. No error rate is claimed.
+The write margin is the least distance of a far-pad sample from the nearer DRAM reference at the chosen sampling phase. It is thin at the slow corner because the write path has no equalisation. A write-path FFE is the remedy.
 
 .. image:: figures/read_eye_ss.png
 
 .. image:: figures/read_eye_tt.png
 
 .. image:: figures/write_eye_tt.png
+
+Error estimates
+---------------
+
+The statistical eye of the one-tap loop-unrolled DFE is computed by the model at the trained references and sampling instant, with the measured slicer offsets, and assumes 2 mV rms of Gaussian noise at the slicer input and 1 ps rms of random jitter. The symbol error rate and the bit error rate follow equations (1) to (3) of "Analysis of High Efficiency Coding Scheme for PAM3 Based Physical Link", section III, and the error-propagation probability a follows its equation (4) at the trained tap. The decoded bit error estimate counts, over all 2048 11-bit words, the bits that each single-trit error costs after decoding. Every figure below is a model estimate under those assumptions, not a measured rate, from the blocks steps of the lane bench of the same run. The specification binds a and the decoded estimate at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt_0p70v_25c
+     - ss_0p665v_105c
+     - ff_0p735v_0c
+   * - Error propagation a
+     - 8.9e-19
+     - 3.9e-16
+     - 2.3e-10
+   * - Decoded BER estimate
+     - 4.1e-52
+     - 1.7e-46
+     - 4.8e-29
+   * - SER estimate
+     - 4.2e-52
+     - 1.7e-46
+     - 4.9e-29
+   * - Statistical eye height at 1e-12 (mV)
+     - 38.9
+     - 39.4
+     - 19.8
+   * - Statistical eye width at 1e-12 (UI)
+     - 0.450
+     - 0.436
+     - 0.430
+   * - h1/h0 at the trained references
+     - 0.212
+     - 0.220
+     - 0.223
+
+The statistical eye at 1e-12 is smaller than the lane's burst eye, because the burst of 126 trits meets only some of the channel's tail patterns, while the statistical eye takes all of them with noise and jitter.
+
+.. image:: figures/stat_eye_ss.png
+
+The bathtubs are those of the slow corner at the trained references and sampling instant (model, blocks steps of the lane bench in the same run).
 
 Blocks
 ------

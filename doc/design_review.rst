@@ -39,7 +39,7 @@ First review
      - high
      - For agreement, the model and the AMI model replay the lane's own burst at its sampling instants and trained thresholds, and take the same eye.
      - Model test with a synthetic pulse and burst, and the rows model_eye_agreement and ami_eye_agreement.
-     - Model part built. tests/test_model.py::test_replay_known_eye gives 70.000 mV and 0.500 UI for a triangle pulse and a burst with every three-trit pattern. The lane bench replays its own read burst in the model at every corner (row model_eye_agreement). The AMI model is listed in signoff/pending.
+     - Model part built. tests/test_model.py::test_replay_known_eye gives 70.000 mV and 0.500 UI for a triangle pulse and a burst with every three-trit pattern. The lane bench replays its own read burst in the model at every corner: 3.09, 1.26 and 3.30 % from the lane's eye at tt, ss and ff in the CI run of 2026-12-20 (row model_eye_agreement). The AMI model is listed in signoff/pending (ibis_ami).
    * - 5
      - Independent segment scales allowed a level ratio of 0.839 against the 0.85 limit.
      - high
@@ -63,7 +63,7 @@ First review
      - medium
      - One-hot selectors of 32 taps, the lane under 1000 devices, the RTL out of reset at time zero, an 8-trit preamble and a 25-code delay table in the lane's characterisation.
      - The lane bench prints ``lane_transistors``, ``lane_devices`` and ``lane_cpu_s``, and the README records the CI time.
-     - Built. The lane holds 979 transistors, and one lane transient takes 666 to 769 CPU s.
+     - Built. The lane holds 979 transistors. In the CI run of 2026-12-20 each lane transient took 912 to 1045 CPU s at a 2 ps maximum step, and the blocks steps before it 228 to 239 CPU s.
    * - 9
      - 16-fin slicer pairs leave 13 % margin under 12 mV while a 3-sigma estimate from 20 or 30 seeds scatters by 13 to 16 %.
      - medium
@@ -101,7 +101,7 @@ Second reading
      - medium
      - The read clock is stopped around each code change, and des8to32 and both FIFO pointers are reset before data are checked.
      - A simulation of one coarse code change through rx_delay and rx_demux, and a logic bench case across the change.
-     - Built. The logic ignores data for 16 core cycles after a delay-code change and then resets des8to32 and both FIFO pointers (logic bench case crossing). Bench codechange steps the coarse code from 7 to 8 on a running clock through rx_clkbuf, rx_delay and the loaded rx_demux at every corner (rows codechange_ck_pulse, codechange_ckb_pulse, codechange_recovery).
+     - Partly built. The logic ignores data for 16 core cycles after a delay-code change and then resets des8to32 and both FIFO pointers (logic bench case crossing). Bench codechange steps the coarse code from 7 to 8 three times on a running clock through rx_clkbuf, rx_delay and the loaded rx_demux: pulses of 27.1, 13.9 and 25.6 ps reach the slicers at tt, ss and ff against the 35 ps of rows codechange_ck_pulse and codechange_ckb_pulse (missed, listed in signoff/pending), and rx_demux is a pure shift of the stream again 0.86, 1.50 and 0.85 ns after the last step, within the 45.7 ns wait (row codechange_recovery). The read clock is not stopped around a code change.
    * - R4
      - The 1.4 GHz boundary between rx_demux and the routed logic had no timing contract, so a hold violation at the capturing flops could mix words.
      - medium
@@ -135,7 +135,7 @@ The plan for the logic, the model, the doubled wire loads, the flow and IBIS-AMI
      - high
      - A fixed read latency in core cycles. The lane places the burst from the enable edge in whole core cycles and takes the eye and the replay over the 126 read trits.
      - Logic bench case turnaround. The lane's turnaround comes from the direction module in its RTL stage.
-     - Built. The lane starts the burst on the bench clock edge that launches the RTL's read-window edge, one core cycle after the enable, and prints ``termination_lead_ns`` (row read_turnaround). The eye and the replay are taken over the read trits only.
+     - Built. The lane starts the burst on the bench clock edge that launches the RTL's read-window edge, one core cycle after the enable, and prints ``termination_lead_ns``: 2.725, 2.712 and 2.728 ns at tt, ss and ff in the CI run of 2026-12-20 (row read_turnaround). The eye and the replay are taken over the read trits only.
    * - 12
      - With both phases sampling a line of 1.55 to 2.26 UI, two or three windows pass, and the centre of all passing codes falls between them.
      - high

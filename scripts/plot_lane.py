@@ -74,7 +74,8 @@ def main():
         for level in summary["read_references"][2 * previous:2 * previous + 2]:
             axis.axhline(level * 1e3, color="k", ls="--", lw=0.6)
         axis.set_title(f"previous trit {previous}", fontsize=8)
-    figure.suptitle(f"Read, slicer input, {corner_name} (schematic, 134 trits), DFE references dashed", fontsize=8)
+    figure.suptitle(f"Read, slicer input, {corner_name} (schematic, {len(trits) - 1} read trits), "
+                    "DFE references dashed", fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.out / f"read_eye_{corner_name.split('_')[0]}.png")
 

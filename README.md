@@ -10,29 +10,35 @@ saddle-trit is the memory-controller side of a GDDR-style PAM3 data pin on the A
               rx_ladder (6 refs) ─┘   bench 5.6 GHz ─ rx_clkbuf ─ rx_delay ─ ck, ckb ─┘  rx_term
 ```
 
-A pseudo-open-drain driver with 40 ohm and 120 ohm pull-down segments writes the levels 0.70, 0.525 and 0.35 V against the DRAM's termination to VDDQ. The receiver terminates to VDDQ with 40 ohm and decides with a half-rate loop-unrolled one-tap DFE: six StrongARM slicers on each clock phase, against references from a tapped resistor ladder, and a selecting latch that picks the pair named by the other phase's last trit.
+A pseudo-open-drain driver with 40 ohm and 120 ohm pull-down segments writes the levels 0.70, 0.525 and 0.35 V against the DRAM's termination to VDDQ. The receiver terminates to VDDQ with 40 ohm and decides with a half-rate loop-unrolled one-tap DFE: six StrongARM slicers on each clock phase, against references from a tapped resistor ladder, and a selecting latch that picks the pair named by the other phase's last trit. The logic serves eight pins and trains each one itself: blind level search, read-delay centring and sign-sign adaptation of the DFE levels, closed around a statistical model whose parameters come from transistor simulations at the same corner.
 
 ## Results
 
-Each figure is a schematic simulation (ngspice on the transistor netlists with estimated wire loads) from `signoff run signoff/saddle_trit.toml` on this tree. The lane figures come from one transient a corner of 252 trits (126 written, 126 read, 396 data bits), which proves no low error rate. No figure comes from the model yet. [doc/datasheet.rst](doc/datasheet.rst) has the per-corner table and the block figures.
+The logic trains each pin on the model, and the lane then runs on transistors with the trained codes. The schematic figures come from ngspice on the transistor netlists with estimated wire loads, and the model figures from the statistical model on block parameters that the same bench measured at the same corner. All come from `signoff run signoff/saddle_trit.toml` in the clean-clone CI run of 2026-12-20 on this tree. The lane figures come from one transient a corner of 252 trits (126 written, 126 read, 396 data bits), which proves no low error rate. Every error rate below is a model estimate that assumes 2 mV rms noise and 1 ps rms random jitter. [doc/datasheet.rst](doc/datasheet.rst) has the per-corner tables and the block figures.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| Lane trit errors, write then read | 0 | 0 of 252 at tt, ss and ff | every | met |
-| Read inner eye height, DFE active | at least 60 mV | 83.6 mV (70.3 at tt, 61.8 at ff) | ss | met |
-| Read inner eye width | at least 0.30 UI | 0.595 UI | ss | met |
-| Read energy, termination and clocks included | at most 0.7 pJ/bit (stretch 0.5) | 0.217 pJ/bit | tt | met |
-| Write energy, far-end termination excluded | at most 0.7 pJ/bit (stretch 0.5) | 0.018 pJ/bit | tt | met |
-| Driver level ratio | at least 0.85 | 0.871 (worst, ff) | every | met |
-| Read delay step | at most 3 ps | 1.81 ps (worst, ff) | every | met |
-| Read delay range | at least 100 ps | 138 ps (worst, ff) | every | met |
-| Read eye, wire loads doubled | 60 mV, 0.30 UI (reported) | 83.4 mV, 0.594 UI | ss | met |
-| Untrimmed slicer offset | at most 12 mV at 3 sigma | not built | every | pending |
-| Error propagation a, decoded BER estimate | 0.15, 1e-12 | not built (model) | ss | pending |
-| Model and IBIS-AMI eye agreement | within 20 % | not built | every, tt | pending |
-| Logic bench, reset test, flow slack | see `signoff/pending` | not built | | pending |
+| Row | Limit | Figure | Source | Corner | Status |
+|---|---|---|---|---|---|
+| Lane trit errors, write then read, trained codes | 0 | 0 of 252 at tt, ss and ff | schematic | every | met |
+| Read inner eye height, DFE active | at least 60 mV | 75.6 mV (74.8 at tt, 52.7 at ff) | schematic | ss | met |
+| Read inner eye width | at least 0.30 UI | 0.688 UI | schematic | ss | met |
+| Read energy, termination and clocks included | at most 0.7 pJ/bit (stretch 0.5) | 0.217 pJ/bit | schematic | tt | met |
+| Write energy, far-end termination excluded | at most 0.7 pJ/bit (stretch 0.5) | 0.018 pJ/bit | schematic | tt | met |
+| Driver level ratio | at least 0.85 | 0.871 (worst, ff) | schematic | every | met |
+| Read delay step | at most 3 ps | 1.81 ps (worst, ff) | schematic | every | met |
+| Read delay range | at least 100 ps | 138 ps (worst, ff) | schematic | every | met |
+| Untrimmed slicer offset, 64 seeds | at most 12 mV at 3 sigma | 8.99 mV (worst, tt) | schematic | every | met |
+| Error propagation a at the trained tap | at most 0.15 | 3.9e-16 | model | ss | met |
+| Decoded bit error estimate | at most 1e-12 | 1.7e-46 | model | ss | met |
+| Model eye against the lane | within 20 % | 3.30 % (worst, ff; 3.09 at tt, 1.26 at ss) | model and schematic | every | met |
+| IBIS-AMI eye against the lane | within 20 % | not built | | tt | pending |
+| Logic bench around the model | 0 failures, 2048 patterns, time-out flag, 0 unknowns after reset | 0, 2048, 1, 0 | RTL | | met |
+| Logic flow slack and routing | see `signoff/pending` | not built | | | pending |
+| Read eye, wire loads doubled | 60 mV, 0.30 UI (reported) | 74.9 mV, 0.686 UI | schematic | ss | met |
+| Coarse delay-code step on a running clock (own rows) | pulses of 35 ps, ordered within 45.7 ns | 13.9 ps (ss), 1.50 ns | schematic | every | pulses pending |
 
-The lane holds 979 transistors. One lane transient took 627 to 769 CPU s and its clock characterisation 200 to 363 CPU s at each corner, with four lanes and the block benches running side by side on 8 cores. In the CI run of this landing on a fresh clone, the spec check of `signoff run` took 986 s and the whole of `.ci/run` took 1015 s on 8 cores, ending SIGNOFF OPEN.
+The statistical eye at 1e-12 is 39.4 mV and 0.436 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. With wire loads doubled at ss one written trit of 126 was wrong (far-pad write margin 3.4 mV), which no locked row judges; it is listed in `signoff/pending`.
+
+The lane holds 979 transistors. In that CI run on 8 cores, each lane bench spent 228 to 239 CPU s measuring the blocks and training, and 912 to 1045 CPU s in its transient at a 2 ps maximum step. The spec check of `signoff run` took 1447 s, its two faults 404 s, and the whole of `.ci/run` took 2012 s, ending SIGNOFF OPEN. That misses the 30-minute aim: every lane bench measures the blocks and trains before its transient (benches share no results), and the four lane benches, the slow one with doubled wire loads among them, run about 21 minutes each side by side.
 
 ## Running it
 
