@@ -32,10 +32,7 @@ PREAMBLE = [0, 2, 0, 2, 0, 2, 1, 1]
 PRBS_ORDER = 15
 PRBS_SEED = 0x1ACE
 
-# ladder taps: tap n = 0.40 + 0.60 n / 63 of vdd; lower group code 0 = tap 4, upper group code 0 = tap 32
-LADDER_BOTTOM = 0.40
-LADDER_SPAN = 0.60
-LADDER_STEPS = 63
+# selector codes: lower group code 0 = tap 4, upper group code 0 = tap 32
 CODE_ORIGIN = (4, 32)
 CODES = 32
 
