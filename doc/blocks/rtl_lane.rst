@@ -127,9 +127,14 @@ At time zero the wrapper pulses its reset for 1 ps, before the first clock
 edge, and needs no reset sequence. The first tx_ck1g4 rising edge loads the
 first word, so trits 0 to 7 of the file leave on it. The trits leave in file
 order, eight an edge, and every trit after the end of the file is trit 2.
-``term_en_n`` is high while writing and falls on edge ``ceil(N/8) +
-term_delay`` for a file of N trits (edge 16 carries the last group of a
-126-trit file, so the default ``term_delay`` of 2 drops it on edge 18).
+The write side runs a core clock of a quarter of tx_ck1g4 (its rising edges on
+tx_ck1g4 edges 2, 6, 10 and so on after the first word), and the sequencer's
+``direction`` module turns the pin round on it. ``term_en_n`` is high while
+writing and falls ``drain_cycles`` core edges after the last core edge that
+saw a write word (edge 18 for a 126-trit file and the default of 2), and
+``read_open`` pulses ``read_latency`` core edges later. The wrapper prints
+both edges as tx_ck1g4 edge counts, and ``tb/lane_turnaround.sv`` runs the
+wrapper with ideal clocks to give them to the lane bench before its transient.
 
 On every rx_ck1g4 rising edge the wrapper writes the 8 trits present on
 ``rx_q``, which are those that ``des8to32`` captures, to the read log.
@@ -152,9 +157,15 @@ Paths are relative to the folder in which ngspice runs.
    * - ``+rx_log+PATH``
      - ``rx_log.txt``
      - read log
-   * - ``+term_delay+N``
+   * - ``+drain_cycles+N``
      - 2
-     - ck1g4 edges from the last written group to ``term_en_n`` falling
+     - core cycles from the last write word to ``term_en_n`` falling
+   * - ``+read_latency+N``
+     - 1
+     - core cycles from ``term_en_n`` falling to ``read_open``
+   * - ``+start_edge+N``
+     - 0
+     - tx_ck1g4 edges that the first word waits while the clocks settle
 
 The plusargs take ``+`` as separator because ngspice will not pass an ``=``
 inside a model's string parameter. The write file holds the digits 0, 1 and
@@ -172,7 +183,8 @@ d_cosim settings
 ----------------
 
 Build the simulation with ``make vvp`` (``iverilog -g2012 -o
-build/lane_slice.vvp tb/lane_slice.sv rtl/ser32to8.sv rtl/des8to32.sv``).
+build/lane_slice.vvp tb/lane_slice.sv rtl/ser32to8.sv rtl/des8to32.sv
+rtl/direction.sv``).
 The settings below ran in ``tests/cases/cosim/lane_slice_cosim.cir`` on
 ngspice 45 and Icarus 13. Here they carry the node names of the lane deck:
 
@@ -188,7 +200,7 @@ ngspice 45 and Icarus 13. Here they carry the node names of the lane deck:
    + [d_term_en_n d_d15 d_d14 d_d13 d_d12 d_d11 d_d10 d_d9 d_d8
    + d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0] lane
    .model lane d_cosim(simulation="ivlng" delay=1p
-   + sim_args=["lane_slice.vvp" "+tx_trits+tx_trits.txt" "+rx_log+rx_log.txt" "+term_delay+2"])
+   + sim_args=["lane_slice.vvp" "+tx_trits+tx_trits.txt" "+rx_log+rx_log.txt" "+drain_cycles+2"])
 
    Awrite [d_term_en_n d_d15 d_d14 d_d13 d_d12 d_d11 d_d10 d_d9 d_d8
    + d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0]
