@@ -263,6 +263,21 @@ pass and was shared onto the held node when the second opened alone. Each
 window is now a NOR gate of two counter phases that drives single pass
 devices.
 
+Runt clock pulses at a coarse code change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench codechange (2026-12-20, every corner) steps the coarse code from 7 to 8 on the running
+read clock. Each coarse multiplexer of rx_delay switches between two copies of the clock 80 to
+96 ps apart, so a select that changes near an edge cuts a pulse: 29.8, 18.2 and 25.6 ps on ck
+and 27.1, 13.9 and 27.3 ps on ckb at tt, ss and ff, against the slicer's 35 ps. The
+divide-by-4 of rx_demux then counts one ck cycle more or less, and its output is a pure shift of
+the stream again 0.86, 1.50 and 0.85 ns after the last step. Retiming the code pins cannot avoid
+the runt, because the stage-3 inputs agree for only 7 to 9 ps of each half period. Not fixed:
+the logic ignores the data of 16 core cycles after a delay-code change and then resets des8to32
+and both FIFO pointers, which covers the recovery, but no clock stop keeps the runts from the
+slicers. The shift also moves the codeword alignment, so the delay code must not change after
+PAM3 alignment.
+
 Delay pairing at doubled wire loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
