@@ -38,7 +38,7 @@ The logic trains each pin on the model, and the lane then runs on transistors wi
 
 The statistical eye at 1e-12 is 39.4 mV and 0.436 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. With wire loads doubled at ss one written trit of 126 was wrong (far-pad write margin 3.4 mV), which no locked row judges; it is listed in `signoff/pending`.
 
-The lane holds 979 transistors. In that CI run on 8 cores, each lane bench spent 228 to 239 CPU s measuring the blocks and training, and 912 to 1045 CPU s in its transient at a 2 ps maximum step. The spec check of `signoff run` took 1447 s, its two faults 404 s, and the whole of `.ci/run` took 2012 s, ending SIGNOFF OPEN. That misses the 30-minute aim: every lane bench measures the blocks and trains before its transient (benches share no results), and the four lane benches, the slow one with doubled wire loads among them, run about 21 minutes each side by side.
+The lane holds 979 transistors. In that CI run on 8 cores, each lane bench spent 228 to 239 CPU s measuring the blocks and training, and 912 to 1045 CPU s in its transient at a 2 ps maximum step. The spec check of `signoff run` took 1447 s, its two faults 404 s, and the whole of `.ci/run` took 2012 s, ending SIGNOFF OPEN. A repeat on a fresh clone of the final tree gave the same figures in 2215 s. That misses the 30-minute aim: every lane bench measures the blocks and trains before its transient (benches share no results), and the four lane benches, the slow one with doubled wire loads among them, run about 21 minutes each side by side.
 
 ## Running it
 
