@@ -144,7 +144,7 @@ def build_rtl(folder):
 
 
 def rtl_plusargs():
-    return f'"+drain_cycles+{DRAIN_CYCLES}" "+read_latency+{READ_LATENCY}" "+start_edge+{START_EDGE}"'
+    return [f"+drain_cycles+{DRAIN_CYCLES}", f"+read_latency+{READ_LATENCY}", f"+start_edge+{START_EDGE}"]
 
 
 def turnaround(folder):
@@ -156,9 +156,8 @@ def turnaround(folder):
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(ROOT / "tb" / "lane_turnaround.sv")] + [str(ROOT / source) for source in RTL_SOURCES]
     subprocess.run([iverilog, "-g2012", "-o", str(folder / "turnaround.vvp")] + sources, check=True)
-    words = rtl_plusargs().replace('"', "").split()
     done = subprocess.run([vvp, "-n", "turnaround.vvp", "+tx_trits+write_trits.txt", "+rx_log+turnaround_rx.txt"]
-                          + words, cwd=folder, capture_output=True, text=True, timeout=120)
+                          + rtl_plusargs(), cwd=folder, capture_output=True, text=True, timeout=120)
     text = done.stdout + done.stderr
     found = {}
     for key, pattern in (("term", "termination on at tx_ck1g4 edge "), ("open", "read open at tx_ck1g4 edge ")):
@@ -188,7 +187,7 @@ def place_burst(t_burst):
     # The read clock's source crosses mid-swing half an edge after each period starts.
     phase = (rx_clock_start + CLOCK_EDGE / 2 - t_burst) % CLOCK_PERIOD
     return {"t_burst": t_burst, "rx_clock_start": rx_clock_start, "t_stop": t_stop,
-            "phase_ps": phase * 1e12, "tx_clock_stop": t_stop}
+            "phase_ps": phase * 1e12}
 
 
 def cosim_lines(folder):
@@ -198,13 +197,14 @@ def cosim_lines(folder):
     d_d = " ".join(f"d_d{bit}" for bit in range(15, -1, -1))
     d = " ".join(f"d{bit}_rtl" for bit in range(15, -1, -1))
     ties = "".join(f"Rrtl_d{bit} d{bit}_rtl d{bit} 1000\n" for bit in range(16))
+    plusargs = " ".join(f'"{word}"' for word in rtl_plusargs())
     # The model delay stands for the clock-to-q of the synthesised output flops.
     return f"""Aclocks [ck1g4_tx ck1g4_rx] [d_ck1g4_tx d_ck1g4_rx] threshold
 Aread [{q}] [{d_q}] threshold
 .model threshold adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
 Alane [d_ck1g4_tx d_ck1g4_rx {d_q}] [d_term_en_n {d_d}] lane
 .model lane d_cosim(simulation="ivlng" delay={RTL_CLOCK_TO_Q:.3e}
-+ sim_args=["lane_slice.vvp" "+tx_trits+write_trits.txt" "+rx_log+read_trits.txt" {rtl_plusargs()}])
++ sim_args=["lane_slice.vvp" "+tx_trits+write_trits.txt" "+rx_log+read_trits.txt" {plusargs}])
 Awrite [d_term_en_n {d_d}] [term_en_rtl {d}] level
 .model level dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=15p t_fall=15p)
 Rrtl_term term_en_rtl term_en_n 1000
@@ -278,6 +278,7 @@ def run_blocks(corner, folder):
     sample_ps = times["phase_ps"] + params.delay_ps[trained["delay_code"]] + params.aperture_ps
     estimate = stateye.estimate(params, refs, sample_ps)
     centre_ps = FrontEnd(params, times["phase_ps"], TRAINING_SEED).eye_centre_ps()
+    times["eye_centre_ps"] = centre_ps
     instant_error = wrap_ui((sample_ps - centre_ps) * 1e-12) / UI
     log(f"trained instant {sample_ps % (UI * 1e12):.1f} ps after the DRAM edge, model eye centre "
         f"{centre_ps:.1f} ps: {instant_error:+.3f} UI; references {[round(value, 4) for value in refs]} V")
@@ -366,13 +367,9 @@ def slicer_mismatch(corner):
     were measured with, so that the transistors and the model carry the same slicers."""
     import characterise
     import slicer
-    fins = slicer.input_pair_fins(Path(corner["netlist"]).read_text())
-    sigma = slicer.SIGMA_ONE_FIN / np.sqrt(fins)
-    lines = []
-    for index, seed in enumerate(characterise.SLICER_SEEDS):
-        dvt_in, dvt_ref = slicer.draw(seed, sigma)
-        lines.append(f".param dvt_in_{index}={dvt_in:.6e} dvt_ref_{index}={dvt_ref:.6e}")
-    return "\n".join(lines) + "\n"
+    shifts = slicer.threshold_shifts(corner, characterise.SLICER_SEEDS)
+    return "".join(f".param dvt_in_{index}={dvt_in:.6e} dvt_ref_{index}={dvt_ref:.6e}\n"
+                   for index, (dvt_in, dvt_ref) in enumerate(shifts))
 
 
 LANE_SETUP = """* lane set-up at {corner}
@@ -442,7 +439,7 @@ def run_lane(corner, folder):
     setup = LANE_SETUP.format(
         corner=corner["corner"], header=corner["header"], netlist=corner["netlist"],
         channel=ROOT / "channel" / "channel.sp",
-        tx_clock=pwl(clock_points(vdd, TX_CLOCK_START, times["tx_clock_stop"])),
+        tx_clock=pwl(clock_points(vdd, TX_CLOCK_START, t_stop)),
         rx_clock=pwl(clock_points(vdd, times["rx_clock_start"], t_stop)),
         dram=pwl(dram_points(vdd, PREAMBLE + read, times["t_burst"])),
         ties=pin_ties(pins), mismatch=slicer_mismatch(corner), cosim=cosim_lines(folder), tstop=t_stop,
@@ -467,7 +464,6 @@ def run_lane(corner, folder):
 
 
 def judge_lane(corner, folder, write, read, times, params):
-    from model.frontend import FrontEnd
     from model.pulse import pulse_response
     from model.replay import replay_eye
 
@@ -521,7 +517,7 @@ def judge_lane(corner, folder, write, read, times, params):
     # the same burst replayed in the model at the lane's instants and references
     model_eye = replay_eye(params, sequence, instants, refs, phases, t_burst, pulse=pulse)
     error_pct = 100 * abs(model_eye.height_mv - eye.height_mv) / eye.height_mv
-    centre_ps = FrontEnd(params, times["phase_ps"], TRAINING_SEED).eye_centre_ps()
+    centre_ps = times["eye_centre_ps"]
     lane_instant = float(np.mean([instant - (t_burst + index * UI) for index, instant, phase in samples
                                   if phase == 0])) + params.aperture_ps * 1e-12
     log(f"model replay eye {model_eye.height_mv:.2f} mV, {model_eye.width_ui:.3f} UI against the lane's "

@@ -70,6 +70,13 @@ def draw(seed, sigma):
     return float(shifts[0]), float(shifts[1])
 
 
+def threshold_shifts(corner, seeds, sigma_one_fin=SIGMA_ONE_FIN):
+    """(dvt_in, dvt_ref) in volts for each seed, with sigma_one_fin / sqrt(nfin) of the corner's
+    rx_slicer input pair."""
+    sigma = sigma_one_fin / math.sqrt(input_pair_fins(Path(corner["netlist"]).read_text()))
+    return [draw(seed, sigma) for seed in seeds]
+
+
 def three_sigma(values):
     """(mean, sigma, |mean| + 3 sigma) of a sample, sigma with n - 1."""
     values = np.asarray(values, dtype=float)
@@ -263,9 +270,7 @@ def offsets(corner, folder, seeds, levels_v, sigma_one_fin=SIGMA_ONE_FIN, minute
         raise SimulationError(f"{len(seeds)} seeds for {len(levels_v)} levels")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    fins = input_pair_fins(Path(corner["netlist"]).read_text())
-    sigma = sigma_one_fin / math.sqrt(fins)
-    slicers = [(level, *draw(seed, sigma)) for seed, level in zip(seeds, levels_v)]
+    slicers = [(level, *shift) for shift, level in zip(threshold_shifts(corner, seeds, sigma_one_fin), levels_v)]
 
     deck = folder / "slicer_offset.sp"
     deck.write_text(offset_deck(corner, slicers))
