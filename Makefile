@@ -82,3 +82,11 @@ figures:
 .PHONY: crossed
 crossed:
 	$(PYTHON) scripts/crossed.py
+
+# Every bench at nominal and doubled wire loads, several runs at a time (not run by CI)
+
+WIRE2X_WORKERS ?= 6
+
+.PHONY: wire2x
+wire2x:
+	$(PYTHON) scripts/wire_loads.py --workers $(WIRE2X_WORKERS)

@@ -34,9 +34,14 @@ Vpad1 p1raw 0 pulse({(0.914-0.036)*vdd} {(0.914+0.036)*vdd} {290p-ui/2} 25p 25p 
 Rpad0 p0raw pad0 20
 Rpad1 p1raw pad1 20
 
+* route vref0 and vref3 to their slicer gates, one local net of about 1 um
+* The asap7 wire RC of the OpenROAD flow gives a signal wire 32 ohm and 0.17 fF a um.
+Rref0_wire vref0 ref0 {30*rscale}
+Cref0_wire ref0 0 {0.15f*wire_scale*cscale}
+Rref1_wire vref3 ref1 {30*rscale}
+Cref1_wire ref1 0 {0.15f*wire_scale*cscale}
+
 * load vref0 and vref3 with two slicers each, as in the lane
-Vm0 vref0 ref0 0
-Vm1 vref3 ref1 0
 Xs0a pad0 ref0 ck o0ap o0an vsl 0 rx_slicer
 Xs0b pad0 ref0 ckb o0bp o0bn vsl 0 rx_slicer
 Xs1a pad1 ref1 ck o1ap o1an vsl 0 rx_slicer
@@ -82,9 +87,10 @@ let step_mv = 1e3*step
 echo "step_mv = $&step_mv"
 
 * measure the kickback at each decision, both phases, after the first two periods
-linearize v(vref0) v(vref3)
+linearize v(vref0) v(vref3) v(ref0) v(ref1)
 let k = 2
 let kick = 0
+let kick_gate = 0
 while k < 10
   let idx = floor(300 + k*89.29 + 0.5)/0.5
   let d0 = abs(v(vref0)[idx] - v(vref0)[0])
@@ -95,10 +101,22 @@ while k < 10
   if d1 gt kick
     let kick = d1
   end
+  let d0 = abs(v(ref0)[idx] - v(ref0)[0])
+  let d1 = abs(v(ref1)[idx] - v(ref1)[0])
+  if d0 gt kick_gate
+    let kick_gate = d0
+  end
+  if d1 gt kick_gate
+    let kick_gate = d1
+  end
   let k = k + 1
 end
 let kick_mv = 1e3*kick
 echo "kick_mv = $&kick_mv"
-wrdata ladder_wave.txt v(vref0) v(vref3)
+
+* print the same at the slicer gates, which also carry the clock-edge current through the route
+let kick_gate_mv = 1e3*kick_gate
+echo "kick_gate_mv = $&kick_gate_mv"
+wrdata ladder_wave.txt v(vref0) v(vref3) v(ref0) v(ref1)
 .endc
 .end

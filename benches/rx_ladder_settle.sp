@@ -41,6 +41,21 @@ Xladder
 + hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi sel5_31
 + vref0 vref1 vref2 vref3 vref4 vref5 vlad 0 rx_ladder
 
+* route each reference to its two slicer gates, one local net of about 1 um
+* The asap7 wire RC of the OpenROAD flow gives a signal wire 32 ohm and 0.17 fF a um.
+Rref0_wire vref0 sref0 {30*rscale}
+Cref0_wire sref0 0 {0.15f*wire_scale*cscale}
+Rref1_wire vref1 sref1 {30*rscale}
+Cref1_wire sref1 0 {0.15f*wire_scale*cscale}
+Rref2_wire vref2 sref2 {30*rscale}
+Cref2_wire sref2 0 {0.15f*wire_scale*cscale}
+Rref3_wire vref3 sref3 {30*rscale}
+Cref3_wire sref3 0 {0.15f*wire_scale*cscale}
+Rref4_wire vref4 sref4 {30*rscale}
+Cref4_wire sref4 0 {0.15f*wire_scale*cscale}
+Rref5_wire vref5 sref5 {30*rscale}
+Cref5_wire sref5 0 {0.15f*wire_scale*cscale}
+
 * load each reference with two slicers, one on each phase, as in the lane
 * The clocks stay low, so the slicers load the references with their gates in reset. Clocked
 * slicers force steps under 3 ps and make the 200 ns run cost about 25 CPU minutes. Their
@@ -48,18 +63,18 @@ Xladder
 Vck ck 0 0
 Vckb ckb 0 0
 Vpad pad 0 {0.6*vdd}
-Xs0a pad vref0 ck a0p a0n vsl 0 rx_slicer
-Xs0b pad vref0 ckb b0p b0n vsl 0 rx_slicer
-Xs1a pad vref1 ck a1p a1n vsl 0 rx_slicer
-Xs1b pad vref1 ckb b1p b1n vsl 0 rx_slicer
-Xs2a pad vref2 ck a2p a2n vsl 0 rx_slicer
-Xs2b pad vref2 ckb b2p b2n vsl 0 rx_slicer
-Xs3a pad vref3 ck a3p a3n vsl 0 rx_slicer
-Xs3b pad vref3 ckb b3p b3n vsl 0 rx_slicer
-Xs4a pad vref4 ck a4p a4n vsl 0 rx_slicer
-Xs4b pad vref4 ckb b4p b4n vsl 0 rx_slicer
-Xs5a pad vref5 ck a5p a5n vsl 0 rx_slicer
-Xs5b pad vref5 ckb b5p b5n vsl 0 rx_slicer
+Xs0a pad sref0 ck a0p a0n vsl 0 rx_slicer
+Xs0b pad sref0 ckb b0p b0n vsl 0 rx_slicer
+Xs1a pad sref1 ck a1p a1n vsl 0 rx_slicer
+Xs1b pad sref1 ckb b1p b1n vsl 0 rx_slicer
+Xs2a pad sref2 ck a2p a2n vsl 0 rx_slicer
+Xs2b pad sref2 ckb b2p b2n vsl 0 rx_slicer
+Xs3a pad sref3 ck a3p a3n vsl 0 rx_slicer
+Xs3b pad sref3 ckb b3p b3n vsl 0 rx_slicer
+Xs4a pad sref4 ck a4p a4n vsl 0 rx_slicer
+Xs4b pad sref4 ckb b4p b4n vsl 0 rx_slicer
+Xs5a pad sref5 ck a5p a5n vsl 0 rx_slicer
+Xs5b pad sref5 ckb b5p b5n vsl 0 rx_slicer
 
 .control
 * read the final values of the up step at the operating point of code 31

@@ -228,19 +228,34 @@ Bpad3 pad3 0 V = {vdd}*(0.40+0.60*(V(code)+32)/63)+0.025
 Bpad4 pad4 0 V = {vdd}*(0.40+0.60*(V(code)+4)/63)+0.025
 Bpad5 pad5 0 V = {vdd}*(0.40+0.60*(V(code)+32)/63)+0.025
 
+* route each reference to its two slicer gates, one local net of about 1 um
+* The asap7 wire RC of the OpenROAD flow gives a signal wire 32 ohm and 0.17 fF a um.
+Rref0_wire vref0 sref0 {30*rscale}
+Cref0_wire sref0 0 {0.15f*wire_scale*cscale}
+Rref1_wire vref1 sref1 {30*rscale}
+Cref1_wire sref1 0 {0.15f*wire_scale*cscale}
+Rref2_wire vref2 sref2 {30*rscale}
+Cref2_wire sref2 0 {0.15f*wire_scale*cscale}
+Rref3_wire vref3 sref3 {30*rscale}
+Cref3_wire sref3 0 {0.15f*wire_scale*cscale}
+Rref4_wire vref4 sref4 {30*rscale}
+Cref4_wire sref4 0 {0.15f*wire_scale*cscale}
+Rref5_wire vref5 sref5 {30*rscale}
+Cref5_wire sref5 0 {0.15f*wire_scale*cscale}
+
 * load each reference with two slicers, one on each phase, as in the lane
-Xs0a pad0 vref0 ck o0ap o0an vsl 0 rx_slicer
-Xs0b pad0 vref0 ckb o0bp o0bn vsl 0 rx_slicer
-Xs1a pad1 vref1 ck o1ap o1an vsl 0 rx_slicer
-Xs1b pad1 vref1 ckb o1bp o1bn vsl 0 rx_slicer
-Xs2a pad2 vref2 ck o2ap o2an vsl 0 rx_slicer
-Xs2b pad2 vref2 ckb o2bp o2bn vsl 0 rx_slicer
-Xs3a pad3 vref3 ck o3ap o3an vsl 0 rx_slicer
-Xs3b pad3 vref3 ckb o3bp o3bn vsl 0 rx_slicer
-Xs4a pad4 vref4 ck o4ap o4an vsl 0 rx_slicer
-Xs4b pad4 vref4 ckb o4bp o4bn vsl 0 rx_slicer
-Xs5a pad5 vref5 ck o5ap o5an vsl 0 rx_slicer
-Xs5b pad5 vref5 ckb o5bp o5bn vsl 0 rx_slicer
+Xs0a pad0 sref0 ck o0ap o0an vsl 0 rx_slicer
+Xs0b pad0 sref0 ckb o0bp o0bn vsl 0 rx_slicer
+Xs1a pad1 sref1 ck o1ap o1an vsl 0 rx_slicer
+Xs1b pad1 sref1 ckb o1bp o1bn vsl 0 rx_slicer
+Xs2a pad2 sref2 ck o2ap o2an vsl 0 rx_slicer
+Xs2b pad2 sref2 ckb o2bp o2bn vsl 0 rx_slicer
+Xs3a pad3 sref3 ck o3ap o3an vsl 0 rx_slicer
+Xs3b pad3 sref3 ckb o3bp o3bn vsl 0 rx_slicer
+Xs4a pad4 sref4 ck o4ap o4an vsl 0 rx_slicer
+Xs4b pad4 sref4 ckb o4bp o4bn vsl 0 rx_slicer
+Xs5a pad5 sref5 ck o5ap o5an vsl 0 rx_slicer
+Xs5b pad5 sref5 ckb o5bp o5bn vsl 0 rx_slicer
 
 * tighten the solver: at the default reltol a weakly driven reference stops up to 0.5 mV short
 .option reltol=1e-5

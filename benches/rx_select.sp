@@ -16,6 +16,10 @@ Vckb ckbraw 0 pulse(0 {vdd} {100p-period/2} 20p 20p {period/2-20p} {period})
 Rck ckraw ck 50
 Rckb ckbraw ckb 50
 
+* add each phase's clock wire to its six slicers, select and demux, as in benches delay and codechange
+Cck_wire ck 0 {2f*wire_scale*cscale}
+Cckb_wire ckb 0 {2f*wire_scale*cscale}
+
 * send PAM3 through 40 ohm with 25 ps edges, h1 = 0.16 h0 built into the levels
 Vsrc src 0 pwl(
 + 0.00p {0.50000*vdd}
@@ -119,6 +123,11 @@ Rsrc src pad 40
 Cpad pad 0 200f
 Xterm pad 0 vterm rx_term
 
+* route the pad to the twelve slicer gates, one local net of about 1 um
+* The asap7 wire RC of the OpenROAD flow gives a signal wire 32 ohm and 0.17 fF a um.
+Rpad_wire pad sin {30*rscale}
+Cpad_wire sin 0 {0.15f*wire_scale*cscale}
+
 * set the references at the ideal DFE thresholds, vref(2p+j) for class p and threshold j
 Vr0 r0 0 {vdd*(1-kt*(0.5-0.5*(-0.5-0.16)/1.16))}
 Vr1 r1 0 {vdd*(1-kt*(0.5-0.5*(0.5-0.16)/1.16))}
@@ -140,24 +149,56 @@ Cr4 vref4 0 1p
 Cr5 vref5 0 1p
 
 * sample phase a on ck
-Xa0 pad vref0 ck a0p a0n vfe 0 rx_slicer
-Xa1 pad vref1 ck a1p a1n vfe 0 rx_slicer
-Xa2 pad vref2 ck a2p a2n vfe 0 rx_slicer
-Xa3 pad vref3 ck a3p a3n vfe 0 rx_slicer
-Xa4 pad vref4 ck a4p a4n vfe 0 rx_slicer
-Xa5 pad vref5 ck a5p a5n vfe 0 rx_slicer
+Xa0 sin vref0 ck a0p a0n vfe 0 rx_slicer
+Xa1 sin vref1 ck a1p a1n vfe 0 rx_slicer
+Xa2 sin vref2 ck a2p a2n vfe 0 rx_slicer
+Xa3 sin vref3 ck a3p a3n vfe 0 rx_slicer
+Xa4 sin vref4 ck a4p a4n vfe 0 rx_slicer
+Xa5 sin vref5 ck a5p a5n vfe 0 rx_slicer
 
 * sample phase b on ckb
-Xb0 pad vref0 ckb b0p b0n vfe 0 rx_slicer
-Xb1 pad vref1 ckb b1p b1n vfe 0 rx_slicer
-Xb2 pad vref2 ckb b2p b2n vfe 0 rx_slicer
-Xb3 pad vref3 ckb b3p b3n vfe 0 rx_slicer
-Xb4 pad vref4 ckb b4p b4n vfe 0 rx_slicer
-Xb5 pad vref5 ckb b5p b5n vfe 0 rx_slicer
+Xb0 sin vref0 ckb b0p b0n vfe 0 rx_slicer
+Xb1 sin vref1 ckb b1p b1n vfe 0 rx_slicer
+Xb2 sin vref2 ckb b2p b2n vfe 0 rx_slicer
+Xb3 sin vref3 ckb b3p b3n vfe 0 rx_slicer
+Xb4 sin vref4 ckb b4p b4n vfe 0 rx_slicer
+Xb5 sin vref5 ckb b5p b5n vfe 0 rx_slicer
 
 * select, each phase steered by the other
 Xsa a0p a0n a1p a1n a2p a2n a3p a3n a4p a4n a5p a5n tb1 tb0 ck ta1 ta0 vfe 0 rx_select
 Xsb b0p b0n b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n ta1 ta0 ckb tb1 tb0 vfe 0 rx_select
+
+* add the wire from each slicer output to its select gate, one local net each
+Ca0p_wire a0p 0 {0.15f*wire_scale*cscale}
+Ca0n_wire a0n 0 {0.15f*wire_scale*cscale}
+Ca1p_wire a1p 0 {0.15f*wire_scale*cscale}
+Ca1n_wire a1n 0 {0.15f*wire_scale*cscale}
+Ca2p_wire a2p 0 {0.15f*wire_scale*cscale}
+Ca2n_wire a2n 0 {0.15f*wire_scale*cscale}
+Ca3p_wire a3p 0 {0.15f*wire_scale*cscale}
+Ca3n_wire a3n 0 {0.15f*wire_scale*cscale}
+Ca4p_wire a4p 0 {0.15f*wire_scale*cscale}
+Ca4n_wire a4n 0 {0.15f*wire_scale*cscale}
+Ca5p_wire a5p 0 {0.15f*wire_scale*cscale}
+Ca5n_wire a5n 0 {0.15f*wire_scale*cscale}
+Cb0p_wire b0p 0 {0.15f*wire_scale*cscale}
+Cb0n_wire b0n 0 {0.15f*wire_scale*cscale}
+Cb1p_wire b1p 0 {0.15f*wire_scale*cscale}
+Cb1n_wire b1n 0 {0.15f*wire_scale*cscale}
+Cb2p_wire b2p 0 {0.15f*wire_scale*cscale}
+Cb2n_wire b2n 0 {0.15f*wire_scale*cscale}
+Cb3p_wire b3p 0 {0.15f*wire_scale*cscale}
+Cb3n_wire b3n 0 {0.15f*wire_scale*cscale}
+Cb4p_wire b4p 0 {0.15f*wire_scale*cscale}
+Cb4n_wire b4n 0 {0.15f*wire_scale*cscale}
+Cb5p_wire b5p 0 {0.15f*wire_scale*cscale}
+Cb5n_wire b5n 0 {0.15f*wire_scale*cscale}
+
+* add the trit wires to the other phase's select and the demux, one local net each
+Cta1_wire ta1 0 {0.15f*wire_scale*cscale}
+Cta0_wire ta0 0 {0.15f*wire_scale*cscale}
+Ctb1_wire tb1 0 {0.15f*wire_scale*cscale}
+Ctb0_wire tb0 0 {0.15f*wire_scale*cscale}
 
 * load each trit wire with a 2-fin inverter for the demux
 Nla1p la1 ta1 vdd vdd pmos_lvt nfin=2

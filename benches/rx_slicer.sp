@@ -13,6 +13,9 @@ Vsc vsc 0 {vdd}
 Vck ckraw 0 pulse(0 {vdd} 50p 20p 20p {period/2-20p} {period})
 Rck ckraw ck 50
 
+* add the clock wire, half of the 2 fF that a phase carries to its six slicers
+Cck_wire ck 0 {1f*wire_scale*cscale}
+
 * hold the pad and the references
 Vin inraw 0 {vmid}
 Rina inraw ina 20
@@ -43,6 +46,14 @@ Xb inb refb ck opb onb vsb 0 rx_slicer
 * load each with the class-2 upper inputs of a selecting latch
 Xla 0 0 0 0 0 0 0 0 0 0 opa ona vdd vdd ck ta1 ta0 vdd 0 rx_select
 Xlb 0 0 0 0 0 0 0 0 0 0 opb onb vdd vdd ck tb1 tb0 vdd 0 rx_select
+
+* add the wire from each slicer output to its select gate, one local net each
+Copa_wire opa 0 {0.15f*wire_scale*cscale}
+Cona_wire ona 0 {0.15f*wire_scale*cscale}
+Copb_wire opb 0 {0.15f*wire_scale*cscale}
+Conb_wire onb 0 {0.15f*wire_scale*cscale}
+Copc_wire opc 0 {0.15f*wire_scale*cscale}
+Conc_wire onc 0 {0.15f*wire_scale*cscale}
 
 .tran 0.5p 1.1n
 .control
