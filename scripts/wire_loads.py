@@ -32,7 +32,8 @@ SCRIPT = "scripts/wire_loads.py"
 CORNERS = ["tt_0p70v_25c", "ss_0p665v_105c", "ff_0p735v_0c"]
 LOADS = (1.0, 2.0)
 WORKERS = 6
-RECORD_KEYS = ["bench", "corner", "command", "started", "wall_s", "cpu_s", "exit", "fault", "output"]
+RECORD_KEYS = ["bench", "corner", "load", "command", "started", "timeout_s", "wall_s", "cpu_s", "exit", "fault",
+               "output"]
 
 
 class WireLoadError(RuntimeError):
@@ -40,7 +41,9 @@ class WireLoadError(RuntimeError):
 
 
 def say(message):
-    print(f"[wire2x] {message}", flush=True)
+    # Write each line whole, because several runs report from their own threads.
+    sys.stdout.write(f"[wire2x] {message}\n")
+    sys.stdout.flush()
 
 
 def relative(path):
@@ -82,31 +85,38 @@ def fingerprints(paths):
 
 # Runs
 
-def sim_command(bench, corner, folder):
-    loads = ",".join(f"{load:g}" for load in LOADS)
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"wire_scale={loads}",
+def load_tag(load):
+    return f"w{load:g}"
+
+
+def sim_command(bench, corner, load, folder):
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"wire_scale={load:g}",
             "-j", "1", "--out", relative(folder)]
 
 
-def record_path(build, bench, corner):
+def record_path(build, bench, corner, load):
     # Kept beside the run folder, because signoff sim empties its --out folder first.
-    return Path(build) / bench / f"{corner}.json"
+    return Path(build) / bench / corner / f"{load_tag(load)}.json"
 
 
-def run_one(bench, corner, build, minutes, sources, context=None):
-    """One signoff sim run at both loads. Returns its record, with the CPU time of the whole process tree."""
-    folder = Path(build) / bench / corner
+def now():
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def run_one(bench, corner, load, build, minutes, sources, context=None):
+    """One signoff sim run at one load. Returns its record, with the CPU time of the whole process tree."""
+    folder = Path(build) / bench / corner / load_tag(load)
     folder.parent.mkdir(parents=True, exist_ok=True)
-    record_path(build, bench, corner).unlink(missing_ok=True)
-    command = sim_command(bench, corner, folder)
-    log = folder.parent / f"{corner}.out"
-    record = {"bench": bench, "corner": corner, "command": shlex.join(command),
-              "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-              "fault": "", "sources": fingerprints(sources), **(context or {})}
-    say(f"start {bench} {corner}: {record['command']}")
+    record_path(build, bench, corner, load).unlink(missing_ok=True)
+    command = sim_command(bench, corner, load, folder)
+    log = folder.parent / f"{load_tag(load)}.out"
+    limit = 2 * minutes * 60
+    record = {"bench": bench, "corner": corner, "load": load, "command": shlex.join(command),
+              "started": now(), "timeout_s": limit, "fault": "", "sources": fingerprints(sources),
+              **(context or {})}
+    say(f"start {bench} {corner} wire_scale {load:g}: {record['command']}")
 
     start = time.monotonic()
-    limit = 2 * minutes * len(LOADS) * 60
     with open(log, "w") as out:
         process = subprocess.Popen(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
                                    start_new_session=True)
@@ -126,46 +136,55 @@ def run_one(bench, corner, build, minutes, sources, context=None):
     record["cpu_s"] = round(usage.ru_utime + usage.ru_stime, 1)
     record["exit"] = None if killed else process.returncode
     if killed:
-        record["fault"] = f"timed out after {limit / 60:.0f} minutes"
+        record["fault"] = f"timed out after {limit / 60:.3g} minutes"
     record["output"] = log.read_text(errors="replace")
-    record_path(build, bench, corner).write_text(json.dumps(record, indent=1))
-    say(f"done {bench} {corner}: {record['fault'] or 'exit ' + str(record['exit'])}, "
+    record_path(build, bench, corner, load).write_text(json.dumps(record, indent=1))
+    say(f"done {bench} {corner} wire_scale {load:g}: {record['fault'] or 'exit ' + str(record['exit'])}, "
         f"{record['wall_s']:.0f} s wall, {record['cpu_s']:.0f} CPU s")
     return record
 
 
 def run_all(jobs, build, workers, context=None):
-    """Runs (bench, corner, minutes, sources) jobs, longest benches first, several at a time."""
-    jobs = sorted(jobs, key=lambda job: -job[2])
+    """Runs (bench, corner, load, minutes, sources) jobs, longest benches first, several at a time."""
+    jobs = sorted(jobs, key=lambda job: -job[3])
     records = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_one, bench, corner, build, minutes, sources, context): (bench, corner)
-                   for bench, corner, minutes, sources in jobs}
+        futures = {pool.submit(run_one, bench, corner, load, build, minutes, sources, context):
+                   (bench, corner, load, minutes)
+                   for bench, corner, load, minutes, sources in jobs}
         for future in concurrent.futures.as_completed(futures):
-            bench, corner = futures[future]
+            bench, corner, load, minutes = futures[future]
             try:
-                records[(bench, corner)] = future.result()
+                records[(bench, corner, load)] = future.result()
             except OSError as error:
-                say(f"{bench} {corner} could not run: {error}")
-                record = {"bench": bench, "corner": corner, "command": "", "started": "not started",
-                          "wall_s": 0.0, "cpu_s": 0.0, "exit": None, "output": "",
-                          "fault": f"could not run: {error}", **(context or {})}
-                record_path(build, bench, corner).write_text(json.dumps(record, indent=1))
-                records[(bench, corner)] = record
+                say(f"{bench} {corner} wire_scale {load:g} could not run: {error}")
+                record = {"bench": bench, "corner": corner, "load": load, "command": "",
+                          "started": "not started", "timeout_s": 2 * minutes * 60, "wall_s": 0.0,
+                          "cpu_s": 0.0, "exit": None, "output": "", "fault": f"could not run: {error}",
+                          **(context or {})}
+                path = record_path(build, bench, corner, load)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(json.dumps(record, indent=1))
+                records[(bench, corner, load)] = record
     return records
 
 
-def load_record(build, bench, corner):
-    path = record_path(build, bench, corner)
+def load_record(build, bench, corner, load):
+    path = record_path(build, bench, corner, load)
     if not path.exists():
         return None
     try:
         record = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise WireLoadError(f"{relative(path)} is not JSON: {error}") from None
+    if not isinstance(record, dict):
+        raise WireLoadError(f"{relative(path)} is not a run record")
     missing = [key for key in RECORD_KEYS if key not in record]
     if missing:
         raise WireLoadError(f"{relative(path)} lacks {', '.join(missing)}")
+    kept = (record["bench"], record["corner"], record["load"])
+    if kept[:2] != (bench, corner) or not isinstance(kept[2], (int, float)) or not math.isclose(kept[2], load):
+        raise WireLoadError(f"{relative(path)} holds the run of {kept[0]} {kept[1]} wire_scale {kept[2]}")
     return record
 
 
@@ -191,39 +210,32 @@ def summary_lines(text, bench, corner, load):
     return list(dict.fromkeys(chosen))
 
 
-def evaluate(record, loads=LOADS):
-    """Figures at each load, or the fault that stopped them, as {load: (figures, fault)}."""
+def evaluate(record):
+    """Figures of one run at its own load, or the fault that stopped them, as (figures, fault)."""
     if record is None:
-        return {load: ({}, "not run") for load in loads}
-    text = record["output"]
+        return {}, "not run"
+    text, load = record["output"], record["load"]
     if record["exit"] is None:
-        fault = record["fault"] or "did not finish"
-        return {load: ({}, fault) for load in loads}
+        return {}, record["fault"] or "did not finish"
     refusal = re.search(r"SIGNOFF ERROR: (.*)", text)
     if refusal:
-        return {load: ({}, f"refused by signoff: {refusal.group(1).strip()}") for load in loads}
+        return {}, f"refused by signoff: {refusal.group(1).strip()}"
 
-    # signoff sim exits 1 when a row is missed. Any other cause fails every load of the run.
+    # signoff sim exits 1 when a row is missed. Any other cause fails the run.
     verdicts = re.findall(r"(?m)^row \S+, (\w+) ", text)
     judged_only = record["exit"] == 1 and "missed" in verdicts and set(verdicts) <= {"met", "missed"}
     general = "" if record["exit"] == 0 or judged_only else f"signoff sim exited {record['exit']}"
 
-    results = {}
-    for load in loads:
-        lines = summary_lines(text, record["bench"], record["corner"], load)
-        if not lines:
-            results[load] = ({}, f"signoff printed no figures at wire_scale {load:g}")
-            continue
-        if len(lines) > 1:
-            results[load] = ({}, f"signoff printed {len(lines)} differing runs at wire_scale {load:g}")
-            continue
-        try:
-            figures = parse_figures(lines[0], record["bench"])
-        except CrossedError as error:
-            results[load] = ({}, str(error))
-            continue
-        results[load] = (figures, general)
-    return results
+    lines = summary_lines(text, record["bench"], record["corner"], load)
+    if not lines:
+        return {}, general or f"signoff printed no figures at wire_scale {load:g}"
+    if len(lines) > 1:
+        return {}, f"signoff printed {len(lines)} differing runs at wire_scale {load:g}"
+    try:
+        figures = parse_figures(lines[0], record["bench"])
+    except CrossedError as error:
+        return {}, str(error)
+    return figures, general
 
 
 # Judgement
@@ -360,38 +372,38 @@ def list_table(header, rows, indent=""):
     return "\n".join(out) + "\n"
 
 
+def each_run(benches, corners):
+    return [(bench, corner, load) for bench in benches for corner in corners for load in LOADS]
+
+
 def runs_table(records, benches, corners):
     rows = []
-    for bench in benches:
-        for corner in corners:
-            record = records.get((bench, corner))
-            if record is None:
-                rows.append((bench, corner, "not run", "", "", "not run (fail)"))
-                continue
-            results = evaluate(record)
-            faults = sorted({fault for _, fault in results.values() if fault})
-            outcome = "; ".join(faults) + " (fail)" if faults else "figures at both loads"
-            rows.append((bench, corner, record["started"], f"{record['wall_s']:.0f}",
-                         f"{record['cpu_s']:.0f}", outcome))
-    return list_table(("Bench", "Corner", "Start", "Wall s", "CPU s", "Result"), rows)
+    for bench, corner, load in each_run(benches, corners):
+        record = records.get((bench, corner, load))
+        if record is None:
+            rows.append((bench, corner, f"{load:g}", "not run", "not run (fail)"))
+            continue
+        fault = evaluate(record)[1]
+        rows.append((bench, corner, f"{load:g}", record["started"], f"{fault} (fail)" if fault else "figures printed"))
+    return list_table(("Bench", "Corner", "wire_scale", "Start", "Result"), rows)
 
 
-def cpu_table(records, benches):
+def cpu_table(records, benches, corners):
     rows = []
-    for bench in benches:
-        runs = [record for (name, _), record in records.items() if name == bench]
-        if runs:
-            cpu = sum(record["cpu_s"] for record in runs)
-            rows.append((bench, str(len(runs)), f"{cpu:.0f}", f"{max(record['cpu_s'] for record in runs):.0f}"))
-    return list_table(("Bench", "Runs", "CPU s, all runs", "CPU s, longest run"), rows)
+    for bench, corner, load in each_run(benches, corners):
+        record = records.get((bench, corner, load))
+        if record is not None:
+            rows.append((bench, corner, f"{load:g}", f"{record['wall_s']:.0f}", f"{record['cpu_s']:.0f}",
+                         f"{record['timeout_s']:.0f}"))
+    return list_table(("Bench", "Corner", "wire_scale", "Wall s", "CPU s", "Time-out s"), rows)
 
 
 def sources_text(records, benches):
     lines = []
     for bench in benches:
         seen = {}
-        for (name, _), record in sorted(records.items()):
-            if name == bench:
+        for key, record in sorted(records.items()):
+            if key[0] == bench:
                 for path, digest in record.get("sources", {}).items():
                     seen.setdefault(path, set()).add(digest)
         if seen:
@@ -401,6 +413,41 @@ def sources_text(records, benches):
         return ""
     return ("The runs kept the first 12 hex digits of the SHA-256 of each file they read:\n\n"
             + "\n".join(lines) + "\n")
+
+
+def fill(text):
+    return textwrap.fill(text, width=76, break_long_words=False, break_on_hyphens=False)
+
+
+def value_text(value):
+    values = value if isinstance(value, list) else [value]
+    return " or ".join(f"{item:g}" if isinstance(item, (int, float)) else str(item) for item in values)
+
+
+def wire_scale_rows(rows):
+    """Rows of the configuration with a wire_scale condition of their own."""
+    return [row for row in rows if "wire_scale" in row.get("at", {})]
+
+
+def wire_scale_text(rows):
+    """Paragraph and table on the rows that a sign-off run judges at a wire load of their own."""
+    chosen = wire_scale_rows(rows)
+    if not chosen:
+        return (f"No row of ``{CONFIG}`` has a ``wire_scale`` condition of its own, so a sign-off run "
+                f"judges every figure at nominal wire loads. This page is made only by ``{COMMAND}``.\n")
+    count = "one row" if len(chosen) == 1 else f"{len(chosen)} rows"
+    own = "its" if len(chosen) == 1 else "their"
+    paragraph = (f"``{CONFIG}`` has {count} with a ``wire_scale`` condition of {own} own. Every sign-off "
+                 f"run (``signoff run``, as in CI) simulates and judges them at that load. A stretch row "
+                 f"is printed and gates nothing, and any other row fails the sign-off when it is missed. "
+                 f"The rest of this page is made only by ``{COMMAND}``, which no sign-off run starts.")
+    table = []
+    for row in chosen:
+        conditions = ", ".join(f"{name} = {value_text(value)}" for name, value in row["at"].items())
+        table.append((row.get("name", "(unnamed)"), row.get("figure", "(none)"),
+                      ", ".join(row.get("corners", [])) or "every corner", conditions,
+                      "yes" if row.get("stretch") else "no"))
+    return f"{fill(paragraph)}\n\n" + list_table(("Row", "Figure", "Corners", "Conditions", "Stretch"), table)
 
 
 def provenance_text(records, benches, sessions, build):
@@ -416,17 +463,18 @@ def provenance_text(records, benches, sessions, build):
             f"They were made by {made or 'commands that were not recorded'} "
             f"at commit{'s' if len(commits) > 1 else ''} {' and '.join(f'``{commit}``' for commit in commits)}, "
             f"from {starts[0]} to {starts[-1]}, for benches {', '.join(benches)}. "
+            f"Each run was one ``signoff sim`` at one corner and one ``--at wire_scale`` value. "
             f"The {len(records)} runs took {cpu:.0f} CPU s in all.")
 
 
 def write_document(records, benches, rows, corners, sessions, path, build):
-    results = {bench: {corner: evaluate(records.get((bench, corner))) for corner in corners} for bench in benches}
+    results = {bench: {corner: {load: evaluate(records.get((bench, corner, load))) for load in LOADS}
+                       for corner in corners} for bench in benches}
     sections, failures = [], []
     for bench in benches:
         lines, failed = bench_lines(bench, bench_rows(rows, bench), results[bench], corners)
         failures += failed
-        title = f"{bench}"
-        sections.append(f"{title}\n{'~' * len(title)}\n\n"
+        sections.append(f"{bench}\n{'~' * len(bench)}\n\n"
                         + list_table(("Figure", "Corner", "Limit", f"wire_scale {LOADS[0]:g}",
                                       f"wire_scale {LOADS[1]:g}", "Change"), lines))
 
@@ -438,8 +486,14 @@ def write_document(records, benches, rows, corners, sessions, path, build):
         failed = "Every judged figure passed, and every figure was printed at both loads."
 
     sections_text = "\n".join(sections)
-    provenance = textwrap.fill(provenance_text(records, benches, sessions, build), width=76,
-                               break_long_words=False, break_on_hyphens=False)
+    provenance = fill(provenance_text(records, benches, sessions, build))
+    repeat = fill(f"You can repeat the runs with ``{COMMAND}``. For every bench of ``{CONFIG}`` but ``logic`` and "
+                  f"any bench without corners, at each corner, it runs ``signoff sim {CONFIG} BENCH --corner "
+                  f"CORNER --at wire_scale=LOAD -j 1 --out build/wire2x/BENCH/CORNER/wLOAD`` once with ``LOAD`` 1 "
+                  f"and once with ``LOAD`` 2, each as a run of its own. The runs go several at a time, the "
+                  f"benches with the most minutes first, each on one core, and a run is stopped after twice its "
+                  f"bench's minutes. The page is written when every run has ended. ``{SCRIPT} --render-only`` "
+                  f"writes the page again from the kept folders.")
 
     text = f""".. Generated by {SCRIPT} ({COMMAND}); do not edit by hand.
 
@@ -459,21 +513,15 @@ or the bench's own script on them). Where a row of the project's
 configuration judges a figure, its limit is given and each value is marked
 pass or fail against the worst value printed. A row without conditions of
 its own is applied at both loads, as ``signoff sim`` applies it under
-``--at``. Only the rows with ``wire_scale = 2`` among their own conditions
-judge doubled loads in a sign-off run, and those are stretch rows. A run
-that crashed, timed out or was refused counts as a failure, and so does a
-figure printed at one load only. The change is the doubled-load value less
-the nominal one. These runs gate nothing in CI.
+``--at``. Each load of a bench at a corner is a run of its own, so a run
+that crashed, timed out or was refused fails that load alone. A figure
+printed at one load only counts as a failure too. The change is the
+doubled-load value less the nominal one.
 
-{provenance}
+Rows judged at a wire load of their own
+---------------------------------------
 
-You can repeat the runs with ``{COMMAND}``. For every bench of
-``{CONFIG}`` but ``logic`` and any bench without corners, at each corner,
-it runs ``signoff sim {CONFIG} BENCH --corner CORNER --at
-wire_scale=1,2 -j 1 --out build/wire2x/BENCH/CORNER``, several runs at a
-time and each on one core, and then writes this page. ``{SCRIPT}
---render-only`` writes the page again from the kept folders.
-
+{wire_scale_text(rows)}
 Results
 -------
 
@@ -486,14 +534,15 @@ Failures
 Runs
 ----
 
-A cell gives the start of the run, its wall and CPU time (the CPU time of
-``signoff sim`` and every process it waited for), and whether it printed
-figures at both loads.
+{provenance}
+
+{repeat}
 
 {runs_table(records, benches, corners)}
-CPU time by bench:
+The CPU time of a run is that of ``signoff sim`` and every process it
+waited for.
 
-{cpu_table(records, benches)}
+{cpu_table(records, benches, corners)}
 {sources_text(records, benches)}"""
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
@@ -534,11 +583,10 @@ def main(argv=None):
         for bench in chosen:
             sources = bench_sources(benches[bench], cells)
             minutes = benches[bench].get("minutes", 30)
-            jobs += [(bench, corner, minutes, sources) for corner in corners]
+            jobs += [(bench, corner, load, minutes, sources) for corner in corners for load in LOADS]
         # Keep every session of the folder, so that a page from the runs of several names them all.
         session = {"command": shlex.join([SCRIPT] + (sys.argv[1:] if argv is None else list(argv))),
-                   "workers": arguments.workers,
-                   "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+                   "workers": arguments.workers, "started": now()}
         say(f"{len(jobs)} runs, {arguments.workers} at a time, into {relative(build)}")
         start = time.monotonic()
         run_all(jobs, build, arguments.workers, {"commit": git_commit(), "session": session["started"]})
@@ -547,11 +595,10 @@ def main(argv=None):
         sessions_path.write_text(json.dumps(sessions, indent=1))
 
     records = {}
-    for bench in chosen:
-        for corner in corners:
-            record = load_record(build, bench, corner)
-            if record is not None:
-                records[(bench, corner)] = record
+    for bench, corner, load in each_run(chosen, corners):
+        record = load_record(build, bench, corner, load)
+        if record is not None:
+            records[(bench, corner, load)] = record
     failures = write_document(records, chosen, rows, corners, sessions, Path(arguments.document), build)
     return 1 if failures else 0
 
