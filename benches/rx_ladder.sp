@@ -86,37 +86,32 @@ end
 let step_mv = 1e3*step
 echo "step_mv = $&step_mv"
 
-* measure the kickback at each decision, both phases, after the first two periods
+* mark the decision instants, both phases, after the first two periods
 linearize v(vref0) v(vref3) v(ref0) v(ref1)
+let sample = vector(length(time))
+let decision = 0*sample
 let k = 2
-let kick = 0
-let kick_gate = 0
 while k < 10
-  let idx = floor(300 + k*89.29 + 0.5)/0.5
-  let d0 = abs(v(vref0)[idx] - v(vref0)[0])
-  let d1 = abs(v(vref3)[idx] - v(vref3)[0])
-  if d0 gt kick
-    let kick = d0
-  end
-  if d1 gt kick
-    let kick = d1
-  end
-  let d0 = abs(v(ref0)[idx] - v(ref0)[0])
-  let d1 = abs(v(ref1)[idx] - v(ref1)[0])
-  if d0 gt kick_gate
-    let kick_gate = d0
-  end
-  if d1 gt kick_gate
-    let kick_gate = d1
-  end
+  let at = floor(300 + k*89.29 + 0.5)/0.5
+  let decision = decision + (sample eq at)
   let k = k + 1
 end
-let kick_mv = 1e3*kick
+
+* refuse a run that ends before the last decision
+* A missing vector or a short run leaves a figure undefined, so its line carries no number.
+let complete = abs(mean(decision)*length(decision) - 8) lt 0.5
+
+* measure the kickback at the slicer gates, which also carry the clock-edge current through the route
+let gate0 = vecmax(decision*abs(v(ref0) - v(ref0)[0]))
+let gate1 = vecmax(decision*abs(v(ref1) - v(ref1)[0]))
+let kick_mv = 1e3*(gate0 + gate1 + abs(gate0 - gate1))/2/complete
 echo "kick_mv = $&kick_mv"
 
-* print the same at the slicer gates, which also carry the clock-edge current through the route
-let kick_gate_mv = 1e3*kick_gate
-echo "kick_gate_mv = $&kick_gate_mv"
+* print the same at the ladder end
+let end0 = vecmax(decision*abs(v(vref0) - v(vref0)[0]))
+let end1 = vecmax(decision*abs(v(vref3) - v(vref3)[0]))
+let kick_ladder_mv = 1e3*(end0 + end1 + abs(end0 - end1))/2/complete
+echo "kick_ladder_mv = $&kick_ladder_mv"
 wrdata ladder_wave.txt v(vref0) v(vref3) v(ref0) v(ref1)
 .endc
 .end

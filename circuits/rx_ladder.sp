@@ -483,13 +483,15 @@ N191 tap62 sel5_30 vref5 vdd pmos_rvt nfin=6
 N192 vdd sel5_31 vref5 vdd pmos_rvt nfin=6
 
 * decouple the references
-* 1 pF each: holds the kickback of two slicers under 1.5 mV at every corner
-Cdecouple0 vref0 vss {1p*cscale}
-Cdecouple1 vref1 vss {1p*cscale}
-Cdecouple2 vref2 vss {1p*cscale}
-Cdecouple3 vref3 vss {1p*cscale}
-Cdecouple4 vref4 vss {1p*cscale}
-Cdecouple5 vref5 vss {1p*cscale}
+* 0.2 pF each at the ladder end. Each of the two slicers on a reference adds 0.4 pF at its gate
+* (rx_slicer Cref), beyond the route resistance that carries their clock-edge current, so a
+* reference keeps 1.0 pF in all and settles as fast as before.
+Cdecouple0 vref0 vss {0.2p*cscale}
+Cdecouple1 vref1 vss {0.2p*cscale}
+Cdecouple2 vref2 vss {0.2p*cscale}
+Cdecouple3 vref3 vss {0.2p*cscale}
+Cdecouple4 vref4 vss {0.2p*cscale}
+Cdecouple5 vref5 vss {0.2p*cscale}
 
 * add wire load
 Ctap0 tap0 vss {0.15f*wire_scale*cscale}
