@@ -13,10 +13,11 @@ Cck_wire ck 0 {0.15f*wire_scale*cscale}
 Xclk ck p0 p90 p180 p270 ck1g4 vclk 0 tx_clkgen
 
 * mux4 and serializer gate load on each phase, divider load on ck1g4
-Xl0 p0 l0 vload 0 tx_clkgen_load phase_fins=20
-Xl90 p90 l90 vload 0 tx_clkgen_load phase_fins=16
-Xl180 p180 l180 vload 0 tx_clkgen_load phase_fins=20
-Xl270 p270 l270 vload 0 tx_clkgen_load phase_fins=16
+* Each phase drives 40 fins of tx_mux4 clock gates, and ck2g8_0 and ck2g8_180 two more in tx_ser2.
+Xl0 p0 l0 vload 0 tx_clkgen_load phase_fins=42
+Xl90 p90 l90 vload 0 tx_clkgen_load phase_fins=40
+Xl180 p180 l180 vload 0 tx_clkgen_load phase_fins=42
+Xl270 p270 l270 vload 0 tx_clkgen_load phase_fins=40
 Xl1g4 ck1g4 l1g4 vload 0 tx_clkgen_load phase_fins=28
 
 .subckt tx_clkgen_load in out vdd vss phase_fins=16

@@ -5,62 +5,65 @@
 * The data device sits next to the sum node and the clock pair next to the rail.
 * With the clocks at the sum node, the inner stack nodes kept charge from earlier
 * trits and moved the en40 and en120 edges by up to 20 ps with the pattern.
+* With stacks of 2 and 3 fins the wire loads of the stack and sum nets dominated, and
+* doubled wire loads at the slow corner doubled the pattern spread of the en40 edges
+* (12 to 23 ps), which cost the far pad about 7 mV of write margin. 4 and 6 fins restore it.
 
 * window 0: ck2g8_180 and ck2g8_270 high
-N1 sum0_n d0 mid_dn0 vss nmos_lvt nfin=2 $ 2 fins: three in series settle the sum in under half a UI
-N2 mid_dn0 ck2g8_270 tail_dn0 vss nmos_lvt nfin=2 $ 2 fins: as above
-N3 tail_dn0 ck2g8_180 vss vss nmos_lvt nfin=2 $ 2 fins: as above
-N4 sum0_n d0 mid_up0 vdd pmos_lvt nfin=3 $ 3 fins: PMOS stack matched in strength to the NMOS stack
-N5 mid_up0 ck2g8_90 tail_up0 vdd pmos_lvt nfin=3 $ 3 fins: as above
-N6 tail_up0 ck2g8_0 vdd vdd pmos_lvt nfin=3 $ 3 fins: as above
-N7 sum1_n d1 mid_dn1 vss nmos_lvt nfin=2 $ 2 fins: three in series settle the sum in under half a UI
-N8 mid_dn1 ck2g8_270 tail_dn1 vss nmos_lvt nfin=2 $ 2 fins: as above
-N9 tail_dn1 ck2g8_180 vss vss nmos_lvt nfin=2 $ 2 fins: as above
-N10 sum1_n d1 mid_up1 vdd pmos_lvt nfin=3 $ 3 fins: PMOS stack matched in strength to the NMOS stack
-N11 mid_up1 ck2g8_90 tail_up1 vdd pmos_lvt nfin=3 $ 3 fins: as above
-N12 tail_up1 ck2g8_0 vdd vdd pmos_lvt nfin=3 $ 3 fins: as above
+N1 sum0_n d0 mid_dn0 vss nmos_lvt nfin=4 $ 4 fins: three in series settle the sum within half a UI with doubled wire loads
+N2 mid_dn0 ck2g8_270 tail_dn0 vss nmos_lvt nfin=4 $ 4 fins: as above
+N3 tail_dn0 ck2g8_180 vss vss nmos_lvt nfin=4 $ 4 fins: as above
+N4 sum0_n d0 mid_up0 vdd pmos_lvt nfin=6 $ 6 fins: PMOS stack matched in strength to the NMOS stack
+N5 mid_up0 ck2g8_90 tail_up0 vdd pmos_lvt nfin=6 $ 6 fins: as above
+N6 tail_up0 ck2g8_0 vdd vdd pmos_lvt nfin=6 $ 6 fins: as above
+N7 sum1_n d1 mid_dn1 vss nmos_lvt nfin=4 $ 4 fins: three in series settle the sum within half a UI with doubled wire loads
+N8 mid_dn1 ck2g8_270 tail_dn1 vss nmos_lvt nfin=4 $ 4 fins: as above
+N9 tail_dn1 ck2g8_180 vss vss nmos_lvt nfin=4 $ 4 fins: as above
+N10 sum1_n d1 mid_up1 vdd pmos_lvt nfin=6 $ 6 fins: PMOS stack matched in strength to the NMOS stack
+N11 mid_up1 ck2g8_90 tail_up1 vdd pmos_lvt nfin=6 $ 6 fins: as above
+N12 tail_up1 ck2g8_0 vdd vdd pmos_lvt nfin=6 $ 6 fins: as above
 
 * window 1: ck2g8_0 and ck2g8_270 high
-N13 sum0_n d2 mid_dn2 vss nmos_lvt nfin=2 $ 2 fins: three in series settle the sum in under half a UI
-N14 mid_dn2 ck2g8_270 tail_dn2 vss nmos_lvt nfin=2 $ 2 fins: as above
-N15 tail_dn2 ck2g8_0 vss vss nmos_lvt nfin=2 $ 2 fins: as above
-N16 sum0_n d2 mid_up2 vdd pmos_lvt nfin=3 $ 3 fins: PMOS stack matched in strength to the NMOS stack
-N17 mid_up2 ck2g8_90 tail_up2 vdd pmos_lvt nfin=3 $ 3 fins: as above
-N18 tail_up2 ck2g8_180 vdd vdd pmos_lvt nfin=3 $ 3 fins: as above
-N19 sum1_n d3 mid_dn3 vss nmos_lvt nfin=2 $ 2 fins: three in series settle the sum in under half a UI
-N20 mid_dn3 ck2g8_270 tail_dn3 vss nmos_lvt nfin=2 $ 2 fins: as above
-N21 tail_dn3 ck2g8_0 vss vss nmos_lvt nfin=2 $ 2 fins: as above
-N22 sum1_n d3 mid_up3 vdd pmos_lvt nfin=3 $ 3 fins: PMOS stack matched in strength to the NMOS stack
-N23 mid_up3 ck2g8_90 tail_up3 vdd pmos_lvt nfin=3 $ 3 fins: as above
-N24 tail_up3 ck2g8_180 vdd vdd pmos_lvt nfin=3 $ 3 fins: as above
+N13 sum0_n d2 mid_dn2 vss nmos_lvt nfin=4 $ 4 fins: three in series settle the sum within half a UI with doubled wire loads
+N14 mid_dn2 ck2g8_270 tail_dn2 vss nmos_lvt nfin=4 $ 4 fins: as above
+N15 tail_dn2 ck2g8_0 vss vss nmos_lvt nfin=4 $ 4 fins: as above
+N16 sum0_n d2 mid_up2 vdd pmos_lvt nfin=6 $ 6 fins: PMOS stack matched in strength to the NMOS stack
+N17 mid_up2 ck2g8_90 tail_up2 vdd pmos_lvt nfin=6 $ 6 fins: as above
+N18 tail_up2 ck2g8_180 vdd vdd pmos_lvt nfin=6 $ 6 fins: as above
+N19 sum1_n d3 mid_dn3 vss nmos_lvt nfin=4 $ 4 fins: three in series settle the sum within half a UI with doubled wire loads
+N20 mid_dn3 ck2g8_270 tail_dn3 vss nmos_lvt nfin=4 $ 4 fins: as above
+N21 tail_dn3 ck2g8_0 vss vss nmos_lvt nfin=4 $ 4 fins: as above
+N22 sum1_n d3 mid_up3 vdd pmos_lvt nfin=6 $ 6 fins: PMOS stack matched in strength to the NMOS stack
+N23 mid_up3 ck2g8_90 tail_up3 vdd pmos_lvt nfin=6 $ 6 fins: as above
+N24 tail_up3 ck2g8_180 vdd vdd pmos_lvt nfin=6 $ 6 fins: as above
 
 * window 2: ck2g8_0 and ck2g8_90 high
-N25 sum0_n d4 mid_dn4 vss nmos_lvt nfin=2 $ 2 fins: three in series settle the sum in under half a UI
-N26 mid_dn4 ck2g8_90 tail_dn4 vss nmos_lvt nfin=2 $ 2 fins: as above
-N27 tail_dn4 ck2g8_0 vss vss nmos_lvt nfin=2 $ 2 fins: as above
-N28 sum0_n d4 mid_up4 vdd pmos_lvt nfin=3 $ 3 fins: PMOS stack matched in strength to the NMOS stack
-N29 mid_up4 ck2g8_270 tail_up4 vdd pmos_lvt nfin=3 $ 3 fins: as above
-N30 tail_up4 ck2g8_180 vdd vdd pmos_lvt nfin=3 $ 3 fins: as above
-N31 sum1_n d5 mid_dn5 vss nmos_lvt nfin=2 $ 2 fins: three in series settle the sum in under half a UI
-N32 mid_dn5 ck2g8_90 tail_dn5 vss nmos_lvt nfin=2 $ 2 fins: as above
-N33 tail_dn5 ck2g8_0 vss vss nmos_lvt nfin=2 $ 2 fins: as above
-N34 sum1_n d5 mid_up5 vdd pmos_lvt nfin=3 $ 3 fins: PMOS stack matched in strength to the NMOS stack
-N35 mid_up5 ck2g8_270 tail_up5 vdd pmos_lvt nfin=3 $ 3 fins: as above
-N36 tail_up5 ck2g8_180 vdd vdd pmos_lvt nfin=3 $ 3 fins: as above
+N25 sum0_n d4 mid_dn4 vss nmos_lvt nfin=4 $ 4 fins: three in series settle the sum within half a UI with doubled wire loads
+N26 mid_dn4 ck2g8_90 tail_dn4 vss nmos_lvt nfin=4 $ 4 fins: as above
+N27 tail_dn4 ck2g8_0 vss vss nmos_lvt nfin=4 $ 4 fins: as above
+N28 sum0_n d4 mid_up4 vdd pmos_lvt nfin=6 $ 6 fins: PMOS stack matched in strength to the NMOS stack
+N29 mid_up4 ck2g8_270 tail_up4 vdd pmos_lvt nfin=6 $ 6 fins: as above
+N30 tail_up4 ck2g8_180 vdd vdd pmos_lvt nfin=6 $ 6 fins: as above
+N31 sum1_n d5 mid_dn5 vss nmos_lvt nfin=4 $ 4 fins: three in series settle the sum within half a UI with doubled wire loads
+N32 mid_dn5 ck2g8_90 tail_dn5 vss nmos_lvt nfin=4 $ 4 fins: as above
+N33 tail_dn5 ck2g8_0 vss vss nmos_lvt nfin=4 $ 4 fins: as above
+N34 sum1_n d5 mid_up5 vdd pmos_lvt nfin=6 $ 6 fins: PMOS stack matched in strength to the NMOS stack
+N35 mid_up5 ck2g8_270 tail_up5 vdd pmos_lvt nfin=6 $ 6 fins: as above
+N36 tail_up5 ck2g8_180 vdd vdd pmos_lvt nfin=6 $ 6 fins: as above
 
 * window 3: ck2g8_180 and ck2g8_90 high
-N37 sum0_n d6 mid_dn6 vss nmos_lvt nfin=2 $ 2 fins: three in series settle the sum in under half a UI
-N38 mid_dn6 ck2g8_90 tail_dn6 vss nmos_lvt nfin=2 $ 2 fins: as above
-N39 tail_dn6 ck2g8_180 vss vss nmos_lvt nfin=2 $ 2 fins: as above
-N40 sum0_n d6 mid_up6 vdd pmos_lvt nfin=3 $ 3 fins: PMOS stack matched in strength to the NMOS stack
-N41 mid_up6 ck2g8_270 tail_up6 vdd pmos_lvt nfin=3 $ 3 fins: as above
-N42 tail_up6 ck2g8_0 vdd vdd pmos_lvt nfin=3 $ 3 fins: as above
-N43 sum1_n d7 mid_dn7 vss nmos_lvt nfin=2 $ 2 fins: three in series settle the sum in under half a UI
-N44 mid_dn7 ck2g8_90 tail_dn7 vss nmos_lvt nfin=2 $ 2 fins: as above
-N45 tail_dn7 ck2g8_180 vss vss nmos_lvt nfin=2 $ 2 fins: as above
-N46 sum1_n d7 mid_up7 vdd pmos_lvt nfin=3 $ 3 fins: PMOS stack matched in strength to the NMOS stack
-N47 mid_up7 ck2g8_270 tail_up7 vdd pmos_lvt nfin=3 $ 3 fins: as above
-N48 tail_up7 ck2g8_0 vdd vdd pmos_lvt nfin=3 $ 3 fins: as above
+N37 sum0_n d6 mid_dn6 vss nmos_lvt nfin=4 $ 4 fins: three in series settle the sum within half a UI with doubled wire loads
+N38 mid_dn6 ck2g8_90 tail_dn6 vss nmos_lvt nfin=4 $ 4 fins: as above
+N39 tail_dn6 ck2g8_180 vss vss nmos_lvt nfin=4 $ 4 fins: as above
+N40 sum0_n d6 mid_up6 vdd pmos_lvt nfin=6 $ 6 fins: PMOS stack matched in strength to the NMOS stack
+N41 mid_up6 ck2g8_270 tail_up6 vdd pmos_lvt nfin=6 $ 6 fins: as above
+N42 tail_up6 ck2g8_0 vdd vdd pmos_lvt nfin=6 $ 6 fins: as above
+N43 sum1_n d7 mid_dn7 vss nmos_lvt nfin=4 $ 4 fins: three in series settle the sum within half a UI with doubled wire loads
+N44 mid_dn7 ck2g8_90 tail_dn7 vss nmos_lvt nfin=4 $ 4 fins: as above
+N45 tail_dn7 ck2g8_180 vss vss nmos_lvt nfin=4 $ 4 fins: as above
+N46 sum1_n d7 mid_up7 vdd pmos_lvt nfin=6 $ 6 fins: PMOS stack matched in strength to the NMOS stack
+N47 mid_up7 ck2g8_270 tail_up7 vdd pmos_lvt nfin=6 $ 6 fins: as above
+N48 tail_up7 ck2g8_0 vdd vdd pmos_lvt nfin=6 $ 6 fins: as above
 
 * en40 for trit 0
 N49 sum0 sum0_n vdd vdd pmos_lvt nfin=2 $ 2 fins: one inverter and the wire

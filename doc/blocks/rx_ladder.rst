@@ -20,7 +20,7 @@ in all (scaled by ``rscale``). It draws 93 uA at the typical corner and
           R (4500/63 ohm) x 63    ├── PMOS ── vref1, vref3, vref5   (taps 32..63, pin low = on)
           │   tap n ──────────────┤
           │                       └── NMOS ── vref0, vref2, vref4   (taps 4..35, pin high = on)
-    tap0 ─┤                                   each vref: 1 pF to vss, two slicer gates
+    tap0 ─┤                                   each vref: 0.2 pF to vss, two slicer gates with 0.4 pF each
           R 3 kohm
     vss ──┘
 
@@ -59,8 +59,11 @@ The fin count of the lower switches rises from 5 to 24 with the tap, because
 an NMOS at tap 35 is only about 30 mV above its threshold. The upper switches
 are rvt because slvt and lvt PMOS leak enough from the taps near ``vdd`` at
 105 C to move the references by 3.4 and 0.8 mV. The netlist gives the fin
-count and the reason of every switch. Each reference has a 1 pF decoupling
-capacitor (``1p*cscale``) that absorbs the slicer kickback.
+count and the reason of every switch. Each reference is decoupled by 1 pF in
+all: 0.2 pF at the ladder (``0.2p*cscale``) and 0.4 pF inside each of its two
+slicers, on the ``ref`` pin. The slicer's share supplies the charge of each
+clock edge at the gate, so that this current does not flow through the route
+from the ladder to the slicer.
 
 When all six codes change together, the charge of the six capacitors flows
 through the string, whose Thevenin resistance of 1.5 to 1.9 kohm sets most of
@@ -77,9 +80,12 @@ the transistor netlists), run through ``signoff sim`` at each corner.
 vref4 = 16 and vref5 = 0, and loads vref0 and vref3 with two clocked slicers
 each, one on each phase, as in the lane. The pad of each pair sits 25 mV on
 either side of its reference on alternate UIs, so the ck slicer always
-decides one way and the ckb slicer the other. ``kick_mv`` is the largest
-departure of either loaded reference from its quiet value at a decision
-instant after the first two clock periods.
+decides one way and the ckb slicer the other. Each loaded reference reaches
+its slicer gates through a route of 30 ohm and 0.15 fF (about 1 um of signal
+wire), scaled by ``rscale``, ``wire_scale`` and ``cscale``. ``kick_mv`` is the
+largest departure of either reference at the slicer gates from its quiet
+value at a decision instant after the first two clock periods, and
+``kick_ladder_mv`` is the same at the ladder's pins.
 
 ``ladder_taps`` sweeps one code over all six selectors, 32 operating points
 with two slicers on each reference (ck slicers latched, ckb slicers in reset),
