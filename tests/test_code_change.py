@@ -15,7 +15,11 @@ VDD = 0.7
 SENT = [0, 1, 2, 1, 0, 2, 2, 0, 1, 1, 0, 0, 2, 1, 2, 0, 0, 2, 1, 1, 1, 0, 2, 2, 0, 1, 0, 0, 1, 2,
         2, 2, 0, 1, 0, 2, 1, 0, 1, 1, 2, 0, 0, 0, 1, 2, 1, 2, 0, 2, 1, 0, 0, 1, 2, 2, 1, 0, 1, 0]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+@pytest.fixture(autouse=True)
+def ngspice_present():
+    # Fail, never skip, where the simulator is missing
+    assert shutil.which("ngspice") is not None, "ngspice is not installed"
 
 
 def say(message):
