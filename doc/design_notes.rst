@@ -73,6 +73,28 @@ chain, 110 and 60 fins on the 120 ohm chain), and stage a of the 40 ohm chain
 was enlarged so that both chains have the same delay. The widening is now
 under 1.1 ps on both segments.
 
+Write path at doubled wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the lane at ss_0p665v_105c with every local wire load doubled, one
+written trit of 126 was wrong at the far pad and the write margin fell from
+7.8 mV to 3.4 mV. The clock phases moved by under 0.2 ps and the pre-driver
+edges not at all. The cause was tx_mux4's summing nodes: with 2-fin NMOS and
+3-fin PMOS clocked stacks the wire loads dominated them, so doubling the
+loads doubled the pattern spread of en40 (11.9 to 22.9 ps) and en120 (24.3
+to 39.3 ps), and the pad-edge spread grew from 23 to 31 ps. Swapping the
+clock order in windows 1 and 3 gave 11.9 mV on the mux4 bench instead of
+10.9 mV but cost 2.6 mV at typical, 3 and 5 fins gave 11.5 mV, and 4 and 6
+fins gave 16.1 mV, which was kept. Larger summing inverters and 3-fin tx_ser2
+output inverters did not help. The lane at ss with doubled loads now writes
+all 126 trits with a 7.5 mV margin (``signoff sim signoff/saddle_trit.toml
+lane --corner ss_0p665v_105c --at wire_scale=2``, 2026-12-20), and the write
+energy at typical rose by 2.8 % (0.0177 to 0.0182 pJ/bit). Row
+``write_margin_wire2x`` holds the mux4 bench at 12 mV or more at that corner.
+The bench DRAM's sampler in the mux4 deck now steps its phase by 0.01 UI
+instead of 0.04 UI, the resolution of the lane's write receiver, and the
+margins above were all taken with the finer step.
+
 Measurements after ``linearize``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -175,6 +197,37 @@ testbench sets ``reltol=1e-5``. A transient with clocked slicers failed with
 ``Timestep too small`` at any maximum step above 3 ps, and at 3 ps it still
 failed 1.4 ns after the code step, so bench ladder_settle holds the slicer
 clocks low and the clocked kickback stays with bench ladder.
+
+Kickback through the reference route
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the bench decks routed each reference to its slicer gates through a
+short wire (30 ohm and 0.15 fF, about 1 um of signal wire), the gates moved
+1.46, 1.07 and 2.13 mV at tt, ss and ff by the next decision, against 0.74
+to 1.09 mV at the ladder's pins, and 3.15 mV at ff with 60 ohm. The
+clock-edge current of the two slicers flowed through the route while all
+1 pF of decoupling sat at the ladder. Each slicer now carries 0.4 pF on its
+``ref`` pin and the ladder keeps 0.2 pF, so a reference still has 1 pF and
+settles as before (52.9, 78.2 and 33.7 ns). The gates now move 0.75, 0.53
+and 1.10 mV (1.10 mV at ff with doubled loads, 1.11 mV with a 60 ohm route),
+mostly the shift of each reference's mean when the clocks start. Row
+``ladder_kickback`` now judges the gates (bench ladder, ``--out
+build/h4/after_ladder_C``, 2026-12-20).
+
+Testbenches without wires
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slicer, select and ladder decks joined their blocks by ideal nets, so
+``signoff sim --at wire_scale=2`` refused them and their figures ignored the
+wires that the lane's blocks see between them. Each deck now loads its nets
+as the lane does: 0.15 fF on each local net, 2 fF on each clock phase, and
+30 ohm on a route, scaled by ``wire_scale``, ``cscale`` and ``rscale``. The
+slicer's resolve time rose by 6 to 12 % (15.7 to 17.0 ps at tt, 20.5 to
+22.9 ps at ss) and the select decision time by 5 to 7 % (44.6 to 47.6 ps at
+tt), mostly from the output wires (``--out build/wire2x-dev/before`` and
+``after``, 2026-12-20). The decks now also take ``--at cscale``, and all but
+the slicer's take ``--at rscale``, since the slicer deck has no resistor of
+its own.
 
 Testbench traps
 ~~~~~~~~~~~~~~~

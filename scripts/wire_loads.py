@@ -221,9 +221,10 @@ def evaluate(record):
     if refusal:
         return {}, f"refused by signoff: {refusal.group(1).strip()}"
 
-    # signoff sim exits 1 when a row is missed. Any other cause fails the run.
+    # signoff sim exits 1 when a row is missed or not measured. Any other cause fails the run.
     verdicts = re.findall(r"(?m)^row \S+, (\w+) ", text)
-    judged_only = record["exit"] == 1 and "missed" in verdicts and set(verdicts) <= {"met", "missed"}
+    judged_only = (record["exit"] == 1 and set(verdicts) & {"missed", "not"}
+                   and set(verdicts) <= {"met", "missed", "not"})
     general = "" if record["exit"] == 0 or judged_only else f"signoff sim exited {record['exit']}"
 
     lines = summary_lines(text, record["bench"], record["corner"], load)
@@ -231,11 +232,52 @@ def evaluate(record):
         return {}, general or f"signoff printed no figures at wire_scale {load:g}"
     if len(lines) > 1:
         return {}, f"signoff printed {len(lines)} differing runs at wire_scale {load:g}"
+    line = lines[0]
+    cut = re.search(r" and (\d+) more$", line)
     try:
-        figures = parse_figures(lines[0], record["bench"])
+        figures = parse_figures(line[:cut.start()] if cut else line, record["bench"])
+        if cut:
+            figures = logged_figures(record, figures, int(cut.group(1)))
     except CrossedError as error:
         return {}, str(error)
     return figures, general
+
+
+def run_log(record):
+    """The bench's own log in the run's folder: run.log of a deck, command.log of a command."""
+    words = shlex.split(record["command"])
+    if "--out" not in words:
+        raise CrossedError(f"the command of {record['bench']} at {record['corner']} names no --out folder")
+    folder = ROOT / words[words.index("--out") + 1] / "spec" / record["bench"]
+    found = [path for name in ("run.log", "command.log")
+             for path in folder.glob(f"{record['corner']}_wire_scale_{record['load']:.1f}/{name}")]
+    if len(found) != 1:
+        raise CrossedError(f"{len(found)} logs of {record['bench']} at {record['corner']}, "
+                           f"wire_scale {record['load']:g} under {relative(folder)}, expected one")
+    return found[0]
+
+
+def logged_figures(record, shown, hidden):
+    """Every figure from the bench's log, where signoff cut its summary line short.
+
+    The log must hold the shown figures at the same values and exactly the number
+    of further figures that signoff said it left out."""
+    text = run_log(record).read_text(errors="replace")
+    figures = {}
+    for name, number in re.findall(r"(?m)^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*(\S+)(?:[ \t].*)?$", text):
+        try:
+            figures.setdefault(name, []).append(float(number))
+        except ValueError:
+            raise CrossedError(f"figure {name} in the log of {record['bench']} is not a number: '{number}'") from None
+    for name, values in shown.items():
+        logged = figures.get(name)
+        if logged is None or not all(any(math.isclose(value, other, rel_tol=1e-3, abs_tol=1e-9)
+                                         for other in logged) for value in values):
+            raise CrossedError(f"the log of {record['bench']} does not hold {name} as printed by signoff")
+    if len(figures) - len(shown) != hidden:
+        raise CrossedError(f"the log of {record['bench']} holds {len(figures) - len(shown)} figures beyond "
+                           f"the summary line, signoff said {hidden}")
+    return figures
 
 
 # Judgement
@@ -285,7 +327,9 @@ def entry(result, figure, row, corner, load):
         return None, fault, "fail"
     values = figures.get(figure)
     if not values:
-        return None, "not printed", "fail"
+        # A figure that no row asks for here fails only if the other load printed it
+        judged = row is not None and row_applies(row, corner, load)
+        return None, "not printed", "fail" if judged else ""
     if not all(math.isfinite(value) for value in values):
         return None, "not a number", "fail"
     if row is None:
@@ -357,6 +401,13 @@ def bench_lines(bench, rows, results, corners):
                                  else f"{text} {verdict}".strip())
                     if verdict.startswith("fail") and not results[corner][load][1]:
                         failures.append((bench, corner, figure, load, row["name"] if row else "", text))
+                printed = [figure in results[corner][load][0] for load in LOADS]
+                if any(printed) and not all(printed):
+                    load = LOADS[printed.index(False)]
+                    if not results[corner][load][1] and not cells[printed.index(False)].endswith("(fail)"):
+                        failures.append((bench, corner, figure, load, row["name"] if row else "",
+                                         "printed at the other load only"))
+                        cells[printed.index(False)] += " (fail)"
                 limit = f"{limit_text(row)} ({row['name']})" if row else "no row"
                 lines.append((figure, corner, limit, cells[0], cells[1], change_text(*values)))
     return lines, failures
@@ -518,6 +569,13 @@ that crashed, timed out or was refused fails that load alone. A figure
 printed at one load only counts as a failure too. The change is the
 doubled-load value less the nominal one.
 
+{provenance}
+
+Failures
+--------
+
+{failed}
+
 Rows judged at a wire load of their own
 ---------------------------------------
 
@@ -526,15 +584,8 @@ Results
 -------
 
 {sections_text}
-Failures
---------
-
-{failed}
-
 Runs
 ----
-
-{provenance}
 
 {repeat}
 

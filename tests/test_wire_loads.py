@@ -181,7 +181,7 @@ def test_missing_runs_and_figures_show_as_failures():
     lines, failures = lines_of("slicer")
     only = line(lines, "only_nominal", TT)
     assert only[2:] == ("no row", "4", "not printed (fail)", "only at wire_scale 1")
-    assert ("slicer", TT, "only_nominal", 2.0, "", "not printed") in failures
+    assert ("slicer", TT, "only_nominal", 2.0, "", "printed at the other load only") in failures
     select_lines, select_failures = lines_of("select")
     for item in select_lines:
         say(" | ".join(item))
@@ -325,3 +325,44 @@ def test_runner_records_a_command_that_cannot_start(tmp_path, monkeypatch):
     assert wire_loads.evaluate(record)[1].startswith("could not run")
     assert wire_loads.load_record(tmp_path, "gone", TT, 2.0)["fault"] == record["fault"]
     assert wire_loads.load_record(tmp_path, "gone", TT, 1.0) is None
+
+
+# Summary lines that signoff cut short
+
+def cut_record(tmp_path, log_text, summary):
+    folder = tmp_path / "run"
+    log = folder / "spec" / "lane" / f"{TT}_wire_scale_1.0" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(log_text)
+    return {"bench": "lane", "corner": TT, "load": 1.0, "exit": 0, "fault": "",
+            "command": f"signoff sim x lane --corner {TT} --at wire_scale=1 -j 1 --out {folder}",
+            "output": f"lane {TT} wire_scale=1.0: {summary}\n"}
+
+
+def test_cut_summary_is_completed_from_the_bench_log(tmp_path):
+    text = "[corner] write: 0 errors\nread_eye_mv = 67.9\nlane_cpu_s = 435\n t_d0   =  6.6e-10 targ= 1\n"
+    record = cut_record(tmp_path, text, "read_eye_mv=67.9 and 2 more")
+    figures, fault = wire_loads.evaluate(record)
+    say(f"figures {figures}")
+    assert fault == ""
+    assert figures == {"read_eye_mv": [67.9], "lane_cpu_s": [435.0], "t_d0": [6.6e-10]}
+
+
+def test_cut_summary_that_disagrees_with_the_log_fails(tmp_path):
+    record = cut_record(tmp_path, "read_eye_mv = 33.9\nlane_cpu_s = 435\n", "read_eye_mv=67.9 and 1 more")
+    assert wire_loads.evaluate(record)[1].startswith("the log of lane does not hold read_eye_mv")
+    record = cut_record(tmp_path / "b", "read_eye_mv = 67.9\nlane_cpu_s = 435\n", "read_eye_mv=67.9 and 2 more")
+    assert "signoff said 2" in wire_loads.evaluate(record)[1]
+
+
+def test_cut_summary_without_its_log_fails(tmp_path):
+    record = cut_record(tmp_path, "read_eye_mv = 67.9\n", "read_eye_mv=67.9 and 1 more")
+    (tmp_path / "run" / "spec" / "lane" / f"{TT}_wire_scale_1.0" / "command.log").unlink()
+    assert wire_loads.evaluate(record)[1].startswith("0 logs of lane")
+
+
+def test_figure_no_row_asks_for_is_no_failure_when_missing():
+    row = {"name": "agreement", "figure": "lane.ami_eye_error_pct", "max": 5, "corners": [TT]}
+    missing = ({"read_eye_mv": [70.0]}, "")
+    assert wire_loads.entry(missing, "ami_eye_error_pct", row, SS, 1.0) == (None, "not printed", "")
+    assert wire_loads.entry(missing, "ami_eye_error_pct", row, TT, 1.0) == (None, "not printed", "fail")

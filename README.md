@@ -36,7 +36,7 @@ The logic trains each pin on the model, and the lane then runs on transistors wi
 | Read eye, wire loads doubled | 60 mV, 0.30 UI (reported) | 74.9 mV, 0.686 UI | schematic | ss | met |
 | Coarse delay-code step on a running clock (own rows) | pulses of 35 ps, ordered within 45.7 ns | 13.9 ps (ss), 1.50 ns | schematic | every | pulses pending |
 
-The statistical eye at 1e-12 is 39.4 mV and 0.436 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. With wire loads doubled at ss one written trit of 126 was wrong (far-pad write margin 3.4 mV), which no locked row judges; it is listed in `signoff/pending`.
+The statistical eye at 1e-12 is 39.4 mV and 0.436 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. Every local wire load doubled stands in for layout, since no analog block is drawn on ASAP7. `make wire2x` runs every bench with corners at both loads and writes [doc/wire_loads.rst](doc/wire_loads.rst); the run of 2026-12-20 (commit 86b4ed6, 84 runs, 9272 CPU s, schematic) is summarised here. Every row met at nominal loads is also met at doubled loads at all three corners, and the only failures are those already open at nominal loads (the codechange pulse rows, and the AMI eye, which is not built). The lane wrote and read its 252 trits with no error at every corner and load. The far-pad write margin moved from 16.9, 9.1 and 23.1 mV to 16.3, 7.5 and 25.1 mV at tt, ss and ff, after tx_mux4's clocked stacks were widened (before that, one written trit of 126 was wrong at ss with doubled loads). The closest margins at doubled loads are all at ss: tx_mux4 setup 0.316 UI against 0.25 (0.452 nominal), select decision 67.6 ps against 75 (59.6), slicer resolve 26.9 ps against 35 (22.9) and the write margin of the mux4 bench 16.1 mV against the own row's 12 mV (18.3). Energies per bit rose by 1 to 4 %.
 
 The lane holds 979 transistors. In that CI run on 8 cores, each lane bench spent 228 to 239 CPU s measuring the blocks and training, and 912 to 1045 CPU s in its transient at a 2 ps maximum step. The spec check of `signoff run` took 1447 s, its two faults 404 s, and the whole of `.ci/run` took 2012 s, ending SIGNOFF OPEN. A repeat on a fresh clone of the final tree gave the same figures in 2215 s. That misses the 30-minute aim: every lane bench measures the blocks and trains before its transient (benches share no results), and the four lane benches, the slow one with doubled wire loads among them, run about 21 minutes each side by side.
 
