@@ -132,8 +132,6 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 233
      - 239
 
-With wire loads doubled at ss_0p665v_105c (the same run, schematic, 252 trits), the read half kept its eye at 74.9 mV and 0.686 UI with no read error, and the model replay agreed within 0.91 %, but one written trit of 126 was wrong at the far pad (write margin 3.4 mV against 7.8 mV at nominal loads). No locked row judges the write at doubled loads, and the case is listed in ``signoff/pending`` (wire_loads).
-
 The write margin is the least distance of a far-pad sample from the nearer DRAM reference at the chosen sampling phase. It is thin at the slow corner because the write path has no equalisation. A write-path FFE is the remedy.
 
 .. image:: figures/read_eye_ss.png
@@ -141,6 +139,66 @@ The write margin is the least distance of a far-pad sample from the nearer DRAM 
 .. image:: figures/read_eye_tt.png
 
 .. image:: figures/write_eye_tt.png
+
+Wire loads doubled
+~~~~~~~~~~~~~~~~~~
+
+Layout is stood in for by doubling every local wire load (``wire_scale`` = 2).
+The full table of every bench at both loads and three corners is in the wire
+loads page, made by ``make wire2x`` on 2026-12-20 (commit 86b4ed6, 84 runs,
+schematic, 252 lane trits a corner and load). Every row met at nominal loads
+is met at doubled loads at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lane unless named)
+     - tt, 1x / 2x
+     - ss, 1x / 2x
+     - ff, 1x / 2x
+   * - Trit errors of 252
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Read eye (mV)
+     - 67.9 / 74.5
+     - 75.6 / 74.8
+     - 52.7 / 67.5
+   * - Read eye (UI)
+     - 0.696 / 0.696
+     - 0.688 / 0.686
+     - 0.677 / 0.675
+   * - Far-pad write margin (mV)
+     - 16.9 / 16.3
+     - 9.1 / 7.5
+     - 23.1 / 25.1
+   * - Read energy (pJ/bit)
+     - 0.217 / 0.219
+     - 0.176 / 0.179
+     - 0.268 / 0.270
+   * - Write energy (pJ/bit)
+     - 0.0182 / 0.0188
+     - 0.0149 / 0.0155
+     - 0.0235 / 0.0240
+   * - tx_mux4 setup (UI, mux4, min 0.25)
+     - 0.603 / 0.523
+     - 0.452 / 0.316
+     - 0.684 / 0.636
+   * - Slicer plus select (ps, select, max 75)
+     - 47.6 / 51.6
+     - 59.6 / 67.6
+     - 40.6 / 42.6
+   * - Read delay step (ps, delay, max 3)
+     - 1.27 / 1.27
+     - 1.54 / 1.68
+     - 1.81 / 1.50
+
+The read eye moves with the codes that training finds at each load more than
+with the loads themselves. Before tx_mux4's clocked stacks were widened to 4
+and 6 fins, the lane at ss with doubled loads wrote one trit of 126 wrong
+(margin 3.4 mV). Own row ``write_margin_wire2x`` now holds the mux4 bench's
+far-pad margin at ss with doubled loads at 12 mV or more in every sign-off
+run (16.1 mV in that run).
 
 Error estimates
 ---------------

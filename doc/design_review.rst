@@ -160,3 +160,31 @@ The plan for the logic, the model, the doubled wire loads, the flow and IBIS-AMI
      - The lane takes its 204 code-pin levels from a short Icarus run of the pin slice loaded with the trained codes through its registers.
      - Logic bench case code_pins, every code of every selector against the ladder netlist.
      - Built. 0 wrong decodes of 192 switches. The lane ties exactly the pins that tb/code_pins.py reads from the RTL.
+
+Doubled wire loads
+------------------
+
+Running every bench with doubled wire loads, and loading the testbenches' own nets as the lane does, showed two more failing cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 16
+     - Each reference was decoupled by 1 pF at the ladder only. Through a 30 ohm route to the slicer gates, the clock-edge current of two slicers moved the gates 2.13 mV at ff by the next decision (3.15 mV with 60 ohm), while the ladder's pins moved 1.09 mV, and the kickback row judged the ladder's pins.
+     - medium
+     - 0.4 pF on each slicer's reference pin and 0.2 pF at the ladder, so each reference still has 1 pF and settles as before. The kickback is judged at the gates.
+     - Bench ladder at every corner and at doubled loads (row ladder_kickback), tests/test_rx_ladder.py.
+     - Fixed. 0.75, 0.53 and 1.10 mV at tt, ss and ff, 1.10 mV at ff with doubled loads (make wire2x, 2026-12-20).
+   * - 17
+     - With 2- and 3-fin clocked stacks, tx_mux4's summing nodes were dominated by wire load. At ss with doubled loads the pattern spread of en40 and en120 doubled and the lane wrote one trit of 126 wrong (far-pad margin 3.4 mV), which no row judged.
+     - high
+     - tx_mux4's clocked stacks at 4 and 6 fins (2.8 % more write energy at tt).
+     - Own row write_margin_wire2x on the mux4 bench at ss with doubled loads (at least 12 mV), and the lane at ss with doubled loads in every sign-off run.
+     - Fixed. The mux4 bench gives 16.1 mV, and the lane writes all 126 trits with a 7.5 mV margin (make wire2x, 2026-12-20).
