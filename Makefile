@@ -90,3 +90,10 @@ WIRE2X_WORKERS ?= 6
 .PHONY: wire2x
 wire2x:
 	$(PYTHON) scripts/wire_loads.py --workers $(WIRE2X_WORKERS)
+
+# Logic of eight pins through the stock ORFS asap7 flow, then timing at slow and fast
+# and power at typical (not run by CI)
+
+.PHONY: flow
+flow: $(VENV_READY)
+	bash flow/run.sh
