@@ -291,4 +291,4 @@ The figures are schematic, from each block's own bench in ``signoff/saddle_trit.
 Not yet built
 -------------
 
-The IBIS-AMI model and the OpenROAD flow of the logic are not built, and the read clock is not stopped around a delay-code change, so the codechange pulse rows are missed. Each open item is listed in ``signoff/pending``.
+The IBIS-AMI model is not built. The logic's flow is set up (``make flow``) but not yet timing-clean or routed, so the logic's own energy per bit is not given and the energies above cover the transistor paths only. The read clock is not stopped around a delay-code change, so the codechange pulse rows are missed. Each open item is listed in ``signoff/pending``.

@@ -497,6 +497,33 @@ landed within 0.05 UI of the eye centre. A first fallback that placed the
 centre half a gap beyond the window edge assumed an eye of half a UI and
 missed by 0.27 UI.
 
+Logic flow
+----------
+
+Cell count and run time
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic of eight pins synthesised to 138,498 ASAP7 cells, among them 13,237
+flip-flops, where a few thousand were expected. No one module dominates: each
+pin slice holds its own PRBS generator and two checkers, tap adaptation,
+delay centring and level search, about 11,000 two-input gates a pin. On
+three cores the stock flow took 8.9 minutes to synthesise, 17 to place, 31
+for the clock tree and 28 for global routing (2026-12-20), most of the last
+two in setup repair that could not converge: thousands of endpoints behind
+the register read mux and tap_adapt's 32-step sum miss the 2.86 ns core
+period by 2 ns and more. Setup repair is now bounded and the repair after
+global routing is off, but the flow is still far past the CI budget, so it
+is a make target for now. The fix belongs in the RTL: a pipeline stage on
+the register read path and in the tap sum, and one set of training engines
+shared by the eight pins.
+
+Adder cells in hold repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Hold repair after the clock tree stopped with ODB-1200 on the SN pin of the
+platform's half- and full-adder cells, so the flow leaves adders to ABC
+(``ADDER_MAP_FILE`` empty).
+
 Lane
 ----
 

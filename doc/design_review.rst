@@ -107,7 +107,7 @@ Second reading
      - medium
      - rx_demux launches q on the falling edge of ck1g4, so des8to32 captures on the rising edge with half a period each side. The flow takes its input delays from rx_demux simulations.
      - Bench demux prints ``demux_setup_ps`` and ``demux_hold_ps``.
-     - rx_demux part built: q settled 250 ps before and held 268 ps after ck1g4 at the worst corner (rows demux_setup, demux_hold). Flow constraints not built.
+     - Partly built. rx_demux: q settled 250 ps before and held 268 ps after ck1g4 at the worst corner (rows demux_setup, demux_hold; 243 ps setup at ss with doubled wire loads). flow/constraint.sdc takes its rx_q input delays from those figures and its tx_q output delays from tx_ser2's window on bench mux4 (521 ps setup, 0 ps hold at ss), and own row flow_constraints checks them in every sign-off run. No routed timing yet: the stock flow's repair left about 2.1 ns of negative setup slack in the core (2026-12-20), and the flow rows are listed in signoff/pending.
 
 Second round
 ------------
