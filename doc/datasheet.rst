@@ -70,7 +70,7 @@ Lane
 
 One transient a corner writes 126 trits (18 codewords of 11B7T-coded PRBS15, 198 data bits) and then reads 126 trits behind an 8-trit preamble, with the trained codes. Every data-path block is transistors, the 12 slicers carry the threshold mismatch of the seeds that the model was characterised with, and the RTL stages (ser32to8, des8to32 and the sequencer's direction logic) run in Icarus through d_cosim. The direction logic enables the termination two core cycles after the last write word, and the read burst starts one core cycle later, on the bench clock edge that launches that core edge. The written trits are decided at the far pad by the bench DRAM's sampler, whose references sit midway between the received class means. The read trits are the ones that rx_demux hands to des8to32. The read eye is taken at the slicer input at the sampling instants of the lane's own clocks, about the trained ladder references, over the 126 read trits, as the worst of the six thresholds and two phases. The model replays the same burst by pulse-response superposition at the same instants and references, with noise, jitter and offset off, and takes the same eye. Energy is the energy of the path's own supplies over the burst divided by 198 data bits. The write path excludes the far-end termination, and the read path includes the termination and the read clock path.
 
-The lane figures are schematic and the replay figures are model, from the lane bench of ``signoff run signoff/saddle_trit.toml`` in the clean-clone CI run of 2026-12-20 (commit "Logic bench ends in exit 0 when cases fail"), with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
+The lane figures are schematic and the replay figures are model, from the lane bench of ``signoff run signoff/saddle_trit.toml`` in the clean-clone CI run of 2026-12-20 (commit "Logic flow on the stock ORFS asap7 flow"), with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 0
      - 0
    * - Read inner eye height (mV)
-     - 74.8
+     - 67.9
      - 75.6
      - 52.7
    * - Read inner eye width (UI)
@@ -96,41 +96,41 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 0.688
      - 0.677
    * - Model replay eye height (mV), model
-     - 77.1
+     - 69.9
      - 76.6
      - 54.4
    * - Model against lane (%)
-     - 3.09
-     - 1.26
-     - 3.30
+     - 2.93
+     - 1.28
+     - 3.27
    * - Lane sampling instant from the model's eye centre (UI)
      - -0.014
      - -0.007
      - -0.051
    * - Termination on before the burst (ns)
-     - 2.725
-     - 2.712
-     - 2.728
+     - 2.723
+     - 2.708
+     - 2.726
    * - Write margin at the far pad (mV)
-     - 16.1
-     - 7.8
-     - 22.0
+     - 16.9
+     - 9.1
+     - 23.1
    * - Read energy (pJ/bit)
      - 0.217
      - 0.176
      - 0.268
    * - Write energy (pJ/bit)
-     - 0.0177
-     - 0.0145
-     - 0.0229
+     - 0.0182
+     - 0.0149
+     - 0.0235
    * - Lane transient (CPU s)
-     - 1015
-     - 912
-     - 1045
+     - 455
+     - 409
+     - 493
    * - Blocks steps (CPU s)
-     - 228
-     - 233
-     - 239
+     - 103
+     - 104
+     - 111
 
 The write margin is the least distance of a far-pad sample from the nearer DRAM reference at the chosen sampling phase. It is thin at the slow corner because the write path has no equalisation. A write-path FFE is the remedy.
 
@@ -213,27 +213,27 @@ The statistical eye of the one-tap loop-unrolled DFE is computed by the model at
      - ss_0p665v_105c
      - ff_0p735v_0c
    * - Error propagation a
-     - 8.9e-19
-     - 3.9e-16
-     - 2.3e-10
+     - 1.1e-15
+     - 4.4e-16
+     - 2.2e-10
    * - Decoded BER estimate
-     - 4.1e-52
-     - 1.7e-46
-     - 4.8e-29
+     - 8.2e-46
+     - 2.3e-46
+     - 3.8e-29
    * - SER estimate
-     - 4.2e-52
-     - 1.7e-46
-     - 4.9e-29
+     - 8.4e-46
+     - 2.4e-46
+     - 3.9e-29
    * - Statistical eye height at 1e-12 (mV)
-     - 38.9
+     - 34.2
      - 39.4
-     - 19.8
+     - 19.9
    * - Statistical eye width at 1e-12 (UI)
      - 0.450
      - 0.436
-     - 0.430
+     - 0.431
    * - h1/h0 at the trained references
-     - 0.212
+     - 0.222
      - 0.220
      - 0.223
 
@@ -256,13 +256,13 @@ The figures are schematic, from each block's own bench in ``signoff/saddle_trit.
      - Figures (bench)
    * - tx_clkgen
      - 54
-     - quadrature error 0.22 ps, 0.029 mW (clkgen)
+     - quadrature error 0.44 ps, 0.036 mW (clkgen)
    * - tx_ser2
      - 108
-     - mux4 inputs settled 0.49 UI before and held 1.24 UI after each window, worst corner (mux4)
+     - mux4 inputs settled 0.45 UI before and held 1.26 UI after each window, worst corner; d inputs needed 521 ps before and 0 ps after the capturing ck1g4 edge at ss (mux4)
    * - tx_mux4
      - 58
-     - write chain 0.258 mW at tt, 56 trits with no error at every corner (mux4)
+     - write chain 0.266 mW at tt, 56 trits with no error at every corner, far-pad margin 16.1 mV at ss with doubled wire loads (mux4)
    * - tx_driver
      - 20
      - level ratio 0.982, 0.924 and 0.871 at tt, ss and ff, segment ratio 3.004 (driver)
@@ -271,13 +271,13 @@ The figures are schematic, from each block's own bench in ``signoff/saddle_trit.
      - 40.0 ohm at tt, 49.4 ohm at ss, 31.8 ohm at ff (select)
    * - rx_ladder
      - 192
-     - 93 uA, step 6.7 mV, kickback 0.74 mV, lower code 31 at 0.733 of vdd (ladder); every tap within 0.21 mV of its fraction of vdd at every corner (ladder_taps); every reference within 1 mV 52.9, 78.1 and 33.7 ns after the largest code step at tt, ss and ff (ladder_settle)
+     - 93 uA, step 6.7 mV, kickback 0.75 mV at the slicer gates, lower code 31 at 0.733 of vdd (ladder); every tap within 0.21 mV of its fraction of vdd at every corner (ladder_taps); every reference within 1 mV 52.9, 78.2 and 33.7 ns after the largest code step at tt, ss and ff (ladder_settle)
    * - rx_slicer
      - 15 (x12)
-     - resolves 10 mV in 15.7 ps at tt and 20.5 ps at ss, 13 uW (slicer); untrimmed offset 8.99, 8.95 and 8.98 mV at 3 sigma at tt, ss and ff over 64 seeds, 8.89 mV at ss with wire loads doubled (mismatch)
+     - resolves 10 mV in 17.0 ps at tt and 22.9 ps at ss with 0.15 fF output wires, 13 uW (slicer); 0.4 pF on its reference pin; untrimmed offset 9.00, 8.96 and 9.01 mV at 3 sigma at tt, ss and ff over 64 seeds, 8.93 mV at ss with wire loads doubled (mismatch)
    * - rx_select
      - 60 (x2)
-     - slicer plus select 44.6 ps at tt and 55.6 ps at ss, 44 trits with no error at every corner (select)
+     - slicer plus select 47.6 ps at tt and 59.6 ps at ss, 44 trits with no error at every corner (select)
    * - rx_demux
      - 138
      - same trit order from all four divider states, q settled 250 ps before and held 268 ps after ck1g4 at ss (demux)

@@ -100,6 +100,9 @@ clocks held low, because the transient fails at maximum steps above 3 ps with
 clocked slicers and would cost about 25 CPU minutes. Their kickback is the
 ripple that ``kick_mv`` measures.
 
+The figures are schematic, from ``make wire2x`` of 2026-12-20 at nominal
+loads (the wire loads page has the doubled ones).
+
 =============================  =======  ===========  ==========  ==========
 Figure                         Ideal    tt 0.70 V    ss 0.665 V  ff 0.735 V
 =============================  =======  ===========  ==========  ==========
@@ -111,11 +114,11 @@ vref5_code0_frac               0.7048   0.7048       0.7049      0.7048
 vref3_code22_frac              0.9143   0.9143       0.9143      0.9143
 vref1_code31_frac              1.0000   1.0000       0.9998      1.0000
 step_mv                                 6.67         6.33        7.00
-kick_mv (max 2)                         0.74         0.52        1.09
+kick_mv (max 2)                         0.75         0.53        1.10
 tap_error_mv (max 1)                    0.004        0.207       0.006
-settle_lower_ns                         52.9         78.1        33.7
-settle_upper_ns                         51.4         76.3        32.6
-settle_ns (max 100)                     52.9         78.1        33.7
+settle_lower_ns                         53.0         78.2        33.7
+settle_upper_ns                         51.5         76.4        32.7
+settle_ns (max 100)                     53.0         78.2        33.7
 =============================  =======  ===========  ==========  ==========
 
 At ss_0p665v_105c the tap error comes from the leakage of the off switches

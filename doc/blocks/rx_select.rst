@@ -93,22 +93,24 @@ slicers and both latches. These are schematic simulations.
 Figure                      tt 0.70 V    ss 0.665 V      ff 0.735 V
 ==========================  ===========  ==============  ============
 select_errors (44 trits)    0            0               0
-t_decide_ps (limit 75)      44.6         55.6            38.7
-t_hold_ps                   36.9         46.3            30.9
-t_reset_ps                  18.9         22.9            16.3
-race_margin_ps              18.3         23.4            14.6
+t_decide_ps (limit 75)      47.6         59.6            40.6
+t_hold_ps                   39.3         50.9            32.3
+t_reset_ps                  20.5         26.0            17.6
+race_margin_ps              18.9         24.9            14.9
 dynamic_min_frac            0.83         0.85            0.80
-frontend_uw                 165          140             210
+frontend_uw                 171          147             215
 term_ohm                    40.0         49.4            31.8
 ==========================  ===========  ==============  ============
 
 ``dynamic_min_frac`` is the lowest level, as a fraction of ``vdd``, that a set
 or reset node reaches during an evaluation in which no stack pulls it down.
-With wire loads doubled at the slow corner (run as for the slicer), the deck
-gave no errors, ``t_decide_ps`` = 58.6, ``race_margin_ps`` = 24.3 and
-``dynamic_min_frac`` = 0.88.
+The figures are from ``make wire2x`` of 2026-12-20 at nominal loads, with
+0.15 fF on every slicer output and trit wire and 2 fF on each clock phase.
+With wire loads doubled at the slow corner the deck gave no errors,
+``t_decide_ps`` = 67.6, ``race_margin_ps`` = 26.4 and ``dynamic_min_frac`` =
+0.89.
 
-``t_decide_ps`` includes the slicer, so slicer plus select is 55.6 ps at the
+``t_decide_ps`` includes the slicer, so slicer plus select is 59.6 ps at the
 slow corner against 75 ps. The whole front end, slicers included, uses
 0.17 mW at typical, so the two latches are well inside the 1.0 mW that they
 share with the demultiplexer.

@@ -55,15 +55,15 @@ schematic simulations.
 ==========================  ===========  ==============  ============
 Figure                      tt 0.70 V    ss 0.665 V      ff 0.735 V
 ==========================  ===========  ==============  ============
-t_resolve_ps (limit 35)     15.7         20.5            12.5
-t_resolve_low_ps            13.2         17.6            10.3
-slicer_uw                   13.2         11.8            16.4
+t_resolve_ps (limit 35)     17.0         22.9            13.3
+t_resolve_low_ps            14.5         20.0            11.1
+slicer_uw                   13.6         12.2            16.8
 ==========================  ===========  ==============  ============
 
-With wire loads doubled (``wire_scale`` = 2) at the slow corner, the same deck
-gave ``t_resolve_ps`` = 22.1 and ``t_resolve_low_ps`` = 19.5. That run was made
-with ngspice on the signoff deck, with the parameter edited, because the
-testbench does not take ``wire_scale`` from signoff.
+Each slicer output carries a 0.15 fF wire and the clock a 1 fF wire, scaled by
+``wire_scale``. The figures above are from ``make wire2x`` of 2026-12-20 at
+nominal loads. With wire loads doubled the same deck gave ``t_resolve_ps`` =
+19.3, 26.8 and 14.6 at tt, ss and ff.
 
 Twelve slicers use about 0.16 mW at the typical corner, against a budget of
 1.0 mW.
