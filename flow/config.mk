@@ -35,9 +35,9 @@ export GPL_TIMING_DRIVEN  = 0
 export REMOVE_ABC_BUFFERS = 1
 
 # Timing repair
-# Setup repair is bounded: thousands of endpoints behind tap_adapt's 32-step sum and
-# the register read mux miss by 2 ns and more, and the stock repair spent 25 minutes
-# after the clock tree and over 20 after global routing on them without gain.
+# Setup repair is bounded. After the clock tree over 4,000 endpoints fail setup, the
+# worst by 2.1 ns (tap_adapt's 32-step sum, the register read mux), and the stock
+# repair spent 25 minutes there and over 20 after global routing without gain.
 export HOLD_SLACK_MARGIN      = 20
 export SETUP_SLACK_MARGIN     = 0
 export SKIP_LAST_GASP         = 1

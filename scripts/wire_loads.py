@@ -403,11 +403,11 @@ def bench_lines(bench, rows, results, corners):
                         failures.append((bench, corner, figure, load, row["name"] if row else "", text))
                 printed = [figure in results[corner][load][0] for load in LOADS]
                 if any(printed) and not all(printed):
-                    load = LOADS[printed.index(False)]
-                    if not results[corner][load][1] and not cells[printed.index(False)].endswith("(fail)"):
-                        failures.append((bench, corner, figure, load, row["name"] if row else "",
+                    missing = printed.index(False)
+                    if not results[corner][LOADS[missing]][1] and not cells[missing].endswith("(fail)"):
+                        failures.append((bench, corner, figure, LOADS[missing], row["name"] if row else "",
                                          "printed at the other load only"))
-                        cells[printed.index(False)] += " (fail)"
+                        cells[missing] += " (fail)"
                 limit = f"{limit_text(row)} ({row['name']})" if row else "no row"
                 lines.append((figure, corner, limit, cells[0], cells[1], change_text(*values)))
     return lines, failures
