@@ -508,12 +508,15 @@ flip-flops, where a few thousand were expected. No one module dominates: each
 pin slice holds its own PRBS generator and two checkers, tap adaptation,
 delay centring and level search, about 11,000 two-input gates a pin. On
 three cores the stock flow took 8.9 minutes to synthesise, 17 to place, 31
-for the clock tree and 28 for global routing (2026-12-20), most of the last
+for the clock tree and 28 for global routing (ORFS run in build/flow/run2,
+2026-12-20), most of the last
 two in setup repair that could not converge: thousands of endpoints behind
 the register read mux and tap_adapt's 32-step sum miss the 2.86 ns core
 period by 2 ns and more. Setup repair is now bounded and the repair after
 global routing is off, but the flow is still far past the CI budget, so it
-is a make target for now. The fix belongs in the RTL: a pipeline stage on
+is a make target for now. A later run that restarted detailed routing
+grew past the machine's 24 GB of memory and was killed, so the logic has
+not been routed. The fix belongs in the RTL: a pipeline stage on
 the register read path and in the tap sum, and one set of training engines
 shared by the eight pins.
 

@@ -38,7 +38,7 @@ The logic trains each pin on the model, and the lane then runs on transistors wi
 
 The statistical eye at 1e-12 is 39.4 mV and 0.436 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. Every local wire load doubled stands in for layout, since no analog block is drawn on ASAP7. `make wire2x` runs every bench with corners at both loads and writes [doc/wire_loads.rst](doc/wire_loads.rst); the run of 2026-12-20 (commit 86b4ed6, 84 runs, 9272 CPU s, schematic) is summarised here. Every row met at nominal loads is also met at doubled loads at all three corners, and the only failures are those already open at nominal loads (the codechange pulse rows, and the AMI eye, which is not built). The lane wrote and read its 252 trits with no error at every corner and load. The far-pad write margin moved from 16.9, 9.1 and 23.1 mV to 16.3, 7.5 and 25.1 mV at tt, ss and ff, after tx_mux4's clocked stacks were widened (before that, one written trit of 126 was wrong at ss with doubled loads). The closest margins at doubled loads are all at ss: tx_mux4 setup 0.316 UI against 0.25 (0.452 nominal), select decision 67.6 ps against 75 (59.6), slicer resolve 26.9 ps against 35 (22.9) and the write margin of the mux4 bench 16.1 mV against the own row's 12 mV (18.3). Energies per bit rose by 1 to 4 %.
 
-The logic of eight pins synthesises to 138,498 ASAP7 cells (17,387 um2, at the slow corner, 2026-12-20). `make flow` runs the stock ORFS asap7 flow on it with `flow/constraint.sdc`, whose read-input windows come from bench demux (q settled 250 ps before and held 268 ps after the capturing edge at the worst corner, nominal loads) and whose write-output windows come from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss). The flow is not in CI yet, and its six rows are pending. On 3 cores it took 8.9 minutes to synthesise, 17 to place, 31 for the clock tree with repair and 28 for global routing with repair, and the stock repair still left about 2.1 ns of negative setup slack on the register read mux and tap_adapt's 32-step sum, which need pipeline stages in the RTL. Own row flow_constraints checks the SDC's clocks, windows, derate and FIFO crossing in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it.
+The logic of eight pins synthesises to 138,498 ASAP7 cells (17,387 um2 at the slow corner, in the ORFS run of `make flow`'s script in build/flow/run2 on 2026-12-20, stopped after global routing; a later run that restarted detailed routing grew past the machine's 24 GB and was killed). `make flow` runs the stock ORFS asap7 flow on it with `flow/constraint.sdc`, whose read-input windows come from bench demux (q settled 250 ps before and held 268 ps after the capturing edge at the worst corner, nominal loads) and whose write-output windows come from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss). The flow is not in CI yet, and its six rows are pending. On 3 cores it took 8.9 minutes to synthesise, 17 to place, 31 for the clock tree with repair and 28 for global routing with repair, and the stock repair still left about 2.1 ns of negative setup slack on the register read mux and tap_adapt's 32-step sum, which need pipeline stages in the RTL. Own row flow_constraints checks the SDC's clocks, windows, derate and FIFO crossing in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it.
 
 The lane holds 979 transistors. In the clean-clone CI run of 2026-12-20 on 8 cores (commit "Logic flow on the stock ORFS asap7 flow"), each lane bench spent 103 to 115 CPU s measuring the blocks and training, and 406 to 493 CPU s in its transient at a 2 ps maximum step. The spec check of `signoff run` took 1082 s, its three faults 228 s, and the whole of `.ci/run` took 1449 s, ending SIGNOFF OPEN, within the 30-minute aim on this machine. Earlier clean-clone runs of this project took 2012 to 2215 s on a machine about half as fast, so the aim can still be missed on the slower machine class. The logic's flow is not part of CI yet.
 
