@@ -503,22 +503,92 @@ Logic flow
 Cell count and run time
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The logic of eight pins synthesised to 138,498 ASAP7 cells, among them 13,237
-flip-flops, where a few thousand were expected. No one module dominates: each
-pin slice holds its own PRBS generator and two checkers, tap adaptation,
-delay centring and level search, about 11,000 two-input gates a pin. On
-three cores the stock flow took 8.9 minutes to synthesise, 17 to place, 31
-for the clock tree and 28 for global routing (ORFS run in build/flow/run2,
-2026-12-20), most of the last
-two in setup repair that could not converge: thousands of endpoints behind
-the register read mux and tap_adapt's 32-step sum miss the 2.86 ns core
-period by 2 ns and more. Setup repair is now bounded and the repair after
-global routing is off, but the flow is still far past the CI budget, so it
-is a make target for now. A later run that restarted detailed routing
-grew past the machine's 24 GB of memory and was killed, so the logic has
-not been routed. The fix belongs in the RTL: a pipeline stage on
-the register read path and in the tap sum, and one set of training engines
-shared by the eight pins.
+The logic of eight pins first synthesised to 138,498 ASAP7 cells, among them
+13,237 flip-flops, where a few thousand were expected. Each pin slice held its
+own PRBS generator and two checkers, tap adaptation, delay centring and level
+search, about 11,000 two-input gates a pin. On three cores the stock flow took
+8.9 minutes to synthesise, 17 to place, 31 for the clock tree and 28 for global
+routing (ORFS run in build/flow/run2, 2026-12-20), most of the last two in setup
+repair that could not converge on the register read mux and tap_adapt's
+32-step sum. A detailed routing restarted on that design grew past the
+machine's 24 GB and was killed. Four changes below brought the design to
+50,367 cells (ORFS synthesis in build/txshare/orfs, 2026-12-20).
+
+Shared training engine
+~~~~~~~~~~~~~~~~~~~~~~
+
+About two thirds of each pin slice was training hardware that idles after
+training. One engine (``trainer``) now trains the pins in turn, as a DRAM
+controller trains the pins of a byte with one engine: levels, delay, taps and
+alignment on pin 0, then pin 1 and so on. A failed stage starts that pin again
+from the level search, and one budget covers the whole training, so its reset
+value is now 800,000 core cycles. The engine reads the trained pin's FIFO
+through a registered mux, and a word counts only if the pin was quiet when the
+FIFO gave it and still is a cycle later. Each pin keeps its code pins, held
+codes and status. Yosys generic cells for eight pins fell from 107,394 to
+51,545 (build/trainer/counts.txt, 2026-12-20). Training in the logic bench
+(``signoff sim signoff/saddle_trit.toml logic -j 1``, build/trainer/logic,
+2026-12-20) took 59,467, 57,417 and 62,087 core cycles at tt, ss and ff, about
+175 us at 350 MHz, against 9,225, 8,386 and 8,935 with the pins trained
+together.
+
+Shared write pattern
+~~~~~~~~~~~~~~~~~~~~
+
+The write path sends only the training and test pattern, because phy has no
+user write data port, and every pin used to carry its own PRBS generator, five
+11B7T encoders and a transmit gearbox that all sent the same stream. One
+tx_datapath in phy now feeds its 64-bit word to the ser32to8 of every pin. Odd
+pins send each trit t as 2 - t: a trit is a thermometer pair {T1, T0} (00, 01,
+11), so the mirror is {!T0, !T1}, wiring and one inverter a bit. Adjacent pins
+then switch in opposite directions, so at most four of the eight pins switch
+the same way at once, and mirroring back gives the original 11B7T stream. A
+checker of the written pattern at the far end must mirror odd pins back. ORFS
+synthesis fell from 70,452 to 50,367 cells (build/txshare/orfs, 2026-12-20).
+
+Pipelined read mux and tap sums
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+reg_rdata is a register, so a read returns the value one core cycle after the
+address is set, and each pin's fields are picked at fixed bit positions with no
+address arithmetic in the path. tap_adapt counts the signs of a word with two
+population counts as the word is captured and adds the first position when the
+word is used. tap_codes is a register loaded from the next state, so the code
+pins change with the estimate, and the final thresholds come from registered
+sums, so done follows the last settled class by two cycles. Before placement
+(ORFS synthesis of one pin, slow corner, build/timing/after, 2026-12-20) the
+worst core path went from -1,324 ps to +669 ps.
+
+Resets
+~~~~~~
+
+Every clock domain (core, tx_ck1g4, each rx_ck1g4) has its own two-flop reset
+synchroniser with asynchronous assertion. Registers that hold only data (the
+FIFO memory and read word, des8to32's words, the gearboxes' and datapaths'
+held words, prbs_gen's bits, tap_adapt's counts and sums) have no reset,
+because each is read only under a valid flag or a pointer. That removed about
+8,900 of the tie cells that ASAP7's reset flops need. direction's tx_idle had
+the reset net in the write data path, -2.68 ns through the synchroniser's
+output; it now follows write_valid alone, because the write path's registers
+are held in reset anyway.
+
+Port budgets and the load strobe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tx_ser2 needs its inputs 521 ps before its capturing edge, which left 193 ps of
+a write period for the launch, less than the write clock's tree inside phy.
+The SDC therefore counts tx_q, tx_strobe and the core ports from the mean
+clock arrival at phy's registers (``at_mean_arrival`` of the sign-off tool's
+SDC helper), and the flow reads the SDC again once the tree is built
+(``SKIP_CTS_REPAIR_TIMING`` and ``POST_CTS_TCL``). tx_ser2's ck1g4 must
+therefore reach tx_ser2 at the mean arrival of tx_ck1g4 at phy's registers,
+which the flow prints at each corner. rx_q keeps the port's own edge, because
+rx_demux launches it on the clock that enters rx_ck1g4. The first run with
+these budgets failed 986 endpoints by up to 986 ps on ser32to8's word inputs:
+the core word was timed against the next write edge, while the strobe loads it
+three write periods after the core edge. A multicycle path of 3 from clk to
+tx_ck1g4 now states that phase, and the gate-level power testbench drives the
+strobe in that phase, as the lane bench does.
 
 Adder cells in hold repair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

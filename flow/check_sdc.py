@@ -99,7 +99,20 @@ foreach command {current_design create_clock create_generated_clock set_timing_d
                  set_max_fanout set_input_transition set_clock_transition} {
     proc $command {args} "_emit $command \$args"
 }
-if {[catch {source $::sdc_path} message]} {
+# The flow's helper for port budgets at the mean clock arrival: before the clock tree
+# it gives '-clock NAME', after it a reference pin. Its stand-in names the mean.
+rename source _source
+proc source {args} {
+    set path [lindex $args end]
+    if {[file tail $path] ne "sdc.tcl" || [file tail [file dirname $path]] ne "signoff"} {
+        return [uplevel 1 [list _source {*}$args]]
+    }
+    if {![file isfile $path]} { error "no arrival helper at $path" }
+    _emit source [list $path]
+    proc ::at_mean_arrival {clock} { list -clock $clock -reference_pin "mean_arrival:$clock" }
+    return
+}
+if {[catch {_source $::sdc_path} message]} {
     puts "TCLERROR\t[_escape $message]"
     exit 3
 }
@@ -328,6 +341,7 @@ def check(commands, figures):
         if command.name not in ("set_input_delay", "set_output_delay"):
             continue
         clock = command.option("-clock")
+        reference = command.option("-reference_pin")
         edge = "fall" if command.flag("-clock_fall") else "rise"
         values = [w for w in command.positional(("-clock", "-reference_pin")) if isinstance(w, str)]
         if len(values) != 1 or not _is_number(values[0]):
@@ -337,9 +351,9 @@ def check(commands, figures):
         for obj in _objects(command):
             for port in port_names(obj, ports):
                 for side in sides:
-                    delays[(command.name, port, side)] = (clock, edge, float(values[0]))
+                    delays[(command.name, port, side)] = (clock, edge, float(values[0]), reference)
 
-    def check_bus(kind, bus, clock_of, expected, label):
+    def check_bus(kind, bus, clock_of, expected, label, at_mean):
         for bit in range(BUS_WIDTH):
             port = f"{bus}[{bit}]"
             for side in ("max", "min"):
@@ -347,10 +361,15 @@ def check(commands, figures):
                 if got is None:
                     problems.append(f"{port} has no -{side} {label}")
                     continue
-                clock, edge, value = got
+                clock, edge, value, reference = got
                 want = expected[side]
+                want_reference = f"mean_arrival:{clock_of(bit)}" if at_mean else None
                 if clock != clock_of(bit) or edge != "rise":
                     problems.append(f"{port} -{side} {label} is on {clock} {edge}, not {clock_of(bit)} rise")
+                elif reference != want_reference:
+                    where = "the mean arrival" if at_mean else "the port's own edge"
+                    problems.append(f"{port} -{side} {label} counts from {reference or 'the port edge'}, "
+                                    f"not from {where} of {clock_of(bit)}")
                 elif want is None or abs(value - want) > VALUE_TOLERANCE_PS:
                     problems.append(f"{port} -{side} {label} is {value} ps, not {want} ps")
 
@@ -358,9 +377,10 @@ def check(commands, figures):
     rx_expected = {"max": None if demux_setup is None or fast is None else fast - demux_setup,
                    "min": demux_hold}
     check_bus("set_input_delay", "rx_q", lambda bit: f"rx_ck1g4_{bit // 16}", rx_expected,
-              "input delay")
+              "input delay", at_mean=False)
     tx_expected = {"max": ser2_setup, "min": None if ser2_hold is None else -ser2_hold}
-    check_bus("set_output_delay", "tx_q", lambda bit: "tx_ck1g4", tx_expected, "output delay")
+    check_bus("set_output_delay", "tx_q", lambda bit: "tx_ck1g4", tx_expected, "output delay",
+              at_mean=True)
 
     # FIFO crossing: a datapath max delay each way, not hidden by a group or false path
     def clock_names(word):

@@ -27,7 +27,12 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.50
+
+# A site of padding beside every cell: pin access before global routing took 328 s
+# without it and 8 s with it on this logic
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Placement runs without timing feedback, and ABC's buffers go before it, to
 # shorten the run on this many cells
@@ -35,11 +40,16 @@ export GPL_TIMING_DRIVEN  = 0
 export REMOVE_ABC_BUFFERS = 1
 
 # Timing repair
-# Setup repair is bounded. After the clock tree over 4,000 endpoints fail setup, the
-# worst by 2.1 ns (tap_adapt's 32-step sum, the register read mux), and the stock
-# repair spent 25 minutes there and over 20 after global routing without gain.
+# The tree's own repair is skipped and done in POST_CTS_TCL instead, after the SDC is
+# read again with the tree built. ORFS unsets SDC_FILE by then, so the path goes
+# under a name of its own.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export FLOW_SDC_PATH          = $(FLOW_DIR)/constraint.sdc
+# The RTL is pipelined to meet the core period, so repair only trims what placement
+# and the tree add; its last gasp is skipped to keep the run short. Both margins
+# cover the step from placement parasitics to routed ones.
 export HOLD_SLACK_MARGIN      = 20
-export SETUP_SLACK_MARGIN     = 0
+export SETUP_SLACK_MARGIN     = 20
 export SKIP_LAST_GASP         = 1
-export TNS_END_PERCENT        = 5
 export SKIP_INCREMENTAL_REPAIR = 1

@@ -2,6 +2,9 @@
 
 current_design phy
 
+# Port budgets against the mean clock arrival at the registers
+source /opt/signoff/sdc.tcl
+
 set pins 8
 
 # Clocks
@@ -49,22 +52,29 @@ for {set p 0} {$p < $pins} {incr p} {
     set_false_path -hold -from [get_clocks clk] -to $read_clock
 }
 
-# Reset into the read clock domains
-# rst_n is released without regard to the read clocks. The sequencer clears
-# des8to32 and both FIFO pointers through the synchronised pointer reset before it
-# uses any word, so a register that leaves reset a cycle late does no harm. The
-# release is still bounded to one core period, with no hold check.
+# Reset
+# rst_n is asserted asynchronously in every clock domain and released through each
+# domain's own two-flop synchroniser, so it only reaches the synchronisers' reset pins.
+# The release is still bounded to one write period, with no hold check.
+set domains {clk tx_ck1g4}
 for {set p 0} {$p < $pins} {incr p} {
-    set read_clock [get_clocks rx_ck1g4_$p]
-    set_max_delay -ignore_clock_latency -from [get_ports rst_n] -to $read_clock $clk_period
-    set_false_path -hold -from [get_ports rst_n] -to $read_clock
+    lappend domains rx_ck1g4_$p
 }
+foreach clock $domains {
+    set_max_delay -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks $clock] $fast_period
+    set_false_path -hold -from [get_ports rst_n] -to [get_clocks $clock]
+}
+
+# Port drive and load
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
+set_load 2 [all_outputs]
 
 # Read data from rx_demux
 # From bench demux (benches/rx_demux.sp) at tt_0p70v_25c, ss_0p665v_105c and
 # ff_0p735v_0c, run on 2026-12-20 by signoff sim with --out build/flow/demux:
 # q settled 255, 250 and 259 ps before the rising ck1g4 edge and held 270, 268
-# and 270 ps after it. The worst of each is taken.
+# and 270 ps after it. The worst of each is taken. rx_demux launches q on the same ck1g4
+# that enters rx_ck1g4, so these delays count from the port's own edge.
 set demux_setup_ps 250
 set demux_hold_ps 268
 for {set p 0} {$p < $pins} {incr p} {
@@ -82,38 +92,42 @@ for {set p 0} {$p < $pins} {incr p} {
 # --out build/h2/fix4_mux4_<corner> (ss: build/h2/fix4_mux4_ss_w12): d0 to d15 of
 # tx_ser2 must settle 507.0, 521.3 and 499.0 ps before the ck1g4 rise one period after
 # the launching rise, and hold 0.3, 0.0 and 0.1 ps after it. The worst of each is
-# taken. Both clocks are the tx_ck1g4 port, so the write clock's tree inside phy
-# counts against the 193 ps left for the launch.
+# taken. That window leaves 193 ps for the launch, less than the write clock's tree
+# inside phy, so tx_ser2's ck1g4 is balanced to the tree: it must reach tx_ser2 at the
+# mean arrival of tx_ck1g4 at phy's registers, which the flow prints at each corner.
 set ser2_setup_ps 521.3
 set ser2_hold_ps 0.3
-set_output_delay -clock tx_ck1g4 -max $ser2_setup_ps [get_ports {tx_q[*]}]
-set_output_delay -clock tx_ck1g4 -min [expr {-$ser2_hold_ps}] [get_ports {tx_q[*]}]
+set write_clock [at_mean_arrival tx_ck1g4]
+set_output_delay {*}$write_clock -max $ser2_setup_ps [get_ports {tx_q[*]}]
+set_output_delay {*}$write_clock -min [expr {-$ser2_hold_ps}] [get_ports {tx_q[*]}]
 
 # Core-clock ports
 # Register bus, write request, pad control, training status and code pins are
 # ordinary synchronous ports of the core, each given half a core period outside
-# phy. The code pins are decoded from registers with no wait here, although the
+# phy, counted from the core clock's mean arrival as for registers on the same tree.
+# The code pins are decoded from registers with no wait here, although the
 # sequencer waits a programmable number of core cycles (delay_wait, tap_wait)
 # after a code change before it uses data.
 set io_budget [expr {$clk_period / 2}]
+set core_clock [at_mean_arrival clk]
 set core_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we write_valid}]
 set core_outputs [get_ports {reg_rdata[*] term_en_n read_open pattern[*] done timeout
                              sel[*] coarse_pins[*] fine_pins[*]}]
-set_input_delay -clock clk -max $io_budget $core_inputs
-set_input_delay -clock clk -min 0 $core_inputs
-set_output_delay -clock clk -max $io_budget $core_outputs
-set_output_delay -clock clk -min 0 $core_outputs
+set_input_delay {*}$core_clock -max $io_budget $core_inputs
+set_input_delay {*}$core_clock -min 0 $core_inputs
+set_output_delay {*}$core_clock -max $io_budget $core_outputs
+set_output_delay {*}$core_clock -min 0 $core_outputs
 
-# Reset and load strobe, each straight from a register outside phy
-# rst_n leaves the core's reset synchroniser on clk and also releases ser32to8,
-# which takes it at the next tx_ck1g4 edge, so it gets a quarter of the write
-# period. tx_strobe leaves the divider of tx_ck1g4 and gets the same.
-set register_budget [expr {$fast_period / 4}]
-set_input_delay -clock clk -max $register_budget [get_ports rst_n]
-set_input_delay -clock clk -min 0 [get_ports rst_n]
-set_input_delay -clock tx_ck1g4 -max $register_budget [get_ports tx_strobe]
-set_input_delay -clock tx_ck1g4 -min 0 [get_ports tx_strobe]
+# Load strobe
+# tx_strobe leaves the divider of the write clock, a register on the same tree, and
+# gets a quarter of the write period.
+set strobe_budget [expr {$fast_period / 4}]
+set_input_delay {*}$write_clock -max $strobe_budget [get_ports tx_strobe]
+set_input_delay {*}$write_clock -min 0 [get_ports tx_strobe]
 
-# Port drive and load
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
-set_load 2 [all_outputs]
+# Write words from the core into ser32to8
+# clk and tx_strobe come from one divider of the write clock: clk rises on one write
+# edge, and tx_strobe is high in the third write period after it, so ser32to8 loads a
+# core word three write periods after its launch. Hold stays on the launch edge.
+set_multicycle_path 3 -setup -end -from [get_clocks clk] -to [get_clocks tx_ck1g4]
+set_multicycle_path 2 -hold -end -from [get_clocks clk] -to [get_clocks tx_ck1g4]

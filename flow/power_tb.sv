@@ -31,7 +31,8 @@ module power_tb;
         .done(done), .timeout(timeout)
     );
 
-    // Write clock and the core clock, a quarter of it with rising edges aligned
+    // Write clock, the core clock a quarter of it with rising edges aligned, and the
+    // load strobe in the third write period after each core edge, as the SDC assumes
     always #FAST_HALF_PS tx_ck1g4 = !tx_ck1g4;
     always @(posedge tx_ck1g4) begin
         strobe_count <= strobe_count + 2'd1;
@@ -40,7 +41,7 @@ module power_tb;
         else if (strobe_count == 2'd1)
             clk <= 1'b0;
     end
-    assign tx_strobe = strobe_count == 2'd0;
+    assign tx_strobe = strobe_count == 2'd2;
 
     // Read clocks, one phase a pin
     for (genvar p = 0; p < PINS; p++) begin : read
@@ -61,13 +62,15 @@ module power_tb;
                     endcase
     end
 
-    // Count and fold the written groups, sampled away from the launching edge
+    // Count and fold the written groups, sampled away from the launching edge.
+    // The upper four pins go in rotated by one bit, so pin p + 4, which sends
+    // the groups of pin p, cannot cancel it, and bit 127 still counts.
     logic [63:0] tx_hash = '0;
     always @(tx_q)
         tx_changes++;
     always @(negedge tx_ck1g4)
         if (rst_n)
-            tx_hash <= {tx_hash[62:0], tx_hash[63]} ^ 64'(tx_q) ^ (64'(tx_q >> 64) << 1);
+            tx_hash <= {tx_hash[62:0], tx_hash[63]} ^ tx_q[63:0] ^ {tx_q[126:64], tx_q[127]};
 
     // Reset, a PRBS write burst and a read burst
     string vcd;
@@ -85,7 +88,10 @@ module power_tb;
         $display("power_tb: write burst of %0d core cycles", cycles);
         write_valid = 1'b1;
         repeat (cycles) @(posedge clk);
-        $display("power_tb: tx_q changed %0d times, hash %h", tx_changes, tx_hash);
+        // Print the count on a line of its own, because gates switch tx_q in more
+        // steps than the RTL and the flow script compares the hash lines
+        $display("power_tb: tx_q changed %0d times", tx_changes);
+        $display("power_tb: write hash %h", tx_hash);
         $display("power_tb: read burst of %0d core cycles", cycles);
         write_valid = 1'b0;
         repeat (cycles) @(posedge clk);

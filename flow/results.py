@@ -49,14 +49,17 @@ def read_session(path):
     return fields
 
 
-def slack_ns(fields, side):
+def time_ns(fields, key):
     unit = fields.get("time_unit")
     if unit not in TIME_UNITS_NS:
         raise FigureError(f"unknown time unit {unit!r}")
-    key = f"worst_slack_{side}"
     if key not in fields:
         raise FigureError(f"no {key} in the {fields.get('corner')} session")
     return _number(fields[key], key) * TIME_UNITS_NS[unit]
+
+
+def slack_ns(fields, side):
+    return time_ns(fields, f"worst_slack_{side}")
 
 
 def derate_pct(sdc_text):
@@ -140,6 +143,8 @@ def main(argv=None):
             "hold_slack_slow_ns": slack_ns(slow, "min"),
             "setup_slack_fast_ns": slack_ns(fast, "max"),
             "hold_slack_fast_ns": slack_ns(fast, "min"),
+            "write_clock_mean_slow_ns": time_ns(slow, "write_clock_mean"),
+            "write_clock_mean_fast_ns": time_ns(fast, "write_clock_mean"),
         }
         derates = [derate_pct(Path(session["session_sdc"]).read_text())
                    for session in (slow, fast) if "session_sdc" in session]

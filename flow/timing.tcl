@@ -8,8 +8,11 @@ foreach lib $::env(FLOW_LIBS) {
     read_liberty $lib
 }
 read_db $results/6_final.odb
-read_sdc $::env(FLOW_SDC)
 read_spef $results/6_final.spef
+
+# Read the constraints with the tree built, so port budgets count from its mean arrival
+set ::clock_tree_built 1
+read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
 set report [open $out w]
@@ -50,6 +53,7 @@ if {$::env(FLOW_CORNER) eq "typical"} {
     set setup [sta::time_sta_ui [sta::worst_slack_cmd max]]
     set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
     puts $report "worst_slack max $setup"
+    puts $report "write_clock_mean [mean_clock_arrival tx_ck1g4]"
     puts $report "worst_slack min $hold"
     report_checks -path_delay max -group_path_count 3 -format full_clock_expanded > $out.setup
     report_checks -path_delay min -group_path_count 3 -format full_clock_expanded > $out.hold

@@ -17,21 +17,23 @@ module des8to32 (
     // Gather four groups, the first captured in trit 0
     always_ff @(posedge ck1g4 or negedge rst_n) begin
         if (!rst_n) begin
-            held       <= '1;
             count      <= '0;
-            word       <= '1;
             word_valid <= 1'b0;
         end else if (clear) begin
-            held       <= '1;
             count      <= '0;
             word_valid <= 1'b0;
         end else begin
             count      <= count + 2'd1;
-            held       <= {d, held[47:16]};
             word_valid <= count == 2'd3;
-            if (count == 2'd3)
-                word <= {d, held};
         end
+    end
+
+    // Shift the groups in without reset: a word takes the three groups before
+    // its last, all of them captured after the clear
+    always_ff @(posedge ck1g4) begin
+        held <= {d, held[47:16]};
+        if (!clear && count == 2'd3)
+            word <= {d, held};
     end
 
 endmodule

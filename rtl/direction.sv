@@ -16,8 +16,9 @@ module direction (
     logic [8:0] idle_cycles, idle_next;
     logic [8:0] drain, open_at;
 
-    // Send trit 2 unless a write word is valid
-    assign tx_idle = !(rst_n && write_valid);
+    // Send trit 2 unless a write word is valid. The write path's own registers are held
+    // in reset, so the reset net stays out of this term and of the write data's timing.
+    assign tx_idle = !write_valid;
 
     // Count edges since the last write word, saturating
     assign drain   = (drain_cycles == 8'd0) ? 9'd1 : {1'b0, drain_cycles};

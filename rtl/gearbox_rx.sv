@@ -27,21 +27,24 @@ module gearbox_rx (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            held           <= '1;
             pending        <= '0;
             slip_pending   <= 1'b0;
-            codewords      <= '1;
             codeword_valid <= '0;
         end else if (valid) begin
-            held           <= word[63:52];
             pending        <= left[2:0];
             slip_pending   <= 1'b0;
-            codewords      <= stream[2*start +: 70];
             codeword_valid <= five ? 5'b11111 : 5'b01111;
         end else begin
             slip_pending   <= slip_now;
             codeword_valid <= '0;
         end
     end
+
+    // Data without reset: with no trit pending the first word starts past held
+    always_ff @(posedge clk)
+        if (valid) begin
+            held      <= word[63:52];
+            codewords <= stream[2*start +: 70];
+        end
 
 endmodule

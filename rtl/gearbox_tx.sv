@@ -42,21 +42,25 @@ module gearbox_tx (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= '0;
-            held  <= '1;
             frame <= 1'b0;
             valid <= 1'b0;
-            word  <= '1;
         end else if (enable) begin
             phase <= phase == 3'd6 ? 3'd0 : phase + 3'd1;
-            held  <= take5 ? codewords[69:58] : codewords[55:44];
             frame <= phase == 3'd0;
             valid <= 1'b1;
-            word  <= next_word;
         end else begin
             frame <= 1'b0;
             valid <= 1'b0;
-            word  <= '1;
         end
     end
+
+    // Data without reset: phase 0 takes no leftover trits, and word counts
+    // only with valid
+    always_ff @(posedge clk)
+        if (enable) begin
+            held <= take5 ? codewords[69:58] : codewords[55:44];
+            word <= next_word;
+        end else
+            word <= '1;
 
 endmodule

@@ -43,19 +43,58 @@ module phy #(
     logic [1:0]         prbs_select;
     logic [23:0]        train_budget, cycles;
     logic [7:0]         delay_wait, tap_wait, read_latency, drain_cycles, search_span, align_words, retries;
-    logic [3:0]         level_words, check_words;
+    logic [3:0]         level_words, check_words, train_pin;
     logic [2:0]         cause, stage;
-    logic               stage_go;
-    logic [PINS-1:0]    delay_override, tap_override, pin_done, pin_fail;
-    logic [PINS-1:0]    step_delay, step_tap, quiet, rx_restart;
+    logic               stage_go, stage_done, stage_fail, step_delay, step_tap, quiet;
+    logic [PINS-1:0]    delay_override, tap_override, selected, passed, rx_restart;
     logic [8*PINS-1:0]  delay_reg, ceiling, delay_active;
     logic [30*PINS-1:0] tap_reg, tap_active;
     logic [16*PINS-1:0] bit_errors, word_errors;
     logic [32*PINS-1:0] pin_status;
+    logic [64*PINS-1:0] rx_words;
+    logic [PINS-1:0]    rx_valid;
+    logic [7:0]         train_delay;
+    logic [29:0]        train_taps;
+    logic [15:0]        train_bit_errors, train_word_errors;
+    logic [31:0]        train_status;
+    logic [63:0]        tx_word, tx_mirror;
+    logic               tx_valid;
+
+    // Reset synchronisers: assert at once, release on the second edge of each clock
+    logic [1:0]         core_sync, tx_sync;
+    logic               core_rst_n, tx_rst_n;
+    logic [PINS-1:0]    rx_rst_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            core_sync <= '0;
+        else
+            core_sync <= {core_sync[0], 1'b1};
+
+    always_ff @(posedge tx_ck1g4 or negedge rst_n)
+        if (!rst_n)
+            tx_sync <= '0;
+        else
+            tx_sync <= {tx_sync[0], 1'b1};
+
+    assign core_rst_n = core_sync[1];
+    assign tx_rst_n   = tx_sync[1];
+
+    for (genvar p = 0; p < PINS; p++) begin : read_reset
+        logic [1:0] sync;
+
+        always_ff @(posedge rx_ck1g4[p] or negedge rst_n)
+            if (!rst_n)
+                sync <= '0;
+            else
+                sync <= {sync[0], 1'b1};
+
+        assign rx_rst_n[p] = sync[1];
+    end
 
     regs #(.PINS(PINS)) registers (
         .clk           (clk),
-        .rst_n         (rst_n),
+        .rst_n         (core_rst_n),
         .reg_addr      (reg_addr),
         .reg_wdata     (reg_wdata),
         .reg_we        (reg_we),
@@ -83,6 +122,7 @@ module phy #(
         .stage         (stage),
         .cycles        (cycles),
         .retries       (retries),
+        .train_pin     (train_pin),
         .delay_active  (delay_active),
         .tap_active    (tap_active),
         .bit_errors    (bit_errors),
@@ -92,7 +132,7 @@ module phy #(
 
     sequencer #(.PINS(PINS)) control (
         .clk         (clk),
-        .rst_n       (rst_n),
+        .rst_n       (core_rst_n),
         .start       (train_start),
         .budget      (train_budget),
         .delay_wait  (delay_wait),
@@ -106,8 +146,11 @@ module phy #(
         .stage       (stage),
         .stage_go    (stage_go),
         .pattern     (pattern),
-        .pin_done    (pin_done),
-        .pin_fail    (pin_fail),
+        .pin         (train_pin),
+        .selected    (selected),
+        .passed      (passed),
+        .stage_done  (stage_done),
+        .stage_fail  (stage_fail),
         .step_delay  (step_delay),
         .step_tap    (step_tap),
         .quiet       (quiet),
@@ -120,14 +163,61 @@ module phy #(
         .retries     (retries)
     );
 
+    trainer #(.PINS(PINS)) engine (
+        .clk           (clk),
+        .rst_n         (core_rst_n),
+        .prbs_select   (prbs_select),
+        .level_words   (level_words),
+        .check_words   (check_words),
+        .search_span   (search_span),
+        .align_words   (align_words),
+        .ceiling       (ceiling),
+        .delay_override(delay_override),
+        .tap_override  (tap_override),
+        .delay_reg     (delay_reg),
+        .tap_reg       (tap_reg),
+        .pin           (train_pin),
+        .stage         (stage),
+        .stage_go      (stage_go),
+        .quiet         (quiet),
+        .stage_done    (stage_done),
+        .stage_fail    (stage_fail),
+        .step_delay    (step_delay),
+        .step_tap      (step_tap),
+        .rx_words      (rx_words),
+        .rx_valid      (rx_valid),
+        .delay_code    (train_delay),
+        .tap_codes     (train_taps),
+        .bit_errors    (train_bit_errors),
+        .word_errors   (train_word_errors),
+        .pin_status    (train_status)
+    );
+
+    // Write pattern, one generator for every pin
+    tx_datapath writer (
+        .clk   (clk),
+        .rst_n (core_rst_n),
+        .enable(!tx_idle),
+        .order (prbs_select),
+        .word  (tx_word),
+        .frame (),
+        .valid (tx_valid)
+    );
+
+    // Odd pins send each trit t as 2 - t. The thermometer pair {T1, T0} of a
+    // trit becomes {!T0, !T1}, so 00 and 11 swap and 01 stays.
+    for (genvar t = 0; t < 32; t++) begin : mirror
+        assign tx_mirror[2*t +: 2] = ~{tx_word[2*t], tx_word[2*t+1]};
+    end
+
     for (genvar p = 0; p < PINS; p++) begin : pin
-        logic [63:0] des_word, rx_word, tx_word;
-        logic        des_valid, rx_valid, tx_valid, wclear, rclearing;
+        logic [63:0] des_word, write_word;
+        logic        des_valid, fifo_valid, wclear, rclearing;
 
         // Read: des8to32 and the FIFO into the core, both cleared after a delay change
         des8to32 deserializer (
             .ck1g4     (rx_ck1g4[p]),
-            .rst_n     (rst_n),
+            .rst_n     (rx_rst_n[p]),
             .clear     (wclear),
             .d         (rx_q[16*p +: 16]),
             .word      (des_word),
@@ -135,61 +225,54 @@ module phy #(
         );
 
         rx_fifo crossing (
-            .wrst_n   (rst_n),
+            .wrst_n   (rx_rst_n[p]),
             .wclk     (rx_ck1g4[p]),
             .wdata    (des_word),
             .wvalid   (des_valid),
             .wclear   (wclear),
-            .rrst_n   (rst_n),
+            .rrst_n   (core_rst_n),
             .rclk     (clk),
             .rclear   (rx_restart[p]),
-            .rdata    (rx_word),
-            .rvalid   (rx_valid),
+            .rdata    (rx_words[64*p +: 64]),
+            .rvalid   (fifo_valid),
             .rclearing(rclearing)
         );
 
+        assign rx_valid[p] = fifo_valid && !rclearing;
+
         pin_slice slice (
-            .clk           (clk),
-            .rst_n         (rst_n),
-            .prbs_select   (prbs_select),
-            .level_words   (level_words),
-            .check_words   (check_words),
-            .search_span   (search_span),
-            .align_words   (align_words),
-            .ceiling       (ceiling[8*p +: 8]),
-            .delay_override(delay_override[p]),
-            .tap_override  (tap_override[p]),
-            .delay_reg     (delay_reg[8*p +: 8]),
-            .tap_reg       (tap_reg[30*p +: 30]),
-            .stage         (stage),
-            .stage_go      (stage_go),
-            .quiet         (quiet[p]),
-            .stage_done    (pin_done[p]),
-            .stage_fail    (pin_fail[p]),
-            .step_delay    (step_delay[p]),
-            .step_tap      (step_tap[p]),
-            .rx_word       (rx_word),
-            .rx_valid      (rx_valid && !rclearing),
-            .write_enable  (!tx_idle),
-            .tx_word       (tx_word),
-            .tx_valid      (tx_valid),
-            .delay_active  (delay_active[8*p +: 8]),
-            .tap_active    (tap_active[30*p +: 30]),
-            .sel           (sel[192*p +: 192]),
-            .coarse_pins   (coarse_pins[4*p +: 4]),
-            .fine_pins     (fine_pins[8*p +: 8]),
-            .bit_errors    (bit_errors[16*p +: 16]),
-            .word_errors   (word_errors[16*p +: 16]),
-            .pin_status    (pin_status[32*p +: 32])
+            .clk              (clk),
+            .rst_n            (core_rst_n),
+            .delay_override   (delay_override[p]),
+            .tap_override     (tap_override[p]),
+            .delay_reg        (delay_reg[8*p +: 8]),
+            .tap_reg          (tap_reg[30*p +: 30]),
+            .selected         (selected[p]),
+            .passed           (passed[p]),
+            .train_delay      (train_delay),
+            .train_taps       (train_taps),
+            .train_bit_errors (train_bit_errors),
+            .train_word_errors(train_word_errors),
+            .train_status     (train_status),
+            .delay_active     (delay_active[8*p +: 8]),
+            .tap_active       (tap_active[30*p +: 30]),
+            .sel              (sel[192*p +: 192]),
+            .coarse_pins      (coarse_pins[4*p +: 4]),
+            .fine_pins        (fine_pins[8*p +: 8]),
+            .bit_errors       (bit_errors[16*p +: 16]),
+            .word_errors      (word_errors[16*p +: 16]),
+            .pin_status       (pin_status[32*p +: 32])
         );
 
-        // Write: 32 trits a core cycle, four groups at 1.4 GHz
+        // Write: 32 trits a core cycle, four groups at 1.4 GHz, mirrored on odd pins
+        assign write_word = p % 2 ? tx_mirror : tx_word;
+
         ser32to8 serializer (
             .ck1g4 (tx_ck1g4),
-            .rst_n (rst_n),
+            .rst_n (tx_rst_n),
             .strobe(tx_strobe),
             .valid (tx_valid),
-            .word  (tx_word),
+            .word  (write_word),
             .q     (tx_q[16*p +: 16])
         );
     end

@@ -1,4 +1,4 @@
-// Pin slice: training engines, PRBS paths and code pins of one pin
+// Pin slice: held codes, code pins and status of one pin
 
 `timescale 1ps/1ps
 
@@ -7,32 +7,19 @@ module pin_slice (
     input  logic         rst_n,
 
     // settings
-    input  logic [1:0]   prbs_select,
-    input  logic [3:0]   level_words,
-    input  logic [3:0]   check_words,
-    input  logic [7:0]   search_span,
-    input  logic [7:0]   align_words,
-    input  logic [7:0]   ceiling,
     input  logic         delay_override,
     input  logic         tap_override,
     input  logic [7:0]   delay_reg,
     input  logic [29:0]  tap_reg,
 
-    // sequencer
-    input  logic [2:0]   stage,
-    input  logic         stage_go,
-    input  logic         quiet,
-    output logic         stage_done,
-    output logic         stage_fail,
-    output logic         step_delay,
-    output logic         step_tap,
-
-    // read words from the FIFO, write words to ser32to8
-    input  logic [63:0]  rx_word,
-    input  logic         rx_valid,
-    input  logic         write_enable,
-    output logic [63:0]  tx_word,
-    output logic         tx_valid,
+    // trainer and sequencer
+    input  logic         selected,
+    input  logic         passed,
+    input  logic [7:0]   train_delay,
+    input  logic [29:0]  train_taps,
+    input  logic [15:0]  train_bit_errors,
+    input  logic [15:0]  train_word_errors,
+    input  logic [31:0]  train_status,
 
     // codes and pins
     output logic [7:0]   delay_active,
@@ -47,145 +34,59 @@ module pin_slice (
     output logic [31:0]  pin_status
 );
 
-    localparam logic [2:0] LEVELS = 3'd1;
-    localparam logic [2:0] DELAY  = 3'd2;
-    localparam logic [2:0] TAPS   = 3'd3;
-    localparam logic [2:0] ALIGN  = 3'd4;
+    logic [7:0]  held_delay;
+    logic [29:0] held_taps;
+    logic [15:0] held_bit_errors, held_word_errors;
+    logic [31:0] held_status;
+    logic        live;
 
-    localparam int ALIGN_TRY   = 12;
-    localparam int ALIGN_SLIPS = 14;
+    // Follow the trainer while this pin is in training. The sequencer marks it
+    // passed on the edge of the last copy, so the held values are its result.
+    assign live = selected && !passed;
 
-    logic        measure;
-    logic        search_step, search_busy, search_done, search_fail;
-    logic [5:0]  search_tap, low_tap, high_tap, mid_tap;
-    logic        centre_clear, centre_step, centre_busy, centre_done, centre_fail;
-    logic [3:0]  coarse, fine;
-    logic        adapt_clear, adapt_select, adapt_step, adapt_busy, adapt_done, adapt_fail;
-    logic [29:0] adapt_codes, sweep_codes, mid_codes;
-    logic [31:0] nrz_bits;
-    logic        nrz_locked, nrz_lost, nrz_select;
-    logic [15:0] nrz_errors;
-
-    assign measure = quiet && rx_valid;
-
-    // Hold each engine's inputs still outside its own stage
-    logic [63:0] search_word, nrz_word, adapt_word, pam3_word;
-
-    assign search_word = measure && stage == LEVELS ? rx_word : '0;
-    assign nrz_word    = measure && (stage == DELAY || stage == TAPS) ? rx_word : '0;
-    assign adapt_word  = measure && stage == TAPS ? rx_word : '0;
-    assign pam3_word   = measure && stage == ALIGN ? rx_word : '1;
-
-    // Level search
-    level_search search (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .go         (stage_go && stage == LEVELS && !tap_override),
-        .measure    (measure && stage == LEVELS),
-        .word       (search_word),
-        .level_words(level_words),
-        .step       (search_step),
-        .tap        (search_tap),
-        .busy       (search_busy),
-        .done       (search_done),
-        .fail       (search_fail),
-        .low_tap    (low_tap),
-        .high_tap   (high_tap)
-    );
-
-    // NRZ checker for delay centring and tap estimation
-    assign nrz_select = stage == TAPS ? adapt_select : 1'b1;
-
-    always_comb
-        for (int i = 0; i < 32; i++)
-            nrz_bits[i] = nrz_select ? nrz_word[2*i + 1] : nrz_word[2*i];
-
-    prbs_check #(
-        .WIDTH      (32),
-        .LOCK_CYCLES(2),
-        .DROP_CYCLES(4)
-    ) nrz_checker (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .clear     (centre_clear || adapt_clear),
-        .order     (prbs_select),
-        .valid     (measure && (stage == DELAY || stage == TAPS)),
-        .bits      (nrz_bits),
-        .locked    (nrz_locked),
-        .bit_errors(nrz_errors),
-        .lost      (nrz_lost)
-    );
-
-    // Delay centring
-    delay_centre centre (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .go         (stage_go && stage == DELAY && !delay_override),
-        .home       (stage_go && stage == LEVELS),
-        .home_code  (delay_reg),
-        .measure    (measure && stage == DELAY),
-        .locked     (nrz_locked),
-        .bit_errors (nrz_errors),
-        .check_words(check_words),
-        .search_span(search_span),
-        .clear      (centre_clear),
-        .step       (centre_step),
-        .coarse     (coarse),
-        .fine       (fine),
-        .busy       (centre_busy),
-        .done       (centre_done),
-        .fail       (centre_fail)
-    );
-
-    // Tap estimation
-    tap_adapt adapt (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .go         (stage_go && stage == TAPS && !tap_override),
-        .measure    (measure && stage == TAPS),
-        .word       (adapt_word),
-        .locked     (nrz_locked),
-        .bit_errors (nrz_errors),
-        .low_tap    (low_tap),
-        .high_tap   (high_tap),
-        .ceiling    (ceiling),
-        .clear      (adapt_clear),
-        .data_select(adapt_select),
-        .step       (adapt_step),
-        .tap_codes  (adapt_codes),
-        .busy       (adapt_busy),
-        .done       (adapt_done),
-        .fail       (adapt_fail)
-    );
-
-    // Codes of each stage: the sweep puts all six references on one tap
-    function automatic logic [29:0] one_tap(input logic [5:0] tap);
-        logic [4:0] lower, upper;
-        lower = tap < 6'd4 ? 5'd0 : tap > 6'd35 ? 5'd31 : 5'(tap - 6'd4);
-        upper = tap < 6'd32 ? 5'd0 : 5'(tap - 6'd32);
-        return {upper, lower, upper, lower, upper, lower};
-    endfunction
-
-    assign mid_tap     = 6'(({1'b0, low_tap} + {1'b0, high_tap} + 7'd1) >> 1);
-    assign sweep_codes = one_tap(search_tap);
-    assign mid_codes   = one_tap(mid_tap);
-
-    always_comb begin
-        if (tap_override)
-            tap_active = tap_reg;
-        else if (stage == LEVELS)
-            tap_active = sweep_codes;
-        else if (stage == DELAY)
-            tap_active = mid_codes;
-        else if (stage == TAPS || adapt_done)
-            tap_active = adapt_codes;
-        else
-            tap_active = tap_reg;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            held_delay       <= '0;
+            held_taps        <= '0;
+            held_bit_errors  <= '0;
+            held_word_errors <= '0;
+            held_status      <= '0;
+        end else if (live) begin
+            held_delay       <= train_delay;
+            held_taps        <= train_taps;
+            held_bit_errors  <= train_bit_errors;
+            held_word_errors <= train_word_errors;
+            held_status      <= train_status;
+        end
     end
 
-    assign delay_active = delay_override ? delay_reg : {coarse, fine};
-    assign step_tap     = search_step || adapt_step || stage_go;
-    assign step_delay   = centre_step || stage_go;
+    // Codes: override bits first, then the trainer, the trained codes, the registers.
+    // They are registered, so the code pins leave flops and change one cycle after
+    // the trainer's step, which the sequencer's wait counts from.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            delay_active <= '0;
+            tap_active   <= '0;
+        end else begin
+            if (delay_override)
+                delay_active <= delay_reg;
+            else if (live)
+                delay_active <= train_delay;
+            else if (passed)
+                delay_active <= held_delay;
+            else
+                delay_active <= delay_reg;
+
+            if (tap_override)
+                tap_active <= tap_reg;
+            else if (live)
+                tap_active <= train_taps;
+            else if (passed)
+                tap_active <= held_taps;
+            else
+                tap_active <= tap_reg;
+        end
+    end
 
     code_pins pins (
         .tap_codes  (tap_active),
@@ -196,122 +97,9 @@ module pin_slice (
         .fine_pins  (fine_pins)
     );
 
-    // PAM3 alignment: slip one trit at a time until the checker locks,
-    // then check a run of words
-    typedef enum logic [1:0] {A_IDLE, A_HUNT, A_CHECK} align_t;
-
-    align_t      align_state;
-    logic [7:0]  align_count;
-    logic [3:0]  slips;
-    logic        slip, pam3_clear, pam3_locked, pam3_lost, align_done, align_fail;
-    logic [15:0] pam3_errors, decode_errors;
-
-    rx_datapath datapath (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .clear        (pam3_clear),
-        .order        (prbs_select),
-        .word         (pam3_word),
-        .valid        (measure && stage == ALIGN),
-        .slip         (slip),
-        .locked       (pam3_locked),
-        .bit_errors   (pam3_errors),
-        .decode_errors(decode_errors),
-        .lost         (pam3_lost)
-    );
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            align_state <= A_IDLE;
-            align_count <= '0;
-            slips       <= '0;
-            slip        <= 1'b0;
-            pam3_clear  <= 1'b0;
-            align_done  <= 1'b0;
-            align_fail  <= 1'b0;
-        end else begin
-            slip       <= 1'b0;
-            pam3_clear <= 1'b0;
-            if (stage_go) begin
-                if (stage == ALIGN)
-                    align_state <= A_HUNT;
-                else
-                    align_state <= A_IDLE;
-                align_count <= '0;
-                slips       <= '0;
-                pam3_clear  <= 1'b1;
-                align_done  <= 1'b0;
-                align_fail  <= 1'b0;
-            end else if (measure && stage == ALIGN)
-                case (align_state)
-                    A_HUNT:
-                        if (pam3_locked) begin
-                            align_state <= A_CHECK;
-                            align_count <= '0;
-                        end else if (align_count == 8'(ALIGN_TRY - 1)) begin
-                            align_count <= '0;
-                            if (slips == 4'(ALIGN_SLIPS)) begin
-                                align_state <= A_IDLE;
-                                align_fail  <= 1'b1;
-                            end else begin
-                                slips <= slips + 4'd1;
-                                slip  <= 1'b1;
-                            end
-                        end else
-                            align_count <= align_count + 8'd1;
-                    A_CHECK:
-                        if (align_count >= align_words) begin
-                            align_state <= A_IDLE;
-                            if (pam3_locked && pam3_errors == '0 && decode_errors == '0)
-                                align_done <= 1'b1;
-                            else
-                                align_fail <= 1'b1;
-                        end else
-                            align_count <= align_count + 8'd1;
-                    default: ;
-                endcase
-        end
-    end
-
-    // Stage report to the sequencer
-    always_comb
-        case (stage)
-            LEVELS: begin
-                stage_done = tap_override || search_done;
-                stage_fail = !tap_override && search_fail;
-            end
-            DELAY: begin
-                stage_done = delay_override || centre_done;
-                stage_fail = !delay_override && centre_fail;
-            end
-            TAPS: begin
-                stage_done = tap_override || adapt_done;
-                stage_fail = !tap_override && adapt_fail;
-            end
-            ALIGN: begin
-                stage_done = align_done;
-                stage_fail = align_fail;
-            end
-            default: begin
-                stage_done = 1'b1;
-                stage_fail = 1'b0;
-            end
-        endcase
-
-    // Write path
-    tx_datapath writer (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .enable(write_enable),
-        .order (prbs_select),
-        .word  (tx_word),
-        .frame (),
-        .valid (tx_valid)
-    );
-
-    // Status
-    assign bit_errors  = pam3_errors;
-    assign word_errors = decode_errors;
-    assign pin_status  = {10'd0, high_tap, 2'd0, low_tap, 6'd0, nrz_locked, pam3_locked};
+    // Status, one cycle behind the trainer while this pin trains
+    assign bit_errors  = held_bit_errors;
+    assign word_errors = held_word_errors;
+    assign pin_status  = held_status;
 
 endmodule

@@ -41,16 +41,15 @@ module prbs_gen #(
         if (!rst_n) begin
             state      <= '1;
             held_order <= 2'd0;
-            bits       <= '0;
         end else begin
             held_order <= order;
-            if (enable) begin
-                bits  <= chunk;
-                state <= advanced;
-            end else begin
-                state <= source;
-            end
+            state      <= enable ? advanced : source;
         end
     end
+
+    // Output bits without reset, unknown until the first enable
+    always_ff @(posedge clk)
+        if (enable)
+            bits <= chunk;
 
 endmodule

@@ -42,6 +42,7 @@ module regs #(
     input  logic [2:0]         stage,
     input  logic [23:0]        cycles,
     input  logic [7:0]         retries,
+    input  logic [3:0]         train_pin,
     input  logic [8*PINS-1:0]  delay_active,
     input  logic [30*PINS-1:0] tap_active,
     input  logic [16*PINS-1:0] bit_errors,
@@ -71,20 +72,45 @@ module regs #(
     localparam logic [7:0] CEILING_RESET = 8'd102;
 
     // Twelve pins at most fit the 8-bit address
-    logic       pin_hit;
-    logic [3:0] pin;
-    logic [3:0] field;
+    logic        pin_hit;
+    logic [3:0]  pin;
+    logic [3:0]  field;
+    logic [31:0] read_value;
+    logic [31:0] pin_value [PINS];
 
     assign pin_hit = reg_addr >= PIN_BASE && {1'b0, reg_addr} < {1'b0, PIN_BASE} + 9'(16 * PINS);
     assign pin     = 4'((reg_addr - PIN_BASE) >> 4);
     assign field   = reg_addr[3:0];
+
+    // Take the bus into registers first, so a write reaches its register one core
+    // cycle later and the decode to every pin starts at a flop
+    logic        write_enable, write_hit;
+    logic [7:0]  write_address;
+    logic [31:0] write_data;
+    logic [3:0]  write_pin, write_field;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            write_enable <= 1'b0;
+        else
+            write_enable <= reg_we;
+
+    always_ff @(posedge clk) begin
+        write_address <= reg_addr;
+        write_data    <= reg_wdata;
+    end
+
+    assign write_hit   = write_address >= PIN_BASE
+                      && {1'b0, write_address} < {1'b0, PIN_BASE} + 9'(16 * PINS);
+    assign write_pin   = 4'((write_address - PIN_BASE) >> 4);
+    assign write_field = write_address[3:0];
 
     // Write
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             train_start    <= 1'b0;
             prbs_select    <= 2'd1;
-            train_budget   <= 24'd100000;
+            train_budget   <= 24'(100000 * PINS);
             delay_wait     <= 8'd16;
             tap_wait       <= 8'd40;
             read_latency   <= 8'd4;
@@ -102,68 +128,83 @@ module regs #(
                 ceiling[8*p +: 8]   <= CEILING_RESET;
             end
         end else begin
-            train_start <= reg_we && reg_addr == CONTROL && reg_wdata[0];
-            if (reg_we && !pin_hit)
-                case (reg_addr)
-                    PRBS_SELECT:  prbs_select  <= reg_wdata[1:0];
-                    TRAIN_BUDGET: train_budget <= reg_wdata[23:0];
-                    DELAY_WAIT:   delay_wait   <= reg_wdata[7:0];
-                    TAP_WAIT:     tap_wait     <= reg_wdata[7:0];
-                    READ_LATENCY: read_latency <= reg_wdata[7:0];
-                    DRAIN_CYCLES: drain_cycles <= reg_wdata[7:0];
-                    LEVEL_WORDS:  level_words  <= reg_wdata[3:0];
-                    CHECK_WORDS:  check_words  <= reg_wdata[3:0];
-                    SEARCH_SPAN:  search_span  <= reg_wdata[7:0];
-                    ALIGN_WORDS:  align_words  <= reg_wdata[7:0];
+            train_start <= write_enable && write_address == CONTROL && write_data[0];
+            if (write_enable && !write_hit)
+                case (write_address)
+                    PRBS_SELECT:  prbs_select  <= write_data[1:0];
+                    TRAIN_BUDGET: train_budget <= write_data[23:0];
+                    DELAY_WAIT:   delay_wait   <= write_data[7:0];
+                    TAP_WAIT:     tap_wait     <= write_data[7:0];
+                    READ_LATENCY: read_latency <= write_data[7:0];
+                    DRAIN_CYCLES: drain_cycles <= write_data[7:0];
+                    LEVEL_WORDS:  level_words  <= write_data[3:0];
+                    CHECK_WORDS:  check_words  <= write_data[3:0];
+                    SEARCH_SPAN:  search_span  <= write_data[7:0];
+                    ALIGN_WORDS:  align_words  <= write_data[7:0];
                     default: ;
                 endcase
-            if (reg_we && pin_hit)
-                case (field)
+            if (write_enable && write_hit)
+                case (write_field)
                     4'd0: begin
-                        delay_override[pin] <= reg_wdata[0];
-                        tap_override[pin]   <= reg_wdata[1];
+                        delay_override[write_pin] <= write_data[0];
+                        tap_override[write_pin]   <= write_data[1];
                     end
-                    4'd1: delay_reg[8*pin +: 8] <= reg_wdata[7:0];
+                    4'd1: delay_reg[8*write_pin +: 8] <= write_data[7:0];
                     4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7:
-                        tap_reg[30*pin + 5*(field - 4'd2) +: 5] <= reg_wdata[4:0];
-                    4'd8: ceiling[8*pin +: 8] <= reg_wdata[7:0];
+                        tap_reg[30*write_pin + 5*(write_field - 4'd2) +: 5] <= write_data[4:0];
+                    4'd8: ceiling[8*write_pin +: 8] <= write_data[7:0];
                     default: ;
                 endcase
         end
     end
 
-    // Read
-    always_comb begin
-        reg_rdata = '0;
-        if (pin_hit)
+    // Select each pin's field with constant bit offsets, then the pin, to keep
+    // address arithmetic out of the read path
+    always_comb
+        for (int p = 0; p < PINS; p++) begin
             case (field)
-                4'd0: reg_rdata = {30'd0, tap_override[pin], delay_override[pin]};
-                4'd1: reg_rdata = {24'd0, delay_active[8*pin +: 8]};
-                4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7:
-                    reg_rdata = {27'd0, tap_active[30*pin + 5*(field - 4'd2) +: 5]};
-                4'd8:  reg_rdata = {24'd0, ceiling[8*pin +: 8]};
-                4'd9:  reg_rdata = {16'd0, bit_errors[16*pin +: 16]};
-                4'd10: reg_rdata = {16'd0, word_errors[16*pin +: 16]};
-                4'd11: reg_rdata = pin_status[32*pin +: 32];
-                default: ;
+                4'd0:    pin_value[p] = {30'd0, tap_override[p], delay_override[p]};
+                4'd1:    pin_value[p] = {24'd0, delay_active[8*p +: 8]};
+                4'd8:    pin_value[p] = {24'd0, ceiling[8*p +: 8]};
+                4'd9:    pin_value[p] = {16'd0, bit_errors[16*p +: 16]};
+                4'd10:   pin_value[p] = {16'd0, word_errors[16*p +: 16]};
+                4'd11:   pin_value[p] = pin_status[32*p +: 32];
+                default: pin_value[p] = '0;
             endcase
+            for (int r = 0; r < 6; r++)
+                if (field == 4'(2 + r))
+                    pin_value[p] = {27'd0, tap_active[30*p + 5*r +: 5]};
+        end
+
+    // Select the read value
+    always_comb begin
+        read_value = '0;
+        if (pin_hit)
+            read_value = pin_value[pin];
         else
             case (reg_addr)
-                PRBS_SELECT:  reg_rdata = {30'd0, prbs_select};
-                TRAIN_BUDGET: reg_rdata = {8'd0, train_budget};
-                DELAY_WAIT:   reg_rdata = {24'd0, delay_wait};
-                TAP_WAIT:     reg_rdata = {24'd0, tap_wait};
-                READ_LATENCY: reg_rdata = {24'd0, read_latency};
-                DRAIN_CYCLES: reg_rdata = {24'd0, drain_cycles};
-                LEVEL_WORDS:  reg_rdata = {28'd0, level_words};
-                CHECK_WORDS:  reg_rdata = {28'd0, check_words};
-                SEARCH_SPAN:  reg_rdata = {24'd0, search_span};
-                ALIGN_WORDS:  reg_rdata = {24'd0, align_words};
-                STATUS:       reg_rdata = {21'd0, stage, 1'b0, cause, 1'b0, busy, timeout, done};
-                CYCLES:       reg_rdata = {8'd0, cycles};
-                RETRIES:      reg_rdata = {24'd0, retries};
+                PRBS_SELECT:  read_value = {30'd0, prbs_select};
+                TRAIN_BUDGET: read_value = {8'd0, train_budget};
+                DELAY_WAIT:   read_value = {24'd0, delay_wait};
+                TAP_WAIT:     read_value = {24'd0, tap_wait};
+                READ_LATENCY: read_value = {24'd0, read_latency};
+                DRAIN_CYCLES: read_value = {24'd0, drain_cycles};
+                LEVEL_WORDS:  read_value = {28'd0, level_words};
+                CHECK_WORDS:  read_value = {28'd0, check_words};
+                SEARCH_SPAN:  read_value = {24'd0, search_span};
+                ALIGN_WORDS:  read_value = {24'd0, align_words};
+                STATUS:       read_value = {16'd0, train_pin, 1'b0, stage, 1'b0, cause, 1'b0, busy, timeout, done};
+                CYCLES:       read_value = {8'd0, cycles};
+                RETRIES:      read_value = {24'd0, retries};
                 default: ;
             endcase
     end
+
+    // Register it, so the value comes one core cycle after the address
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            reg_rdata <= '0;
+        else
+            reg_rdata <= read_value;
 
 endmodule

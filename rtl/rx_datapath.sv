@@ -68,25 +68,28 @@ module rx_datapath #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             spare_words <= '0;
-            chunk       <= '0;
             chunk_valid <= 1'b0;
-            for (int j = 0; j < 4; j++)
-                spare[j] <= '0;
         end else if (total >= 4'd5) begin
             spare_words <= beyond[2:0];
             chunk_valid <= 1'b1;
+        end else begin
+            spare_words <= total[2:0];
+            chunk_valid <= 1'b0;
+        end
+    end
+
+    // Chunk and spare words without reset, read only with chunk_valid and
+    // below spare_words
+    always_ff @(posedge clk)
+        if (total >= 4'd5) begin
             for (int u = 0; u < 5; u++)
                 for (int i = 0; i < 11; i++)
                     chunk[11*u + i] <= unit[u][10-i];
             for (int j = 0; j < 4; j++)
                 spare[j] <= unit[5 + j];
-        end else begin
-            spare_words <= total[2:0];
-            chunk_valid <= 1'b0;
+        end else
             for (int j = 0; j < 4; j++)
                 spare[j] <= unit[j];
-        end
-    end
 
     prbs_check #(
         .WIDTH      (55),

@@ -25,6 +25,7 @@ module rx_fifo #(
     logic [DEPTH_LOG2:0] rbinary, rgray, rbinary_next, wgray_r1, wgray_r2;
     logic                request, request_w1, wclear_r1, wclear_r2;
     logic                full, empty;
+    logic [DEPTH-1:0]    write_entry;
 
     function automatic logic [DEPTH_LOG2:0] gray(input logic [DEPTH_LOG2:0] binary);
         return binary ^ (binary >> 1);
@@ -50,19 +51,30 @@ module rx_fifo #(
 
     always_ff @(posedge wclk or negedge wrst_n) begin
         if (!wrst_n) begin
-            wbinary <= '0;
-            wgray   <= '0;
-            for (int i = 0; i < DEPTH; i++)
-                memory[i] <= '1;
-        end else if (wclear) begin
-            wbinary <= '0;
-            wgray   <= '0;
-        end else if (wvalid && !full) begin
-            memory[wbinary[DEPTH_LOG2-1:0]] <= wdata;
-            wbinary <= wbinary_next;
-            wgray   <= gray(wbinary_next);
+            wbinary     <= '0;
+            wgray       <= '0;
+            write_entry <= '0;
+        end else begin
+            write_entry <= '0;
+            if (wclear) begin
+                wbinary <= '0;
+                wgray   <= '0;
+            end else if (wvalid && !full) begin
+                write_entry <= DEPTH'(1) << wbinary[DEPTH_LOG2-1:0];
+                wbinary     <= wbinary_next;
+                wgray       <= gray(wbinary_next);
+            end
         end
     end
+
+    // Write the word a cycle after its pointer moves, from a registered one-hot
+    // enable, to keep the full flag out of the memory's 1.4 GHz enable tree.
+    // wdata must hold for that cycle (des8to32 holds each word for four), and
+    // the synchronised pointer exposes the entry two core cycles later.
+    always_ff @(posedge wclk)
+        for (int i = 0; i < DEPTH; i++)
+            if (write_entry[i])
+                memory[i] <= wdata;
 
     // Read side: pop whenever the synchronised write pointer is ahead
     assign rbinary_next = rbinary + 1'b1;
@@ -91,7 +103,6 @@ module rx_fifo #(
             request <= 1'b0;
             rbinary <= '0;
             rgray   <= '0;
-            rdata   <= '1;
             rvalid  <= 1'b0;
         end else if (rclearing) begin
             request <= rclear || (request && !wclear_r2);
@@ -99,7 +110,6 @@ module rx_fifo #(
             rgray   <= '0;
             rvalid  <= 1'b0;
         end else if (!empty) begin
-            rdata   <= memory[rbinary[DEPTH_LOG2-1:0]];
             rbinary <= rbinary_next;
             rgray   <= gray(rbinary_next);
             rvalid  <= 1'b1;
@@ -107,5 +117,10 @@ module rx_fifo #(
             rvalid  <= 1'b0;
         end
     end
+
+    // Read data, unknown until the first word and used only with rvalid
+    always_ff @(posedge rclk)
+        if (!rclearing && !empty)
+            rdata <= memory[rbinary[DEPTH_LOG2-1:0]];
 
 endmodule

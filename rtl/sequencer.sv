@@ -22,17 +22,20 @@ module sequencer #(
     output logic            term_en_n,
     output logic            read_open,
 
-    // stages of every pin
+    // stages of the pin in training
     output logic [2:0]      stage,
     output logic            stage_go,
     output logic [1:0]      pattern,
-    input  logic [PINS-1:0] pin_done,
-    input  logic [PINS-1:0] pin_fail,
+    output logic [3:0]      pin,
+    output logic [PINS-1:0] selected,
+    output logic [PINS-1:0] passed,
+    input  logic            stage_done,
+    input  logic            stage_fail,
 
-    // code changes of each pin
-    input  logic [PINS-1:0] step_delay,
-    input  logic [PINS-1:0] step_tap,
-    output logic [PINS-1:0] quiet,
+    // code changes of the pin in training
+    input  logic            step_delay,
+    input  logic            step_tap,
+    output logic            quiet,
     output logic [PINS-1:0] rx_restart,
 
     // status
@@ -59,10 +62,10 @@ module sequencer #(
     // Cycles after a pointer reset before words count again
     localparam logic [3:0] RESTART_GUARD = 4'd4;
 
-    logic       armed;
-    logic [7:0] settle [PINS];
-    logic [3:0] guard [PINS];
-    logic [PINS-1:0] restart_pending;
+    logic       armed, restart, restart_pending;
+    logic [7:0] tap_part, delay_part, wait_cycles;
+    logic [8:0] settle;
+    logic [3:0] guard;
 
     direction turnaround (
         .clk         (clk),
@@ -83,12 +86,15 @@ module sequencer #(
             default:             pattern = PATTERN_IDLE;
         endcase
 
-    // Stage order; a failed stage starts again from the level search
+    // Pins in turn, stages in order; a failed stage starts its pin again
+    // from the level search
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             stage    <= IDLE;
             stage_go <= 1'b0;
             armed    <= 1'b0;
+            pin      <= '0;
+            passed   <= '0;
             done     <= 1'b0;
             timeout  <= 1'b0;
             busy     <= 1'b0;
@@ -101,6 +107,8 @@ module sequencer #(
             if (start) begin
                 stage    <= LEVELS;
                 stage_go <= 1'b1;
+                pin      <= '0;
+                passed   <= '0;
                 done     <= 1'b0;
                 timeout  <= 1'b0;
                 busy     <= 1'b1;
@@ -113,17 +121,23 @@ module sequencer #(
                     stage   <= TIMEOUT;
                     busy    <= 1'b0;
                     timeout <= 1'b1;
-                end else if (!stage_go && !armed && &(pin_done | pin_fail)) begin
+                end else if (!stage_go && !armed && (stage_done || stage_fail)) begin
                     stage_go <= 1'b1;
-                    if (|pin_fail) begin
+                    if (stage_fail) begin
                         stage   <= LEVELS;
                         cause   <= stage;
                         retries <= retries == 8'hff ? retries : retries + 8'd1;
                     end else if (stage == ALIGN) begin
-                        stage    <= FINISHED;
-                        stage_go <= 1'b0;
-                        busy     <= 1'b0;
-                        done     <= 1'b1;
+                        passed[pin] <= 1'b1;
+                        if (pin == 4'(PINS - 1)) begin
+                            stage    <= FINISHED;
+                            stage_go <= 1'b0;
+                            busy     <= 1'b0;
+                            done     <= 1'b1;
+                        end else begin
+                            stage <= LEVELS;
+                            pin   <= pin + 4'd1;
+                        end
                     end else
                         stage <= stage + 3'd1;
                 end
@@ -131,42 +145,44 @@ module sequencer #(
         end
     end
 
-    // Ignore data for the wait after each code change, then reset the
-    // read path after a delay-code change
     for (genvar p = 0; p < PINS; p++) begin : pins
-        logic [7:0] tap_part, delay_part, wait_cycles;
-
-        assign tap_part    = step_tap[p] ? tap_wait : 8'd0;
-        assign delay_part  = step_delay[p] ? delay_wait : 8'd0;
-        assign wait_cycles = delay_part > tap_part ? delay_part : tap_part;
-
-        always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n) begin
-                settle[p]          <= '0;
-                guard[p]           <= '0;
-                restart_pending[p] <= 1'b0;
-                rx_restart[p]      <= 1'b0;
-            end else begin
-                rx_restart[p] <= 1'b0;
-                if (step_tap[p] || step_delay[p]) begin
-                    settle[p]          <= wait_cycles == '0 ? 8'd1 : wait_cycles;
-                    restart_pending[p] <= restart_pending[p] || step_delay[p];
-                    guard[p]           <= '0;
-                end else if (settle[p] > 8'd1)
-                    settle[p] <= settle[p] - 8'd1;
-                else if (settle[p] == 8'd1) begin
-                    settle[p] <= '0;
-                    if (restart_pending[p]) begin
-                        rx_restart[p]      <= 1'b1;
-                        restart_pending[p] <= 1'b0;
-                        guard[p]           <= RESTART_GUARD;
-                    end
-                end else if (guard[p] != '0)
-                    guard[p] <= guard[p] - 4'd1;
-            end
-        end
-
-        assign quiet[p] = settle[p] == '0 && guard[p] == '0 && !step_tap[p] && !step_delay[p];
+        assign selected[p]   = stage != IDLE && pin == 4'(p);
+        assign rx_restart[p] = restart && pin == 4'(p);
     end
+
+    // Ignore data for the wait after each code change of the pin in training,
+    // then reset its read path after a delay-code change
+    assign tap_part    = step_tap ? tap_wait : 8'd0;
+    assign delay_part  = step_delay ? delay_wait : 8'd0;
+    assign wait_cycles = delay_part > tap_part ? delay_part : tap_part;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            settle          <= '0;
+            guard           <= '0;
+            restart_pending <= 1'b0;
+            restart         <= 1'b0;
+        end else begin
+            restart <= 1'b0;
+            if (step_tap || step_delay) begin
+                // The code pins change one cycle after the step, so the wait starts then
+                settle          <= {1'b0, wait_cycles} + 9'd1;
+                restart_pending <= restart_pending || step_delay;
+                guard           <= '0;
+            end else if (settle > 9'd1)
+                settle <= settle - 9'd1;
+            else if (settle == 9'd1) begin
+                settle <= '0;
+                if (restart_pending) begin
+                    restart         <= 1'b1;
+                    restart_pending <= 1'b0;
+                    guard           <= RESTART_GUARD;
+                end
+            end else if (guard != '0)
+                guard <= guard - 4'd1;
+        end
+    end
+
+    assign quiet = settle == '0 && guard == '0 && !step_tap && !step_delay;
 
 endmodule

@@ -13,18 +13,27 @@ module ser32to8 (
     localparam logic [15:0] IDLE = '1;
 
     logic [47:0] rest;
+    logic [2:0]  loaded;
 
+    // Send the word's groups, then idle. loaded marks the groups of rest that
+    // hold data, so rest itself needs no reset.
     always_ff @(posedge ck1g4 or negedge rst_n) begin
         if (!rst_n) begin
-            q    <= IDLE;
-            rest <= {3{IDLE}};
+            q      <= IDLE;
+            loaded <= '0;
         end else if (strobe && valid) begin
-            q    <= word[15:0];
-            rest <= word[63:16];
+            q      <= word[15:0];
+            loaded <= '1;
         end else begin
-            q    <= rest[15:0];
-            rest <= {IDLE, rest[47:16]};
+            q      <= loaded[0] ? rest[15:0] : IDLE;
+            loaded <= loaded >> 1;
         end
     end
+
+    always_ff @(posedge ck1g4)
+        if (strobe && valid)
+            rest <= word[63:16];
+        else
+            rest <= {IDLE, rest[47:16]};
 
 endmodule

@@ -22,12 +22,12 @@ module tap_adapt (
     output logic        fail
 );
 
-    localparam int         FILTER     = 32;
-    localparam int         REVERSALS  = 2;
-    localparam int         LOCK_WORDS = 16;
-    localparam logic [5:0] LOWER_BASE = 6'd4;
-    localparam logic [5:0] UPPER_BASE = 6'd32;
-    localparam logic [5:0] LOWER_TOP  = 6'd35;
+    localparam logic signed [7:0] FILTER     = 8'sd32;
+    localparam int                REVERSALS  = 2;
+    localparam int                LOCK_WORDS = 16;
+    localparam logic [5:0]        LOWER_BASE = 6'd4;
+    localparam logic [5:0]        UPPER_BASE = 6'd32;
+    localparam logic [5:0]        LOWER_TOP  = 6'd35;
 
     // Classes (current bit, previous bit): (1,1), (1,0), (0,0), (0,1)
     localparam logic [1:0] HIGH_HIGH = 2'd0;
@@ -37,30 +37,28 @@ module tap_adapt (
 
     typedef enum logic [1:0] {IDLE, LOCK, ADAPT, FINISH} state_t;
 
-    state_t      state;
-    logic [1:0]  class_index;
-    logic [5:0]  estimate, mid_tap, settled;
+    state_t      state, state_next;
+    logic [1:0]  class_index, class_next;
+    logic [5:0]  estimate, estimate_next, mid_tap, settled;
     logic [5:0]  levels [4];
-    logic [4:0]  lock_words;
-    logic signed [7:0] count, count_next, delta;
-    logic [1:0]  reversals;
-    logic        last_up, moved;
+    logic [4:0]  lock_words, lock_next;
+    logic signed [7:0] count, count_next, count_sum, delta;
+    logic [1:0]  reversals, reversals_next;
+    logic        last_up, last_up_next, moved, moved_next, reversal;
     logic        upper_class, want_bit, want_previous;
+    logic        clear_next, step_next, busy_next, done_next, fail_next, valid_next;
+    logic        finish_wait, finish_next, keep_level;
 
-    logic [31:0] data_q, compare_q;
+    logic [31:0] data_in, compare_in, match_in;
+    logic [4:0]  rises_in, falls_in, rises_q, falls_q;
+    logic        first_data_q, first_compare_q, last_data_q;
     logic [15:0] errors_q;
     logic        valid_q, locked_q, previous_q, previous_valid;
-    logic        clean, up, at_end;
+    logic        clean, up, at_end, head_match;
 
-    logic [29:0] final_codes, probe_codes;
-
-    // Split the word into the lower and upper comparators' bits
-    logic [31:0] lower_bits, upper_bits;
-
-    for (genvar i = 0; i < 32; i++) begin : split
-        assign lower_bits[i] = word[2*i];
-        assign upper_bits[i] = word[2*i + 1];
-    end
+    logic signed [9:0]  h0, level_sum, spread, tilt, limit;
+    logic signed [17:0] product;
+    logic [29:0] final_codes;
 
     assign upper_class   = class_index == HIGH_HIGH || class_index == HIGH_LOW;
     assign want_bit      = upper_class;
@@ -78,65 +76,181 @@ module tap_adapt (
 
     // Probe: every reference on the mid level, except the class's own
     // reference and the class-1 reference of its group on the estimate
-    always_comb begin
-        logic [4:0] lower_mid, upper_mid, probe;
+    function automatic logic [29:0] probe_codes(input logic [1:0] class_at, input logic [5:0] tap);
+        logic [4:0]  lower_mid, upper_mid, probe;
+        logic [29:0] codes;
         lower_mid = lower_code(8'(mid_tap));
         upper_mid = upper_code(8'(mid_tap));
-        probe     = upper_class ? upper_code(8'(estimate)) : lower_code(8'(estimate));
-        probe_codes = {upper_mid, lower_mid, upper_mid, lower_mid, upper_mid, lower_mid};
-        case (class_index)
-            HIGH_HIGH: begin probe_codes[29:25] = probe; probe_codes[19:15] = probe; end
-            HIGH_LOW:  begin probe_codes[9:5]   = probe; probe_codes[19:15] = probe; end
-            LOW_LOW:   begin probe_codes[4:0]   = probe; probe_codes[14:10] = probe; end
-            default:   begin probe_codes[24:20] = probe; probe_codes[14:10] = probe; end
+        probe     = class_at == HIGH_HIGH || class_at == HIGH_LOW ? upper_code(8'(tap))
+                                                                 : lower_code(8'(tap));
+        codes = {upper_mid, lower_mid, upper_mid, lower_mid, upper_mid, lower_mid};
+        case (class_at)
+            HIGH_HIGH: begin codes[29:25] = probe; codes[19:15] = probe; end
+            HIGH_LOW:  begin codes[9:5]   = probe; codes[19:15] = probe; end
+            LOW_LOW:   begin codes[4:0]   = probe; codes[14:10] = probe; end
+            default:   begin codes[24:20] = probe; codes[14:10] = probe; end
         endcase
-    end
+        return codes;
+    endfunction
 
-    // Signs of one clean word: the class comes from the data bits, which
-    // equal the checker's prediction, and the probed comparator gives the sign
-    always_comb begin
-        logic current, previous;
-        delta = '0;
-        for (int i = 0; i < 32; i++) begin
-            current  = data_q[i];
-            previous = i == 0 ? previous_q : data_q[i - 1];
-            if ((i != 0 || previous_valid) && current == want_bit && previous == want_previous)
-                delta = compare_q[i] ? delta + 8'sd1 : delta - 8'sd1;
+    // Split the word into its data and compare bits, and count the signs of
+    // positions 1 to 31 as the word comes in. The class cannot change between
+    // the count and its use, because a class change drops the held word.
+    for (genvar i = 0; i < 32; i++) begin : split
+        assign data_in[i]    = data_select ? word[2*i + 1] : word[2*i];
+        assign compare_in[i] = data_select ? word[2*i] : word[2*i + 1];
+        if (i == 0) begin : first
+            assign match_in[i] = 1'b0;
+        end else begin : rest
+            assign match_in[i] = data_in[i] == want_bit && data_in[i - 1] == want_previous;
         end
     end
 
-    assign clean      = valid_q && locked && locked_q && bit_errors == errors_q;
-    assign count_next = count + delta;
-    assign up         = count_next > 0;
-    assign settled    = at_end ? estimate : up ? estimate + 6'd1 : estimate - 6'd1;
-    assign at_end     = up ? estimate == (upper_class ? 6'd63 : LOWER_TOP)
-                           : estimate == (upper_class ? UPPER_BASE : LOWER_BASE);
+    assign rises_in = 5'($countones(match_in & compare_in));
+    assign falls_in = 5'($countones(match_in & ~compare_in));
 
-    // Thresholds mid +- h0/2 + h1 (p - 1), in eighths of a tap
+    // Add the sign of position 0, whose previous bit ends the last word
+    assign head_match = previous_valid && first_data_q == want_bit && previous_q == want_previous;
+    assign delta       = 8'(rises_q) - 8'(falls_q)
+                       + (head_match ? (first_compare_q ? 8'sd1 : -8'sd1) : 8'sd0);
+
+    assign clean     = valid_q && locked && locked_q && bit_errors == errors_q;
+    assign count_sum = count + delta;
+    assign up        = count_sum > 0;
+    assign settled   = at_end ? estimate : up ? estimate + 6'd1 : estimate - 6'd1;
+    assign at_end    = up ? estimate == (upper_class ? 6'd63 : LOWER_TOP)
+                          : estimate == (upper_class ? UPPER_BASE : LOWER_BASE);
+    assign reversal  = at_end || (moved && up != last_up);
+
+    // Thresholds mid +- h0/2 + h1 (p - 1), in eighths of a tap. The sums and
+    // the clamp limit are registered first, and FINISH waits a cycle for them.
+    assign h0      = 10'(levels[0]) + 10'(levels[1]) - 10'(levels[2]) - 10'(levels[3]);
+    assign product = h0 * $signed({1'b0, ceiling});
+
+    always_ff @(posedge clk) begin
+        level_sum <= 10'(levels[0]) + 10'(levels[1]) + 10'(levels[2]) + 10'(levels[3]);
+        spread    <= h0;
+        tilt      <= 10'(levels[0]) - 10'(levels[1]) + 10'(levels[3]) - 10'(levels[2]);
+        limit     <= 10'(product >>> 8);
+    end
+
     always_comb begin
-        logic signed [9:0]  sum, h0, h1, limit;
-        logic signed [17:0] product;
+        logic signed [9:0]  h1;
         logic signed [11:0] eighths;
-        sum = 10'(levels[0]) + 10'(levels[1]) + 10'(levels[2]) + 10'(levels[3]);
-        h0  = 10'(levels[0]) + 10'(levels[1]) - 10'(levels[2]) - 10'(levels[3]);
-        h1  = 10'(levels[0]) - 10'(levels[1]) + 10'(levels[3]) - 10'(levels[2]);
-        product = h0 * $signed({1'b0, ceiling});
-        limit   = 10'(product >>> 8);
+        h1 = tilt;
         if (h1 > limit)
             h1 = limit;
         if (h1 < -limit)
             h1 = -limit;
         for (int p = 0; p < 3; p++)
             for (int j = 0; j < 2; j++) begin
-                eighths = 12'sd2 * 12'(sum) + (j == 1 ? 12'(h0) : -12'(h0))
+                eighths = 12'sd2 * 12'(level_sum) + (j == 1 ? 12'(spread) : -12'(spread))
                         + 12'sd2 * 12'(h1) * 12'(p - 1) + 12'sd4;
                 final_codes[5*(2*p + j) +: 5] = j == 1 ? upper_code(8'(eighths >>> 3))
                                                        : lower_code(8'(eighths >>> 3));
             end
     end
 
-    assign tap_codes = state == IDLE && done ? final_codes : probe_codes;
+    // Next state
+    always_comb begin
+        state_next     = state;
+        class_next     = class_index;
+        estimate_next  = estimate;
+        lock_next      = lock_words;
+        count_next     = count;
+        reversals_next = reversals;
+        last_up_next   = last_up;
+        moved_next     = moved;
+        busy_next      = busy;
+        done_next      = done;
+        fail_next      = fail;
+        finish_next    = finish_wait;
+        keep_level     = 1'b0;
+        clear_next     = 1'b0;
+        step_next      = 1'b0;
+        valid_next     = busy && measure && !step;
 
+        if (go) begin
+            state_next    = LOCK;
+            class_next    = HIGH_HIGH;
+            estimate_next = high_tap < UPPER_BASE ? UPPER_BASE : high_tap;
+            lock_next     = '0;
+            clear_next    = 1'b1;
+            step_next     = 1'b1;
+            busy_next     = 1'b1;
+            done_next     = 1'b0;
+            fail_next     = 1'b0;
+            valid_next    = 1'b0;
+        end else case (state)
+            LOCK:
+                if (locked && clean) begin
+                    state_next     = ADAPT;
+                    count_next     = '0;
+                    reversals_next = '0;
+                    moved_next     = 1'b0;
+                end else if (busy && measure) begin
+                    lock_next = lock_words + 5'd1;
+                    if (lock_words == 5'(LOCK_WORDS - 1)) begin
+                        state_next = IDLE;
+                        busy_next  = 1'b0;
+                        fail_next  = 1'b1;
+                    end
+                end
+            ADAPT:
+                if (clean) begin
+                    if (count_sum >= FILTER || count_sum <= -FILTER) begin
+                        // Step the estimate, or hold it at the end of its range
+                        count_next   = '0;
+                        last_up_next = up;
+                        moved_next   = 1'b1;
+                        if (reversal)
+                            reversals_next = reversals + 2'd1;
+                        if (!at_end) begin
+                            estimate_next = settled;
+                            step_next     = 1'b1;
+                            valid_next    = 1'b0;
+                        end
+                        if (reversal && reversals == 2'(REVERSALS - 1)) begin
+                            // Class settled: keep its level, probe the next class
+                            // from this level, or from the low level for (0, 0)
+                            keep_level     = 1'b1;
+                            reversals_next = '0;
+                            moved_next     = 1'b0;
+                            if (class_index == LOW_HIGH) begin
+                                state_next  = FINISH;
+                                finish_next = 1'b1;
+                            end else begin
+                                class_next = class_index + 2'd1;
+                                if (class_index == HIGH_LOW)
+                                    estimate_next = low_tap > LOWER_TOP ? LOWER_TOP
+                                                  : low_tap < LOWER_BASE ? LOWER_BASE : low_tap;
+                                else
+                                    estimate_next = settled;
+                                state_next = LOCK;
+                                lock_next  = '0;
+                                clear_next = 1'b1;
+                                step_next  = 1'b1;
+                                valid_next = 1'b0;
+                            end
+                        end
+                    end else
+                        count_next = count_sum;
+                end
+            FINISH:
+                if (finish_wait)
+                    finish_next = 1'b0;
+                else begin
+                    state_next = IDLE;
+                    busy_next  = 1'b0;
+                    done_next  = 1'b1;
+                    step_next  = 1'b1;
+                end
+            default: ;
+        endcase
+    end
+
+    // State, levels and codes. tap_codes is loaded from the next state, so the
+    // code pins change on the same edge as the estimate and step.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= IDLE;
@@ -149,110 +263,58 @@ module tap_adapt (
             reversals      <= '0;
             last_up        <= 1'b0;
             moved          <= 1'b0;
-            data_q         <= '0;
-            compare_q      <= '0;
-            errors_q       <= '0;
+            finish_wait    <= 1'b0;
             valid_q        <= 1'b0;
             locked_q       <= 1'b0;
-            previous_q     <= 1'b0;
             previous_valid <= 1'b0;
             clear          <= 1'b0;
             step           <= 1'b0;
             busy           <= 1'b0;
             done           <= 1'b0;
             fail           <= 1'b0;
+            tap_codes      <= '0;
         end else begin
-            step  <= 1'b0;
-            clear <= 1'b0;
+            state       <= state_next;
+            class_index <= class_next;
+            estimate    <= estimate_next;
+            if (keep_level)
+                levels[class_index] <= settled;
+            lock_words  <= lock_next;
+            count       <= count_next;
+            reversals   <= reversals_next;
+            last_up     <= last_up_next;
+            moved       <= moved_next;
+            finish_wait <= finish_next;
+            clear       <= clear_next;
+            step        <= step_next;
+            busy        <= busy_next;
+            done        <= done_next;
+            fail        <= fail_next;
+            tap_codes   <= state_next == IDLE && done_next ? final_codes
+                                                           : probe_codes(class_next, estimate_next);
 
             // Hold one word until the checker has counted its errors
-            valid_q  <= busy && measure && !step;
+            valid_q  <= valid_next;
             locked_q <= locked;
-            errors_q <= bit_errors;
-            if (busy && measure) begin
-                data_q    <= data_select ? upper_bits : lower_bits;
-                compare_q <= data_select ? lower_bits : upper_bits;
-            end
-            if (valid_q) begin
-                previous_q     <= data_q[31];
+            if (valid_q)
                 previous_valid <= clean;
-            end else if (!(busy && measure))
+            else if (!(busy && measure))
                 previous_valid <= 1'b0;
-
-            if (go) begin
-                state       <= LOCK;
-                class_index <= HIGH_HIGH;
-                estimate    <= high_tap < UPPER_BASE ? UPPER_BASE : high_tap;
-                lock_words  <= '0;
-                clear       <= 1'b1;
-                step        <= 1'b1;
-                busy        <= 1'b1;
-                done        <= 1'b0;
-                fail        <= 1'b0;
-                valid_q     <= 1'b0;
-            end else case (state)
-                LOCK:
-                    if (locked && clean) begin
-                        state     <= ADAPT;
-                        count     <= '0;
-                        reversals <= '0;
-                        moved     <= 1'b0;
-                    end else if (busy && measure) begin
-                        lock_words <= lock_words + 5'd1;
-                        if (lock_words == 5'(LOCK_WORDS - 1)) begin
-                            state <= IDLE;
-                            busy  <= 1'b0;
-                            fail  <= 1'b1;
-                        end
-                    end
-                ADAPT:
-                    if (clean) begin
-                        if (count_next >= 8'sd32 || count_next <= -8'sd32) begin
-                            // Step the estimate, or hold it at the end of its range
-                            count   <= '0;
-                            last_up <= up;
-                            moved   <= 1'b1;
-                            if (at_end || (moved && up != last_up))
-                                reversals <= reversals + 2'd1;
-                            if (!at_end) begin
-                                estimate <= up ? estimate + 6'd1 : estimate - 6'd1;
-                                step     <= 1'b1;
-                                valid_q  <= 1'b0;
-                            end
-                            if ((at_end || (moved && up != last_up)) && reversals == 2'(REVERSALS - 1)) begin
-                                // Class settled: keep its level, probe the next class
-                                // from this level, or from the low level for (0, 0)
-                                levels[class_index] <= settled;
-                                reversals <= '0;
-                                moved     <= 1'b0;
-                                if (class_index == LOW_HIGH)
-                                    state <= FINISH;
-                                else begin
-                                    class_index <= class_index + 2'd1;
-                                    if (class_index == HIGH_LOW)
-                                        estimate <= low_tap > LOWER_TOP ? LOWER_TOP
-                                                  : low_tap < LOWER_BASE ? LOWER_BASE : low_tap;
-                                    else
-                                        estimate <= settled;
-                                    state      <= LOCK;
-                                    lock_words <= '0;
-                                    clear      <= 1'b1;
-                                    step       <= 1'b1;
-                                    valid_q    <= 1'b0;
-                                end
-                            end
-                        end else
-                            count <= count_next;
-                    end
-                FINISH: begin
-                    state <= IDLE;
-                    busy  <= 1'b0;
-                    done  <= 1'b1;
-                    step  <= 1'b1;
-                end
-                default: ;
-            endcase
         end
+    end
+
+    // Word counts and checker state, data only
+    always_ff @(posedge clk) begin
+        errors_q <= bit_errors;
+        if (busy && measure) begin
+            rises_q         <= rises_in;
+            falls_q         <= falls_in;
+            first_data_q    <= data_in[0];
+            first_compare_q <= compare_in[0];
+            last_data_q     <= data_in[31];
+        end
+        if (valid_q)
+            previous_q <= last_data_q;
     end
 
 endmodule

@@ -44,18 +44,19 @@ module tx_datapath (
         if (!rst_n) begin
             primed      <= 1'b0;
             spare_words <= '0;
-            for (int j = 0; j < 4; j++)
-                spare[j] <= '0;
         end else begin
             primed <= 1'b1;
-            if (consume) begin
+            if (consume)
                 spare_words <= spare_words >= needed ? spare_words - needed
                                                      : spare_words + 3'd5 - needed;
-                for (int j = 0; j < 4; j++)
-                    spare[j] <= unit[needed + j];
-            end
         end
     end
+
+    // Spare words without reset, read only below spare_words
+    always_ff @(posedge clk)
+        if (consume)
+            for (int j = 0; j < 4; j++)
+                spare[j] <= unit[needed + j];
 
     // Encode five codewords; the gearbox takes four or five
     for (genvar k = 0; k < 5; k++) begin : encoders

@@ -1,4 +1,4 @@
-"""Training of pin slices around the model front end, in Icarus through cocotb."""
+"""Training of the pins around the model front end, in Icarus through cocotb."""
 
 import sys
 from pathlib import Path
@@ -16,18 +16,20 @@ CAUSES = {0: "none", 1: "no level clusters", 2: "no passing window",
 
 TRAIN_BUDGET = 0x02
 
-# Three nominal trainings (about 8000 core cycles each): a channel that cannot
-# train ends in the time-out within a short simulation
-BENCH_BUDGET = 24000
+# Pins train in turn under one budget. Three nominal trainings a pin (about 8000
+# core cycles each) let a channel that cannot train end in the time-out within a
+# short simulation.
+BENCH_BUDGET_PER_PIN = 24000
 
 
 def train_pins(pins, folder, name="training", registers=(), trace=False):
-    """Train len(pins) pin slices at once; each pin is a dict of params, phase_ps, seed
-    and optionally extra_loss_db and skew_trits. Returns the run's result with one
-    entry a pin."""
+    """Train len(pins) pins in turn; each pin is a dict of params, phase_ps, seed and
+    optionally extra_loss_db and skew_trits. Returns the run's result with one entry
+    a pin."""
     if not pins:
         raise ValueError("no pins to train")
-    registers = dict([(TRAIN_BUDGET, BENCH_BUDGET)] + [tuple(item) for item in registers])
+    registers = dict([(TRAIN_BUDGET, BENCH_BUDGET_PER_PIN * len(pins))]
+                     + [tuple(item) for item in registers])
     budget = registers[TRAIN_BUDGET]
     build_dir = harness.build("train_top", folder, {"PINS": len(pins)})
     case = {"pins": [{"params": pin["params"].to_json(), "phase_ps": float(pin["phase_ps"]),
@@ -44,7 +46,7 @@ def train_pins(pins, folder, name="training", registers=(), trace=False):
 
 
 def train(params, phase_ps, seed, folder, extra_loss_db=0.0, trace=False):
-    """Train one pin slice with regs and sequencer; return its codes and status."""
+    """Train one pin with regs, sequencer and trainer; return its codes and status."""
     result = train_pins([{"params": params, "phase_ps": phase_ps, "seed": seed,
                           "extra_loss_db": extra_loss_db, "skew_trits": 3}],
                         folder, name=f"train_{params.corner}_{seed}", trace=trace)

@@ -252,7 +252,8 @@ if cocotb is not None:
         dut.d.value = 0xFFFF
         dut.clear.value = 0
         await start(dut)
-        assert dut.word.value == (1 << 64) - 1 and dut.word_valid.value == 0
+        # word holds no reset value, and is read only under word_valid
+        assert dut.word_valid.value == 0
         generator = random.Random(11)
         groups = [generator.getrandbits(16) for _ in range(12)]
         valid_edges = []

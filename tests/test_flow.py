@@ -75,6 +75,30 @@ def test_output_hold_with_the_wrong_sign(tmp_path):
     assert "tx_q[7] -min output delay is 30.0 ps, not -30.0 ps" in problems
 
 
+def test_port_budgets_count_from_the_right_edge(tmp_path):
+    text = edited("set_output_delay {*}$write_clock -max", "set_output_delay -clock tx_ck1g4 -max")
+    problems = problems_of(tmp_path, text)
+    assert len(problems) == 128
+    assert ("tx_q[3] -max output delay counts from the port edge, "
+            "not from the mean arrival of tx_ck1g4") in problems
+    text = edited("set_input_delay -clock rx_ck1g4_$p -min $demux_hold_ps",
+                  "set_input_delay {*}[at_mean_arrival rx_ck1g4_$p] -min $demux_hold_ps")
+    problems = problems_of(tmp_path, text)
+    assert len(problems) == 128
+    assert ("rx_q[17] -min input delay counts from mean_arrival:rx_ck1g4_1, "
+            "not from the port's own edge of rx_ck1g4_1") in problems
+
+
+def test_missing_arrival_helper_cannot_be_checked(tmp_path):
+    for text, message in ((edited("source /opt/signoff/sdc.tcl", "source /nowhere/signoff/sdc.tcl"),
+                           "no arrival helper"),
+                          (edited("source /opt/signoff/sdc.tcl\n", ""), "at_mean_arrival")):
+        path = tmp_path / "case.sdc"
+        path.write_text(text)
+        with pytest.raises(check_sdc.CheckError, match=message):
+            check_sdc.run_tcl(path)
+
+
 def test_missing_recorded_figure(tmp_path):
     text = edited("set demux_hold_ps 210", "set hold_figure 210")
     text = text.replace("-min $demux_hold_ps", "-min $hold_figure")
@@ -150,7 +174,7 @@ unannotated     24
 
 
 def write_session(folder, corner, setup="12.5", hold="-3.25", unit="1ps", early="0.95",
-                  late="1.05"):
+                  late="1.05", mean="210.5"):
     sdc = folder / f"timing_{corner}.txt.sdc"
     sdc.write_text(f"set_timing_derate -early -data -cell_delay {early}\n"
                    f"set_timing_derate -late -data -cell_delay {late}\n")
@@ -163,7 +187,8 @@ def write_session(folder, corner, setup="12.5", hold="-3.25", unit="1ps", early=
         activity.write_text(ACTIVITY)
         lines += [f"activity_report {activity}", f"power_report {power}"]
     else:
-        lines += [f"worst_slack max {setup}", f"worst_slack min {hold}"]
+        lines += [f"worst_slack max {setup}", f"worst_slack min {hold}",
+                  f"write_clock_mean {mean}"]
     (folder / f"timing_{corner}.txt").write_text("\n".join(lines + ["done"]) + "\n")
 
 
@@ -227,8 +252,8 @@ def test_activity_annotation_share():
 
 
 def test_figures_end_to_end(tmp_path, capsys):
-    write_session(tmp_path, "slow", setup="250", hold="8")
-    write_session(tmp_path, "fast", setup="900", hold="-2", late="1.04")
+    write_session(tmp_path, "slow", setup="250", hold="8", mean="310.5")
+    write_session(tmp_path, "fast", setup="900", hold="-2", late="1.04", mean="120.5")
     write_session(tmp_path, "typical")
     metrics = tmp_path / "5_2_route.json"
     metrics.write_text(json.dumps({"detailedroute__route__drc_errors": 0}))
@@ -239,6 +264,8 @@ def test_figures_end_to_end(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in out.splitlines())
     assert float(figures["setup_slack_slow_ns"]) == pytest.approx(0.25)
     assert float(figures["hold_slack_fast_ns"]) == pytest.approx(-0.002)
+    assert float(figures["write_clock_mean_slow_ns"]) == pytest.approx(0.3105)
+    assert float(figures["write_clock_mean_fast_ns"]) == pytest.approx(0.1205)
     assert float(figures["derate_pct"]) == pytest.approx(4.0)
     assert figures["route_violations"] == "0"
     assert float(figures["logic_mw"]) == pytest.approx(2.002)
@@ -251,6 +278,13 @@ def test_figures_end_to_end(tmp_path, capsys):
     capsys.readouterr()
     assert results.main(argv) == 0
     assert "derate_pct = 3\n" in capsys.readouterr().out
+
+    # a session without the write clock's mean arrival prints nothing
+    path = tmp_path / "timing_fast.txt"
+    path.write_text(path.read_text().replace("write_clock_mean 210.5\n", ""))
+    capsys.readouterr()
+    assert results.main(argv) == 1
+    assert "=" not in capsys.readouterr().out
 
     # a missing corner prints no figure at all
     (tmp_path / "timing_fast.txt").unlink()

@@ -26,7 +26,18 @@ MODULES = {
     "des8to32": [],
     "tx_datapath": ["prbs_gen", "enc_11b7t", "gearbox_tx"],
     "rx_datapath": ["prbs_check", "dec_11b7t", "gearbox_rx"],
+    "pin_slice": ["code_pins"],
+    "sequencer": ["direction"],
+    "trainer": ["level_search", "prbs_check", "delay_centre", "tap_adapt", "rx_datapath",
+                "dec_11b7t", "gearbox_rx"],
 }
+
+# Flops without reset that hold only data, each read under a valid flag or a pointer:
+# the FIFO memory and read word, des8to32's words, the gearboxes' and datapaths' held
+# words, prbs_gen's bits and tap_adapt's counts and sums. The counts are Yosys's, so a
+# control flop that loses its reset changes them.
+DATA_FLOPS = {"prbs_gen": 32, "gearbox_tx": 76, "gearbox_rx": 82, "rx_fifo": 576,
+              "des8to32": 112, "tx_datapath": 175, "rx_datapath": 181, "trainer": 241}
 
 # Flops with an asynchronous reset or set, active low
 RESET_FLOPS = {"$_DFF_PN0_", "$_DFF_PN1_", "$_DFFE_PN0P_", "$_DFFE_PN1P_",
@@ -53,11 +64,16 @@ def synthesise(top, files, folder):
     return cells
 
 
-def state_faults(cells):
-    """Latches and flops without an asynchronous active-low reset."""
-    return {cell: count for cell, count in cells.items()
-            if "LATCH" in cell.upper() or "SR" in cell
-            or ("DFF" in cell and cell not in RESET_FLOPS)}
+def state_faults(cells, data_flops=0):
+    """Latches, and flops without an asynchronous active-low reset beyond the data flops."""
+    faults = {cell: count for cell, count in cells.items()
+              if "LATCH" in cell.upper() or "SR" in cell}
+    plain = {cell: count for cell, count in cells.items()
+             if "DFF" in cell and cell not in RESET_FLOPS}
+    if sum(plain.values()) != data_flops:
+        faults.update(plain)
+        faults["data flops expected"] = data_flops
+    return faults
 
 
 def test_benches(tmp_path):
@@ -74,7 +90,8 @@ def test_synthesis(top, tmp_path):
     cells = synthesise(top, files, tmp_path)
     flops = sum(count for cell, count in cells.items() if "DFF" in cell)
     print(f"{top}: {sum(cells.values())} cells, {flops} flops")
-    assert not state_faults(cells), f"{top}: {state_faults(cells)}"
+    faults = state_faults(cells, DATA_FLOPS.get(top, 0))
+    assert not faults, f"{top}: {faults}"
     assert sum(cells.values()) > 0
 
 
@@ -91,6 +108,10 @@ def test_synthesis_check_finds_faults(tmp_path):
     faults = state_faults(cells)
     print(f"faulty: {faults}")
     assert any("LATCH" in cell for cell in faults) and any("DFF" in cell for cell in faults)
+
+    # one data flop allowed passes the flop, never the latch; two allowed fail again
+    assert list(state_faults(cells, 1)) == [next(c for c in cells if "LATCH" in c.upper())]
+    assert "data flops expected" in state_faults(cells, 2)
 
 
 def test_runner_raises_on_a_broken_build(tmp_path):

@@ -38,7 +38,10 @@ async def reset(dut):
     for _ in range(3):
         await FallingEdge(dut.clk)
     dut.rst_n.value = 1
-    await FallingEdge(dut.clk)
+
+    # Wait out phy's reset synchroniser, which releases the core two edges later
+    for _ in range(3):
+        await FallingEdge(dut.clk)
 
 
 async def write_reg(dut, address, value):
@@ -50,11 +53,10 @@ async def write_reg(dut, address, value):
 
 
 async def read_reg(dut, address):
+    # reg_rdata is registered: the value of the address comes a core edge later
     dut.reg_addr.value = address
-    await Timer(1, unit="ps")
-    value = int(dut.reg_rdata.value)
     await FallingEdge(dut.clk)
-    return value
+    return int(dut.reg_rdata.value)
 
 
 def pack(bits):
@@ -78,20 +80,28 @@ async def training(dut):
         await write_reg(dut, address, value)
     await write_reg(dut, CONTROL, 1)
 
-    # Feed words decided with the codes at the start of each batch
+    # Feed words decided with the codes at the start of each batch. Only the pin
+    # in training is decided; the others read idle words, which the trainer's
+    # mux never takes.
     queue, trace, last_codes = [], [], None
     cycle, limit = 0, case["max_cycles"]
-    codes_handle, pattern_handle = dut.codes, dut.pattern
+    idle = (1 << (64 * count)) - 1
+    codes_handle, pattern_handle, pin_handle = dut.codes, dut.pattern, dut.pin
     done_handle, timeout_handle, stage_handle = dut.done, dut.timeout, dut.stage
     while True:
         if not queue:
             codes = unpack_codes(int(codes_handle.value), count)
             pattern = int(pattern_handle.value)
+            active = int(pin_handle.value)
+            if active >= count:
+                raise RuntimeError(f"pin index {active} of {count} pins")
             trits = dram.trits(pattern, batch * TRITS_PER_WORD)
-            words = [pin.words(trits, code[0], code[3]) for pin, code in zip(pins, codes)]
-            queue = [pack(np.stack([w[k] for w in words])) for k in range(batch)]
+            words = pins[active].words(trits, codes[active][0], codes[active][3])
+            lane = ((1 << 64) - 1) << (64 * active)
+            queue = [(idle & ~lane) | (pack(words[k]) << (64 * active)) for k in range(batch)]
             if case.get("trace") and codes != last_codes:
-                trace.append({"cycle": cycle, "stage": int(stage_handle.value), "pattern": pattern,
+                trace.append({"cycle": cycle, "stage": int(stage_handle.value), "pin": active,
+                              "pattern": pattern,
                               "codes": [{"delay_code": c[0], "tap_codes": c[3]} for c in codes]})
             last_codes = codes
         dut.rx_words.value = queue.pop(0)
@@ -131,6 +141,9 @@ async def code_pin_loads(dut):
         await write_reg(dut, PIN_BASE + 1, (load["coarse"] << 4) | load["fine"])
         for r, code in enumerate(load["tap_codes"]):
             await write_reg(dut, PIN_BASE + 2 + r, code)
+        # The write takes one core cycle into the register and the code pins another
+        await FallingEdge(dut.clk)
+        await FallingEdge(dut.clk)
         value = dut.code_pins.value
         if not value.is_resolvable:
             raise RuntimeError(f"unknown code pin for load {load}")
@@ -218,15 +231,60 @@ async def crossing(dut):
             await Timer(half + extra, unit="ps")
 
     cocotb.start_soon(read_clock())
-    slice_handle = dut.pin[0].slice
+    engine = dut.engine
     log = []
     for cycle in range(case["cycles"]):
         await FallingEdge(dut.clk)
-        log.append({"cycle": cycle, "code": code_now(), "stage": int(slice_handle.stage.value),
-                    "measure": int(slice_handle.measure.value), "restart": int(dut.pin[0].crossing.rclear.value),
-                    "locked": int(slice_handle.nrz_locked.value), "errors": int(slice_handle.nrz_errors.value),
-                    "rx_valid": int(slice_handle.rx_valid.value)})
+        log.append({"cycle": cycle, "code": code_now(), "stage": int(engine.stage.value),
+                    "measure": int(engine.measure.value), "restart": int(dut.pin[0].crossing.rclear.value),
+                    "locked": int(engine.nrz_locked.value), "errors": int(engine.nrz_errors.value),
+                    "rx_valid": int(dut.rx_valid.value)})
         if log[-1]["code"] >= case["last_code"]:
             break
     state["stop"] = True
     finish(case, {"log": log, "runts": state["runts"]})
+
+
+@cocotb.test()
+async def write_groups(dut):
+    """Drive one write burst through phy and log tx_q between the 1.4 GHz edges."""
+    case = config()
+    fast = CORE_PS // 4
+    pins = len(dut.rx_ck1g4)
+    dut.rx_ck1g4.value = 0
+    dut.rx_q.value = (1 << (16 * pins)) - 1
+    dut.tx_strobe.value = 0
+
+    # Strobe the fast edge a quarter core cycle after each core edge
+    async def strobe():
+        while True:
+            await Timer(fast // 2, unit="ps")
+            dut.tx_strobe.value = 1
+            await Timer(fast, unit="ps")
+            dut.tx_strobe.value = 0
+            await Timer(CORE_PS - fast - fast // 2, unit="ps")
+
+    cocotb.start_soon(Clock(dut.tx_ck1g4, fast, unit="ps").start())
+    cocotb.start_soon(strobe())
+    await reset(dut)
+
+    # Log every group sent, from the first write cycle until the idle tail
+    groups = []
+
+    async def watch():
+        while True:
+            await FallingEdge(dut.tx_ck1g4)
+            value = dut.tx_q.value
+            if not value.is_resolvable:
+                raise RuntimeError(f"unknown tx_q after {len(groups)} groups")
+            groups.append(format(int(value), "x"))
+
+    watcher = cocotb.start_soon(watch())
+    dut.write_valid.value = 1
+    for _ in range(case["write_cycles"]):
+        await FallingEdge(dut.clk)
+    dut.write_valid.value = 0
+    for _ in range(case["watch_cycles"]):
+        await FallingEdge(dut.clk)
+    watcher.cancel()
+    finish(case, {"pins": pins, "groups": groups})

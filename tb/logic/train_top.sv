@@ -1,4 +1,4 @@
-// Training testbench top: registers, sequencer and pin slices at the core rate
+// Training testbench top: registers, sequencer, trainer and pin slices at the core rate
 
 `timescale 1ps/1ps
 
@@ -18,6 +18,7 @@ module train_top #(
     output logic [38*PINS-1:0]  codes,
     output logic [204*PINS-1:0] code_pins,
     output logic [2:0]          stage,
+    output logic [3:0]          pin,
     output logic                done,
     output logic                timeout,
     output logic                tx_idle,
@@ -25,18 +26,22 @@ module train_top #(
     output logic                read_open
 );
 
-    logic               train_start, busy, stage_go;
+    logic               train_start, busy, stage_go, stage_done, stage_fail;
+    logic               step_delay, step_tap, quiet;
     logic [1:0]         prbs_select;
     logic [23:0]        train_budget, cycles;
     logic [7:0]         delay_wait, tap_wait, read_latency, drain_cycles, search_span, align_words, retries;
     logic [3:0]         level_words, check_words;
     logic [2:0]         cause;
-    logic [PINS-1:0]    delay_override, tap_override, pin_done, pin_fail;
-    logic [PINS-1:0]    step_delay, step_tap, quiet, rx_restart;
+    logic [PINS-1:0]    delay_override, tap_override, selected, passed, rx_restart;
     logic [8*PINS-1:0]  delay_reg, ceiling, delay_active;
     logic [30*PINS-1:0] tap_reg, tap_active;
     logic [16*PINS-1:0] bit_errors, word_errors;
     logic [32*PINS-1:0] pin_status;
+    logic [7:0]         train_delay;
+    logic [29:0]        train_taps;
+    logic [15:0]        train_bit_errors, train_word_errors;
+    logic [31:0]        train_status;
 
     regs #(.PINS(PINS)) registers (
         .clk(clk), .rst_n(rst_n),
@@ -48,7 +53,7 @@ module train_top #(
         .delay_override(delay_override), .tap_override(tap_override),
         .delay_reg(delay_reg), .tap_reg(tap_reg), .ceiling(ceiling),
         .done(done), .timeout(timeout), .busy(busy), .cause(cause), .stage(stage),
-        .cycles(cycles), .retries(retries), .delay_active(delay_active), .tap_active(tap_active),
+        .cycles(cycles), .retries(retries), .train_pin(pin), .delay_active(delay_active), .tap_active(tap_active),
         .bit_errors(bit_errors), .word_errors(word_errors), .pin_status(pin_status)
     );
 
@@ -57,27 +62,37 @@ module train_top #(
         .delay_wait(delay_wait), .tap_wait(tap_wait), .drain_cycles(drain_cycles),
         .read_latency(read_latency), .write_valid(write_valid), .tx_idle(tx_idle),
         .term_en_n(term_en_n), .read_open(read_open), .stage(stage), .stage_go(stage_go),
-        .pattern(pattern), .pin_done(pin_done), .pin_fail(pin_fail),
+        .pattern(pattern), .pin(pin), .selected(selected), .passed(passed),
+        .stage_done(stage_done), .stage_fail(stage_fail),
         .step_delay(step_delay), .step_tap(step_tap), .quiet(quiet), .rx_restart(rx_restart),
         .done(done), .timeout(timeout), .busy(busy), .cause(cause), .cycles(cycles),
         .retries(retries)
     );
 
-    for (genvar p = 0; p < PINS; p++) begin : pin
-        logic [63:0] tx_word;
-        logic        tx_valid;
+    // The words stand in for the FIFO outputs, so no pointer reset is seen here
+    trainer #(.PINS(PINS)) engine (
+        .clk(clk), .rst_n(rst_n),
+        .prbs_select(prbs_select), .level_words(level_words), .check_words(check_words),
+        .search_span(search_span), .align_words(align_words), .ceiling(ceiling),
+        .delay_override(delay_override), .tap_override(tap_override),
+        .delay_reg(delay_reg), .tap_reg(tap_reg),
+        .pin(pin), .stage(stage), .stage_go(stage_go), .quiet(quiet),
+        .stage_done(stage_done), .stage_fail(stage_fail),
+        .step_delay(step_delay), .step_tap(step_tap),
+        .rx_words(rx_words), .rx_valid({PINS{rx_valid}}),
+        .delay_code(train_delay), .tap_codes(train_taps),
+        .bit_errors(train_bit_errors), .word_errors(train_word_errors), .pin_status(train_status)
+    );
 
+    for (genvar p = 0; p < PINS; p++) begin : lane
         pin_slice slice (
             .clk(clk), .rst_n(rst_n),
-            .prbs_select(prbs_select), .level_words(level_words), .check_words(check_words),
-            .search_span(search_span), .align_words(align_words), .ceiling(ceiling[8*p +: 8]),
             .delay_override(delay_override[p]), .tap_override(tap_override[p]),
             .delay_reg(delay_reg[8*p +: 8]), .tap_reg(tap_reg[30*p +: 30]),
-            .stage(stage), .stage_go(stage_go), .quiet(quiet[p]),
-            .stage_done(pin_done[p]), .stage_fail(pin_fail[p]),
-            .step_delay(step_delay[p]), .step_tap(step_tap[p]),
-            .rx_word(rx_words[64*p +: 64]), .rx_valid(rx_valid),
-            .write_enable(!tx_idle), .tx_word(tx_word), .tx_valid(tx_valid),
+            .selected(selected[p]), .passed(passed[p]),
+            .train_delay(train_delay), .train_taps(train_taps),
+            .train_bit_errors(train_bit_errors), .train_word_errors(train_word_errors),
+            .train_status(train_status),
             .delay_active(delay_active[8*p +: 8]), .tap_active(tap_active[30*p +: 30]),
             .sel(code_pins[204*p +: 192]), .coarse_pins(code_pins[204*p + 192 +: 4]),
             .fine_pins(code_pins[204*p + 196 +: 8]),

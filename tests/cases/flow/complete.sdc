@@ -1,5 +1,7 @@
 # Complete constraints for the checker's known answer
 
+source /opt/signoff/sdc.tcl
+
 create_clock -name clk -period 2857.14 [get_ports clk]
 create_clock -name tx_ck1g4 -period 714.285 [get_ports tx_ck1g4]
 for {set p 0} {$p < 8} {incr p} {
@@ -33,7 +35,8 @@ for {set p 0} {$p < 8} {incr p} {
     set_input_delay -clock rx_ck1g4_$p -max [expr {714.29 - $demux_setup_ps}] [get_ports $bits]
     set_input_delay -clock rx_ck1g4_$p -min $demux_hold_ps [get_ports $bits]
 }
-set_output_delay -clock tx_ck1g4 -max $ser2_setup_ps [get_ports {tx_q[*]}]
-set_output_delay -clock tx_ck1g4 -min -$ser2_hold_ps [get_ports {tx_q[*]}]
+set write_clock [at_mean_arrival tx_ck1g4]
+set_output_delay {*}$write_clock -max $ser2_setup_ps [get_ports {tx_q[*]}]
+set_output_delay {*}$write_clock -min -$ser2_hold_ps [get_ports {tx_q[*]}]
 
 set_load 2 [all_outputs]
