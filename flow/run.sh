@@ -14,7 +14,7 @@ main() {
     root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
     work=$(realpath -m "${FLOW_WORK:-${SIGNOFF_DIR:-$root/build/flow/run}}")
     orfs=$work/orfs
-    cores=${FLOW_CORES:-4}
+    cores=${FLOW_CORES:-6}
     python=${PYTHON:-$root/.venv/bin/python}
     power_cycles=${FLOW_POWER_CYCLES:-32}
     flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs")

@@ -29,10 +29,12 @@ module des8to32 (
     end
 
     // Shift the groups in without reset: a word takes the three groups before
-    // its last, all of them captured after the clear
+    // its last, all of them captured after the clear. clear stays off the word's
+    // enable, so it fans out to the count alone; a word loaded in the clear's own
+    // cycle is never marked valid, and the FIFO has taken the word before it.
     always_ff @(posedge ck1g4) begin
         held <= {d, held[47:16]};
-        if (!clear && count == 2'd3)
+        if (count == 2'd3)
             word <= {d, held};
     end
 
