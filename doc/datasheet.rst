@@ -35,7 +35,7 @@ The channel and the bench DRAM are bench elements and do not change with the cor
 Training
 --------
 
-The logic trains each pin on the model before the lane runs. The blocks steps of the lane bench measure the blocks at the corner on the transistor netlists (termination, pad loading, ladder taps, the delay-code table, ck and ckb skew, the 12 slicers' offsets for the seeds 7101 to 7112, the slicer aperture, the driver levels and edges), build the model from them, and run the real RTL's training (one pin slice with its registers and sequencer) in Icarus around the model's front end, at the clock-to-data phase of the lane's bench clocks. Training runs blind level search, delay centring on NRZ PRBS, sign-sign estimation of the DFE levels and a PAM3 check. The lane then loads the trained codes into the pin slice through its registers in a short Icarus run and ties exactly the 204 code-pin levels that the RTL drives. The codes below are from the lane bench of the CI run named under Lane.
+The logic trains each pin on the model before the lane runs. The blocks steps of the lane bench measure the blocks at the corner on the transistor netlists (termination, pad loading, ladder taps, the delay-code table, ck and ckb skew, the 12 slicers' offsets for the seeds 7101 to 7112, the slicer aperture, the driver levels and edges), build the model from them, and run the real RTL's training (one pin with its registers, sequencer and training engine) in Icarus around the model's front end, at the clock-to-data phase of the lane's bench clocks. Training runs blind level search, delay centring on NRZ PRBS, sign-sign estimation of the DFE levels and a PAM3 check. The lane then loads the trained codes into the pin slice through its registers in a short Icarus run and ties exactly the 204 code-pin levels that the RTL drives. The codes below are from the lane bench of the CI run named under Lane.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,70 @@ The figures are schematic, from each block's own bench in ``signoff/saddle_trit.
      - 104
      - largest step 1.27, 1.54 and 1.81 ps and range 160, 202 and 138 ps at tt, ss and ff, 0.36 mW (delay). A coarse step from 7 to 8 on the running clock leaves pulses of 27.1, 13.9 and 25.6 ps at the slicers at tt, ss and ff, and rx_demux is a pure shift of the stream again 0.86, 1.50 and 0.85 ns later (codechange)
 
+Logic interface
+---------------
+
+The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at 1.4 GHz. One training engine trains the pins in turn, so training takes 57,726 to 64,045 core cycles for eight pins around the model at the three corners, about 183 us at most (logic bench, ``signoff sim signoff/saddle_trit.toml logic``, build/lead/logic/run3, 2026-12-20, RTL). The integration needs the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Requirement
+   * - Register bus
+     - A write reaches its register one core cycle after reg_we, and the code pins follow one cycle later. A read returns reg_rdata one core cycle after the address is set. STATUS (0x10) holds done, timeout, busy, the last failure cause, the stage and, in bits 15:12, the pin in training.
+   * - Write clock
+     - tx_ser2's ck1g4 must reach tx_ser2 at the mean arrival of tx_ck1g4 at phy's registers, which ``make flow`` prints at the slow and fast corners (write_clock_mean_slow_ns, write_clock_mean_fast_ns), because tx_ser2's 521 ps setup leaves 193 ps of a write period for the launch.
+   * - Load strobe
+     - clk and tx_strobe come from one divider of the write clock. tx_strobe is high in the third write period after each rising core edge, so ser32to8 loads each core word three write periods after its launch.
+   * - Write pattern
+     - One generator feeds every pin. Odd pins send each trit t as 2 - t, so a checker of the written pattern at the far end must mirror odd pins back.
+   * - Read data
+     - rx_q of each pin is timed against the edge of its own rx_ck1g4 at the port, as rx_demux launches it.
+
+Logic flow and energy
+---------------------
+
+The logic of eight pins was placed and routed by ``make flow`` (flow/run.sh on commit 601ae6d, build/lead/run8e, 2026-12-20), which runs the stock ORFS asap7 flow and then times the routed design one corner at a time with its extracted parasitics. It is not part of CI yet, because it runs for over an hour. The power is OpenSTA's at the typical corner's Liberty, with switching activity from a gate-level simulation of the routed netlist writing and then reading for 32 core cycles each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Source
+   * - Cells, area
+     - 51,904, 7,628 um2
+     - routed layout
+   * - Setup slack at slow, at fast (ns)
+     - +0.0184, +0.1124
+     - routed layout, 5 % derate
+   * - Hold slack at slow, at fast (ns)
+     - +0.0507, +0.0203
+     - routed layout, 5 % derate
+   * - Detailed-route violations
+     - 0
+     - routed layout
+   * - Mean arrival of tx_ck1g4 at the registers, slow and fast (ns)
+     - 0.0848, 0.0509
+     - routed layout
+   * - Logic power, eight pins (mW)
+     - 22.27
+     - routed netlist, Liberty, typical
+   * - Logic power a pin (mW), energy a bit (pJ/bit)
+     - 2.78, 0.158
+     - routed netlist, Liberty, typical
+
+The logic's 0.158 pJ/bit is the average over the write and the read burst. Added to the transistor paths' figures at tt, it gives about 0.375 pJ/bit for the read path and 0.176 pJ/bit for the write path with the RTL stages, each an upper bound, because the logic's average includes the other direction's activity.
+
+.. image:: figures/flow_routed.png
+   :width: 60 %
+
+The figure shows the routed logic's metal layers (flow/plot_routed.py on the same run's GDS).
+
 Not yet built
 -------------
 
-The IBIS-AMI model is not built. The logic's flow is set up (``make flow``) but not yet timing-clean or routed, so the logic's own energy per bit is not given and the energies above cover the transistor paths only. The read clock is not stopped around a delay-code change, so the codechange pulse rows are missed. Each open item is listed in ``signoff/pending``.
+The IBIS-AMI model is not built. The logic's flow meets every flow row in ``make flow``, but it runs for over an hour, so it is not yet a CI bench and signoff does not judge its rows. The read clock is not stopped around a delay-code change, so the codechange pulse rows are missed. Each open item is listed in ``signoff/pending``.

@@ -530,7 +530,7 @@ codes and status. Yosys generic cells for eight pins fell from 107,394 to
 (``signoff sim signoff/saddle_trit.toml logic -j 1``, build/trainer/logic,
 2026-12-20) took 59,467, 57,417 and 62,087 core cycles at tt, ss and ff, about
 175 us at 350 MHz, against 9,225, 8,386 and 8,935 with the pins trained
-together.
+together (build/trainer/logic_before).
 
 Shared write pattern
 ~~~~~~~~~~~~~~~~~~~~
@@ -589,6 +589,31 @@ the core word was timed against the next write edge, while the strobe loads it
 three write periods after the core edge. A multicycle path of 3 from clk to
 tx_ck1g4 now states that phase, and the gate-level power testbench drives the
 strobe in that phase, as the lane bench does.
+
+des8to32's clear
+~~~~~~~~~~~~~~~~
+
+At global routing the worst setup path at slow (+0.78 ps, build/lead/run8e,
+2026-12-20) ran from the FIFO's write-side clear through des8to32's clear to
+the enables of its 64 word flops, 684 ps of a 714 ps period. The word is data,
+marked valid by word_valid, so clear now reaches only the group count and
+word_valid. A word loaded in the clear's own cycle is never marked valid, and
+the FIFO has written the word before it by then.
+
+Detailed routing time
+~~~~~~~~~~~~~~~~~~~~~
+
+With a site of padding beside every cell, pin access before global routing fell
+from 328 s to 8 s, and the flow reached detailed routing in about 13 minutes
+on three cores. Detailed routing itself is the obstacle on ASAP7: on the
+50,367 cells its first iteration took 17.7 minutes and 52 CPU minutes, peaked at
+15 GB and left 11,206 violations, most of them end-of-line keep-outs and
+rechecks on M2 near cell pins. The next iterations left 874, 414, 6 and 0, and
+the whole step took 56 minutes and 147 CPU minutes on three cores beside a CI
+run (build/lead/run8e, 2026-12-20). On 36,000 cells of an earlier two-pin trial it
+took 11 minutes and 10 GB. The flow therefore stays a make target. The eight
+read FIFOs, 4,096 flip-flops with their write enables and read muxes, are about
+a quarter of the cells to route.
 
 Adder cells in hold repair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

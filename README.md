@@ -32,13 +32,13 @@ The logic trains each pin on the model, and the lane then runs on transistors wi
 | Model eye against the lane | within 20 % | 3.27 % (worst, ff; 2.93 at tt, 1.28 at ss) | model and schematic | every | met |
 | IBIS-AMI eye against the lane | within 20 % | not built | | tt | pending |
 | Logic bench around the model | 0 failures, 2048 patterns, time-out flag, 0 unknowns after reset | 0, 2048, 1, 0 | RTL | | met |
-| Logic flow slack and routing | no negative slack at slow and fast with a 5 % derate, no route violation | setup about -2.1 ns in the flow's own repair; not routed | RTL after synthesis | | pending |
+| Logic flow slack and routing | no negative slack at slow and fast with a 5 % derate, no route violation | setup +18.4 ps (slow), hold +20.3 ps (fast), 0 violations, in `make flow`, not yet in CI | routed layout | slow, fast | pending |
 | Read eye, wire loads doubled | 60 mV, 0.30 UI (reported) | 74.8 mV, 0.686 UI | schematic | ss | met |
 | Coarse delay-code step on a running clock (own rows) | pulses of 35 ps, ordered within 45.7 ns | 13.9 ps (ss), 1.50 ns | schematic | every | pulses pending |
 
 The statistical eye at 1e-12 is 39.4 mV and 0.436 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. Every local wire load doubled stands in for layout, since no analog block is drawn on ASAP7. `make wire2x` runs every bench with corners at both loads and writes [doc/wire_loads.rst](doc/wire_loads.rst); the run of 2026-12-20 (commit 86b4ed6, 84 runs, 9272 CPU s, schematic) is summarised here. Every row met at nominal loads is also met at doubled loads at all three corners, and the only failures are those already open at nominal loads (the codechange pulse rows, and the AMI eye, which is not built). The lane wrote and read its 252 trits with no error at every corner and load. The far-pad write margin moved from 16.9, 9.1 and 23.1 mV to 16.3, 7.5 and 25.1 mV at tt, ss and ff, after tx_mux4's clocked stacks were widened (before that, one written trit of 126 was wrong at ss with doubled loads). The closest margins at doubled loads are all at ss: tx_mux4 setup 0.316 UI against 0.25 (0.452 nominal), select decision 67.6 ps against 75 (59.6), slicer resolve 26.9 ps against 35 (22.9) and the write margin of the mux4 bench 16.1 mV against the own row's 12 mV (18.3). Energies per bit rose by 1 to 4 %.
 
-The logic of eight pins synthesises to 138,498 ASAP7 cells (17,387 um2 at the slow corner, in the ORFS run of `make flow`'s script in build/flow/run2 on 2026-12-20, stopped after global routing; a later run that restarted detailed routing grew past the machine's 24 GB and was killed). `make flow` runs the stock ORFS asap7 flow on it with `flow/constraint.sdc`, whose read-input windows come from bench demux (q settled 250 ps before and held 268 ps after the capturing edge at the worst corner, nominal loads) and whose write-output windows come from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss). The flow is not in CI yet, and its six rows are pending. On 3 cores it took 8.9 minutes to synthesise, 17 to place, 31 for the clock tree with repair and 28 for global routing with repair, and the stock repair still left about 2.1 ns of negative setup slack on the register read mux and tap_adapt's 32-step sum, which need pipeline stages in the RTL. Own row flow_constraints checks the SDC's clocks, windows, derate and FIFO crossing in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it.
+The logic of eight pins synthesises to 50,367 ASAP7 cells, down from 138,498, because one training engine now trains the pins in turn and one generator sends the write pattern to every pin, odd pins mirrored. `make flow` runs the stock ORFS asap7 flow on it with `flow/constraint.sdc`, whose read-input windows come from bench demux (q settled 250 ps before and held 268 ps after the capturing edge at the worst corner, nominal loads) and whose write-output windows come from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss). Port budgets on the write clock and the core clock count from the mean clock arrival at phy's registers, so tx_ser2's ck1g4 must reach tx_ser2 at that arrival. The run of 2026-12-20 on commit 601ae6d (build/lead/run8e, 3 cores, beside a CI run) routed 51,904 cells with no violation and met every flow row: setup slack +18.4 ps at slow and +112.4 ps at fast, hold slack +50.7 and +20.3 ps, with the 5 % derate read back from its timing sessions. The routed logic draws 22.3 mW at the typical corner (2.78 mW and 0.158 pJ/bit a pin, Liberty power with gate-level activity). The flow took 4,489 s wall and 10,430 CPU s: 1.7 minutes to synthesise, 1.2 to plan the floor, 4.7 to place, 2.4 for the clock tree with its repair, 2.0 for global routing and 56 for detailed routing (147 CPU minutes, peak 15.9 GB). That is far past the architecture's 12 minutes, so the flow is not in CI yet and its six rows stay pending; the next step is fewer cells to route, above all the eight read FIFOs' 4,096 flip-flops. Own row flow_constraints checks the SDC's clocks, windows, derate and FIFO crossing in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it.
 
 The lane holds 979 transistors. In the clean-clone CI run of 2026-12-20 on 8 cores (commit "Logic flow on the stock ORFS asap7 flow"), each lane bench spent 103 to 115 CPU s measuring the blocks and training, and 406 to 493 CPU s in its transient at a 2 ps maximum step. The spec check of `signoff run` took 1082 s, its three faults 228 s, and the whole of `.ci/run` took 1449 s, ending SIGNOFF OPEN, within the 30-minute aim on this machine. Earlier clean-clone runs of this project took 2012 to 2215 s on a machine about half as fast, so the aim can still be missed on the slower machine class. The logic's flow is not part of CI yet.
 
@@ -66,7 +66,7 @@ Other targets:
 | `make model-cases` | regenerates `tests/cases/model/*.json` from the blocks bench at tt, ss and ff |
 | `make crossed` | runs the block benches at four crossed corners (not in CI) and writes doc/crossed_corners.rst |
 | `make wire2x` | runs every bench with corners at nominal and doubled wire loads at tt, ss and ff, six runs at a time (not in CI), and writes doc/wire_loads.rst |
-| `make flow` | runs the logic of eight pins through the stock ORFS asap7 flow, then times it at the slow and fast corners and takes its power at typical (not in CI yet) |
+| `make flow` | runs the logic of eight pins through the stock ORFS asap7 flow, then times it at the slow and fast corners and takes its power at typical (not in CI yet; 75 minutes on 3 cores beside a CI run, `FLOW_CORES` sets the cores, 6 by default) |
 | `make channel` | regenerates the channel model and its loss plot |
 
 `signoff` is a tool that this project needs and does not contain. It judges every figure of `signoff/saddle_trit.toml` against the locked limits in `signoff/saddle_trit.limits.toml` with `signoff run signoff/saddle_trit.toml`. Only a last line of SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in `signoff/pending`, which CI prints. `.ci/run` installs what it uses, runs `make test` and then `signoff run` on every configuration in `signoff/`.
