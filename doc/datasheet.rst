@@ -45,21 +45,21 @@ The logic trains each pin on the model before the lane runs. The blocks steps of
      - ss_0p665v_105c
      - ff_0p735v_0c
    * - Delay code (coarse, fine)
-     - 61 (6, 7)
-     - 29 (3, 2)
-     - 84 (9, 3)
+     - 60 (6, 6)
+     - 30 (3, 3)
+     - 86 (9, 5)
    * - Tap codes (vref0 to vref5)
-     - 21 10 24 14 28 18
+     - 20 10 24 14 28 18
      - 16 8 21 12 25 16
-     - 24 12 28 15 31 19
+     - 25 12 28 16 31 19
    * - Training (core cycles)
-     - 7120
-     - 6404
-     - 8099
+     - 7876
+     - 6360
+     - 8343
    * - Trained instant from the eye centre (UI)
-     - -0.015
-     - -0.025
-     - -0.057
+     - -0.030
+     - -0.008
+     - -0.030
 
 .. image:: figures/training_ss.png
 
@@ -70,7 +70,7 @@ Lane
 
 One transient a corner writes 126 trits (18 codewords of 11B7T-coded PRBS15, 198 data bits) and then reads 126 trits behind an 8-trit preamble, with the trained codes. Every data-path block is transistors, the 12 slicers carry the threshold mismatch of the seeds that the model was characterised with, and the RTL stages (ser32to8, des8to32 and the sequencer's direction logic) run in Icarus through d_cosim. The direction logic enables the termination two core cycles after the last write word, and the read burst starts one core cycle later, on the bench clock edge that launches that core edge. The written trits are decided at the far pad by the bench DRAM's sampler, whose references sit midway between the received class means. The read trits are the ones that rx_demux hands to des8to32. The read eye is taken at the slicer input at the sampling instants of the lane's own clocks, about the trained ladder references, over the 126 read trits, as the worst of the six thresholds and two phases. The model replays the same burst by pulse-response superposition at the same instants and references, with noise, jitter and offset off, and takes the same eye. Energy is the energy of the path's own supplies over the burst divided by 198 data bits. The write path excludes the far-end termination, and the read path includes the termination and the read clock path.
 
-The lane figures are schematic and the replay figures are model, from the lane bench of ``signoff run signoff/saddle_trit.toml`` in the clean-clone CI run of 2026-12-20 (commit "Logic flow on the stock ORFS asap7 flow"), with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
+The lane figures are schematic and the replay figures are model, from the lane bench of ``signoff run signoff/saddle_trit.toml`` in the clean-clone CI run of 2026-12-20 on commit b4b7e7a ("Routed logic: flow rows met in make flow ..."), with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -88,25 +88,25 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 0
      - 0
    * - Read inner eye height (mV)
-     - 67.9
-     - 75.6
-     - 52.7
+     - 67.6
+     - 76.3
+     - 67.7
    * - Read inner eye width (UI)
      - 0.696
      - 0.688
-     - 0.677
+     - 0.676
    * - Model replay eye height (mV), model
-     - 69.9
-     - 76.6
-     - 54.4
+     - 69.4
+     - 77.4
+     - 69.4
    * - Model against lane (%)
-     - 2.93
-     - 1.28
-     - 3.27
+     - 2.70
+     - 1.47
+     - 2.48
    * - Lane sampling instant from the model's eye centre (UI)
-     - -0.014
-     - -0.007
-     - -0.051
+     - -0.027
+     - 0.010
+     - -0.025
    * - Termination on before the burst (ns)
      - 2.723
      - 2.708
@@ -124,13 +124,13 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 0.0149
      - 0.0235
    * - Lane transient (CPU s)
-     - 455
-     - 409
-     - 493
+     - 527
+     - 469
+     - 560
    * - Blocks steps (CPU s)
-     - 103
-     - 104
-     - 111
+     - 145
+     - 134
+     - 151
 
 The write margin is the least distance of a far-pad sample from the nearer DRAM reference at the chosen sampling phase. It is thin at the slow corner because the write path has no equalisation. A write-path FFE is the remedy.
 
@@ -213,21 +213,21 @@ The statistical eye of the one-tap loop-unrolled DFE is computed by the model at
      - ss_0p665v_105c
      - ff_0p735v_0c
    * - Error propagation a
-     - 1.1e-15
-     - 4.4e-16
-     - 2.2e-10
+     - 2.0e-15
+     - 1.4e-17
+     - 7.2e-17
    * - Decoded BER estimate
-     - 8.2e-46
-     - 2.3e-46
-     - 3.8e-29
+     - 5.4e-45
+     - 4.1e-51
+     - 6.1e-45
    * - SER estimate
-     - 8.4e-46
-     - 2.4e-46
-     - 3.9e-29
+     - 5.6e-45
+     - 4.2e-51
+     - 6.2e-45
    * - Statistical eye height at 1e-12 (mV)
-     - 34.2
-     - 39.4
-     - 19.9
+     - 33.6
+     - 40.1
+     - 35.1
    * - Statistical eye width at 1e-12 (UI)
      - 0.450
      - 0.436
@@ -235,13 +235,13 @@ The statistical eye of the one-tap loop-unrolled DFE is computed by the model at
    * - h1/h0 at the trained references
      - 0.222
      - 0.220
-     - 0.223
+     - 0.207
 
 The statistical eye at 1e-12 is smaller than the lane's burst eye, because the burst of 126 trits meets only some of the channel's tail patterns, while the statistical eye takes all of them with noise and jitter.
 
 .. image:: figures/stat_eye_ss.png
 
-The bathtubs are those of the slow corner at the trained references and sampling instant (model, blocks steps of the lane bench in the same run).
+The bathtubs are those of the slow corner at the trained references and sampling instant (model, blocks steps of the lane bench in the clean-clone CI run of commit cf92f57, before the training engine was shared; training at ss in the run above found the same tap codes and a delay code one fine step later).
 
 Blocks
 ------
