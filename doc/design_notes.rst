@@ -511,7 +511,7 @@ search, about 11,000 two-input gates a pin. On three cores the stock flow took
 routing (ORFS run in build/flow/run2, 2026-12-20), most of the last two in setup
 repair that could not converge on the register read mux and tap_adapt's
 32-step sum. A detailed routing restarted on that design grew past the
-machine's 24 GB and was killed. Four changes below brought the design to
+machine's 24 GB and was killed. The changes below brought the design to
 50,367 cells (ORFS synthesis in build/txshare/orfs, 2026-12-20).
 
 Shared training engine
@@ -557,7 +557,13 @@ word is used. tap_codes is a register loaded from the next state, so the code
 pins change with the estimate, and the final thresholds come from registered
 sums, so done follows the last settled class by two cycles. Before placement
 (ORFS synthesis of one pin, slow corner, build/timing/after, 2026-12-20) the
-worst core path went from -1,324 ps to +669 ps.
+worst core path went from -1,324 ps to +669 ps. After the clock tree of the
+eight pins (build/lead/run8b, 2026-12-20) the worst core paths ran from
+reg_wdata into the tap registers, -427 ps before repair, and from the pin index
+of the trainer into the sel outputs. The bus inputs are now taken into
+registers before they are decoded to the eight pins, so a write lands one
+cycle later, and the code pins leave registers one cycle after the trainer's
+step, from which the sequencer's wait now counts.
 
 Resets
 ~~~~~~
