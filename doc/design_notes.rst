@@ -616,8 +616,14 @@ on three cores. Detailed routing itself is the obstacle on ASAP7: on the
 15 GB and left 11,206 violations, most of them end-of-line keep-outs and
 rechecks on M2 near cell pins. The next iterations left 874, 414, 6 and 0, and
 the whole step took 56 minutes and 147 CPU minutes on three cores beside a CI
-run (build/lead/run8e, 2026-12-20). On 36,000 cells of an earlier two-pin trial it
-took 11 minutes and 10 GB. The flow therefore stays a make target. The eight
+run (build/lead/run8e, 2026-12-20). On 36,000 cells of an earlier two-pin trial the
+first iteration took 11 minutes and 10 GB. A trial on commit 77d4067 with
+six cores, 30 % core utilisation and a placement density of 0.40
+(build/lead/run8f, 2026-12-20, ORFS steps only) reached detailed routing in
+10 minutes and routed in 25.5 minutes and 136 CPU minutes (10,382, 836, 277, 1
+and 0 violations), but peaked at 20.5 GB: the spread placement barely changed
+the violations, six threads halved the time, and the memory rose with the
+threads. The flow therefore stays a make target. The eight
 read FIFOs, 4,096 flip-flops with their write enables and read muxes, are about
 a quarter of the cells to route.
 
