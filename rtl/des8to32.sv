@@ -5,8 +5,10 @@
 module des8to32 (
     input  logic        ck1g4,
     input  logic        rst_n,
-    input  logic        clear,
+    input  logic        restart,
+    input  logic        strobe,
     input  logic [15:0] d,
+    input  logic        d_valid,
     output logic [63:0] word,
     output logic        word_valid
 );
@@ -14,27 +16,24 @@ module des8to32 (
     logic [47:0] held;
     logic [1:0]  count;
 
-    // Gather four groups, the first captured in trit 0
-    always_ff @(posedge ck1g4 or negedge rst_n) begin
+    // Count valid groups in a row, up to the three before the strobe's own
+    always_ff @(posedge ck1g4 or negedge rst_n)
         if (!rst_n) begin
             count      <= '0;
             word_valid <= 1'b0;
-        end else if (clear) begin
+        end else if (restart) begin
             count      <= '0;
             word_valid <= 1'b0;
         end else begin
-            count      <= count + 2'd1;
-            word_valid <= count == 2'd3;
+            count <= !d_valid ? 2'd0 : count == 2'd3 ? count : count + 2'd1;
+            if (strobe)
+                word_valid <= d_valid && count == 2'd3;
         end
-    end
 
-    // Shift the groups in without reset: a word takes the three groups before
-    // its last, all of them captured after the clear. clear stays off the word's
-    // enable, so it fans out to the count alone; a word loaded in the clear's own
-    // cycle is never marked valid, and the FIFO has taken the word before it.
+    // Capture the ring's read mux directly, the earliest group in trit 0
     always_ff @(posedge ck1g4) begin
         held <= {d, held[47:16]};
-        if (count == 2'd3)
+        if (strobe)
             word <= {d, held};
     end
 

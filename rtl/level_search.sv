@@ -42,55 +42,58 @@ module level_search (
     assign low_now    = !have_low && {count_next, 2'b00} <= 11'(3 * samples);
     assign high_now   = (have_low || low_now) && {count_next, 2'b00} <= samples;
 
+    // Flags and the found levels, which the status reads at any time
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step     <= 1'b0;
-            tap      <= FIRST_TAP;
             busy     <= 1'b0;
             done     <= 1'b0;
             fail     <= 1'b0;
             low_tap  <= '0;
             high_tap <= '0;
-            count    <= '0;
-            words    <= '0;
             have_low <= 1'b0;
         end else begin
             step <= 1'b0;
             if (go) begin
                 step     <= 1'b1;
-                tap      <= FIRST_TAP;
                 busy     <= 1'b1;
                 done     <= 1'b0;
                 fail     <= 1'b0;
-                count    <= '0;
-                words    <= '0;
                 have_low <= 1'b0;
-            end else if (busy && measure) begin
-                count <= count_next;
-                words <= words + 4'd1;
-                if (last_word) begin
-                    // The count falls through three quarters at the low
-                    // level and through one quarter at the high level
-                    if (low_now) begin
-                        have_low <= 1'b1;
-                        low_tap  <= tap;
-                    end
-                    if (high_now || tap == 6'd63) begin
-                        busy     <= 1'b0;
-                        high_tap <= tap;
-                        if (!(have_low || low_now) || tap - (low_now ? tap : low_tap) < MIN_SPAN)
-                            fail <= 1'b1;
-                        else
-                            done <= 1'b1;
-                    end else begin
-                        step  <= 1'b1;
-                        tap   <= tap + 6'd1;
-                        count <= '0;
-                        words <= '0;
-                    end
+            end else if (busy && measure && last_word) begin
+                // The count falls through three quarters at the low
+                // level and through one quarter at the high level
+                if (low_now) begin
+                    have_low <= 1'b1;
+                    low_tap  <= tap;
                 end
+                if (high_now || tap == 6'd63) begin
+                    busy     <= 1'b0;
+                    high_tap <= tap;
+                    if (!(have_low || low_now) || tap - (low_now ? tap : low_tap) < MIN_SPAN)
+                        fail <= 1'b1;
+                    else
+                        done <= 1'b1;
+                end else
+                    step <= 1'b1;
             end
         end
     end
+
+    // Tap and counts without reset, loaded by go before use
+    always_ff @(posedge clk)
+        if (go) begin
+            tap   <= FIRST_TAP;
+            count <= '0;
+            words <= '0;
+        end else if (busy && measure) begin
+            count <= count_next;
+            words <= words + 4'd1;
+            if (last_word && !(high_now || tap == 6'd63)) begin
+                tap   <= tap + 6'd1;
+                count <= '0;
+                words <= '0;
+            end
+        end
 
 endmodule

@@ -211,34 +211,36 @@ module phy #(
     end
 
     for (genvar p = 0; p < PINS; p++) begin : pin
-        logic [63:0] des_word, write_word;
-        logic        des_valid, fifo_valid, wclear, rclearing;
+        logic [63:0] write_word;
+        logic [15:0] group;
+        logic        group_valid, restart;
 
-        // Read: des8to32 and the FIFO into the core, both cleared after a delay change
+        // Take the core's restart on the strobe edge, three write periods after
+        // its launch, which the core to write clock multicycle path times
+        assign restart = rx_restart[p] && tx_strobe;
+
+        // Read: every group into the ring on the pin's read clock, out on the write clock
+        rx_ring ring (
+            .wclk   (rx_ck1g4[p]),
+            .wrst_n (rx_rst_n[p]),
+            .d      (rx_q[16*p +: 16]),
+            .rclk   (tx_ck1g4),
+            .rrst_n (tx_rst_n),
+            .restart(restart),
+            .q      (group),
+            .q_valid(group_valid)
+        );
+
         des8to32 deserializer (
-            .ck1g4     (rx_ck1g4[p]),
-            .rst_n     (rx_rst_n[p]),
-            .clear     (wclear),
-            .d         (rx_q[16*p +: 16]),
-            .word      (des_word),
-            .word_valid(des_valid)
+            .ck1g4     (tx_ck1g4),
+            .rst_n     (tx_rst_n),
+            .restart   (restart),
+            .strobe    (tx_strobe),
+            .d         (group),
+            .d_valid   (group_valid),
+            .word      (rx_words[64*p +: 64]),
+            .word_valid(rx_valid[p])
         );
-
-        rx_fifo crossing (
-            .wrst_n   (rx_rst_n[p]),
-            .wclk     (rx_ck1g4[p]),
-            .wdata    (des_word),
-            .wvalid   (des_valid),
-            .wclear   (wclear),
-            .rrst_n   (core_rst_n),
-            .rclk     (clk),
-            .rclear   (rx_restart[p]),
-            .rdata    (rx_words[64*p +: 64]),
-            .rvalid   (fifo_valid),
-            .rclearing(rclearing)
-        );
-
-        assign rx_valid[p] = fifo_valid && !rclearing;
 
         pin_slice slice (
             .clk              (clk),

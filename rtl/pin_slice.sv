@@ -38,55 +38,44 @@ module pin_slice (
     logic [29:0] held_taps;
     logic [15:0] held_bit_errors, held_word_errors;
     logic [31:0] held_status;
-    logic        live;
+    logic        live, following, trained;
 
     // Follow the trainer while this pin is in training. The sequencer marks it
     // passed on the edge of the last copy, so the held values are its result.
     assign live = selected && !passed;
 
+    // Codes without reset: they are shown only after a cycle of following the
+    // trainer or once passed, so always after a load. They lag the trainer by
+    // one cycle, which the sequencer's wait counts from.
+    always_ff @(posedge clk)
+        if (live) begin
+            held_delay <= train_delay;
+            held_taps  <= train_taps;
+        end
+
+    // Status, read through the registers at any time
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            held_delay       <= '0;
-            held_taps        <= '0;
+            following        <= 1'b0;
             held_bit_errors  <= '0;
             held_word_errors <= '0;
             held_status      <= '0;
-        end else if (live) begin
-            held_delay       <= train_delay;
-            held_taps        <= train_taps;
-            held_bit_errors  <= train_bit_errors;
-            held_word_errors <= train_word_errors;
-            held_status      <= train_status;
-        end
-    end
-
-    // Codes: override bits first, then the trainer, the trained codes, the registers.
-    // They are registered, so the code pins leave flops and change one cycle after
-    // the trainer's step, which the sequencer's wait counts from.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            delay_active <= '0;
-            tap_active   <= '0;
         end else begin
-            if (delay_override)
-                delay_active <= delay_reg;
-            else if (live)
-                delay_active <= train_delay;
-            else if (passed)
-                delay_active <= held_delay;
-            else
-                delay_active <= delay_reg;
-
-            if (tap_override)
-                tap_active <= tap_reg;
-            else if (live)
-                tap_active <= train_taps;
-            else if (passed)
-                tap_active <= held_taps;
-            else
-                tap_active <= tap_reg;
+            following <= live;
+            if (live) begin
+                held_bit_errors  <= train_bit_errors;
+                held_word_errors <= train_word_errors;
+                held_status      <= train_status;
+            end
         end
     end
+
+    // Active codes: override bits first, then the trainer's codes while the pin
+    // trains, the trained codes once passed, else the registers. The code pins
+    // are quasi-static, so this mux feeds them directly.
+    assign trained      = following || passed;
+    assign delay_active = delay_override || !trained ? delay_reg : held_delay;
+    assign tap_active   = tap_override || !trained ? tap_reg : held_taps;
 
     code_pins pins (
         .tap_codes  (tap_active),

@@ -16,6 +16,7 @@ module prbs_gen #(
     logic [WIDTH-1:0] chunk;
     logic [30:0]      feedback;
     logic [1:0]       held_order;
+    logic             seeded;
 
     // Feedback taps x^7 + x^6, x^15 + x^14, x^31 + x^28
     function automatic logic [30:0] taps(input logic [1:0] select);
@@ -26,10 +27,11 @@ module prbs_gen #(
         endcase
     endfunction
 
-    // Step the LFSR WIDTH times, restarting from the seed on a new order
+    // Step the LFSR WIDTH times, starting from the seed out of reset and on
+    // a new order
     always_comb begin
         feedback = taps(order);
-        source   = order == held_order ? state : '1;
+        source   = seeded && order == held_order ? state : '1;
         advanced = source;
         for (int i = 0; i < WIDTH; i++) begin
             chunk[i] = ^(advanced & feedback);
@@ -37,15 +39,18 @@ module prbs_gen #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state      <= '1;
+            seeded     <= 1'b0;
             held_order <= 2'd0;
         end else begin
+            seeded     <= 1'b1;
             held_order <= order;
-            state      <= enable ? advanced : source;
         end
-    end
+
+    // State without reset, replaced by the seed until the first edge after reset
+    always_ff @(posedge clk)
+        state <= enable ? advanced : source;
 
     // Output bits without reset, unknown until the first enable
     always_ff @(posedge clk)

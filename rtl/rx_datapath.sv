@@ -19,16 +19,64 @@ module rx_datapath #(
     output logic        lost
 );
 
+    logic [54:0] chunk;
+    logic        chunk_valid;
+
+    rx_decode decode (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .clear        (clear),
+        .word         (word),
+        .valid        (valid),
+        .slip         (slip),
+        .locked       (locked),
+        .chunk        (chunk),
+        .chunk_valid  (chunk_valid),
+        .decode_errors(decode_errors)
+    );
+
+    prbs_check #(
+        .WIDTH      (55),
+        .LOCK_CYCLES(LOCK_CYCLES),
+        .DROP_CYCLES(DROP_CYCLES)
+    ) bit_check (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .clear     (clear),
+        .order     (order),
+        .valid     (chunk_valid),
+        .bits      (chunk),
+        .locked    (locked),
+        .bit_errors(bit_errors),
+        .lost      (lost)
+    );
+
+endmodule
+
+// Gearbox, decoders and the 55-bit chunks for a checker outside. Flagged codewords
+// are counted while the checker's lock input is high.
+module rx_decode (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        clear,
+    input  logic [63:0] word,
+    input  logic        valid,
+    input  logic        slip,
+    input  logic        locked,
+    output logic [54:0] chunk,
+    output logic        chunk_valid,
+    output logic [15:0] decode_errors
+);
+
     logic [69:0] codewords;
     logic [4:0]  codeword_valid, error;
     logic [10:0] decoded [5];
     logic [10:0] spare [4];
     logic [10:0] unit [9];
-    logic [54:0] chunk;
     logic [2:0]  spare_words, arriving, flagged;
     logic [3:0]  total, beyond;
     logic [16:0] error_sum;
-    logic        chunk_valid, was_locked;
+    logic        was_locked;
 
     gearbox_rx gearbox (
         .clk           (clk),
@@ -90,22 +138,6 @@ module rx_datapath #(
         end else
             for (int j = 0; j < 4; j++)
                 spare[j] <= unit[j];
-
-    prbs_check #(
-        .WIDTH      (55),
-        .LOCK_CYCLES(LOCK_CYCLES),
-        .DROP_CYCLES(DROP_CYCLES)
-    ) bit_check (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .clear     (clear),
-        .order     (order),
-        .valid     (chunk_valid),
-        .bits      (chunk),
-        .locked    (locked),
-        .bit_errors(bit_errors),
-        .lost      (lost)
-    );
 
     // Count flagged codewords while locked, from clear or lock
     assign error_sum = {1'b0, decode_errors} + {14'd0, flagged};

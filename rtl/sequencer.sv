@@ -59,8 +59,11 @@ module sequencer #(
     localparam logic [1:0] PATTERN_NRZ  = 2'd1;
     localparam logic [1:0] PATTERN_PAM3 = 2'd2;
 
-    // Cycles after a pointer reset before words count again
-    localparam logic [3:0] RESTART_GUARD = 4'd4;
+    // Cycles after a read restart before words count again. The restart reaches
+    // the read side on the strobe edge a write period before the next core edge,
+    // which already sees the word flag low. One cycle more keeps out the word that
+    // the trainer's mux took on the restart's own edge.
+    localparam logic [3:0] RESTART_GUARD = 4'd1;
 
     logic       armed, restart, restart_pending;
     logic [7:0] tap_part, delay_part, wait_cycles;

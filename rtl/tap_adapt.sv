@@ -249,19 +249,11 @@ module tap_adapt (
         endcase
     end
 
-    // State, levels and codes. tap_codes is loaded from the next state, so the
-    // code pins change on the same edge as the estimate and step.
+    // State and flags
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= IDLE;
             class_index    <= HIGH_HIGH;
-            estimate       <= UPPER_BASE;
-            for (int c = 0; c < 4; c++)
-                levels[c] <= '0;
-            lock_words     <= '0;
-            count          <= '0;
-            reversals      <= '0;
-            last_up        <= 1'b0;
             moved          <= 1'b0;
             finish_wait    <= 1'b0;
             valid_q        <= 1'b0;
@@ -272,17 +264,9 @@ module tap_adapt (
             busy           <= 1'b0;
             done           <= 1'b0;
             fail           <= 1'b0;
-            tap_codes      <= '0;
         end else begin
             state       <= state_next;
             class_index <= class_next;
-            estimate    <= estimate_next;
-            if (keep_level)
-                levels[class_index] <= settled;
-            lock_words  <= lock_next;
-            count       <= count_next;
-            reversals   <= reversals_next;
-            last_up     <= last_up_next;
             moved       <= moved_next;
             finish_wait <= finish_next;
             clear       <= clear_next;
@@ -290,8 +274,6 @@ module tap_adapt (
             busy        <= busy_next;
             done        <= done_next;
             fail        <= fail_next;
-            tap_codes   <= state_next == IDLE && done_next ? final_codes
-                                                           : probe_codes(class_next, estimate_next);
 
             // Hold one word until the checker has counted its errors
             valid_q  <= valid_next;
@@ -301,6 +283,23 @@ module tap_adapt (
             else if (!(busy && measure))
                 previous_valid <= 1'b0;
         end
+    end
+
+    // Estimate, levels, counts and codes without reset: go loads the estimate
+    // and the lock count, a class's start the filter count and reversals, and
+    // the trainer takes tap_codes only in this stage or once done. tap_codes is
+    // loaded from the next state, so it changes on the same edge as the
+    // estimate and step.
+    always_ff @(posedge clk) begin
+        estimate   <= estimate_next;
+        if (keep_level)
+            levels[class_index] <= settled;
+        lock_words <= lock_next;
+        count      <= count_next;
+        reversals  <= reversals_next;
+        last_up    <= last_up_next;
+        tap_codes  <= state_next == IDLE && done_next ? final_codes
+                                                      : probe_codes(class_next, estimate_next);
     end
 
     // Word counts and checker state, data only

@@ -30,7 +30,7 @@ module trainer #(
     output logic               step_delay,
     output logic               step_tap,
 
-    // read words of every pin from its FIFO
+    // read words of every pin
     input  logic [64*PINS-1:0] rx_words,
     input  logic [PINS-1:0]    rx_valid,
 
@@ -72,24 +72,30 @@ module trainer #(
     end
 
     // Read mux, one register stage. A word counts only if the pin was quiet
-    // when the FIFO gave it and still is, so no word taken under the old codes
-    // reaches an engine that has just stepped.
-    logic [63:0] rx_word;
-    logic        fresh, measure;
+    // when its read path gave it and still is, so no word taken under the old
+    // codes reaches an engine that has just stepped.
+    logic [63:0] pin_word, rx_word;
+    logic        pin_valid, fresh, measure;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            rx_word <= '1;
-            fresh   <= 1'b0;
-        end else begin
-            fresh <= 1'b0;
-            for (int p = 0; p < PINS; p++)
-                if (pin == 4'(p)) begin
-                    rx_word <= rx_words[64*p +: 64];
-                    fresh   <= rx_valid[p] && quiet;
-                end
-        end
+    always_comb begin
+        pin_word  = '0;
+        pin_valid = 1'b0;
+        for (int p = 0; p < PINS; p++)
+            if (pin == 4'(p)) begin
+                pin_word  = rx_words[64*p +: 64];
+                pin_valid = rx_valid[p];
+            end
     end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            fresh <= 1'b0;
+        else
+            fresh <= pin_valid && quiet;
+
+    // Word without reset, read only with fresh
+    always_ff @(posedge clk)
+        rx_word <= pin_word;
 
     assign measure = fresh && quiet;
 
@@ -100,8 +106,11 @@ module trainer #(
     logic        adapt_clear, adapt_select, adapt_step, adapt_busy, adapt_done, adapt_fail;
     logic [29:0] adapt_codes, sweep_codes, mid_codes;
     logic [31:0] nrz_bits;
-    logic        nrz_locked, nrz_lost, nrz_select, home;
-    logic [15:0] nrz_errors;
+    logic [54:0] chunk, check_bits;
+    logic        nrz_select, narrow, chunk_valid, check_valid, check_clear, home;
+    logic        locked, lost, nrz_locked, pam3_locked, nrz_lock_held, pam3_lock_held;
+    logic        pam3_clear;
+    logic [15:0] errors;
 
     // Hold each engine's inputs still outside its own stage
     logic [63:0] search_word, nrz_word, adapt_word, pam3_word;
@@ -128,28 +137,53 @@ module trainer #(
         .high_tap   (high_tap)
     );
 
-    // NRZ checker for delay centring and tap estimation
+    // One PRBS checker: 32 NRZ bits a word for delay centring and tap
+    // estimation, 55 decoded bits a chunk for PAM3 alignment. The stages never
+    // overlap, and a change of width restarts its hunt.
     assign nrz_select = stage == TAPS ? adapt_select : 1'b1;
+    assign narrow     = stage != ALIGN;
 
     always_comb
         for (int i = 0; i < 32; i++)
             nrz_bits[i] = nrz_select ? nrz_word[2*i + 1] : nrz_word[2*i];
 
-    prbs_check #(
-        .WIDTH      (32),
-        .LOCK_CYCLES(2),
-        .DROP_CYCLES(4)
-    ) nrz_checker (
+    assign check_bits  = narrow ? {23'd0, nrz_bits} : chunk;
+    assign check_valid = narrow ? measure && (stage == DELAY || stage == TAPS) : chunk_valid;
+    assign check_clear = centre_clear || adapt_clear || pam3_clear;
+
+    prbs_check_core #(
+        .WIDE       (55),
+        .NARROW     (32),
+        .LOCK_WIDE  (4),
+        .LOCK_NARROW(2),
+        .DROP_CYCLES(4),
+        .DROP_WIDE  (55 / 4),
+        .DROP_NARROW(32 / 4)
+    ) bit_check (
         .clk       (clk),
         .rst_n     (rst_n),
-        .clear     (centre_clear || adapt_clear),
+        .clear     (check_clear),
         .order     (prbs_select),
-        .valid     (measure && (stage == DELAY || stage == TAPS)),
-        .bits      (nrz_bits),
-        .locked    (nrz_locked),
-        .bit_errors(nrz_errors),
-        .lost      (nrz_lost)
+        .narrow    (narrow),
+        .valid     (check_valid),
+        .bits      (check_bits),
+        .locked    (locked),
+        .bit_errors(errors),
+        .lost      (lost)
     );
+
+    // Keep each width's lock for the status while the other runs
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            nrz_lock_held  <= 1'b0;
+            pam3_lock_held <= 1'b0;
+        end else if (narrow)
+            nrz_lock_held <= locked;
+        else
+            pam3_lock_held <= locked;
+
+    assign nrz_locked  = narrow ? locked : nrz_lock_held;
+    assign pam3_locked = narrow ? pam3_lock_held : locked;
 
     // Delay centring, from the pin's register code
     assign home = stage_go && stage == LEVELS;
@@ -161,8 +195,8 @@ module trainer #(
         .home       (home),
         .home_code  (pin_delay_reg),
         .measure    (measure && stage == DELAY),
-        .locked     (nrz_locked),
-        .bit_errors (nrz_errors),
+        .locked     (locked),
+        .bit_errors (errors),
         .check_words(check_words),
         .search_span(search_span),
         .clear      (centre_clear),
@@ -181,8 +215,8 @@ module trainer #(
         .go         (stage_go && stage == TAPS && !pin_tap_override),
         .measure    (measure && stage == TAPS),
         .word       (adapt_word),
-        .locked     (nrz_locked),
-        .bit_errors (nrz_errors),
+        .locked     (locked),
+        .bit_errors (errors),
         .low_tap    (low_tap),
         .high_tap   (high_tap),
         .ceiling    (pin_ceiling),
@@ -207,12 +241,14 @@ module trainer #(
     assign sweep_codes = one_tap(search_tap);
     assign mid_codes   = one_tap(mid_tap);
 
+    // Each engine loads its codes on its stage's first edge, so that cycle
+    // shows the register codes or the stage before instead
     always_comb begin
-        if (pin_tap_override)
+        if (pin_tap_override || home)
             tap_codes = pin_tap_reg;
         else if (stage == LEVELS)
             tap_codes = sweep_codes;
-        else if (stage == DELAY)
+        else if (stage == DELAY || (stage == TAPS && stage_go))
             tap_codes = mid_codes;
         else if (stage == TAPS || adapt_done)
             tap_codes = adapt_codes;
@@ -230,77 +266,90 @@ module trainer #(
     // then check a run of words
     typedef enum logic [1:0] {A_IDLE, A_HUNT, A_CHECK} align_t;
 
-    align_t      align_state;
-    logic [7:0]  align_count;
-    logic [3:0]  slips;
-    logic        slip, pam3_clear, pam3_locked, pam3_lost, align_done, align_fail;
-    logic [15:0] pam3_errors, decode_errors;
+    align_t      align_state, align_next;
+    logic [7:0]  align_count, count_next;
+    logic [3:0]  slips, slips_next;
+    logic        slip, slip_next, align_done, align_fail, done_next, fail_next;
+    logic [15:0] decode_errors;
 
-    rx_datapath datapath (
+    rx_decode decode (
         .clk          (clk),
         .rst_n        (rst_n),
         .clear        (pam3_clear),
-        .order        (prbs_select),
         .word         (pam3_word),
         .valid        (measure && stage == ALIGN),
         .slip         (slip),
         .locked       (pam3_locked),
-        .bit_errors   (pam3_errors),
-        .decode_errors(decode_errors),
-        .lost         (pam3_lost)
+        .chunk        (chunk),
+        .chunk_valid  (chunk_valid),
+        .decode_errors(decode_errors)
     );
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_comb begin
+        align_next = align_state;
+        count_next = align_count;
+        slips_next = slips;
+        slip_next  = 1'b0;
+        done_next  = align_done;
+        fail_next  = align_fail;
+        if (stage_go) begin
+            if (stage == ALIGN)
+                align_next = A_HUNT;
+            else
+                align_next = A_IDLE;
+            count_next = '0;
+            slips_next = '0;
+            done_next  = 1'b0;
+            fail_next  = 1'b0;
+        end else if (measure && stage == ALIGN)
+            case (align_state)
+                A_HUNT:
+                    if (pam3_locked) begin
+                        align_next = A_CHECK;
+                        count_next = '0;
+                    end else if (align_count == 8'(ALIGN_TRY - 1)) begin
+                        count_next = '0;
+                        if (slips == 4'(ALIGN_SLIPS)) begin
+                            align_next = A_IDLE;
+                            fail_next  = 1'b1;
+                        end else begin
+                            slips_next = slips + 4'd1;
+                            slip_next  = 1'b1;
+                        end
+                    end else
+                        count_next = align_count + 8'd1;
+                A_CHECK:
+                    if (align_count >= align_words) begin
+                        align_next = A_IDLE;
+                        if (pam3_locked && errors == '0 && decode_errors == '0)
+                            done_next = 1'b1;
+                        else
+                            fail_next = 1'b1;
+                    end else
+                        count_next = align_count + 8'd1;
+                default: ;
+            endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             align_state <= A_IDLE;
-            align_count <= '0;
-            slips       <= '0;
             slip        <= 1'b0;
             pam3_clear  <= 1'b0;
             align_done  <= 1'b0;
             align_fail  <= 1'b0;
         end else begin
-            slip       <= 1'b0;
-            pam3_clear <= 1'b0;
-            if (stage_go) begin
-                if (stage == ALIGN)
-                    align_state <= A_HUNT;
-                else
-                    align_state <= A_IDLE;
-                align_count <= '0;
-                slips       <= '0;
-                pam3_clear  <= 1'b1;
-                align_done  <= 1'b0;
-                align_fail  <= 1'b0;
-            end else if (measure && stage == ALIGN)
-                case (align_state)
-                    A_HUNT:
-                        if (pam3_locked) begin
-                            align_state <= A_CHECK;
-                            align_count <= '0;
-                        end else if (align_count == 8'(ALIGN_TRY - 1)) begin
-                            align_count <= '0;
-                            if (slips == 4'(ALIGN_SLIPS)) begin
-                                align_state <= A_IDLE;
-                                align_fail  <= 1'b1;
-                            end else begin
-                                slips <= slips + 4'd1;
-                                slip  <= 1'b1;
-                            end
-                        end else
-                            align_count <= align_count + 8'd1;
-                    A_CHECK:
-                        if (align_count >= align_words) begin
-                            align_state <= A_IDLE;
-                            if (pam3_locked && pam3_errors == '0 && decode_errors == '0)
-                                align_done <= 1'b1;
-                            else
-                                align_fail <= 1'b1;
-                        end else
-                            align_count <= align_count + 8'd1;
-                    default: ;
-                endcase
+            align_state <= align_next;
+            slip        <= slip_next;
+            pam3_clear  <= stage_go;
+            align_done  <= done_next;
+            align_fail  <= fail_next;
         end
+
+    // Count and slips without reset, loaded by every stage start before use
+    always_ff @(posedge clk) begin
+        align_count <= count_next;
+        slips       <= slips_next;
     end
 
     // Stage report to the sequencer
@@ -329,7 +378,7 @@ module trainer #(
         endcase
 
     // Status
-    assign bit_errors  = pam3_errors;
+    assign bit_errors  = errors;
     assign word_errors = decode_errors;
     assign pin_status  = {10'd0, high_tap, 2'd0, low_tap, 6'd0, nrz_locked, pam3_locked};
 

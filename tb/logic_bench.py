@@ -31,6 +31,8 @@ THRESHOLD_LIMIT_MV = 15.0
 LOSSY_DB = 20.0
 LOSSY_BUDGET = 20000
 SEEDS = 20
+RING_PERIOD_PS = 714
+RING_STEP_PS = 10
 
 # register addresses
 TRAIN_BUDGET = 0x02
@@ -96,13 +98,14 @@ def judge_turnaround(setting, log):
 
 
 def judge_crossing(log):
-    """Per delay code held until the next change: codes without exactly one pointer reset,
-    words counted up to that reset, and checker errors or missing lock at its end."""
+    """Per delay code held until the next change: codes without exactly one read restart
+    taken by the ring, words counted up to the cycle that took it, and checker errors or
+    missing lock at its end."""
     changes = [i for i in range(1, len(log)) if log[i]["code"] != log[i - 1]["code"]]
     early, missing, errors = 0, 0, 0
     for at, end in zip(changes, changes[1:]):
         restarts = [i for i in range(at, end) if log[i]["restart"]]
-        if len(restarts) != 1:
+        if sum(log[i]["restart"] for i in range(at, end)) != 1:
             missing += 1
             continue
         early += sum(1 for i in range(at, end) if log[i]["measure"] and i <= restarts[0])
@@ -110,6 +113,16 @@ def judge_crossing(log):
     steps = sum(1 for i in changes if log[i - 1]["code"] == 71 and log[i]["code"] == 72)
     return {"changes": len(changes), "missing": missing, "early": early, "errors": errors,
             "coarse_7_to_8": steps}
+
+
+def judge_ring(ring):
+    """Ring sweep over a whole read period in steps of at most 10 ps, both synchroniser
+    outcomes forced from reset and from a restart, no fault, every age within 2T to 3T."""
+    return (not ring["faults"] and ring["groups"] > 0 and ring["step_ps"] <= RING_STEP_PS
+            and ring["phases"] * ring["step_ps"] >= RING_PERIOD_PS
+            and ring["outcomes"] == 2 and ring["starts"] == 2
+            and ring["forced_runs"] >= ring["outcomes"] * ring["starts"]
+            and 2 * RING_PERIOD_PS <= ring["age_min_ps"] <= ring["age_max_ps"] <= 3 * RING_PERIOD_PS)
 
 
 def selector_misses(switches, pins, code):
@@ -231,6 +244,20 @@ class Bench:
         self.case("datapath_checks", summary["failures"] == 0,
                   f"({summary['checks']} checks, planted PRBS error and relock, two identifiers)")
 
+        # Read ring sweep: phases, forced synchroniser outcomes and group ages
+        ring = summary["ring"]
+        if ring is None:
+            self.case("ring_sweep", False, "(the ring bench wrote no tally)")
+            return
+        print(f"logic: ring sweep: {ring['phases']} phases in {ring['step_ps']} ps steps, "
+              f"{ring['outcomes']} synchroniser outcomes, {ring['starts']} starts, {ring['runs']} runs "
+              f"({ring['forced_runs']} with the outcome forced, at phases {ring['forced_phases']} ps), "
+              f"{ring['groups']} groups, ages {ring['age_min_ps']} to {ring['age_max_ps']} ps, first word "
+              f"within {ring['lock_max_ps']} ps, faults {ring['faults']}", flush=True)
+        self.figures["ring_age_min_ps"] = ring["age_min_ps"]
+        self.figures["ring_age_max_ps"] = ring["age_max_ps"]
+        self.case("ring_sweep", judge_ring(ring), "(every group once and in order, 2 to 3 read periods old)")
+
     def turnaround(self):
         build_dir = harness.build("train_top", self.folder, {"PINS": 1})
         settings = [{"drain_cycles": 2, "read_latency": 4, "write_cycles": 5, "watch_cycles": 12},
@@ -256,7 +283,7 @@ class Bench:
         judged = judge_crossing(log)
         print(f"logic: crossing: {judged['changes']} delay changes up to code {log[-1]['code']}, "
               f"{result['runts']} runt read-clock pulses at coarse steps, {judged['missing']} codes without "
-              f"one pointer reset, {judged['early']} words counted before the reset, {judged['errors']} "
+              f"one ring restart, {judged['early']} words counted before the restart, {judged['errors']} "
               f"checker errors or unlocked codes", flush=True)
         self.case("crossing", result["runts"] >= 1 and judged["coarse_7_to_8"] == 1 and judged["missing"] == 0
                   and judged["early"] == 0 and judged["errors"] == 0)
@@ -304,7 +331,7 @@ class Bench:
                 print(f"logic: miss: {name}", flush=True)
         print(f"failures = {failures}")
         for name in ("roundtrip_patterns", "lossy_timeout_flag", "unknown_outputs",
-                     "worst_threshold_error_mv"):
+                     "worst_threshold_error_mv", "ring_age_min_ps", "ring_age_max_ps"):
             value = self.figures.get(name)
             if value is None:
                 print(f"logic: no figure {name}, its case did not run", flush=True)

@@ -128,6 +128,20 @@ def test_crossing_judge_counts_each_slip():
     assert logic_bench.judge_crossing(crossing_log(error=True))["errors"] == 1
 
 
+RING = {"phases": 72, "step_ps": 10, "outcomes": 2, "starts": 2, "runs": 288, "forced_runs": 4,
+        "forced_phases": [0], "groups": 16128, "age_min_ps": 1428, "age_max_ps": 2142,
+        "lock_max_ps": 8555, "faults": {}}
+
+
+def test_ring_judge_takes_only_a_full_clean_sweep():
+    assert logic_bench.judge_ring(RING)
+    slips = {"age_min_ps": 714, "age_max_ps": 2856, "faults": {"lost": 1}, "step_ps": 20,
+             "phases": 36, "outcomes": 1, "starts": 1, "forced_runs": 2, "groups": 0}
+    for key, value in slips.items():
+        print(f"ring sweep with {key} = {value}")
+        assert not logic_bench.judge_ring(dict(RING, **{key: value})), key
+
+
 def test_reset_count_is_parsed_or_refused():
     assert logic_bench.parse_unknowns("reset_tb: x\nunknown_outputs = 3\n") == 3
     with pytest.raises(ValueError):

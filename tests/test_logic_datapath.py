@@ -22,7 +22,7 @@ MODULES = {
     "prbs_check": [],
     "gearbox_tx": [],
     "gearbox_rx": [],
-    "rx_fifo": [],
+    "rx_ring": [],
     "des8to32": [],
     "tx_datapath": ["prbs_gen", "enc_11b7t", "gearbox_tx"],
     "rx_datapath": ["prbs_check", "dec_11b7t", "gearbox_rx"],
@@ -33,11 +33,12 @@ MODULES = {
 }
 
 # Flops without reset that hold only data, each read under a valid flag or a pointer:
-# the FIFO memory and read word, des8to32's words, the gearboxes' and datapaths' held
-# words, prbs_gen's bits and tap_adapt's counts and sums. The counts are Yosys's, so a
-# control flop that loses its reset changes them.
-DATA_FLOPS = {"prbs_gen": 32, "gearbox_tx": 76, "gearbox_rx": 82, "rx_fifo": 576,
-              "des8to32": 112, "tx_datapath": 175, "rx_datapath": 181, "trainer": 241}
+# the ring's entries, des8to32's groups and word, the gearboxes' and datapaths' held
+# words, prbs_gen's and the checker's bits, a pin's trained codes, and the trainer's
+# word, counts and sums. The counts are Yosys's, so a control flop that loses its
+# reset changes them.
+DATA_FLOPS = {"prbs_gen": 63, "prbs_check": 31, "gearbox_tx": 76, "gearbox_rx": 82, "rx_ring": 64,
+              "des8to32": 112, "tx_datapath": 206, "rx_datapath": 212, "pin_slice": 38, "trainer": 443}
 
 # Flops with an asynchronous reset or set, active low
 RESET_FLOPS = {"$_DFF_PN0_", "$_DFF_PN1_", "$_DFFE_PN0P_", "$_DFFE_PN1P_",
@@ -76,12 +77,60 @@ def state_faults(cells, data_flops=0):
     return faults
 
 
+PERIOD_PS = 714
+
+# The ring's read pointer set where it takes the synchronised pointer, and a slip
+# that sets it one group nearer the writer
+RING_SET = "            rgray   <= sync2;\n"
+RING_SET_SHORT = "            rgray   <= armed && sync2 != rgray ? next_gray(sync2) : sync2;\n"
+RING_SET_LONG = "            rgray   <= armed && sync2 != rgray ? {~sync2[0], sync2[1]} : sync2;\n"
+
+
 def test_benches(tmp_path):
     result = datapath.run(tmp_path)
     print(f"data path benches: {result}")
     assert result["failures"] == 0
     assert result["roundtrip_patterns"] == 2048
     assert result["checks"] >= 20000
+    ring = result["ring"]
+    assert ring["phases"] == 72 and ring["outcomes"] == 2 and ring["starts"] == 2 and ring["runs"] == 288
+    assert ring["forced_runs"] >= 4 and ring["forced_phases"] == [0]
+    assert ring["groups"] >= 10000
+    assert (ring["age_min_ps"], ring["age_max_ps"]) == (2 * PERIOD_PS, 3 * PERIOD_PS)
+    assert ring["faults"] == {}
+
+
+def sweep_with_ring(tmp_path, replacement):
+    """Run the ring sweep on a copy of rx_ring with its pointer set replaced."""
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    shutil.copy(RTL / "des8to32.sv", rtl)
+    text = (RTL / "rx_ring.sv").read_text()
+    assert text.count(RING_SET) == 1, "rx_ring's pointer set is not where the slip goes"
+    (rtl / "rx_ring.sv").write_text(text.replace(RING_SET, replacement))
+    result = datapath.run(tmp_path / "build", benches=["ring_pair"], rtl=rtl)
+    print(f"ring sweep with a slip: {result}")
+    return result
+
+
+def test_ring_sweep_catches_short_offset(tmp_path):
+    """A read pointer one group nearer the writer captures every group 1 to 2 periods old."""
+    result = sweep_with_ring(tmp_path, RING_SET_SHORT)
+    ring = result["ring"]
+    assert result["failures"] == 1
+    assert (ring["age_min_ps"], ring["age_max_ps"]) == (PERIOD_PS, 2 * PERIOD_PS)
+    assert ring["faults"].get("age", 0) >= ring["groups"] // 2
+    assert ring["groups"] >= 10000
+
+
+def test_ring_sweep_catches_long_offset(tmp_path):
+    """A read pointer one group further back reaches the edge that rewrites the entry."""
+    result = sweep_with_ring(tmp_path, RING_SET_LONG)
+    ring = result["ring"]
+    assert result["failures"] == 1
+    assert ring["age_max_ps"] > 3 * PERIOD_PS
+    assert ring["faults"].get("age", 0) > 0
+    assert sum(ring["faults"].get(kind, 0) for kind in ("rewrite", "lost", "doubled")) > 0
 
 
 @pytest.mark.parametrize("top", list(MODULES))

@@ -1,4 +1,4 @@
-"""Short Icarus runs of the training logic: code pins, one training and the written groups."""
+"""Short Icarus runs of the logic: code pins, one training, written groups and read words."""
 
 import sys
 from pathlib import Path
@@ -142,3 +142,40 @@ def test_odd_pins_send_the_mirror(tmp_path):
         bits, errors = decode_stream(trits[:whole])
         print(f"{name}: {len(bits)} bits, {errors} decode errors")
         assert errors == 0 and bits == prbs_bits(15, len(bits))
+
+
+def test_phy_reads_every_pin_in_order(tmp_path):
+    """Numbered groups on four pins at four read-clock phases reach the core once each,
+    in order, two to three periods after the pin's clock wrote them into its ring."""
+    fast = 714
+    phases = [0, 180, 357, 700]
+    build_dir = harness.build("phy", tmp_path, {"PINS": 4})
+    result = harness.run("read_groups", "phy", build_dir, {"phases_ps": phases, "cycles": 40}, "read_groups")
+    log = result["log"]
+    for p, phase in enumerate(phases):
+        valid = [row["valid"] >> p & 1 for row in log]
+        assert 1 in valid, f"pin {p}: no valid word"
+        first = valid.index(1)
+        assert all(valid[first:]), f"pin {p}: the word flag dropped after cycle {first}"
+        assert first <= 8, f"pin {p}: first word in cycle {first}"
+
+        # The word seen at a falling core edge was loaded three tx_ck1g4 periods
+        # before it, and its group k captured 3 - k periods before that
+        groups, ages = [], []
+        for row in log[first:]:
+            for k in range(4):
+                group = (row["words"] >> (64 * p + 16 * k)) & 0xFFFF
+                groups.append(group)
+                capture = row["time_ps"] - 3 * fast - (3 - k) * fast
+                ages.append(capture - (phase + (group & 0xFFF) * fast))
+        print(f"pin {p}: first word in cycle {first}, groups {groups[0] & 0xFFF} to {groups[-1] & 0xFFF}, "
+              f"ages {min(ages)} to {max(ages)} ps")
+        assert all(group >> 12 == p for group in groups), f"pin {p}: a group of another pin"
+        numbers = [group & 0xFFF for group in groups]
+        assert numbers == list(range(numbers[0], numbers[0] + len(numbers))), f"pin {p}: groups lost or doubled"
+        assert 2 * fast <= min(ages) and max(ages) <= 3 * fast
+
+        # A pin's edge phase ps after a tx_ck1g4 edge is sampled on the next tx_ck1g4
+        # edge, so every group is 3T - phase old; coincident edges may resolve either way
+        allowed = [{2 * fast}, {3 * fast}] if phase == 0 else [{3 * fast - phase}]
+        assert set(ages) in allowed, f"pin {p}: ages {sorted(set(ages))}, allowed {allowed}"

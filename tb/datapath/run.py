@@ -12,7 +12,7 @@ RTL = ROOT / "rtl"
 BENCHES = [
     ("code_pair", ["enc_11b7t", "dec_11b7t"], "code_tests", 3),
     ("prbs_pair", ["prbs_gen", "prbs_check"], "prbs_tests", 4),
-    ("fifo_pair", ["des8to32", "rx_fifo"], "fifo_tests", 2),
+    ("ring_pair", ["rx_ring", "des8to32"], "ring_tests", 1),
     ("link", ["prbs_gen", "enc_11b7t", "gearbox_tx", "tx_datapath",
               "prbs_check", "dec_11b7t", "gearbox_rx", "rx_datapath"], "link_tests", 2),
 ]
@@ -42,10 +42,16 @@ def run(folder, benches=None, rtl=RTL):
         runner.build(sources=sources, hdl_toplevel=top, build_dir=build,
                      timescale=("1ps", "1ps"), always=True)
         print(f"datapath: running {test_module} on {top}", flush=True)
-        results = runner.test(hdl_toplevel=top, test_module=test_module,
-                              build_dir=build, test_dir=build,
-                              results_xml=str(build / "results.xml"),
-                              extra_env={"DATAPATH_TALLY": str(tally)})
+        results = build / "results.xml"
+        results.unlink(missing_ok=True)
+
+        # Under pytest the runner exits on a failed test, so take the counts from
+        # the results file it wrote; a run that wrote none fails in get_results
+        try:
+            runner.test(hdl_toplevel=top, test_module=test_module, build_dir=build, test_dir=build,
+                        results_xml=str(results), extra_env={"DATAPATH_TALLY": str(tally)})
+        except SystemExit as stop:
+            print(f"datapath: {top}: the runner stopped with {stop.code}", flush=True)
         total, failed = get_results(results)
         if total != expected:
             raise RuntimeError(f"{top}: {total} cocotb tests ran, {expected} expected")
@@ -53,9 +59,11 @@ def run(folder, benches=None, rtl=RTL):
         failures += failed
 
     rows = [json.loads(line) for line in tally.read_text().splitlines()] if tally.exists() else []
+    rings = [row["ring"] for row in rows if "ring" in row]
     summary = {"failures": failures,
                "roundtrip_patterns": sum(row["roundtrip_patterns"] for row in rows),
-               "checks": sum(row["checks"] for row in rows)}
+               "checks": sum(row["checks"] for row in rows),
+               "ring": rings[0] if len(rings) == 1 else None}
     print(f"datapath: {summary}", flush=True)
     return summary
 

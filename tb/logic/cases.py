@@ -9,6 +9,7 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from dram import Dram, Pin, TRITS_PER_WORD, load_params, unpack_codes
 
@@ -57,6 +58,24 @@ async def read_reg(dut, address):
     dut.reg_addr.value = address
     await FallingEdge(dut.clk)
     return int(dut.reg_rdata.value)
+
+
+def start_write_clock(dut):
+    """tx_ck1g4 with its rising edges on the core's, and the load strobe."""
+    fast = CORE_PS // 4
+
+    # Strobe the third write period after each core edge, clear of both its edges
+    async def strobe():
+        while True:
+            await RisingEdge(dut.clk)
+            await Timer(2 * fast + 100, unit="ps")
+            dut.tx_strobe.value = 1
+            await Timer(fast, unit="ps")
+            dut.tx_strobe.value = 0
+
+    # Start in the step that reset() starts the core clock in
+    cocotb.start_soon(Clock(dut.tx_ck1g4, fast, unit="ps").start())
+    cocotb.start_soon(strobe())
 
 
 def pack(bits):
@@ -179,7 +198,7 @@ async def turnaround(dut):
 
 @cocotb.test()
 async def crossing(dut):
-    """Sweep the delay code on the 1.4 GHz des8to32 and FIFO path with a moving read clock."""
+    """Sweep the delay code through the read ring and des8to32 with a moving read clock."""
     case = config()
     from model.prbs import Prbs
     delays = case["delay_ps"]
@@ -187,8 +206,9 @@ async def crossing(dut):
     stream = Prbs(15)
     dut.rx_ck1g4.value = 0
     dut.rx_q.value = (1 << 16) - 1
-    dut.tx_ck1g4.value = 0
     dut.tx_strobe.value = 0
+
+    start_write_clock(dut)
     await reset(dut)
     await write_reg(dut, PIN_BASE + 0, 2)
     await write_reg(dut, CONTROL, 1)
@@ -230,14 +250,26 @@ async def crossing(dut):
                 state["code"] = code
             await Timer(half + extra, unit="ps")
 
+    # Count the restarts that pin 0's ring takes on its write clock edges
+    restarts = {"seen": 0}
+
+    async def ring_restarts():
+        ring = dut.pin[0].ring
+        while True:
+            await RisingEdge(dut.tx_ck1g4)
+            restarts["seen"] += int(ring.restart.value)
+
     cocotb.start_soon(read_clock())
+    cocotb.start_soon(ring_restarts())
+    # The trainer's one PRBS checker counts NRZ bits throughout the delay stage
     engine = dut.engine
     log = []
     for cycle in range(case["cycles"]):
         await FallingEdge(dut.clk)
+        taken, restarts["seen"] = restarts["seen"], 0
         log.append({"cycle": cycle, "code": code_now(), "stage": int(engine.stage.value),
-                    "measure": int(engine.measure.value), "restart": int(dut.pin[0].crossing.rclear.value),
-                    "locked": int(engine.nrz_locked.value), "errors": int(engine.nrz_errors.value),
+                    "measure": int(engine.measure.value), "restart": taken,
+                    "locked": int(engine.nrz_locked.value), "errors": int(engine.errors.value),
                     "rx_valid": int(dut.rx_valid.value)})
         if log[-1]["code"] >= case["last_code"]:
             break
@@ -288,3 +320,50 @@ async def write_groups(dut):
         await FallingEdge(dut.clk)
     watcher.cancel()
     finish(case, {"pins": pins, "groups": groups})
+
+
+@cocotb.test()
+async def read_groups(dut):
+    """Number the groups of every pin, each pin at its own read-clock phase, and log the core's words."""
+    case = config()
+    fast = CORE_PS // 4
+    pins = len(dut.rx_ck1g4)
+    phases = case["phases_ps"]
+    if len(phases) != pins:
+        raise RuntimeError(f"{len(phases)} phases for {pins} pins")
+    dut.rx_ck1g4.value = 0
+    dut.rx_q.value = 0
+    dut.tx_strobe.value = 0
+
+    # Read clocks: pin p rises at its phase in every tx_ck1g4 period, and its rising
+    # edge n takes group (p << 12) + n, set up at the falling edge before
+    events = sorted([(phase % fast, p, 1) for p, phase in enumerate(phases)] +
+                    [((phase + fast // 2) % fast, p, 0) for p, phase in enumerate(phases)])
+    counts, clocks, started = [0] * pins, [0] * pins, [False] * pins
+
+    async def read_clocks():
+        last = 0
+        while True:
+            for at, p, level in events:
+                if at > last:
+                    await Timer(at - last, unit="ps")
+                last = at
+                clocks[p] = level
+                started[p] = started[p] or level == 1
+                if not level and started[p]:
+                    counts[p] += 1
+                dut.rx_ck1g4.value = sum(bit << k for k, bit in enumerate(clocks))
+                dut.rx_q.value = sum((((k << 12) + counts[k]) & 0xFFFF) << (16 * k) for k in range(pins))
+            await Timer(fast - last, unit="ps")
+            last = 0
+
+    start_write_clock(dut)
+    cocotb.start_soon(read_clocks())
+    await reset(dut)
+    log = []
+    for _ in range(case["cycles"]):
+        await FallingEdge(dut.clk)
+        words = dut.rx_words.value
+        log.append({"time_ps": round(get_sim_time("ps")), "valid": int(dut.rx_valid.value),
+                    "words": int(words) if words.is_resolvable else None})
+    finish(case, {"pins": pins, "log": log})

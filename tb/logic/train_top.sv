@@ -69,7 +69,7 @@ module train_top #(
         .retries(retries)
     );
 
-    // The words stand in for the FIFO outputs, so no pointer reset is seen here
+    // The words stand in for des8to32's, so no read restart is seen here
     trainer #(.PINS(PINS)) engine (
         .clk(clk), .rst_n(rst_n),
         .prbs_select(prbs_select), .level_words(level_words), .check_words(check_words),
