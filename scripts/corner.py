@@ -42,9 +42,24 @@ CELLS = ["tx_clkgen", "tx_ser2", "tx_mux4", "tx_driver", "rx_term", "rx_ladder",
 # lane timeline, seconds; the read burst is placed from the RTL's turnaround
 TX_CLOCK_START = 20e-12
 CORE_EDGE_PERIODS = 4
-RX_CLOCK_LEAD = 1.5e-9
+CK1G4_PERIOD = CORE_EDGE_PERIODS * CLOCK_PERIOD
 TAIL = 2.0e-9
 TRAINING_SEED = 7
+
+# Read crossing, in ck1g4 periods. The ring captures a group two to three periods
+# after rx_demux hands it over, and the word holding it loads on the strobe that
+# captures the word's last group, at most three periods later.
+RING_PERIODS = 3
+WORD_PERIODS = 3
+CROSSING = (RING_PERIODS + WORD_PERIODS) * CK1G4_PERIOD
+
+# The ring's write side leaves reset on the second ck1g4_rx edge and first moves its
+# pointer on the third. The ring logs nothing until then, and its first word waits
+# for a strobe, so the first group logged is written up to six periods after the
+# first ck1g4_rx edge. Start the read clock that much earlier, in whole ck1g4 periods
+# to keep the clock-to-data phase and the divider state against the burst.
+RING_SETUP = 6 * CK1G4_PERIOD
+RX_CLOCK_LEAD = 1.5e-9 + RING_SETUP
 
 
 def log(message):
@@ -127,8 +142,10 @@ def pin_ties(pins):
 
 # RTL stages
 
-RTL_SOURCES = ["tb/lane_slice.sv", "rtl/ser32to8.sv", "rtl/des8to32.sv", "rtl/direction.sv"]
+RTL_SOURCES = ["tb/lane_slice.sv", "rtl/ser32to8.sv", "rtl/rx_ring.sv", "rtl/des8to32.sv",
+               "rtl/direction.sv"]
 RTL_CLOCK_TO_Q = 25e-12
+WORD_GROUPS = 4
 DRAIN_CYCLES = 2
 READ_LATENCY = 1
 START_EDGE = 3
@@ -180,10 +197,18 @@ def timeline(folder):
     return times
 
 
+def latest_log(t_sent):
+    """Latest time at which the RTL logs a read trit that the bench DRAM starts sending at t_sent:
+    its UI, TAIL through the front end and rx_demux, then the read crossing."""
+    return t_sent + UI + TAIL + CROSSING
+
+
 def place_burst(t_burst):
     """Read clock, stop time and clock-to-data phase for a burst that starts on the bench grid."""
     rx_clock_start = round((t_burst - RX_CLOCK_LEAD) / CLOCK_PERIOD) * CLOCK_PERIOD
-    t_stop = t_burst + (len(PREAMBLE) + READ_TRITS) * UI + TAIL
+    # The stop time is the last read trit's latest log: 2 ns of TAIL, then 6 ck1g4 periods
+    # (4.29 ns) of the crossing.
+    t_stop = latest_log(t_burst + (len(PREAMBLE) + READ_TRITS - 1) * UI)
     # The read clock's source crosses mid-swing half an edge after each period starts.
     phase = (rx_clock_start + CLOCK_EDGE / 2 - t_burst) % CLOCK_PERIOD
     return {"t_burst": t_burst, "rx_clock_start": rx_clock_start, "t_stop": t_stop,
@@ -211,21 +236,53 @@ Rrtl_term term_en_rtl term_en_n 1000
 {ties}"""
 
 
-def read_log(path):
-    """Trits that the RTL logged after rx_demux, in arrival order. An illegal or unknown pair
-    becomes 9, which never equals a sent trit."""
+def read_log(path, stamps=False):
+    """Trits of the words that the RTL logged after the read crossing, in arrival order. An illegal
+    or unknown pair becomes 9, which never equals a sent trit. With stamps, also the time in
+    seconds at which each trit's word was logged. Every word is four lines with one stamp, and
+    each word follows the one before by exactly one strobe period, because the ring drops
+    nothing once it has set itself."""
     path = Path(path)
     if not path.is_file():
         raise spice.SimulationError(f"the RTL wrote no read log at {path}")
-    trits = []
+    lines = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if len(words) != 2 or not words[0].isdigit() or len(words[1]) != 8 or set(words[1]) - set("012ex"):
             raise spice.SimulationError(f"{path}:{number}: unreadable line {line!r}")
-        trits += [int(symbol) if symbol.isdigit() else 9 for symbol in words[1]]
-    if not trits:
+        lines.append((int(words[0]) * 1e-12, words[1]))
+    if not lines:
         raise spice.SimulationError(f"{path} is empty")
-    return trits
+
+    # Check whole words, one a strobe period
+    if len(lines) % WORD_GROUPS:
+        raise spice.SimulationError(f"{path}: {len(lines)} lines are not whole words of {WORD_GROUPS}")
+    starts = [lines[index][0] for index in range(0, len(lines), WORD_GROUPS)]
+    for index, start in enumerate(starts):
+        if any(time != start for time, _ in lines[index * WORD_GROUPS:(index + 1) * WORD_GROUPS]):
+            raise spice.SimulationError(f"{path}: word {index} has lines of different times")
+    gaps = np.diff(starts) / (WORD_GROUPS * CK1G4_PERIOD)
+    if gaps.size and np.max(np.abs(gaps - 1)) > 0.1:
+        worst = int(np.argmax(np.abs(gaps - 1)))
+        raise spice.SimulationError(f"{path}: word {worst + 1} comes {gaps[worst]:.2f} strobe periods after "
+                                    "the one before")
+
+    trits, times = [], []
+    for time, digits in lines:
+        trits += [int(symbol) if symbol.isdigit() else 9 for symbol in digits]
+        times += [time] * len(digits)
+    return (trits, times) if stamps else trits
+
+
+def read_window(times, t_burst):
+    """Offsets in the read log at which read trit 0 can sit: logged no earlier than the bench DRAM
+    starts sending it, and no later than its latest log."""
+    t_sent = t_burst + len(PREAMBLE) * UI
+    offsets = [index for index, time in enumerate(times) if t_sent <= time <= latest_log(t_sent)]
+    if not offsets:
+        raise spice.SimulationError(f"no read word was logged between {t_sent * 1e9:.3f} ns and "
+                                    f"{latest_log(t_sent) * 1e9:.3f} ns")
+    return offsets[0], offsets[-1]
 
 
 # Blocks and training
@@ -484,10 +541,13 @@ def judge_lane(corner, folder, write, read, times, params):
     lead = t_burst - enables[0]
     log(f"termination on at {enables[0] * 1e9:.3f} ns, {lead * 1e9:.3f} ns before the read burst")
 
-    # read: trits logged by the RTL after rx_demux
-    received = read_log(folder / "read_trits.txt")
-    read_errors, read_compared, read_offset = measure.align_and_compare(read, received, (0, len(received) - len(read)))
-    log(f"read: {read_errors} errors in {read_compared} trits, latency offset {read_offset}")
+    # read: words logged by the RTL after the read crossing
+    received, stamps = read_log(folder / "read_trits.txt", stamps=True)
+    window = read_window(stamps, t_burst)
+    read_errors, read_compared, read_offset = measure.align_and_compare(read, received, window)
+    latency = stamps[read_offset] - (t_burst + len(PREAMBLE) * UI)
+    log(f"read: {read_errors} errors in {read_compared} trits, latency offset {read_offset} in {window}, "
+        f"first read trit logged {latency * 1e9:.3f} ns after it was sent")
 
     # read eye at the slicer input about the ladder references, over the read trits
     sequence = PREAMBLE + read

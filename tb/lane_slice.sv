@@ -103,10 +103,11 @@ module lane_slice #(
     int          word_index, edges;
     logic [63:0] word;
     logic        word_valid, started;
-    logic        core_ck, tx_idle, read_open;
+    logic        core_ck, tx_idle, read_open, strobe;
 
     // Hold the first word for start_edge edges, while the transistor clocks settle
     assign started = edges >= start_edge;
+    assign strobe  = started && phase == 2'd0;
 
     always_comb begin
         for (int k = 0; k < 32; k++)
@@ -132,7 +133,7 @@ module lane_slice #(
     ser32to8 serializer (
         .ck1g4 (tx_ck1g4),
         .rst_n (rst_n),
-        .strobe(started && phase == 2'd0),
+        .strobe(strobe),
         .valid (word_valid && !tx_idle),
         .word  (word),
         .q     (tx_d)
@@ -160,23 +161,68 @@ module lane_slice #(
     always @(posedge read_open)
         $display("lane_slice: read open at tx_ck1g4 edge %0d", edges);
 
-    // Read side
+    // Read side: the pin's ring into the tx_ck1g4 domain, then des8to32 on the write strobe.
+    // Neither gets a restart, because the ring sets itself once its pointer first moves.
+    logic [1:0]  tx_sync, rx_sync;
+    logic        tx_rst_n, rx_rst_n;
+    logic [15:0] ring_q;
+    logic        ring_valid;
     logic [63:0] rx_word;
     logic        rx_word_valid;
+    longint      rx_stamp;
+
+    // Release the read side's resets on the second edge of each clock, as the PHY does.
+    // The read clock starts long after the reset pulse, and ck1g4_rx rises once as the
+    // deck starts; released at once, the ring would set itself on that edge, and its read
+    // pointer would run on alone until the bench read clock starts.
+    always_ff @(posedge tx_ck1g4 or negedge rst_n)
+        if (!rst_n)
+            tx_sync <= '0;
+        else
+            tx_sync <= {tx_sync[0], 1'b1};
+
+    always_ff @(posedge rx_ck1g4 or negedge rst_n)
+        if (!rst_n)
+            rx_sync <= '0;
+        else
+            rx_sync <= {rx_sync[0], 1'b1};
+
+    assign tx_rst_n = tx_sync[1];
+    assign rx_rst_n = rx_sync[1];
+
+    rx_ring ring (
+        .wclk   (rx_ck1g4),
+        .wrst_n (rx_rst_n),
+        .d      (rx_q),
+        .rclk   (tx_ck1g4),
+        .rrst_n (tx_rst_n),
+        .restart(1'b0),
+        .q      (ring_q),
+        .q_valid(ring_valid)
+    );
 
     des8to32 deserializer (
-        .ck1g4     (rx_ck1g4),
-        .rst_n     (rst_n),
-        .clear     (1'b0),
-        .d         (rx_q),
+        .ck1g4     (tx_ck1g4),
+        .rst_n     (tx_rst_n),
+        .restart   (1'b0),
+        .strobe    (strobe),
+        .d         (ring_q),
+        .d_valid   (ring_valid),
         .word      (rx_word),
         .word_valid(rx_word_valid)
     );
 
-    always @(posedge rx_ck1g4)
-        if (rst_n && rx_log != 0) begin
-            $fdisplay(rx_log, "%0d %s", $time, digits(rx_q));
-            $fflush(rx_log);
+    // Log each valid word as four groups, stamped with the strobe edge. The lines are
+    // written 1 ps after the edge, once des8to32's flops have taken it.
+    always @(posedge tx_ck1g4)
+        if (rst_n && strobe && rx_log != 0) begin
+            rx_stamp = $time;
+            #1;
+            if (rx_word_valid) begin
+                for (int k = 0; k < 4; k++)
+                    $fdisplay(rx_log, "%0d %s", rx_stamp, digits(rx_word[16*k +: 16]));
+                $fflush(rx_log);
+            end
         end
 
 endmodule

@@ -101,20 +101,66 @@ def test_bursts_are_coded_prbs():
     assert set(write) == {0, 1, 2} and set(read) == {0, 1, 2}
 
 
+def write_words(path, stamps, digits):
+    path.write_text("".join(f"{stamp} {text}\n" for stamp in stamps for text in digits))
+
+
 def test_read_log_parses_and_rejects(tmp_path):
-    say("read log: digits, e and x become 9; garbled and missing logs fail")
+    say("read log: words of four lines, one a strobe period; digits, e and x become 9; garbled, "
+        "partial, gapped and missing logs fail")
     good = tmp_path / "good.txt"
-    good.write_text("311 22222222\n1025 0120e21x\n")
-    assert corner.read_log(good) == [2] * 8 + [0, 1, 2, 0, 9, 2, 1, 9]
-    bad = tmp_path / "bad.txt"
-    bad.write_text("311 2222222\n")
-    with pytest.raises(spice.SimulationError):
-        corner.read_log(bad)
+    write_words(good, [5825, 8682], ["22222222", "0120e21x", "11111111", "00000000"])
+    trits, times = corner.read_log(good, stamps=True)
+    assert trits[:16] == [2] * 8 + [0, 1, 2, 0, 9, 2, 1, 9] and len(trits) == 64
+    assert times[0] == times[31] == pytest.approx(5825e-12) and times[32] == pytest.approx(8682e-12)
+    assert corner.read_log(good) == trits
+
+    bad = {
+        "short": "5825 2222222\n" * 4,
+        "three_lines": "5825 22222222\n" * 3,
+        "mixed_times": "5825 22222222\n" * 3 + "5826 22222222\n",
+        "gap": "5825 22222222\n" * 4 + "11540 22222222\n" * 4,
+        "empty": "",
+    }
+    for name, text in bad.items():
+        (tmp_path / f"{name}.txt").write_text(text)
+        with pytest.raises(spice.SimulationError):
+            corner.read_log(tmp_path / f"{name}.txt")
     with pytest.raises(spice.SimulationError):
         corner.read_log(tmp_path / "missing.txt")
-    (tmp_path / "empty.txt").write_text("")
+
+
+def test_stop_time_covers_the_crossing():
+    say("stop time: the last read trit, 2 ns of front end and six ck1g4 periods of the read crossing")
+    assert corner.CK1G4_PERIOD == pytest.approx(1 / 1.4e9)
+    assert corner.CROSSING == pytest.approx(6 / 1.4e9)
+    t_burst = corner.TX_CLOCK_START + 100 * corner.CK1G4_PERIOD
+    placed = corner.place_burst(t_burst)
+    assert placed["t_stop"] - t_burst == pytest.approx(134 * UI + 2e-9 + 6 / 1.4e9)
+    assert corner.latest_log(t_burst) - t_burst == pytest.approx(UI + 2e-9 + 6 / 1.4e9)
+
+
+def test_read_clock_leads_the_ring_set_up():
+    say("read clock: starts 1.5 ns plus six ck1g4 periods before the burst, on the bench grid")
+    t_burst = corner.TX_CLOCK_START + 100 * corner.CK1G4_PERIOD
+    start = corner.place_burst(t_burst)["rx_clock_start"]
+    assert t_burst - start == pytest.approx(1.5e-9 + 6 / 1.4e9, abs=corner.CLOCK_PERIOD / 2)
+    # exactly 24 bench periods ahead of a 1.5 ns lead, so the phase is the same
+    without_ring = round((t_burst - 1.5e-9) / corner.CLOCK_PERIOD) * corner.CLOCK_PERIOD
+    assert without_ring - start == pytest.approx(24 * corner.CLOCK_PERIOD)
+
+
+def test_read_window_bounds_the_latency():
+    say("read window: words logged from the first read trit's sending to its latest log")
+    t_burst = 10e-9
+    t_sent = t_burst + 8 * UI
+    starts = [t_sent - 1e-12 + k * 4 * corner.CK1G4_PERIOD for k in range(6)]
+    times = [start for start in starts for _ in range(32)]
+    # the first word is logged before trit 0 left, the last after its latest log
+    assert corner.latest_log(t_sent) < starts[3] < starts[4]
+    assert corner.read_window(times, t_burst) == (32, 32 * 3 - 1)
     with pytest.raises(spice.SimulationError):
-        corner.read_log(tmp_path / "empty.txt")
+        corner.read_window(times[:32], t_burst)
 
 
 def test_count_devices_expands_and_skips_bench():

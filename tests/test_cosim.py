@@ -3,6 +3,7 @@
 import pathlib
 import shutil
 import subprocess
+import sys
 
 import os
 import random
@@ -20,18 +21,33 @@ except ImportError:
     cocotb = None
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import corner  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
 CASE = ROOT / "tests" / "cases" / "cosim"
-SOURCES = [ROOT / "tb" / "lane_slice.sv", ROOT / "rtl" / "ser32to8.sv",
-           ROOT / "rtl" / "des8to32.sv", ROOT / "rtl" / "direction.sv"]
+SOURCES = [ROOT / source for source in corner.RTL_SOURCES]
 
 # Stand-in clocks of the deck, mid-swing crossings
 PERIOD = 1 / 1.4e9
 TX_FIRST_EDGE = 110e-12
-RX_FIRST_EDGE = 310e-12
-STOP = 13e-9
+STOP = 23.5e-9
 DRAIN_CYCLES = 2
 VDD = 0.7
 RX_EDGE = 20e-12
+BRIDGE_DELAY = 1e-12
+
+# First rx_ck1g4 edge after the first tx_ck1g4 edge. A group is 2.72 and 2.09 periods
+# old when des8to32 captures it, and the log starts with groups 6 and 5.
+RX_DELAYS = {"rx_200ps_after_tx": 200e-12, "rx_650ps_after_tx_1": PERIOD + 650e-12}
+
+# Idle groups ahead of the driven read groups, one more than the ring can drop: its
+# write side leaves reset on rx_ck1g4 edge 1, and the first word starts with group 3 to 6
+LEAD_GROUPS = 7
+FIRST_GROUPS = range(3, 7)
+IDLE = [2] * 8
 
 
 def read_trits(path):
@@ -58,16 +74,18 @@ def trit_of(t1, t0):
     return pairs[(t1, t0)]
 
 
-def write_rx_sources(path, groups):
-    """PWL sources on rx_q0..rx_q15: idle at the first rx edge, then one
-    group an edge, changing half a period away from the edges."""
-    lines = []
+def write_rx_side(path, rx_first_edge, groups):
+    """The read clock and PWL sources on rx_q0..rx_q15: groups[n] is held across
+    rx_ck1g4 edge n, changing half a period away from the edges, and idle after."""
+    start = rx_first_edge - RX_EDGE / 2
+    lines = [f"Vrxck rx_ck1g4 0 pulse(0 {VDD} {start * 1e12:.3f}p {RX_EDGE * 1e12:.0f}p "
+             f"{RX_EDGE * 1e12:.0f}p {{per/2-edge}} {{per}})"]
     for node in range(16):
         trit, bit = divmod(node, 2)
-        points = [(0.0, VDD)]
         levels = [thermometer(group[trit])[1 - bit] for group in groups] + [1]
-        for index, level in enumerate(levels):
-            change = RX_FIRST_EDGE + (index + 0.5) * PERIOD
+        points = [(0.0, VDD * levels[0])]
+        for index, level in enumerate(levels[1:], 1):
+            change = rx_first_edge + (index - 0.5) * PERIOD
             points += [(change, points[-1][1]), (change + RX_EDGE, VDD * level)]
         text = " ".join(f"{t * 1e12:.3f}p {v:.3g}" for t, v in points)
         lines.append(f"Vq{node} rx_q{node} 0 pwl({text})")
@@ -88,11 +106,11 @@ def crossings(time, wave, level=VDD / 2):
         / (wave[index + 1] - wave[index])
 
 
-@pytest.fixture(scope="module")
-def run(tmp_path_factory):
+@pytest.fixture(scope="module", params=list(RX_DELAYS))
+def run(request, tmp_path_factory):
     for tool in ("iverilog", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    folder = tmp_path_factory.mktemp("cosim")
+    folder = tmp_path_factory.mktemp(request.param)
 
     print(f"\nbuilding lane_slice.vvp in {folder}")
     build = subprocess.run(
@@ -101,12 +119,15 @@ def run(tmp_path_factory):
         capture_output=True, text=True)
     assert build.returncode == 0, f"iverilog failed:\n{build.stdout}{build.stderr}"
 
+    # Write the read side: idle, the 16 case groups, idle
     shutil.copy(CASE / "lane_slice_cosim.cir", folder)
     shutil.copy(CASE / "tx_trits.txt", folder)
+    rx_first_edge = TX_FIRST_EDGE + RX_DELAYS[request.param]
     rx_groups = groups_of(read_trits(CASE / "rx_trits.txt"), 16)
-    write_rx_sources(folder / "rx_q.inc", rx_groups)
+    written = [IDLE] * LEAD_GROUPS + rx_groups
+    write_rx_side(folder / "rx_side.inc", rx_first_edge, written)
 
-    print("running ngspice")
+    print(f"running ngspice, {request.param}")
     sim = subprocess.run(["ngspice", "-b", "lane_slice_cosim.cir"], cwd=folder,
                          capture_output=True, text=True, timeout=300)
     log = sim.stdout + sim.stderr
@@ -119,8 +140,8 @@ def run(tmp_path_factory):
     assert "lane_slice: 126 trits from tx_trits.txt" in log, log[-3000:]
 
     data = np.loadtxt(folder / "write_side.txt")
-    return {"folder": folder, "time": data[:, 0], "waves": data[:, 1::2],
-            "rx_groups": rx_groups}
+    return {"folder": folder, "time": data[:, 0], "waves": data[:, 1::2], "phase": request.param,
+            "rx_first_edge": rx_first_edge, "written": written}
 
 
 def test_write_trits_in_order(run):
@@ -176,21 +197,82 @@ def test_termination_release(run):
     assert edge_number == 10 + 4 * DRAIN_CYCLES
 
 
-def test_read_log(run):
-    lines = (run["folder"] / "rx_log.txt").read_text().split()
-    times = [int(value) for value in lines[0::2]]
-    groups = [[int(c) for c in text] for text in lines[1::2]]
-    count = int((STOP - RX_FIRST_EDGE) / PERIOD) + 1
-    assert len(groups) == count, f"{len(groups)} read groups logged, {count} edges"
+def load_edge(rx_first_edge, index):
+    """Strobe edge on which des8to32 loads the word holding the group of rx_ck1g4 edge
+    index, as the digital clock sees it. The ring's read side takes the group two tx
+    edges after the first tx edge that follows its write, and a word loads on the
+    strobe that takes its last group; the strobe is every fourth tx edge from the first."""
+    write = rx_first_edge + index * PERIOD
+    capture = int(np.floor((write - TX_FIRST_EDGE) / PERIOD)) + 1 + 2
+    load = -(-capture // 4) * 4
+    return TX_FIRST_EDGE + load * PERIOD + BRIDGE_DELAY
 
-    for index, stamp in enumerate(times):
-        expected = (RX_FIRST_EDGE + index * PERIOD) * 1e12
-        assert abs(stamp - expected) < 3, f"read group {index} at {stamp} ps"
 
-    expected = [[2] * 8] + run["rx_groups"] + [[2] * 8] * (count - 17)
-    for index, (got, want) in enumerate(zip(groups, expected)):
-        assert got == want, f"read group {index}: {got} != {want}"
-    print(f"{count} read groups logged, 16 driven groups in order between idle")
+def logged(run):
+    """The read log as trits, their stamps, groups, group stamps, and the index of the
+    written group that the log starts with."""
+    trits, times = corner.read_log(run["folder"] / "rx_log.txt", stamps=True)
+    groups = [trits[start:start + 8] for start in range(0, len(trits), 8)]
+    last = int((STOP - run["rx_first_edge"]) / PERIOD)
+    written = run["written"] + [IDLE] * (last + 1 - len(run["written"]))
+    first = [start for start in FIRST_GROUPS if groups == written[start:start + len(groups)]]
+    assert first, f"logged groups are no run of the written ones: {groups[:6]}"
+    return trits, times, groups, times[::8], first[0]
+
+
+def test_read_words_in_order(run):
+    _, _, groups, stamps, first = logged(run)
+    assert first + len(groups) >= len(run["written"]) + 4, \
+        f"{len(groups)} groups from group {first} stop before the word after the stream"
+
+    for index, stamp in enumerate(stamps):
+        expected = load_edge(run["rx_first_edge"], first + index)
+        assert abs(stamp - expected) < 3e-12, \
+            f"group {first + index} logged at {stamp * 1e12:.0f} ps, not {expected * 1e12:.0f} ps"
+    age = 3 - RX_DELAYS[run["phase"]] % PERIOD / PERIOD
+    print(f"{run['phase']}: {len(groups) // 4} words from group {first}, each group {age:.2f} read "
+          "periods old at capture, all on their strobe edges, the 16 driven groups in order")
+
+
+def test_read_burst_found(run):
+    received, times, _, _, first = logged(run)
+    burst = read_trits(CASE / "rx_trits.txt")
+
+    # Send the first driven group as the lane's read trit 0
+    t_burst = run["rx_first_edge"] + LEAD_GROUPS * PERIOD - len(corner.PREAMBLE) * corner.UI
+    window = corner.read_window(times, t_burst)
+    errors, compared, offset = measure.align_and_compare(burst, received, window)
+    assert (errors, compared, offset) == (0, 126, 8 * (LEAD_GROUPS - first)), (errors, compared, offset)
+
+    # One trit changed is one error
+    changed = list(burst)
+    changed[77] = (changed[77] + 1) % 3
+    assert measure.align_and_compare(changed, received, window)[:2] == (1, 126)
+    print(f"{run['phase']}: burst at offset {offset} in the window {window}, 0 errors in 126 trits; "
+          "one changed trit counts once")
+
+
+def test_damaged_log_fails(run, tmp_path):
+    lines = (run["folder"] / "rx_log.txt").read_text().splitlines()
+    assert len(lines) >= 12 and len(lines) % 4 == 0
+    stamp, digits = lines[5].split()
+    damaged = {
+        "short line": lines[:5] + [f"{stamp} {digits[:7]}"] + lines[6:],
+        "bad trit": lines[:5] + [f"{stamp} {digits[:7]}3"] + lines[6:],
+        "line lost": lines[:5] + lines[6:],
+        "word lost": lines[:4] + lines[8:],
+        "other time": lines[:5] + [f"{int(stamp) + 714} {digits}"] + lines[6:],
+        "words swapped": lines[4:8] + lines[:4] + lines[8:],
+        "empty": [],
+    }
+    for name, text in damaged.items():
+        path = tmp_path / f"{name.replace(' ', '_')}.txt"
+        path.write_text("".join(line + "\n" for line in text))
+        with pytest.raises(spice.SimulationError):
+            corner.read_log(path)
+    with pytest.raises(spice.SimulationError):
+        corner.read_log(tmp_path / "missing.txt")
+    print(f"{run['phase']}: {len(damaged)} damaged logs and a missing one all fail")
 
 
 def test_case_trits_are_codewords():
@@ -250,23 +332,34 @@ if cocotb is not None:
     @cocotb.test()
     async def check_des8to32(dut):
         dut.d.value = 0xFFFF
-        dut.clear.value = 0
+        dut.d_valid.value = 0
+        dut.strobe.value = 0
+        dut.restart.value = 0
         await start(dut)
         # word holds no reset value, and is read only under word_valid
         assert dut.word_valid.value == 0
         generator = random.Random(11)
-        groups = [generator.getrandbits(16) for _ in range(12)]
-        valid_edges = []
-        for index, group in enumerate(groups):
+        groups = [generator.getrandbits(16) for _ in range(28)]
+
+        # Strobe on edges 2, 6, 10 and so on; no valid group on edges 0 and 13,
+        # restart on edge 19. A word needs its strobe's group and the three before
+        # it valid and clear of a restart, so words load on edges 6, 10, 18 and 26.
+        loads = (6, 10, 18, 26)
+        flag = 0
+        for edge, group in enumerate(groups):
             dut.d.value = group
+            dut.d_valid.value = int(edge not in (0, 13))
+            dut.strobe.value = int(edge % 4 == 2)
+            dut.restart.value = int(edge == 19)
             await RisingEdge(dut.ck1g4)
             await ReadOnly()
-            if dut.word_valid.value:
-                valid_edges.append(index)
-                expected = sum(groups[index - 3 + k] << (16 * k) for k in range(4))
-                assert dut.word.value == expected, f"word ending at group {index}"
+            if edge % 4 == 2 or edge == 19:
+                flag = int(edge in loads)
+            assert dut.word_valid.value == flag, f"word_valid {dut.word_valid.value} after edge {edge}"
+            if edge in loads:
+                expected = sum(groups[edge - 3 + k] << (16 * k) for k in range(4))
+                assert dut.word.value == expected, f"word loaded on edge {edge}"
             await FallingEdge(dut.ck1g4)
-        assert valid_edges == [3, 7, 11], f"word_valid on groups {valid_edges}"
 
 
 @pytest.mark.parametrize("toplevel", ["ser32to8", "des8to32"])

@@ -3,12 +3,12 @@
 .param per = {1/1.4g}
 .param edge = 20p
 
-* Stand-in clocks, first rising edges at 100 ps and 300 ps
+* Stand-in write clock, first rising edge at 100 ps
 Vtxck tx_ck1g4 0 pulse(0 0.7 100p {edge} {edge} {per/2-edge} {per})
-Vrxck rx_ck1g4 0 pulse(0 0.7 300p {edge} {edge} {per/2-edge} {per})
 
-* Read trits, sources Vq0..Vq15 on nodes rx_q0..rx_q15
-.include rx_q.inc
+* Read clock Vrxck on rx_ck1g4, at the test's phase, and read trits,
+* sources Vq0..Vq15 on nodes rx_q0..rx_q15
+.include rx_side.inc
 
 * Analog to digital
 Aclocks [tx_ck1g4 rx_ck1g4] [d_tx_ck1g4 d_rx_ck1g4] threshold
@@ -57,7 +57,7 @@ Rd13 tx_d13 0 10k
 Rd14 tx_d14 0 10k
 Rd15 tx_d15 0 10k
 
-.tran 1p 13n 0 1p
+.tran 1p 23.5n 0 1p
 
 .control
 run
