@@ -291,7 +291,7 @@ The figures are schematic, from each block's own bench in ``signoff/saddle_trit.
 Logic interface
 ---------------
 
-The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at 1.4 GHz. One training engine trains the pins in turn, so training takes 57,726 to 64,045 core cycles for eight pins around the model at the three corners, about 183 us at most (logic bench, ``signoff sim signoff/saddle_trit.toml logic``, build/lead/logic/run3, 2026-12-20, RTL). The integration needs the following.
+The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at 1.4 GHz. One training engine trains the pins in turn, so training takes 57,726 to 64,045 core cycles for eight pins around the model at the three corners, about 183 us at most (logic bench, ``signoff sim signoff/saddle_trit.toml logic``, build/logic/pins_in_turn, 2026-12-20, RTL). The integration needs the following.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +300,7 @@ The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at
    * - Item
      - Requirement
    * - Register bus
-     - A write reaches its register one core cycle after reg_we, and the code pins follow one cycle later. A read returns reg_rdata one core cycle after the address is set. STATUS (0x10) holds done, timeout, busy, the last failure cause, the stage and, in bits 15:12, the pin in training.
+     - A write reaches its register one core cycle after reg_we, and the code pins change in the same cycle as the register. A read returns reg_rdata one core cycle after the address is set. STATUS (0x10) holds done, timeout, busy, the last failure cause, the stage and, in bits 15:12, the pin in training.
    * - Write clock
      - tx_ser2's ck1g4 must reach tx_ser2 at the mean arrival of tx_ck1g4 at phy's registers, which ``make flow`` prints at the slow and fast corners (write_clock_mean_slow_ns, write_clock_mean_fast_ns), because tx_ser2's 521 ps setup leaves 193 ps of a write period for the launch.
    * - Load strobe
@@ -313,7 +313,7 @@ The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at
 Logic flow and energy
 ---------------------
 
-The logic of eight pins was placed and routed by ``make flow`` (flow/run.sh on commit 601ae6d, build/lead/run8e, 2026-12-20), which runs the stock ORFS asap7 flow and then times the routed design one corner at a time with its extracted parasitics. It is not part of CI yet, because it runs for over an hour. The power is OpenSTA's at the typical corner's Liberty, with switching activity from a gate-level simulation of the routed netlist writing and then reading for 32 core cycles each.
+The logic of eight pins was placed and routed by ``make flow`` (flow/run.sh on commit 601ae6d, build/flow/fifo_routed, 2026-12-20), which runs the stock ORFS asap7 flow and then times the routed design one corner at a time with its extracted parasitics. It is not part of CI yet, because it runs for over an hour. The power is OpenSTA's at the typical corner's Liberty, with switching activity from a gate-level simulation of the routed netlist writing and then reading for 32 core cycles each.
 
 .. list-table::
    :header-rows: 1

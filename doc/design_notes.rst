@@ -212,7 +212,7 @@ settles as before (52.9, 78.2 and 33.7 ns). The gates now move 0.75, 0.53
 and 1.10 mV (1.10 mV at ff with doubled loads, 1.11 mV with a 60 ohm route),
 mostly the shift of each reference's mean when the clocks start. Row
 ``ladder_kickback`` now judges the gates (bench ladder, ``--out
-build/h4/after_ladder_C``, 2026-12-20).
+build/ladder/split_decoupling``, 2026-12-20).
 
 Testbenches without wires
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -326,9 +326,9 @@ and 27.1, 13.9 and 27.3 ps on ckb at tt, ss and ff, against the slicer's 35 ps. 
 divide-by-4 of rx_demux then counts one ck cycle more or less, and its output is a pure shift of
 the stream again 0.86, 1.50 and 0.85 ns after the last step. Retiming the code pins cannot avoid
 the runt, because the stage-3 inputs agree for only 7 to 9 ps of each half period. Not fixed:
-the logic ignores the data of 16 core cycles after a delay-code change and then resets des8to32
-and both FIFO pointers, which covers the recovery, but no clock stop keeps the runts from the
-slicers. The shift also moves the codeword alignment, so the delay code must not change after
+the logic ignores the data of 16 core cycles after a delay-code change and then restarts the
+pin's read ring and des8to32, which covers the recovery, but no clock stop keeps the runts from
+the slicers. The shift also moves the codeword alignment, so the delay code must not change after
 PAM3 alignment.
 
 Delay pairing at doubled wire loads
@@ -361,7 +361,7 @@ S22 only matters for a load on b other than 40 ohm, and the bench DRAM is
 The pads made S11 hard to fit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the 200 fF pads inside the fit, |S11| reached 0.85 near 40 GHz and
+With the 200 fF pads inside the fit, the magnitude of S11 reached 0.85 near 40 GHz and
 rippled with the package and far-end echoes. Even 66 poles left an S11 error
 of 0.03, and with S22 at zero the 42-pole and 50-pole models were non-passive
 between 37 GHz and 125 GHz.
@@ -475,9 +475,11 @@ A Yosys ``check -assert`` of ``phy`` with one pin (20 December 2026) found
 the ``clear`` input of ``des8to32`` without a driver. The first ``phy`` reset
 ``des8to32`` through its asynchronous reset, gated by the FIFO's ``wclear``,
 and was not updated when ``des8to32`` gained a synchronous ``clear``. Icarus
-reads the open input as false, so no simulation showed it. ``wclear`` now
-drives ``clear`` and ``rst_n`` is the PHY's own reset, and the same check
-passes.
+reads the open input as false, so no simulation showed it. ``wclear`` then
+drove ``clear`` and ``rst_n`` became the PHY's own reset, and the same check
+passed. The FIFO and its clear are gone since: ``des8to32`` runs on
+tx_ck1g4 and takes the core's restart on the strobe edge (Read crossing
+below).
 
 Delay table shorter than a UI and a window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -522,9 +524,9 @@ training. One engine (``trainer``) now trains the pins in turn, as a DRAM
 controller trains the pins of a byte with one engine: levels, delay, taps and
 alignment on pin 0, then pin 1 and so on. A failed stage starts that pin again
 from the level search, and one budget covers the whole training, so its reset
-value is now 800,000 core cycles. The engine reads the trained pin's FIFO
-through a registered mux, and a word counts only if the pin was quiet when the
-FIFO gave it and still is a cycle later. Each pin keeps its code pins, held
+value is now 800,000 core cycles. The engine reads the trained pin's words
+through a registered mux, and a word counts only if the pin was quiet when its
+read path gave it and still is a cycle later. Each pin keeps its code pins, held
 codes and status. Yosys generic cells for eight pins fell from 107,394 to
 51,545 (build/trainer/counts.txt, 2026-12-20). Training in the logic bench
 (``signoff sim signoff/saddle_trit.toml logic -j 1``, build/trainer/logic,
@@ -558,7 +560,7 @@ pins change with the estimate, and the final thresholds come from registered
 sums, so done follows the last settled class by two cycles. Before placement
 (ORFS synthesis of one pin, slow corner, build/timing/after, 2026-12-20) the
 worst core path went from -1,324 ps to +669 ps. After the clock tree of the
-eight pins (build/lead/run8b, 2026-12-20) the worst core paths ran from
+eight pins (build/flow/fifo_clock_tree, 2026-12-20) the worst core paths ran from
 reg_wdata into the tap registers, -427 ps before repair, and from the pin index
 of the trainer into the sel outputs. The bus inputs are now taken into
 registers before they are decoded to the eight pins, so a write lands one
@@ -569,14 +571,16 @@ Resets
 ~~~~~~
 
 Every clock domain (core, tx_ck1g4, each rx_ck1g4) has its own two-flop reset
-synchroniser with asynchronous assertion. Registers that hold only data (the
-FIFO memory and read word, des8to32's words, the gearboxes' and datapaths'
-held words, prbs_gen's bits, tap_adapt's counts and sums) have no reset,
-because each is read only under a valid flag or a pointer. That removed about
-8,900 of the tie cells that ASAP7's reset flops need. direction's tx_idle had
-the reset net in the write data path, -2.68 ns through the synchroniser's
-output; it now follows write_valid alone, because the write path's registers
-are held in reset anyway.
+synchroniser with asynchronous assertion. Registers that hold only data have
+no reset, because each is read only under a valid flag or a pointer. In the
+logic of that time these were the FIFO memory and read word, des8to32's words,
+the gearboxes' and datapaths' held words, prbs_gen's bits and tap_adapt's
+counts and sums, and dropping their reset removed about 8,900 of the tie cells
+that ASAP7's reset flops need. The read ring's entries and des8to32's groups
+and word follow the same rule, and the smaller logic extends it (Smaller logic
+below). direction's tx_idle had the reset net in the write data path, -2.68 ns
+through the synchroniser's output; it now follows write_valid alone, because
+the write path's registers are held in reset anyway.
 
 Port budgets and the load strobe
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -599,12 +603,13 @@ strobe in that phase, as the lane bench does.
 des8to32's clear
 ~~~~~~~~~~~~~~~~
 
-At global routing the worst setup path at slow (+0.78 ps, build/lead/run8e,
+At global routing the worst setup path at slow (+0.78 ps, build/flow/fifo_routed,
 2026-12-20) ran from the FIFO's write-side clear through des8to32's clear to
 the enables of its 64 word flops, 684 ps of a 714 ps period. The word is data,
-marked valid by word_valid, so clear now reaches only the group count and
-word_valid. A word loaded in the clear's own cycle is never marked valid, and
-the FIFO has written the word before it by then.
+marked valid by word_valid, so clear then reached only the group count and
+word_valid. A word loaded in the clear's own cycle was never marked valid, and
+the FIFO had written the word before it by then. The restart of des8to32 on
+the write clock keeps that rule (Read crossing below).
 
 Detailed routing time
 ~~~~~~~~~~~~~~~~~~~~~
@@ -616,15 +621,15 @@ on three cores. Detailed routing itself is the obstacle on ASAP7: on the
 15 GB and left 11,206 violations, most of them end-of-line keep-outs and
 rechecks on M2 near cell pins. The next iterations left 874, 414, 6 and 0, and
 the whole step took 56 minutes and 147 CPU minutes on three cores beside a CI
-run (build/lead/run8e, 2026-12-20). On 36,000 cells of an earlier two-pin trial the
+run (build/flow/fifo_routed, 2026-12-20). On 36,000 cells of an earlier two-pin trial the
 first iteration took 11 minutes and 10 GB. A trial on commit 77d4067 with
 six cores, 30 % core utilisation and a placement density of 0.40
-(build/lead/run8f, 2026-12-20, ORFS steps only) reached detailed routing in
+(build/flow/fifo_six_threads, 2026-12-20, ORFS steps only) reached detailed routing in
 10 minutes and routed in 25.5 minutes and 136 CPU minutes (10,382, 836, 277, 1
 and 0 violations), but peaked at 20.5 GB: the spread placement barely changed
 the violations, six threads halved the time, and the memory rose with the
 threads. The flow therefore stays a make target. The eight
-read FIFOs, 4,096 flip-flops with their write enables and read muxes, are about
+read FIFOs, 4,096 flip-flops with their write enables and read muxes, were about
 a quarter of the cells to route.
 
 Adder cells in hold repair
@@ -633,6 +638,82 @@ Adder cells in hold repair
 Hold repair after the clock tree stopped with ODB-1200 on the SN pin of the
 platform's half- and full-adder cells, so the flow leaves adders to ABC
 (``ADDER_MAP_FILE`` empty).
+
+Read crossing
+~~~~~~~~~~~~~
+
+The eight 8-deep 64-bit read FIFOs were about 45 % of the cells of phy.
+Synthesised alone (Yosys with read_slang and the ASAP7 RVT SS Liberty,
+build/ring/before, 2026-12-20), rx_fifo took 2,483 cells and 620 flops a pin.
+A FIFO is more than the crossing needs. Each read clock comes from the same
+source as tx_ck1g4, so the two are mesochronous, and the core restarts the
+read path after every delay-code change anyway. Each pin now writes its groups into rx_ring, four 16-bit
+entries with a 2-bit Gray write pointer and no write enable, and reads them on
+tx_ck1g4 through a two-flop synchroniser into des8to32, which moved to the
+write clock. After reset and after each restart the read pointer follows the
+synchronised pointer until it moves and then counts on. rx_ring alone takes
+308 cells and 74 flops (build/ring/after).
+
+The offset of the read pointer is counted from the edge that captures the
+group, not from the edge that samples the pointer. des8to32 captures the
+ring's read mux three read periods after the sample, so the read pointer is
+the synchronised pointer itself, and every group is captured 2 to 3 read
+periods after its write. The ring sweep (build/ring/sweep, 2026-12-20) ran 72
+read-to-write phases in 10 ps steps, forced both synchroniser outcomes where
+the pointer moves within 2 ps of a read edge, and started from reset and from
+a restart: 288 runs and 16,128 groups, aged 1428 to 2142 ps, with none lost,
+doubled or captured on the edge that rewrites its entry. Copies with the
+pointer one group nearer the writer gave ages of 714 to 1428 ps, and one
+group further back ages up to 2856 ps and 112 rewrite faults.
+
+The restart is rx_restart && tx_strobe, taken three write periods after its
+launch, a path that the multicycle path of 3 from clk to tx_ck1g4 already
+times. It reaches the read side a write period before the next core edge,
+which then already sees the word flag low, so the sequencer's RESTART_GUARD
+went from 4 core cycles to 1. That one cycle keeps out the word that the
+trainer's mux took on the restart's own edge. In the logic bench
+(build/ring/logic_all, 2026-12-20) the crossing case saw 76 delay changes
+through coarse 7 to 8 and eight runt read-clock pulses, with one restart a
+code, no word counted before it and no checker error. A copy with the restart
+tied off left 75 codes without a restart (build/ring/sliplogic).
+
+Smaller logic
+~~~~~~~~~~~~~
+
+Three more changes cut the logic. The counts below are from Yosys with
+read_slang and the ASAP7 RVT SS Liberty, after synthesis and before placement
+(build/smaller/synth, 2026-12-20). The trainer held two PRBS checkers, an NRZ
+one of 800 cells and the PAM3 one inside rx_datapath of 1,284 cells, 108
+flops together, although no stage uses both. One checker (prbs_check_core)
+of 55-bit PAM3 or 32-bit NRZ words, one width at a time, now serves delay
+centring, tap estimation and PAM3 alignment at 1,446 cells and 56 flops. A
+change of width restarts its lock search, and the status keeps an NRZ and a
+PAM3 lock bit. rx_datapath is now rx_decode followed by prbs_check, and the
+trainer uses one rx_decode and the checker.
+
+pin_slice stored a pin's trained codes twice, as held codes and again as the
+registered active code. It now stores them once, without reset, loaded while
+the pin trains and marked by a one-flop valid flag. The active code is a mux
+of the register code under override, the stored codes while the pin trains
+or once it has passed, and the register code otherwise. The code pins take
+the mux directly, so after a register write or an override they change in
+the same cycle as the register, one core cycle earlier than before.
+pin_slice fell from 806 to 735 cells and from 140 to 103 flops.
+
+Data registers lost their reset: the trainer's word, alignment count and
+slips, level_search's tap and counts, tap_adapt's estimate, levels, counts,
+reversals and codes, and prbs_gen's state, whose reset flag forces the seed
+on the first edge. Status values keep their reset. RTL simulation can carry
+an unknown past an if without showing it, so the check ran at gate level:
+train_top synthesised, every reset flop watched on every cycle after reset
+(build/smaller/xgate, 2026-12-20). Eight pins at tt gave 0 unknown samples
+over 1,103 flops, and one pin at ss, at ff and on the lossy channel 0 over
+431. A netlist with a planted unknown was caught.
+
+The trainer fell from 8,432 to 7,355 cells. With the read crossing, phy with
+eight pins, flat, fell from 40,186 cells and 8,474 flops to 23,199 cells and
+3,762 flops. The logic bench passed all 14 cases with a worst threshold error
+of 10.66 mV over 20 seeds at ss (build/ring/logic_all).
 
 Lane
 ----

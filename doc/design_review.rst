@@ -21,7 +21,7 @@ First review
      - high
      - One divide-by-4 on ck serves both phases, and the ckb phase is retimed into it. des8to32 crosses into the core through a small Gray-pointer FIFO, constrained in the flow.
      - Bench demux starts the divider from each of its four states (``demux_order_errors``). A logic bench case sweeping the delay code across the crossing.
-     - Built. rx_demux has one divider, and bench demux gives 0 at tt, ss and ff (row demux_order). rx_fifo with des8to32 passes data at six read-clock phases by four word phases and restarts after a pointer reset (tests/test_logic_datapath.py). Logic bench case crossing: 76 delay changes through coarse 7 to 8 on phy, one pointer reset each, no word counted before it. flow/constraint.sdc bounds every path across the FIFO to one write period with no hold check (row flow_constraints), and at global routing the worst of them had 350 ps to spare at slow (build/lead/run8e, 2026-12-20).
+     - Built. rx_demux has one divider, and bench demux gives 0 at tt, ss and ff (row demux_order). rx_fifo with des8to32 passes data at six read-clock phases by four word phases and restarts after a pointer reset (tests/test_logic_datapath.py). Logic bench case crossing: 76 delay changes through coarse 7 to 8 on phy, one pointer reset each, no word counted before it. flow/constraint.sdc bounds every path across the FIFO to one write period with no hold check (row flow_constraints), and at global routing the worst of them had 350 ps to spare at slow (build/flow/fifo_routed, 2026-12-20).
    * - 2
      - Delay centring ran first on reset codes with no h1. No code passed a PRBS check, so training timed out on a channel that can train.
      - high
@@ -107,7 +107,7 @@ Second reading
      - medium
      - rx_demux launches q on the falling edge of ck1g4, so des8to32 captures on the rising edge with half a period each side. The flow takes its input delays from rx_demux simulations.
      - Bench demux prints ``demux_setup_ps`` and ``demux_hold_ps``.
-     - Partly built. rx_demux: q settled 250 ps before and held 268 ps after ck1g4 at the worst corner (rows demux_setup, demux_hold; 243 ps setup at ss with doubled wire loads). flow/constraint.sdc takes its rx_q input delays from those figures against the port's own edge, and its tx_q output delays from tx_ser2's window on bench mux4 (521 ps setup, 0 ps hold at ss) against the mean arrival of the write clock (finding 19). Own row flow_constraints checks them in every sign-off run. The routed logic met every flow row in ``make flow`` (build/lead/run8e on commit 601ae6d, 2026-12-20): setup +18.4 ps at slow on tx_q and +112.4 ps at fast, hold +50.7 and +20.3 ps, no route violation. The flow runs for over an hour, so it is not a CI bench yet and its rows are listed in signoff/pending.
+     - Partly built. rx_demux: q settled 250 ps before and held 268 ps after ck1g4 at the worst corner (rows demux_setup, demux_hold; 243 ps setup at ss with doubled wire loads). flow/constraint.sdc takes its rx_q input delays from those figures against the port's own edge, and its tx_q output delays from tx_ser2's window on bench mux4 (521 ps setup, 0 ps hold at ss) against the mean arrival of the write clock (finding 19). Own row flow_constraints checks them in every sign-off run. The routed logic met every flow row in ``make flow`` (build/flow/fifo_routed on commit 601ae6d, 2026-12-20): setup +18.4 ps at slow on tx_q and +112.4 ps at fast, hold +50.7 and +20.3 ps, no route violation. The flow runs for over an hour, so it is not a CI bench yet and its rows are listed in signoff/pending.
 
 Second round
 ------------
@@ -209,16 +209,16 @@ Taking the logic through the stock flow showed three more failing cases.
      - high
      - One training engine trains the pins in turn, and one generator feeds the write pattern to every pin, odd pins mirrored. The register read path and tap_adapt's sums are pipelined, and data registers carry no reset.
      - Logic bench (all rows), tests/test_logic_datapath.py, tests/test_logic_rtl.py; ORFS synthesis of the eight pins.
-     - Fixed in part. 50,367 cells after synthesis and 51,904 routed, every flow row met in ``make flow`` (build/lead/run8e, 2026-12-20), training 57,726 to 64,045 core cycles. The flow still takes 75 minutes, 56 of them in detailed routing, so it is not in CI (signoff/pending, flow).
+     - Fixed in part. 50,367 cells after synthesis and 51,904 routed, every flow row met in ``make flow`` (build/flow/fifo_routed, 2026-12-20), training 57,726 to 64,045 core cycles. The flow still takes 75 minutes, 56 of them in detailed routing, so it is not in CI (signoff/pending, flow).
    * - 19
      - tx_ser2 needs its inputs 521 ps before its capturing edge, which leaves 193 ps of the 714 ps write period for the launch, less than the write clock's tree inside phy, so tx_q could never meet timing against the port's edge.
      - high
      - tx_ser2's ck1g4 is balanced to the mean arrival of tx_ck1g4 at phy's registers, and the SDC counts tx_q, tx_strobe and the core ports from that arrival.
      - Own row flow_constraints checks that tx_q counts from the mean arrival; the flow prints the arrival at slow and fast.
-     - Fixed. tx_q +18.4 ps at slow on the routed layout, with the write clock's mean arrival at 84.8 ps at slow and 50.9 ps at fast (build/lead/run8e, 2026-12-20).
+     - Fixed. tx_q +18.4 ps at slow on the routed layout, with the write clock's mean arrival at 84.8 ps at slow and 50.9 ps at fast (build/flow/fifo_routed, 2026-12-20).
    * - 20
      - The core word into ser32to8 was timed against the next write edge, while the strobe loads it three write periods after the core edge. 986 endpoints failed by up to 986 ps, and the power testbench drove the strobe in another phase than the lane.
      - medium
      - A multicycle path of 3 from clk to tx_ck1g4 in the SDC, the strobe's phase stated in the datasheet, and the power testbench driving it as the lane does.
      - The flow's timing at slow and fast.
-     - Fixed. No clk to tx_ck1g4 path among the worst on the routed layout (build/lead/run8e, 2026-12-20).
+     - Fixed. No clk to tx_ck1g4 path among the worst on the routed layout (build/flow/fifo_routed, 2026-12-20).

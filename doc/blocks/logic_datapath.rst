@@ -2,14 +2,22 @@ Logic data path
 ===============
 
 The data path of one pin carries 11B7T-coded PRBS between the 350 MHz core
-and the 1.4 GHz stages ``ser32to8`` and ``des8to32``. On the write side
-``tx_datapath`` turns PRBS bits into 11-bit words, encodes them and packs the
-codewords into one 32-trit word a core cycle. On the read side ``rx_fifo``
-carries the words of ``des8to32`` into the core, and ``rx_datapath`` finds
-codeword alignment, decodes and checks the PRBS. The training logic uses
-``prbs_check`` on its own for NRZ PRBS. Every module is in ``rtl/``, one a
-file, synthesisable, with an asynchronous active-low reset on every flop that
-holds state.
+and the pin's 1.4 GHz stages. On the write side ``tx_datapath`` turns PRBS
+bits into 11-bit words, encodes them and packs the codewords into one 32-trit
+word a core cycle for ``ser32to8``. On the read side ``rx_ring`` carries the
+8-trit groups of ``rx_demux`` from the pin's read clock to the write clock,
+``des8to32`` gathers them into 32-trit words for the core, and
+``rx_datapath`` finds codeword alignment, decodes and checks the PRBS. The
+training engine uses the decoding part of ``rx_datapath`` (``rx_decode``) and
+one checker of two word widths (``prbs_check_core``) for NRZ and PAM3 PRBS.
+
+Every module is in ``rtl/`` and synthesisable, one a file, except that
+``rx_decode`` and ``prbs_check_core`` sit in the files of ``rx_datapath`` and
+``prbs_check``. Flops that steer the logic have an asynchronous active-low
+reset. Registers that hold only data have none, because each is read only
+under a valid flag or a pointer: the ring's entries, the groups and word of
+``des8to32``, the held words of the gearboxes and data paths, the state and
+bits of ``prbs_gen`` and the checker's register.
 
 Every trit is a thermometer pair (0 = ``00``, 1 = ``01``, 2 = ``11``), and
 ``10`` is illegal. On a trit bus trit k sits at bits 2k+1:2k and trit 0 is the
@@ -85,7 +93,8 @@ shifted in. Each rising edge with ``enable`` high loads the next ``WIDTH``
 bits into ``bits``, the first of them at bit 0, so the first enabled edge after
 reset gives bits 0 to WIDTH-1 of the model's sequence. With ``enable`` low
 ``bits`` and the LFSR hold. A change of ``order`` restarts the sequence from
-the seed at the next enabled edge. Order 3 selects PRBS31.
+the seed at the next enabled edge. Order 3 selects PRBS31. The LFSR state has
+no reset: the seed takes its place up to the first edge after reset.
 
 .. list-table:: prbs_gen
    :header-rows: 1
@@ -120,7 +129,7 @@ the seed at the next enabled edge. Order 3 selects PRBS31.
    * - ``bits``
      - output
      - WIDTH
-     - registered PRBS bits, bit 0 first; 0 after reset
+     - registered PRBS bits, bit 0 first; unknown until the first enabled edge
 
 PRBS checker
 ------------
@@ -143,8 +152,19 @@ about half the bits wrong, so the checker relocks within about
 ``DROP_ERRORS`` never drop lock; their errors are counted.
 
 ``clear``, and any change of ``order``, returns the checker to hunting and
-sets ``bit_errors`` and ``lost`` to 0. Inputs are taken on edges with
-``valid`` high only, and every output is registered.
+sets ``bit_errors`` and ``lost`` to 0. A word on that edge is not taken.
+Inputs are taken on edges with ``valid`` high only, and every output is
+registered. The checker's register has no reset, so the first valid word
+after reset only seeds it and is never judged.
+
+``prbs_check`` is ``prbs_check_core`` with one width. ``prbs_check_core``
+checks words of two widths, one at a time: with ``narrow`` low it uses all
+``WIDE`` bits of ``bits``, with ``narrow`` high bits ``NARROW``-1:0, and each
+width has its own lock count and burst threshold. A change of ``narrow``
+restarts the hunt as a change of ``order`` does. Both widths must be at least
+31 bits, so that one word seeds the whole register. The training engine runs
+it at 32 bits (``LOCK_NARROW`` = 2, burst at 8 errors) for NRZ PRBS and at 55
+bits (``LOCK_WIDE`` = 4, burst at 13 errors) for the decoded PAM3 stream.
 
 .. list-table:: prbs_check
    :header-rows: 1
@@ -208,6 +228,36 @@ sets ``bit_errors`` and ``lost`` to 0. Inputs are taken on edges with
      - 1
      - lock was dropped since ``clear`` (sticky)
 
+.. list-table:: prbs_check_core, where it differs from prbs_check
+   :header-rows: 1
+   :widths: 15 12 10 63
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``WIDE``, ``NARROW``
+     - parameter
+     -
+     - bits of a wide and a narrow word, 55 and 32 by default, both at least 31
+   * - ``LOCK_WIDE``, ``LOCK_NARROW``
+     - parameter
+     -
+     - clean words in a row to lock at each width, 4 by default
+   * - ``DROP_WIDE``, ``DROP_NARROW``
+     - parameter
+     -
+     - errors that make a burst word at each width, a quarter of the width
+       by default
+   * - ``narrow``
+     - input
+     - 1
+     - check bits ``NARROW``-1:0 only; a change restarts the hunt
+   * - ``bits``
+     - input
+     - WIDE
+     - received bits, bit 0 first in time
+
 Transmit gearbox
 ----------------
 
@@ -238,7 +288,8 @@ codeword trits. With ``enable`` low nothing is taken, the phase holds,
    * - ``rst_n``
      - input
      - 1
-     - asynchronous reset, active low; phase 0, ``word`` all ones
+     - asynchronous reset, active low, to phase 0; ``word`` has no reset and
+       is all ones from the first edge with ``enable`` low
    * - ``enable``
      - input
      - 1
@@ -267,7 +318,7 @@ codeword trits. With ``enable`` low nothing is taken, the phase holds,
 Receive gearbox
 ---------------
 
-``gearbox_rx`` cuts the 32-trit words of ``rx_fifo`` into codewords. Each
+``gearbox_rx`` cuts the 32-trit words of ``des8to32`` into codewords. Each
 valid word gives four or five codewords, registered one cycle later, with
 ``codeword_valid`` marking them (``01111`` or ``11111``). Up to six trits wait
 for the next word. A pulse on ``slip`` drops one trit from the stream, which
@@ -313,40 +364,94 @@ alignment by slipping one trit at a time until the PRBS checker locks.
      - 5
      - bit k marks codeword k; ``00000``, ``01111`` or ``11111``
 
-Read FIFO
----------
+Read crossing
+-------------
 
-``rx_fifo`` carries the words of ``des8to32`` from the read 1.4 GHz clock
-(``ck1g4`` of ``rx_demux``, which moves with the delay code) into the
-350 MHz core. It holds 2\ :sup:`DEPTH_LOG2` words, 8 by default, with
-Gray-coded pointers, each passed through two flops into the other domain.
-``des8to32`` writes one word every fourth ``wclk`` cycle, the rate at which
-the core reads. The read side pops a word on every ``rclk`` edge on which
-the synchronised write pointer is ahead, so after the first word ``rvalid``
-stays high. From the ``wclk`` edge that captures the last group of a word to
-the ``rclk`` edge that gives it out takes 6.4 to 9.3 ns (2.3 to 3.3 core
-cycles) in the bench, depending on the phase between the clocks. A word written when the FIFO is full is dropped, which
-never happens at equal rates.
+A pin's read clock (``ck1g4`` of ``rx_demux``, ``rx_ck1g4`` in ``phy``)
+comes from the same source as the write clock ``tx_ck1g4``, delayed by the
+delay line, so the two run at the same rate with a phase that stays fixed
+between delay-code changes. ``rx_ring`` writes every group of the pin into
+four 16-bit entries on the read clock, and its read side and ``des8to32``
+run on ``tx_ck1g4``. In ``phy`` every pin has its own ring and read side, so
+the words of every pin reach the core, and the training engine picks one
+pin's word after ``des8to32`` with a registered mux. The ring has no write
+enable and no full or empty flag, because the rates are equal and the core
+restarts the read side after every delay-code change.
 
-The core resets both pointers with a pulse on ``rclear``. The read pointer
-goes to 0 at once, and the request passes through two ``wclk`` flops to
-``wclear``, which holds the write pointer at 0 and blocks writes. ``wclear``
-passes back through two ``rclk`` flops, and the read side stays in reset,
-with ``rclearing`` high and ``rvalid`` low, until the request has been seen
-and released on both sides. No word written before the request is read
-after it. The reset takes five core cycles in the bench and needs a running
-``wclk`` to finish. Tie ``wclear`` to the ``clear`` input of ``des8to32``, so
-its group count restarts with the FIFO. The two resets ``wrst_n`` and ``rrst_n`` are
-asserted together at power-up; each is released synchronously to its own
-clock by the user.
+Ring
+~~~~
 
-The pointer synchronisers are the only crossings. The flow must constrain
-them as such: the Gray pointers and the request with a maximum delay of one
-destination period and no hold check between the domains, and ``memory``
-to ``rdata`` as a path from ``wclk`` registers held stable for two ``rclk``
-cycles before use.
+On every ``wclk`` edge the group on ``d`` goes into the entry named by the
+2-bit Gray write pointer (00, 01, 11, 10), and the pointer steps. Both sides
+index the entries by the Gray value itself. On the read side the write
+pointer passes through two ``rclk`` flops. After the read reset is released,
+and after each restart, the read pointer takes the synchronised pointer on
+every edge until that pointer moves. From then on the read pointer steps once
+an edge and ``q_valid`` stays high. ``q`` is the read mux itself, and
+``des8to32`` captures it on the next edge. While the write clock stands
+still the synchronised pointer does not move, so no group is marked valid.
 
-.. list-table:: rx_fifo
+The pointer value sampled on an ``rclk`` edge names the entry that the
+writer fills next, within one period after the sample. With d read periods
+from that sample to the edge that captures the entry, the read pointer must
+be the synchronised pointer less (3 - d). The second synchroniser flop takes
+the sample one period later, the read pointer register one period after that,
+and ``des8to32`` captures the entry on the next edge, so d = 3 and the read
+pointer is the synchronised pointer itself.
+Every group is then captured two to three read periods after its write edge,
+one period before its entry is written again, at every phase between the
+clocks and whichever way the first synchroniser flop resolves.
+
+The rule counts the periods up to the capture edge, not to the edge that
+samples or registers the pointer, because every stage between the sample and
+the capture ages the group by one more period. If the ring's output were
+registered before ``des8to32`` (d = 4), the read pointer would have to run
+one group ahead of the synchronised pointer to keep the same ages. A pointer
+one group nearer the writer captures groups one to two periods old, and one
+group further back reaches the edge that rewrites the entry (see
+Verification).
+
+Restart and reset
+~~~~~~~~~~~~~~~~~
+
+``phy`` gates the core's ``rx_restart`` of the pin with ``tx_strobe``, so the
+ring and ``des8to32`` take the restart on the strobe edge, three write
+periods after the core edge that launched it. That path is timed by the
+multicycle path of 3 from the core clock to ``tx_ck1g4``. A restart drops
+``q_valid``, the group count of ``des8to32`` and ``word_valid`` on that
+edge, and the read pointer then follows the synchronised pointer again until
+it moves. No group written before the restart is counted after it, because
+``word_valid`` needs four valid groups after the pointer was set.
+
+``wrst_n`` and ``rrst_n`` are asserted together, and each is released
+synchronously to its own clock. ``phy`` releases them through the two-flop
+reset synchronisers of the pin's read clock and of ``tx_ck1g4``. A release
+acts on the read side as a restart does.
+
+des8to32
+~~~~~~~~
+
+``des8to32`` shifts the ring's output into a 48-bit register of the last
+three groups on every edge. On the strobe edge it loads ``word`` with those
+three groups and the group on ``d``, the earliest in trits 0 to 7, and sets
+``word_valid`` when all four groups are valid, that is when all four came
+after the read pointer was set. A count of valid groups in a row, cleared by
+an invalid group and by a restart, decides it. ``word`` and ``word_valid``
+change only on strobe edges (and ``word_valid`` on a restart), so they hold
+for four write periods, and the core takes them on its next edge, one write
+period after the strobe edge.
+
+Timing
+~~~~~~
+
+The only paths from the read clock to ``tx_ck1g4`` are the Gray pointer into
+the synchroniser and the entries through the read mux into ``des8to32``. The
+flow must hold each to one read period of data path, with the clock
+latencies ignored and no hold check between the domains. The pointer bits
+then differ by less than one write, and an entry has settled a period before
+its earliest capture. No path joins the read clock and the core clock.
+
+.. list-table:: rx_ring
    :header-rows: 1
    :widths: 15 12 10 63
 
@@ -354,57 +459,81 @@ cycles before use.
      - Direction
      - Width
      - Function
-   * - ``DEPTH_LOG2``
-     - parameter
-     -
-     - log2 of the depth in words, at least 2, 3 by default
-   * - ``wrst_n``
-     - input
-     - 1
-     - write-side asynchronous reset, active low
    * - ``wclk``
      - input
      - 1
-     - read 1.4 GHz clock (``ck1g4``)
-   * - ``wdata``
-     - input
-     - 64
-     - ``des8to32`` ``word``
-   * - ``wvalid``
+     - the pin's read 1.4 GHz clock (``ck1g4`` of ``rx_demux``)
+   * - ``wrst_n``
      - input
      - 1
-     - ``des8to32`` ``word_valid``
-   * - ``wclear``
-     - output
-     - 1
-     - pointer reset in the ``wclk`` domain, to ``des8to32`` ``clear``
-   * - ``rrst_n``
+     - write-side asynchronous reset, active low, released on ``wclk``
+   * - ``d``
      - input
-     - 1
-     - read-side asynchronous reset, active low
+     - 16
+     - group of ``rx_demux``, 8 trits, trit 0 first
    * - ``rclk``
      - input
      - 1
-     - core clock
-   * - ``rclear``
+     - write 1.4 GHz clock (``tx_ck1g4``)
+   * - ``rrst_n``
      - input
      - 1
-     - core request to reset both pointers
-   * - ``rdata``
+     - read-side asynchronous reset, active low, released on ``rclk``
+   * - ``restart``
+     - input
+     - 1
+     - synchronous to ``rclk``: drop ``q_valid`` and set the read pointer
+       again
+   * - ``q``
+     - output
+     - 16
+     - entry at the read pointer, not registered, for ``des8to32`` ``d``
+   * - ``q_valid``
+     - output
+     - 1
+     - registered: ``q`` holds a group written after the read pointer was set
+
+.. list-table:: des8to32
+   :header-rows: 1
+   :widths: 15 12 10 63
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``ck1g4``
+     - input
+     - 1
+     - write 1.4 GHz clock (``tx_ck1g4``), rising edge
+   * - ``rst_n``
+     - input
+     - 1
+     - asynchronous reset, active low
+   * - ``restart``
+     - input
+     - 1
+     - synchronous: group count to 0, ``word_valid`` low
+   * - ``strobe``
+     - input
+     - 1
+     - high on one ``ck1g4`` cycle in four; ``word`` loads on that edge
+   * - ``d``
+     - input
+     - 16
+     - ``rx_ring`` ``q``
+   * - ``d_valid``
+     - input
+     - 1
+     - ``rx_ring`` ``q_valid``
+   * - ``word``
      - output
      - 64
-     - 32 trits, registered; all ones after reset
-   * - ``rvalid``
+     - the groups captured on the strobe edge and the three edges before
+       it, the earliest in trits 0 to 7; registered, no reset
+   * - ``word_valid``
      - output
      - 1
-     - ``rdata`` holds a new word
-   * - ``rclearing``
-     - output
-     - 1
-     - pointer reset in progress, no word is given
-
-``des8to32`` has a synchronous ``clear`` input for this: it restarts the
-group count and drops ``word_valid`` on the edge it is high.
+     - registered on the strobe edge: all four groups of ``word`` are valid
 
 Transmit and receive paths
 --------------------------
@@ -419,11 +548,14 @@ word of the PRBS with the all-ones seed. Drive the ``valid``
 input of ``ser32to8`` from ``valid``, never from ``enable``, because ``word``
 lags ``enable`` by at least one cycle.
 
-``rx_datapath`` joins ``gearbox_rx``, five decoders and ``prbs_check``
-(55 bits a valid cycle). Decoded words wait until five are present and pass
-to the checker B10 first. ``decode_errors`` counts the codewords that the
-decoders flag while the checker is locked, from ``clear`` or the last lock,
-and saturates at 65535. ``clear`` leaves the codeword alignment as it is.
+``rx_datapath`` is ``rx_decode`` followed by ``prbs_check`` (55 bits a
+valid cycle). ``rx_decode`` joins ``gearbox_rx`` and five decoders. Decoded
+words wait until five are present and leave as one 55-bit chunk, B10 of each
+word first, with ``chunk_valid``. ``decode_errors`` counts the codewords that
+the decoders flag while the ``locked`` input is high, from ``clear`` or the
+rise of ``locked``, and saturates at 65535. ``clear`` leaves the codeword
+alignment as it is. The training engine feeds the chunks of its own
+``rx_decode`` to its shared checker and returns that checker's lock.
 
 .. list-table:: tx_datapath
    :header-rows: 1
@@ -497,11 +629,11 @@ and saturates at 65535. ``clear`` leaves the codeword alignment as it is.
    * - ``word``
      - input
      - 64
-     - ``rx_fifo`` ``rdata``
+     - 32 received trits, trit 0 first (``des8to32`` ``word``)
    * - ``valid``
      - input
      - 1
-     - ``rx_fifo`` ``rvalid``
+     - ``word`` is taken on this edge (``des8to32`` ``word_valid``)
    * - ``slip``
      - input
      - 1
@@ -523,6 +655,47 @@ and saturates at 65535. ``clear`` leaves the codeword alignment as it is.
      - 1
      - ``prbs_check`` ``lost``
 
+.. list-table:: rx_decode
+   :header-rows: 1
+   :widths: 15 12 10 63
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk``
+     - input
+     - 1
+     - core clock, rising edge
+   * - ``rst_n``
+     - input
+     - 1
+     - asynchronous reset, active low
+   * - ``clear``
+     - input
+     - 1
+     - clear ``decode_errors``
+   * - ``word``, ``valid``, ``slip``
+     - input
+     - 64, 1, 1
+     - as for ``rx_datapath``
+   * - ``locked``
+     - input
+     - 1
+     - lock of the checker outside; flagged codewords count while high
+   * - ``chunk``
+     - output
+     - 55
+     - five decoded words, B10 of each first, bit 0 first in time; no reset
+   * - ``chunk_valid``
+     - output
+     - 1
+     - registered: ``chunk`` holds five new words
+   * - ``decode_errors``
+     - output
+     - 16
+     - flagged codewords while locked, saturating
+
 Verification
 ------------
 
@@ -530,8 +703,9 @@ Verification
 Icarus 13 under cocotb 2.1 and synthesises every module with Yosys. You can
 run the benches alone with ``.venv/bin/python tb/datapath/run.py FOLDER``,
 which builds and runs them in ``FOLDER`` and prints the failures, the
-round-trip patterns and the number of checks. The whole test takes about
-50 s on one core.
+round-trip patterns, the number of checks and the figures of the ring sweep.
+In the logic bench run of 2026-12-20 (``build/ring/logic_all``) the benches
+took 21.0 s on one core.
 
 .. list-table::
    :header-rows: 1
@@ -553,13 +727,19 @@ round-trip patterns and the number of checks. The whole test takes about
        bit either way within ``DROP_CYCLES`` + 1 words and relocks with its
        count at 0 and ``lost`` set; no lock on zeros, ones, random bits or
        the wrong order; the count saturates at 65535
-   * - ``fifo_pair``
-     - ``des8to32`` into ``rx_fifo`` at six ``wclk`` phases (0 to 713 ps)
-       and four word phases: every word holds four consecutive groups, words
-       follow without a gap or repeat, no unknown output, then a pointer
-       reset gives no word while it runs and restarts on the first group
-       after ``wclear``; after five steps of the ``wclk`` phase with the
-       clock stopped, a pointer reset gives a clean stream again
+   * - ``ring_pair``
+     - ``rx_ring`` into ``des8to32`` at 72 read-to-write phases 10 ps apart,
+       each from a reset release (read or write side first, in turn) and
+       from a restart on a strobe after the write clock was stopped and
+       started again half a period away; where the write pointer moves
+       within 2 ps of a read edge (phase 0 on this grid) the first
+       synchroniser flop is forced once to the old and once to the new
+       pointer. In 64 read periods of each run: a valid word within 16
+       periods, every word the four groups captured on its strobe edge and
+       the three before it, ``word_valid`` exactly when those four are valid
+       and captured after the start, no change between strobes, every group
+       once and in order, captured 2 to 3 read periods after its write and
+       before its entry is rewritten
    * - ``link``
      - ``tx_datapath`` sends the model's codewords of the model's PRBS;
        into ``rx_datapath`` through a delay of 0 to 31 trits, the checker
@@ -568,9 +748,31 @@ round-trip patterns and the number of checks. The whole test takes about
        exactly the bit errors and flagged words of the model; a slip after
        lock needs six more; pauses of ``enable`` change nothing
 
+The ring sweep of 2026-12-20 (``build/ring/sweep``) ran 288 runs and judged
+16,128 groups, captured 1428 to 2142 ps (2.0 to 3.0 read periods) after
+their writes, with no group lost, doubled or captured on the edge that
+rewrites its entry. ``tests/test_logic_datapath.py`` also runs the sweep on
+two copies of ``rx_ring`` with a slipped read pointer, and each copy must
+fail. In its run of 2026-12-20 a pointer one group nearer the writer gave
+ages of exactly 714 to 1428 ps and 16,016 age faults, and a pointer one group
+further back gave ages up to 2856 ps, 16,016 age faults and 112 rewrite
+faults.
+
+``tests/test_logic_delay_centre.py`` runs ``prbs_check_core`` at both widths
+on the output of ``prbs_gen`` for each order
+(``tests/cases/logic/prbs_widths_tb.sv``). The 32-bit words lock after two
+clean words, leave the bits above bit 31 unchecked and lose lock after four
+words of 8 wrong bits. The 55-bit words lock after four, keep lock through
+four words of 8 wrong bits and lose it after four of 13. One error counts as
+1 at each width, and a change of width returns the checker to hunting with
+its counts at 0.
+
 Each module passes ``read_slang``, ``synth`` and ``check -assert`` in Yosys
-with no warning, no latch and no flop without an asynchronous active-low
-reset. A planted latch and a flop without reset are caught by the same check.
-These simulations are zero-delay RTL runs, so the FIFO bench shows the
-pointer logic and the reset handshake and not metastability, which the flow
-constraints and the two-flop synchronisers cover.
+with no warning and no latch. Its flops without reset must number exactly
+its data flops, which the test lists for each module, so a control flop that
+loses its reset is caught. A planted latch and a flop without reset are
+caught by the same check. These simulations are zero-delay RTL runs, so the
+ring bench shows the pointer logic, the restart and the ages of the groups,
+with both outcomes of the synchroniser forced where the pointer moves near a
+read edge. Metastability itself is left to the two-flop synchroniser and the
+flow constraints.

@@ -1,14 +1,16 @@
 Training logic
 ==============
 
-The PHY logic (``phy``) holds eight pin slices, one register file and one
-training sequencer, all on the 350 MHz core clock. Each pin slice trains its
-own delay code and six ladder codes from reset, with no knowledge of the
-corner: a blind level search, delay centring on NRZ PRBS, sign-sign
-estimation of the DFE levels, and a PAM3 check through the 11B7T receive
-path. The sequencer runs the stages for all pins together, asks the bench
-DRAM for the pattern that each stage needs, and owns the pin's direction and
-the waits after each code change.
+The PHY logic (``phy``) holds eight pins, one register file, one training
+sequencer and one training engine (``trainer``), all on the 350 MHz core
+clock except the read crossing, ``des8to32`` and ``ser32to8`` of each pin,
+which run at 1.4 GHz. The engine trains the pins in turn, each from reset
+with no knowledge of the corner: a blind level search, delay centring on NRZ
+PRBS, sign-sign estimation of the DFE levels, and a PAM3 check through the
+11B7T receive path. The sequencer picks the pin, runs its stages, asks the
+bench DRAM for the pattern that each stage needs, and owns the pin's
+direction and the waits after each code change. Every pin keeps its own read
+path, trained codes, code pins and status.
 
 .. list-table:: Modules
    :header-rows: 1
@@ -17,27 +19,32 @@ the waits after each code change.
    * - Module
      - Function
    * - ``phy``
-     - eight pins: ``des8to32``, ``rx_fifo``, ``pin_slice`` and ``ser32to8`` each, with shared ``regs`` and ``sequencer``
+     - eight pins with ``rx_ring``, ``des8to32``, ``pin_slice`` and ``ser32to8`` each; shared ``regs``, ``sequencer``, ``trainer`` and one ``tx_datapath``
    * - ``regs``
      - register bus, settings, codes and status
    * - ``sequencer``
-     - stage order, retries, time-out, pattern request, waits and read-path resets; holds ``direction``
+     - pin order, stage order, retries, time-out, pattern request, waits and read restarts; holds ``direction``
    * - ``direction``
      - driver release, termination enable and read turnaround
+   * - ``trainer``
+     - the training engine: a registered mux of the pins' read words, ``level_search``, ``delay_centre``, ``tap_adapt``, ``rx_decode`` and one ``prbs_check_core``
    * - ``pin_slice``
-     - ``level_search``, ``delay_centre``, ``tap_adapt``, an NRZ ``prbs_check``, ``rx_datapath``, ``tx_datapath`` and ``code_pins`` of one pin
+     - trained codes, active-code mux, status and ``code_pins`` of one pin
    * - ``code_pins``
      - codes to the 204 pin levels of the ladder and the delay line
+   * - ``rx_ring``, ``des8to32``
+     - read crossing of one pin into the write clock domain (Logic data path, Read crossing)
 
 Training sequence
 -----------------
 
-Training starts when bit 0 of ``CONTROL`` is written with 1. The stages run
-in this order, and the sequencer moves on when every pin has reported its
-stage done. When any pin fails a stage, every pin starts again from the level
-search, ``RETRIES`` counts up and the stage's number is kept in the cause
-field of ``STATUS``. When ``TRAIN_BUDGET`` core cycles have passed the
-sequencer stops, sets the time-out flag and keeps the codes where they are.
+Training starts when bit 0 of ``CONTROL`` is written with 1. The sequencer
+trains pin 0, then pin 1 and so on, and runs the stages below in order on
+each. When a stage fails, that pin starts again from the level search,
+``RETRIES`` counts up and the stage's number is kept in the cause field of
+``STATUS``. Training is done when the last pin passes its PAM3 check. When
+``TRAIN_BUDGET`` core cycles have passed the sequencer stops, sets the
+time-out flag and keeps the codes where they are.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +65,7 @@ sequencer stops, sets the time-out flag and keeps the codes where they are.
    * - 3
      - tap estimation
      - NRZ PRBS
-     - the NRZ checker does not lock within 16 words of a class change
+     - the checker does not lock on NRZ words within 16 words of a class change
    * - 4
      - PAM3 alignment and check
      - 11B7T-coded PRBS
@@ -68,17 +75,34 @@ The pattern request (``pattern``) is 0 for idle, 1 for NRZ PRBS on the outer
 levels (PRBS bit 1 sent as trit 2, bit 0 as trit 0) and 2 for 11B7T-coded
 PRBS. Both use the polynomial of ``PRBS_SELECT``.
 
+The engine reads the pin in training through a registered mux of the eight
+``des8to32`` words. A word counts only if the pin was quiet when its read
+path gave it and still is a cycle later, so no word taken under the old codes
+reaches an engine that has just stepped. One PRBS checker
+(``prbs_check_core``) serves every stage that checks PRBS. Delay centring and
+tap estimation give it 32 NRZ bits a word, and PAM3 alignment the 55-bit
+chunks of the engine's ``rx_decode``. The stages never overlap, and the
+change of width at the start of alignment restarts the checker's hunt. The
+status keeps an NRZ and a PAM3 lock bit, and the engine holds the lock of the
+width that is not in use.
+
 Waits after a code change
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A pin that changes a code tells the sequencer, which holds that pin's
-``quiet`` low and so makes it ignore every read word. After a tap-code change
-it waits ``TAP_WAIT`` core cycles (default 40, 114 ns) for the ladder to
-settle. After a delay-code change it waits ``DELAY_WAIT`` core cycles
-(default 16, 45.7 ns), then pulses ``rx_restart``, which clears both pointers
-of ``rx_fifo`` and resets ``des8to32`` through the FIFO's write-side clear,
-and then waits four more cycles. When both codes change together the longer
-wait applies and the reset follows it. The entry into every stage counts as a
+When the engine changes a code of the pin in training it tells the
+sequencer, which holds ``quiet`` low, so the engine ignores every read word.
+The code pins change one core cycle after the engine's step, and the wait
+counts from then. After a tap-code change the sequencer waits ``TAP_WAIT``
+core cycles (default 40, 114 ns) for the ladder to settle. After a
+delay-code change it waits ``DELAY_WAIT`` core cycles (default 16, 45.7 ns)
+and then pulses the pin's ``rx_restart`` for one cycle, which restarts the
+pin's ``rx_ring`` and ``des8to32`` (Logic data path, Read crossing).
+``quiet`` stays low through the restart's own cycle (``RESTART_GUARD``, one
+core cycle). The restart reaches the read side on the strobe edge, a write
+period before the next core edge, so that edge already sees the word flag
+low, and the guard keeps out the word that the engine's mux took on the
+restart's own edge. When both codes change together the longer wait applies
+and the restart follows it. The entry into every stage counts as a
 delay-code change.
 
 Level search
@@ -100,8 +124,8 @@ Delay centring
 ~~~~~~~~~~~~~~
 
 All six references sit on the middle level (clamped to each group's reach),
-and the NRZ checker (``prbs_check``, 32 bits a word, two clean words to lock)
-reads the upper comparators. The codes are swept in delay order, n = 9 coarse
+and the checker (32 bits a word, two clean words to lock) reads the upper
+comparators. The codes are swept in delay order, n = 9 coarse
 + fine. At each code the pin clears the checker on its first word, allows 8
 words for lock, and passes the code when the checker then counts no error
 over ``CHECK_WORDS`` words (default 4).
@@ -134,7 +158,7 @@ by class of current and previous bit: (1, 1) at mid + h0 + h1, (1, 0) at
 mid + h0 - h1, (0, 0) at mid - h0 - h1 and (0, 1) at mid - h0 + h1. One class
 at a time, the class's own reference and the class-1 reference of the same
 group are moved onto the estimate, and the other four stay on the middle
-level, so the comparators of the other group still decide every bit. The NRZ
+level, so the comparators of the other group still decide every bit. The
 checker runs on those bits. A word counts only when the locked checker finds
 no error in it, so its bits are the checker's prediction, and each slot of
 the class gives one sign from the probed comparator (+1 above the estimate).
@@ -156,10 +180,11 @@ The six codes then follow from the four levels L, in eighths of a tap:
 PAM3 alignment and check
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the trained codes, the DRAM sends 11B7T-coded PRBS and the pin's
-``rx_datapath`` slips one trit every 12 words until its checker locks. The
-pin then counts ``ALIGN_WORDS`` words (default 64) and passes when the
-checker is still locked with no bit error and no decode error.
+With the trained codes, the DRAM sends 11B7T-coded PRBS, and the engine's
+``rx_decode`` slips one trit every 12 words until the checker locks on its
+55-bit chunks. The engine then counts ``ALIGN_WORDS`` words (default 64) and
+passes the pin when the checker is still locked with no bit error and no
+decode error.
 
 Codes and pins
 --------------
@@ -169,6 +194,18 @@ the delay code comes from ``DELAY``, with bit 1 the six tap codes come from
 ``TAP0`` to ``TAP5``, and the stages that train those codes report done at
 once. ``code_pins`` turns the active codes into the 204 pin levels of the
 lane deck.
+
+Each pin slice stores its trained codes once. The store has no reset and
+loads the engine's codes on every cycle while the pin trains, and a one-flop
+flag marks it valid from the second cycle of training. The active code is a
+mux, in this order: the register code when its override bit is set, the
+stored codes while the pin trains or once it has passed, and the register
+codes otherwise. The code pins are quasi-static and follow the mux directly,
+so after a register write or a change of override they change in the same
+cycle as the register. While a pin trains they follow the engine's codes one
+cycle later, which is where the sequencer's waits count from. A new training
+start clears the passed flags, so every pin shows its register codes again
+until its turn comes.
 
 .. list-table::
    :header-rows: 1
@@ -217,11 +254,36 @@ With no write since reset, E is the last edge in reset, so ``term_en_n``
 falls on the d-th edge after reset is released. Training reads with the
 termination on and the driver released.
 
+Resets
+------
+
+Every clock domain (core, ``tx_ck1g4`` and each pin's read clock) has its own
+two-flop reset synchroniser, asserted at once and released on the second
+edge. Flops that steer the logic and every status value keep their
+asynchronous reset. Registers that hold only data have none, because each is
+loaded before it is read, by the start of a stage, a valid flag or a
+pointer: the engine's read word, alignment count and slips, the tap and
+counts of ``level_search``, the estimate, levels, counts, reversals and
+codes of ``tap_adapt``, the state of ``prbs_gen`` (a reset flag puts the
+seed in its place up to the first edge), a pin's stored codes, and the data
+registers of the read crossing and the data path. An engine loads its codes
+on the first edge of its stage, so in that cycle the engine shows the
+register codes or the codes of the stage before.
+
+A gate-level run checks this policy. ``train_top`` is synthesised with
+Yosys and simulated in Icarus, and every flop with a reset is watched on
+every cycle after reset for an unknown value. In the run of 2026-12-20
+(``build/smaller/xgate``) eight pins at tt gave 0 unknown samples over 1,103
+such flops, and one pin at ss, at ff and on the lossy channel 0 over 431. A
+netlist with a planted unknown was caught.
+
 Registers
 ---------
 
-The bus takes a write on a rising edge with ``reg_we`` high, and
-``reg_rdata`` follows ``reg_addr`` in the same cycle. Pin p has its
+The bus takes ``reg_addr``, ``reg_wdata`` and ``reg_we`` into registers
+first, so a write reaches its register one core cycle after the edge that
+takes ``reg_we``, and ``reg_rdata`` returns the value one core cycle after
+the address is set. Pin p has its
 registers at 0x40 + 16 p (up to 12 pins fit the address). Reads of the code
 registers return the active code, trained or overridden.
 
@@ -247,13 +309,13 @@ registers return the active code, trained or overridden.
    * - 0x02
      - ``TRAIN_BUDGET``
      - 23:0
-     - 100000
-     - core cycles before the time-out
+     - 800000
+     - core cycles before the time-out, 100000 a pin
    * - 0x03
      - ``DELAY_WAIT``
      - 7:0
      - 16
-     - core cycles ignored after a delay-code change, before the read-path reset
+     - core cycles ignored after a delay-code change, before the read restart
    * - 0x04
      - ``TAP_WAIT``
      - 7:0
@@ -291,9 +353,9 @@ registers return the active code, trained or overridden.
      - words checked after PAM3 lock
    * - 0x10
      - ``STATUS``
-     - 10:0
+     - 15:0
      - 0
-     - bit 0 done, 1 time-out, 2 busy, 6:4 cause (stage of the last failure), 10:8 stage
+     - bit 0 done, 1 time-out, 2 busy, 6:4 cause (stage of the last failure), 10:8 stage, 15:12 pin in training
    * - 0x11
      - ``CYCLES``
      - 23:0
@@ -328,7 +390,7 @@ registers return the active code, trained or overridden.
      - ``BIT_ERRORS``
      - 15:0
      - 0
-     - PAM3 checker bit errors since lock (read only)
+     - checker bit errors since lock, of the PAM3 check once trained (read only)
    * - pin + 10
      - ``WORD_ERRORS``
      - 15:0
@@ -349,12 +411,14 @@ The bench is a cocotb testbench on Icarus around the model front end
     .venv/bin/python tb/logic_bench.py [folder] [step ...]
 
 It prints its progress and ends with ``failures``, ``roundtrip_patterns``,
-``lossy_timeout_flag``, ``unknown_outputs``, ``worst_threshold_error_mv``
-and ``cases`` as ``name = number`` lines. A case that cannot run counts as a
+``lossy_timeout_flag``, ``unknown_outputs``, ``worst_threshold_error_mv``,
+``ring_age_min_ps``, ``ring_age_max_ps`` and ``cases`` as ``name = number``
+lines. A case that cannot run counts as a
 failure, and every failing case is printed by name as a miss.
 
 For training, the testbench top ``tb/logic/train_top.sv`` holds the registers,
-the sequencer and the pin slices without the 1.4 GHz stages. The testbench
+the sequencer, the engine and the pin slices, without the read crossing and
+the 1.4 GHz stages. The testbench
 drives each pin's read word at the core rate from ``FrontEnd.decide``, which
 it calls once every four core cycles with the codes of that moment. A word
 therefore reaches the pin up to four cycles after the codes it was decided
@@ -364,7 +428,8 @@ boundary (3 + 5 p trits) and its own slicer offsets, drawn with a sigma of
 10 mV / sqrt(24) per slicer from a fixed seed. Parameters come from
 ``tests/cases/model/<corner>.json`` when the set is committed and from
 ``BlockParameters.nominal`` otherwise. The testbench, and ``train`` below,
-set ``TRAIN_BUDGET`` to 24000 core cycles (about three nominal trainings).
+set ``TRAIN_BUDGET`` to 24000 core cycles a pin (about three nominal
+trainings of a pin).
 
 A trained instant is the pin's phase plus the delay code's entry of the delay
 table plus the aperture, modulo one UI, and is judged against
@@ -388,10 +453,12 @@ a quarter of the 60 mV read eye.
      - a channel with 20 dB of extra loss ends in the time-out flag after at least one retry, with a budget of 20000 cycles
    * - ``roundtrip``, ``datapath_checks``
      - the data-path runner round-trips all 2048 patterns, counts a planted PRBS error and relocks, and counts two identifiers in one word, with no failure
+   * - ``ring_sweep``
+     - the ring sweep of the data-path runner covers a whole read period in steps of at most 10 ps with both synchroniser outcomes forced, from reset and from a restart, with no fault and every group captured 2 to 3 read periods after its write (Logic data path, Verification)
    * - ``turnaround``
      - ``tx_idle``, ``term_en_n`` and ``read_open`` change on the cycles of the table above, at three settings (review finding 11)
    * - ``crossing``
-     - ``phy`` with one pin at 1.4 GHz sweeps the delay code from 0 through the coarse step 7 to 8 up to code 76, with the read clock moving by the slow table's step and a runt read-clock pulse carrying a wrong group at every coarse step: every code gets one pointer reset, no word is counted up to it, and the checker ends every code locked with no error (review finding 1 and case R3)
+     - ``phy`` with one pin, its write clock and strobe, sweeps the delay code from 0 through the coarse step 7 to 8 up to code 76, with the read clock moving by the slow table's step and a runt read-clock pulse carrying a wrong group at every coarse step: the ring takes exactly one restart for every code, no word is counted up to it, and the checker ends every code locked with no error (review finding 1 and case R3)
    * - ``code_pins``
      - every code of every selector, loaded through the registers, turns on exactly one switch of the ladder netlist, at tap k + 4 (lower) or k + 32 (upper), and the delay pins follow their codes (review finding 15)
    * - ``threshold_seeds``
@@ -408,11 +475,11 @@ loaded through its registers with the override bits.
 Results
 -------
 
-These figures come from one run of the logic bench through ``signoff sim
-signoff/saddle_trit.toml logic`` on this tree (RTL in Icarus around the
+These figures come from the logic bench run of 2026-12-20 in
+``build/ring/logic_all`` (``tb/logic_bench.py``, RTL in Icarus around the
 model) with the measured parameter sets of the three corners in
-``tests/cases/model``. The bench took 286 s wall on one core, and printed
-``failures = 0`` over 13 cases.
+``tests/cases/model``. The bench took 236 s wall on one core, and printed
+``failures = 0`` over 14 cases.
 
 .. list-table::
    :header-rows: 1
@@ -426,26 +493,41 @@ model) with the measured parameter sets of the three corners in
      - 8 of 8, 0
      - 8 of 8, 0
      - 8 of 8, 0
-   * - core cycles of the training
-     - 9225
-     - 8477
-     - 8935
+   * - core cycles of the training, eight pins in turn
+     - 60749
+     - 55912
+     - 61068
    * - worst instant from the eye centre
      - 0.039 UI
-     - 0.042 UI
+     - 0.038 UI
      - 0.049 UI
    * - worst threshold error
-     - 10.8 mV
+     - 10.4 mV
      - 11.5 mV
-     - 10.2 mV
+     - 9.5 mV
 
-Over the 20 seeds at the slow corner the worst threshold error was 9.6 mV,
+Over the 20 seeds at the slow corner the worst threshold error was 10.66 mV,
 about one and a half ladder steps, which includes the slicer offsets of each
-pin. The channel with 20 dB of extra loss found its levels every time, found
-no passing window, restarted four times and ended in the time-out after
-20001 core cycles. The crossing case saw 76 delay changes with eight runt
-read-clock pulses, one pointer reset for each change and no word counted
-before it.
+pin. The channel with 20 dB of extra loss ended in the time-out after 20001
+core cycles and four retries, the last with the cause 'no passing window'.
+The crossing case saw 76 delay changes through coarse 7 to 8 with eight runt
+read-clock pulses, one ring restart for each code, no word counted before it
+and no checker error. The ring sweep captured every group 1428 to 2142 ps
+after its write, and the reset test found no unknown output
+(``unknown_outputs = 0``).
+
+A copy of ``phy`` with the restart tied off misses the crossing case: in its
+run of 2026-12-20 (``build/ring/sliplogic``) 75 codes went without a
+restart.
+
+``tests/test_logic_rtl.py`` also runs ``phy`` with four pins whose read
+clocks rise 0, 180, 357 and 700 ps after ``tx_ck1g4`` and carry numbered
+groups (case ``read_groups`` of ``tb/logic/cases.py``). Every group of every
+pin must reach the core once and in order, captured exactly 3T less the
+pin's phase after its write (2T or 3T at phase 0, where the edges coincide),
+with T the 714 ps read period. In its run of 2026-12-20
+(``build/logic_rtl_tests``) the groups of the four pins were captured 2142,
+1962, 1785 and 1442 ps after their writes.
 
 The ``code_pins`` case decoded all 32 codes of the six selectors against the
 192 tap switches of the ladder netlist (NMOS on the lower group, PMOS on the

@@ -3,8 +3,9 @@ RTL lane stages
 
 Two RTL stages sit between the 350 MHz core and the transistor lane.
 ``ser32to8`` turns a 32-trit word into four 8-trit groups at 1.4 GHz for
-``tx_ser2``, and ``des8to32`` gathers the 8-trit groups of ``rx_demux`` into
-32-trit words. For the lane run both are held by the bench wrapper
+``tx_ser2``. On the read side ``rx_ring`` carries the 8-trit groups of
+``rx_demux`` into the write clock domain, and ``des8to32`` gathers them into
+32-trit words. For the lane run they are held by the bench wrapper
 ``lane_slice`` (``tb/lane_slice.sv``), which ngspice runs in Icarus through
 the d_cosim code model.
 
@@ -67,28 +68,34 @@ des8to32
      - Function
    * - ``ck1g4``
      - 1
-     - read 1.4 GHz clock from ``rx_demux``, rising edge
+     - write 1.4 GHz clock (``tx_ck1g4``), rising edge
    * - ``rst_n``
      - 1
      - asynchronous reset, active low
-   * - ``clear``
+   * - ``restart``
      - 1
      - synchronous, restarts the group count and drops ``word_valid``
+   * - ``strobe``
+     - 1
+     - high on one ck1g4 cycle in four; the word loads on that edge
    * - ``d``
      - 16
-     - 8 trits from ``rx_demux`` ``q0``..``q15``
+     - 8 trits from ``rx_ring`` ``q``
+   * - ``d_valid``
+     - 1
+     - ``rx_ring`` ``q_valid``
    * - ``word``
      - 64
-     - the last four groups, the first captured in trits 0 to 7
+     - the group captured on the strobe edge and the three before it, the
+       earliest in trits 0 to 7
    * - ``word_valid``
      - 1
-     - high for one ck1g4 cycle, from the edge that captures each fourth
-       group
+     - set on the strobe edge when all four groups of ``word`` are valid
 
-The first group captured after reset becomes trits 0 to 7 of a word. Word
-alignment to codewords is the gearbox's job. The read ck1g4 moves with the
-delay code and has no reset relation to the core, so the crossing into the
-350 MHz core is a Gray-pointer FIFO, which is not part of these files.
+The pin's read ck1g4 moves with the delay code, so ``rx_ring`` carries each
+group across to the write clock before ``des8to32`` captures it (Logic data
+path, Read crossing). Word alignment to codewords is the gearbox's job. The
+lane's RTL stage reads through ``rx_ring`` and ``des8to32`` as well.
 
 lane_slice
 ----------
@@ -136,8 +143,15 @@ saw a write word (edge 18 for a 126-trit file and the default of 2), and
 both edges as tx_ck1g4 edge counts, and ``tb/lane_turnaround.sv`` runs the
 wrapper with ideal clocks to give them to the lane bench before its transient.
 
-On every rx_ck1g4 rising edge the wrapper writes the 8 trits present on
-``rx_q``, which are those that ``des8to32`` captures, to the read log.
+The read side is the PHY's own crossing: ``rx_q`` goes into ``rx_ring`` on
+rx_ck1g4, and ``des8to32`` takes the ring's groups on tx_ck1g4 and loads a
+word on the same strobe as ``ser32to8``. Each side leaves reset on the
+second edge of its own clock, as in ``phy``, because the bench read clock
+starts long after the reset pulse; released at once, the ring would set its
+read pointer on the single ck1g4_rx edge at the deck's start and run on
+alone. No restart is given, since the ring sets itself once its write
+pointer first moves. Every valid word is written to the read log at its
+strobe edge as four lines of 8 trits, earliest group first.
 
 Files and plusargs
 ~~~~~~~~~~~~~~~~~~
@@ -172,10 +186,14 @@ inside a model's string parameter. The write file holds the digits 0, 1 and
 2, in wire order, with any white space and with ``#`` comments to the end
 of the line. Any other character, a missing file or more than 1024 trits
 stops Icarus with a ``FATAL`` message. The read log has one line a group,
-the time in ps and the 8 trits as digits with trit 0 first::
+the time in ps of the strobe edge that loaded its word and the 8 trits as
+digits with trit 0 first, four lines a word and one strobe period (2857 ps)
+between words::
 
-    311 22222222
-    1025 11111101
+    4643 22222222
+    4643 22222222
+    4643 11111101
+    4643 01110111
 
 An illegal pair ``{1, 0}`` is logged as ``e`` and an unknown one as ``x``.
 
@@ -183,8 +201,8 @@ d_cosim settings
 ----------------
 
 Build the simulation with ``make vvp`` (``iverilog -g2012 -o
-build/lane_slice.vvp tb/lane_slice.sv rtl/ser32to8.sv rtl/des8to32.sv
-rtl/direction.sv``).
+build/lane_slice.vvp tb/lane_slice.sv rtl/ser32to8.sv rtl/rx_ring.sv
+rtl/des8to32.sv rtl/direction.sv``).
 The settings below ran in ``tests/cases/cosim/lane_slice_cosim.cir`` on
 ngspice 45 and Icarus 13. Here they carry the node names of the lane deck:
 
@@ -220,8 +238,8 @@ With the settings above and a 1 ps maximum step, ``tx_d`` crosses mid-swing
 transitions in the cosimulation test. It is the sum of the adc_bridge delay
 (1 ps), the d_cosim delay (1 ps), half the dac_bridge edge (7.5 ps) and the
 step on which the bridge sees the crossing. ``term_en_n`` follows its edge
-by the same 10.0 ps. A read log time is the rx_ck1g4 mid-swing crossing
-plus the 1 ps adc_bridge delay, rounded to the ps.
+by the same 10.0 ps. A read log time is the tx_ck1g4 mid-swing crossing of
+the strobe edge plus the 1 ps adc_bridge delay, rounded to the ps.
 
 Verification
 ------------
@@ -229,15 +247,21 @@ Verification
 ``make test-code`` runs ``tests/test_code11b7t.py`` and
 ``tests/test_cosim.py``. The second file checks ``ser32to8`` and
 ``des8to32`` alone in Icarus under cocotb (word order, idle after the last
-word, a valid word without a strobe, ``word_valid`` on every fourth group),
+word, a valid word without a strobe, and ``des8to32``'s word and
+``word_valid`` around missing groups and a restart),
 and then the whole wrapper under ngspice. The cosimulation test builds the ``.vvp`` in a
 temporary folder, drives ``lane_slice`` with pulse-source clocks and PWL
-read groups for 13 ns, and fails when iverilog or ngspice fails, when Icarus
+read groups for 23.5 ns, and fails when iverilog or ngspice fails, when Icarus
 reports ``FATAL``, or on any mismatch. It checks that:
 
 * the 126 written trits leave in file order, one group an edge from the
   first tx_ck1g4 edge, with trit 2 before and after;
 * every tx_d transition follows its tx_ck1g4 edge by the same delay;
 * ``term_en_n`` falls once, on edge 18;
-* the read log holds one line for each rx_ck1g4 edge, at its time, with the
-  16 driven groups in order between idle groups.
+* at two read-clock phases, the read log holds whole words, each stamped
+  with the strobe edge on which the ring and ``des8to32`` must load it, and
+  the 16 driven groups come back in order between idle groups;
+* the lane's read comparison finds the burst at the expected offset with no
+  error, and one changed trit counts as exactly one error;
+* seven damaged logs (a short line, a bad trit, a lost line, a lost word, a
+  wrong time, two words swapped, an empty file) and a missing one all fail.

@@ -142,8 +142,8 @@ bounds at 35 ps. While ``ck`` is low its outputs must return below 10 % of
 ``vdd``, which took at most 22.9 ps in the select testbench at the slow
 corner, so the resolve bound is the larger need and covers both. The limit on
 the recovery is the wait of 16 core cycles (45.7 ns) that the logic keeps
-after a delay-code change before it resets ``des8to32`` and the FIFO
-pointers.
+after a delay-code change before it restarts the pin's read ring
+(``rx_ring``) and ``des8to32``.
 
 Results of the ``codechange`` testbench, schematic simulations (ngspice on
 the transistor netlists), one run of 1.0 ns and one of 7.0 ns at each corner:
@@ -176,8 +176,8 @@ periods of 545 to 915 ps in place of 714 ps for up to 2 ns. The groups read
 across the steps are not in the stream, and from the first ``ck1g4`` edge
 after the disturbance every group is the next eight trits again, shifted by
 a whole number of ``ck`` cycles from the stream before the steps. Because the divider is a ring of four valid
-states, it cannot lock up, and the shift is what the reset of ``des8to32``
-and the FIFO pointers after the wait is for. Note that the shift also moves
+states, it cannot lock up, and the shift is what the restart of ``rx_ring``
+and ``des8to32`` after the wait is for. Note that the shift also moves
 the codeword alignment, so the delay code must not change after the PAM3
 alignment has been found.
 
