@@ -80,6 +80,23 @@ module phy #(
     assign core_rst_n = core_sync[1];
     assign tx_rst_n   = tx_sync[1];
 
+    // Load strobe of each pin, rebuilt from tx_strobe one core cycle later.
+    // tx_strobe is high in one write period of four, so the fourth flop on is
+    // high in the same period. The port's quarter-period budget cannot reach
+    // the 1,000 word enables of the serializers and deserializers, but a flop
+    // for each pin can.
+    logic [2:0]         strobe_delay;
+    logic [PINS-1:0]    pin_strobe;
+
+    always_ff @(posedge tx_ck1g4 or negedge tx_rst_n)
+        if (!tx_rst_n) begin
+            strobe_delay <= '0;
+            pin_strobe   <= '0;
+        end else begin
+            strobe_delay <= {strobe_delay[1:0], tx_strobe};
+            pin_strobe   <= {PINS{strobe_delay[2]}};
+        end
+
     for (genvar p = 0; p < PINS; p++) begin : read_reset
         logic [1:0] sync;
 
@@ -217,7 +234,7 @@ module phy #(
 
         // Take the core's restart on the strobe edge, three write periods after
         // its launch, which the core to write clock multicycle path times
-        assign restart = rx_restart[p] && tx_strobe;
+        assign restart = rx_restart[p] && pin_strobe[p];
 
         // Read: every group into the ring on the pin's read clock, out on the write clock
         rx_ring ring (
@@ -235,7 +252,7 @@ module phy #(
             .ck1g4     (tx_ck1g4),
             .rst_n     (tx_rst_n),
             .restart   (restart),
-            .strobe    (tx_strobe),
+            .strobe    (pin_strobe[p]),
             .d         (group),
             .d_valid   (group_valid),
             .word      (rx_words[64*p +: 64]),
@@ -272,7 +289,7 @@ module phy #(
         ser32to8 serializer (
             .ck1g4 (tx_ck1g4),
             .rst_n (tx_rst_n),
-            .strobe(tx_strobe),
+            .strobe(pin_strobe[p]),
             .valid (tx_valid),
             .word  (write_word),
             .q     (tx_q[16*p +: 16])
