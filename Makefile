@@ -53,7 +53,7 @@ channel:
 
 # RTL lane and cosimulation
 
-LANE_SLICE_SOURCES = tb/lane_slice.sv rtl/ser32to8.sv rtl/des8to32.sv rtl/direction.sv
+LANE_SLICE_SOURCES = tb/lane_slice.sv rtl/ser32to8.sv rtl/rx_ring.sv rtl/des8to32.sv rtl/direction.sv
 
 vvp: $(BUILD)/lane_slice.vvp
 
@@ -96,4 +96,4 @@ wire2x:
 
 .PHONY: flow
 flow: $(VENV_READY)
-	bash flow/run.sh
+	bash flow/run.sh --power

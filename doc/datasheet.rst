@@ -304,7 +304,7 @@ The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at
    * - Write clock
      - tx_ser2's ck1g4 must reach tx_ser2 at the mean arrival of tx_ck1g4 at phy's registers, which ``make flow`` prints at the slow and fast corners (write_clock_mean_slow_ns, write_clock_mean_fast_ns), because tx_ser2's 521 ps setup leaves 193 ps of a write period for the launch.
    * - Load strobe
-     - clk and tx_strobe come from one divider of the write clock. tx_strobe is high in the third write period after each rising core edge, so ser32to8 loads each core word three write periods after its launch.
+     - clk and tx_strobe come from one divider of the write clock. tx_strobe is high in the third write period after each rising core edge, so ser32to8 loads each core word three write periods after its launch. phy takes tx_strobe into one flop and rebuilds each pin's strobe four flops on, a core cycle later, so tx_strobe must keep exactly one pulse in every four write periods, and its first pulse after reset loads no word.
    * - Write pattern
      - One generator feeds every pin. Odd pins send each trit t as 2 - t, so a checker of the written pattern at the far end must mirror odd pins back.
    * - Read data

@@ -107,7 +107,7 @@ Second reading
      - medium
      - rx_demux launches q on the falling edge of ck1g4, so des8to32 captures on the rising edge with half a period each side. The flow takes its input delays from rx_demux simulations.
      - Bench demux prints ``demux_setup_ps`` and ``demux_hold_ps``.
-     - Partly built. rx_demux: q settled 250 ps before and held 268 ps after ck1g4 at the worst corner (rows demux_setup, demux_hold; 243 ps setup at ss with doubled wire loads). flow/constraint.sdc takes its rx_q input delays from those figures against the port's own edge, and its tx_q output delays from tx_ser2's window on bench mux4 (521 ps setup, 0 ps hold at ss) against the mean arrival of the write clock (finding 19). Own row flow_constraints checks them in every sign-off run. The routed logic met every flow row in ``make flow`` (build/flow/fifo_routed on commit 601ae6d, 2026-12-20): setup +18.4 ps at slow on tx_q and +112.4 ps at fast, hold +50.7 and +20.3 ps, no route violation. The flow runs for over an hour, so it is not a CI bench yet and its rows are listed in signoff/pending.
+     - Partly built. rx_demux: q settled 250 ps before and held 268 ps after ck1g4 at the worst corner (rows demux_setup, demux_hold; 243 ps setup at ss with doubled wire loads). flow/constraint.sdc takes its rx_q input delays from those figures against the port's own edge, and its tx_q output delays from tx_ser2's window on bench mux4 (521 ps setup, 0 ps hold at ss) against the mean arrival of the write clock (case F2). Own row flow_constraints checks them in every sign-off run. The routed logic met every flow row in ``make flow`` (build/flow/fifo_routed on commit 601ae6d, 2026-12-20): setup +18.4 ps at slow on tx_q and +112.4 ps at fast, hold +50.7 and +20.3 ps, no route violation. The flow runs for over an hour, so it is not a CI bench yet and its rows are listed in signoff/pending.
 
 Second round
 ------------
@@ -164,7 +164,69 @@ The plan for the logic, the model, the doubled wire loads, the flow and IBIS-AMI
 Doubled wire loads
 ------------------
 
-Running every bench with doubled wire loads, and loading the testbenches' own nets as the lane does, showed two more failing cases.
+Running every bench with doubled wire loads, and loading the testbenches' own nets as the lane does, showed two more failing cases (W1 and W2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W1
+     - Each reference was decoupled by 1 pF at the ladder only. Through a 30 ohm route to the slicer gates, the clock-edge current of two slicers moved the gates 2.13 mV at ff by the next decision (3.15 mV with 60 ohm), while the ladder's pins moved 1.09 mV, and the kickback row judged the ladder's pins.
+     - medium
+     - 0.4 pF on each slicer's reference pin and 0.2 pF at the ladder, so each reference still has 1 pF and settles as before. The kickback is judged at the gates.
+     - Bench ladder at every corner and at doubled loads (row ladder_kickback), tests/test_rx_ladder.py.
+     - Fixed. 0.75, 0.53 and 1.10 mV at tt, ss and ff, 1.10 mV at ff with doubled loads (make wire2x, 2026-12-20).
+   * - W2
+     - With 2- and 3-fin clocked stacks, tx_mux4's summing nodes were dominated by wire load. At ss with doubled loads the pattern spread of en40 and en120 doubled and the lane wrote one trit of 126 wrong (far-pad margin 3.4 mV), which no row judged.
+     - high
+     - tx_mux4's clocked stacks at 4 and 6 fins (2.8 % more write energy at tt).
+     - Own row write_margin_wire2x on the mux4 bench at ss with doubled loads (at least 12 mV), and the lane at ss with doubled loads in every sign-off run.
+     - Fixed. The mux4 bench gives 16.1 mV, and the lane writes all 126 trits with a 7.5 mV margin (make wire2x, 2026-12-20).
+
+Logic flow
+----------
+
+Taking the logic through the stock flow showed three more failing cases (F1 to F3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - Every pin carried its own training engines and write pattern path, hardware that idles after training. The eight pins synthesised to 138,498 ASAP7 cells, the flow ran over an hour before detailed routing, and detailed routing grew past the machine's 24 GB.
+     - high
+     - One training engine trains the pins in turn, and one generator feeds the write pattern to every pin, odd pins mirrored. The register read path and tap_adapt's sums are pipelined, and data registers carry no reset.
+     - Logic bench (all rows), tests/test_logic_datapath.py, tests/test_logic_rtl.py; ORFS synthesis of the eight pins.
+     - Fixed in part. 50,367 cells after synthesis and 51,904 routed, every flow row met in ``make flow`` (build/flow/fifo_routed, 2026-12-20), training 57,726 to 64,045 core cycles. The flow still takes 75 minutes, 56 of them in detailed routing, so it is not in CI (signoff/pending, flow).
+   * - F2
+     - tx_ser2 needs its inputs 521 ps before its capturing edge, which leaves 193 ps of the 714 ps write period for the launch, less than the write clock's tree inside phy, so tx_q could never meet timing against the port's edge.
+     - high
+     - tx_ser2's ck1g4 is balanced to the mean arrival of tx_ck1g4 at phy's registers, and the SDC counts tx_q, tx_strobe and the core ports from that arrival.
+     - Own row flow_constraints checks that tx_q counts from the mean arrival; the flow prints the arrival at slow and fast.
+     - Fixed. tx_q +18.4 ps at slow on the routed layout, with the write clock's mean arrival at 84.8 ps at slow and 50.9 ps at fast (build/flow/fifo_routed, 2026-12-20).
+   * - F3
+     - The core word into ser32to8 was timed against the next write edge, while the strobe loads it three write periods after the core edge. 986 endpoints failed by up to 986 ps, and the power testbench drove the strobe in another phase than the lane.
+     - medium
+     - A multicycle path of 3 from clk to tx_ck1g4 in the SDC, the strobe's phase stated in the datasheet, and the power testbench driving it as the lane does.
+     - The flow's timing at slow and fast.
+     - Fixed. No clk to tx_ck1g4 path among the worst on the routed layout (build/flow/fifo_routed, 2026-12-20).
+
+Third round
+-----------
+
+Every netlist and bench of the landed lane, the logic with a Yosys synthesis against ASAP7, and the flow's configuration and constraints were read again, and the changed plan for the read crossing and the clock stop was checked against the findings. The findings keep their numbers 16 to 29 from that round, and the fixes are in the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -177,48 +239,86 @@ Running every bench with doubled wire loads, and loading the testbenches' own ne
      - Test or run
      - Status
    * - 16
-     - Each reference was decoupled by 1 pF at the ladder only. Through a 30 ohm route to the slicer gates, the clock-edge current of two slicers moved the gates 2.13 mV at ff by the next decision (3.15 mV with 60 ohm), while the ladder's pins moved 1.09 mV, and the kickback row judged the ladder's pins.
-     - medium
-     - 0.4 pF on each slicer's reference pin and 0.2 pF at the ladder, so each reference still has 1 pF and settles as before. The kickback is judged at the gates.
-     - Bench ladder at every corner and at doubled loads (row ladder_kickback), tests/test_rx_ladder.py.
-     - Fixed. 0.75, 0.53 and 1.10 mV at tt, ss and ff, 1.10 mV at ff with doubled loads (make wire2x, 2026-12-20).
+     - rx_delay's four coarse muxes switch on unsynchronised selects. Stepping 0111 to 1000 on a running clock leaves ck and ckb pulses of 13.9 to 29.8 ps at the slicers (bench codechange, three corners; 11.0 ps at a crossed corner) against the slicer's 35 ps, and the bench tries only three step instants.
+     - high
+     - A run input stops the clock at the line's input, retimed on the line's own clock; the sequencer stops, writes, restarts.
+     - Bench codechange with the stop and restart instants swept over a whole period at every corner; rows codechange_ck_pulse and codechange_ckb_pulse.
+     - Open: rx_delay has no run input yet, and the codechange pulse rows are missed (signoff/pending, review_clock_stop).
    * - 17
-     - With 2- and 3-fin clocked stacks, tx_mux4's summing nodes were dominated by wire load. At ss with doubled loads the pattern spread of en40 and en120 doubled and the lane wrote one trit of 126 wrong (far-pad margin 3.4 mV), which no row judged.
+     - rx_demux stores every bit on a dynamic NMOS-only node that lifts a high to about 0.5 V. At ss, 105 C a held high decays to the trip point about 1.7 ns after its pass opens, so a stopped clock corrupts the divider and the samples. A plain keeper would fight the weak pass and could freeze the 1-fin divider.
      - high
-     - tx_mux4's clocked stacks at 4 and 6 fins (2.8 % more write energy at tt).
-     - Own row write_margin_wire2x on the mux4 bench at ss with doubled loads (at least 12 mV), and the lane at ss with doubled loads in every sign-off run.
-     - Fixed. The mux4 bench gives 16.1 mV, and the lane writes all 126 trits with a 7.5 mV margin (make wire2x, 2026-12-20).
-
-Logic flow
-----------
-
-Taking the logic through the stock flow showed three more failing cases.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 26 22 10
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
-     - Status
+     - Static storage with clocked feedback that is off while its pass conducts.
+     - Bench demux holds the clock stopped for 6 ns at ss, 105 C and writes every node both ways.
+     - Open (signoff/pending, review_demux_static).
    * - 18
-     - Every pin carried its own training engines and write pattern path, hardware that idles after training. The eight pins synthesised to 138,498 ASAP7 cells, the flow ran over an hour before detailed routing, and detailed routing grew past the machine's 24 GB.
-     - high
-     - One training engine trains the pins in turn, and one generator feeds the write pattern to every pin, odd pins mirrored. The register read path and tap_adapt's sums are pipelined, and data registers carry no reset.
-     - Logic bench (all rows), tests/test_logic_datapath.py, tests/test_logic_rtl.py; ORFS synthesis of the eight pins.
-     - Fixed in part. 50,367 cells after synthesis and 51,904 routed, every flow row met in ``make flow`` (build/flow/fifo_routed, 2026-12-20), training 57,726 to 64,045 core cycles. The flow still takes 75 minutes, 56 of them in detailed routing, so it is not in CI (signoff/pending, flow).
-   * - 19
-     - tx_ser2 needs its inputs 521 ps before its capturing edge, which leaves 193 ps of the 714 ps write period for the launch, less than the write clock's tree inside phy, so tx_q could never meet timing against the port's edge.
-     - high
-     - tx_ser2's ck1g4 is balanced to the mean arrival of tx_ck1g4 at phy's registers, and the SDC counts tx_q, tx_strobe and the core ports from that arrival.
-     - Own row flow_constraints checks that tx_q counts from the mean arrival; the flow prints the arrival at slow and fast.
-     - Fixed. tx_q +18.4 ps at slow on the routed layout, with the write clock's mean arrival at 84.8 ps at slow and 50.9 ps at fast (build/flow/fifo_routed, 2026-12-20).
-   * - 20
-     - The core word into ser32to8 was timed against the next write edge, while the strobe loads it three write periods after the core edge. 986 endpoints failed by up to 986 ps, and the power testbench drove the strobe in another phase than the lane.
+     - A register write or override of a delay code, and a new training start that drops pins back to their register values, change the delay code pins without the sequencer, so the clock stop never happens there and a working pin loses its codeword alignment.
      - medium
-     - A multicycle path of 3 from clk to tx_ck1g4 in the SDC, the strobe's phase stated in the datasheet, and the power testbench driving it as the lane does.
-     - The flow's timing at slow and fast.
-     - Fixed. No clk to tx_ck1g4 path among the worst on the routed layout (build/flow/fifo_routed, 2026-12-20).
+     - Every delay-code change is a request that the sequencer carries out with stop, write and restart.
+     - Logic bench case writing a delay override on a trained pin.
+     - Open (signoff/pending, review_delay_requests).
+   * - 19
+     - The lane deck loads no net between blocks: the block benches assume 2 fF clocks, a 30 ohm pad route and loaded slicer outputs that the lane never carries, and q0..q15 end in bridges with no input load. The binding eye and the doubled-wire runs never see the chip's longest wires.
+     - high
+     - The lane deck loads every inter-block net, scaled by wire_scale, cscale and rscale.
+     - Lane rows at every corner and at doubled loads at ss; make wire2x again.
+     - Open (signoff/pending, review_lane_wires).
+   * - 20
+     - The code-change bench replaces rx_ladder, an IP block, with ideal sources behind 1 kohm and 1 pF, against the rule that no ideal source stands in for the IP's analog blocks.
+     - medium
+     - The bench instantiates rx_ladder with tied codes.
+     - Bench codechange.
+     - Open (signoff/pending, review_codechange_ladder).
+   * - 21
+     - The eight 8-deep 64-bit read FIFOs hold 4,096 memory flops and take 45 % of the logic's cells (Yosys, 20,718 of 46,491), for a crossing between two mesochronous clocks that restarts after every delay change. The routed logic needs over an hour, so the flow rows are judged outside CI.
+     - high
+     - A 4-entry ring of 16-bit groups per pin on rx_ck1g4, its read side and des8to32 on tx_ck1g4.
+     - Logic bench crossing cases; flow bench in CI with its six rows.
+     - @21@
+   * - 22
+     - Counting the ring's read offset from the synchronised pointer lets a group be captured 4T less the phase after it was written, on the very edge that rewrites its entry, at some of the phases that the divider states and the 202 ps delay span produce. No restart follows reset, so the lane's first read has an arbitrary offset.
+     - high
+     - Count the offset against the capture edge, so every group is captured 2T to 3T after it was written; set it after reset release too.
+     - Logic bench sweep of the read-to-write phase over a period in 10 ps steps, with each synchroniser outcome forced.
+     - @22@
+   * - 23
+     - The flow budget of 24,000 cells and 25 minutes did not follow from the plan's own figures: without the FIFOs and with the rings the logic is about 30,000 routed cells, about 83 CPU minutes of routing, 31 minutes wall on the four cores the lane runs leave, and 9 to 12 GB at 3 to 6 routing threads.
+     - medium
+     - Budget restated at 30,000 cells and four routing threads, measured on a clean clone beside the lanes.
+     - Flow bench prints its peak memory and cells; the README records the CI time.
+     - @23@
+   * - 24
+     - The delay bench takes the absolute step, which hides a backward step of about 1.9 ps at each coarse boundary at ff (eight fine steps of 9.6 ps against a smallest coarse step of 7.7 ps), and it measures the first edge after a DC start, which runs up to 2.3 ps late. The fine span does not track the coarse unit (0.121 of it at ss, 0.141 at ff): on settled edges the blocks bench's characterisation gave a largest step of 3.03 ps at ss (4.27 ps with doubled wires) against the binding 3 ps, where bench delay printed 1.54 ps.
+     - high
+     - Every code measured on settled edges, signed steps, the largest backward step a figure of its own; rx_delay mended at the cause if the row is missed.
+     - Bench delay at every corner and at doubled wires.
+     - Open (signoff/pending, review_delay_signed).
+   * - 25
+     - At an overdrive near zero both slicer outputs can rise together, the select latch's NAND pair goes to t0 = tb0 = 1, and the other phase's class decoder can select two classes or none. The benches test only 10 mV of overdrive.
+     - medium
+     - A slicer output stage that passes only a resolved decision, or a select latch that cannot hold both.
+     - Bench select at ss with 0 to 1 mV of overdrive: no double or empty selection at the next edge.
+     - Open (signoff/pending, review_select_overdrive).
+   * - 26
+     - The write energy counts only our own supplies. The pull-down current comes from the far end's termination supply, and the 1.8 mW it dissipates in our own driver was left out, so 0.0182 pJ/bit was reported against about 0.27 pJ/bit.
+     - medium
+     - The write energy adds the dissipation in our driver and leaves out only the far-end termination.
+     - Lane row write_energy at typical; the datasheet states the accounting.
+     - Open (signoff/pending, review_write_energy).
+   * - 27
+     - channel.s2p already holds our pad and package, and the plan put the .ibs receiver's package and C_comp on top of it: about 3 dB and 37 ps (0.42 UI) more, which fails the AMI agreement by construction; with the package left out of the .ibs, doubling C_comp moves nothing.
+     - high
+     - channel/ also writes a Touchstone file from our ball onward; the .ibs holds our pad in C_comp and our package in [Package], each once.
+     - ami_eye_agreement at typical; the C_comp test.
+     - Open (signoff/pending, review_channel_split and ibis_ami).
+   * - 28
+     - The datasheet quotes a decoded BER estimate of 4.1e-51 at ss, a Gaussian tail 39 decades past the target that assumes 2 mV rms noise and 1 ps rms jitter and leaves out supply noise, crosstalk and deterministic jitter. The model's estimate reaches 1e-12 at about 5 mV rms noise or about 3 ps rms jitter.
+     - medium
+     - Quote the estimate as below 1e-12 under its assumptions, with the noise and jitter at which it reaches 1e-12 as the margins.
+     - Blocks bench prints the noise and the jitter at which the ss estimate reaches 1e-12.
+     - Open (signoff/pending, review_ber_margins).
+   * - 29
+     - rx_term's 1800-fin PMOS gate is driven only by the logic through 1 kohm, so the written pad couples onto it: in the lane runs term_en_n swung between 0.561 and 0.755 V at ss and 0.576 and 0.862 V at ff during the write, half-opening the switch on every trit 0 and overshooting the supply by up to 127 mV.
+     - medium
+     - rx_term gets its own gate driver, sized to hold the gate within 30 mV of its rail while the pad swings.
+     - Lane row on the gate's worst excursion from its rail at every corner; read_turnaround.
+     - Open (signoff/pending, review_term_gate).

@@ -2,6 +2,8 @@
 """Constraint check of the PHY logic's SDC"""
 
 import argparse
+import functools
+import re
 import shutil
 import subprocess
 import sys
@@ -10,12 +12,18 @@ from pathlib import Path
 
 PINS = 8
 BUS_WIDTH = 16 * PINS
+CODE_BUSES = {"sel": 192 * PINS, "coarse_pins": 4 * PINS, "fine_pins": 8 * PINS}
 CORE_PERIOD_PS = 2857.14
 FAST_PERIOD_PS = 714.29
 PERIOD_TOLERANCE_PS = 0.01
 VALUE_TOLERANCE_PS = 0.01
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
+UNCERTAINTY_PS = 10.0
+CODE_BUDGET_PS = 0.0
+CORE_TO_WRITE_SETUP = 3
+CORE_TO_WRITE_HOLD = 2
+READ_CLOCKS = [f"rx_ck1g4_{pin}" for pin in range(PINS)]
 
 # Figures the SDC records as Tcl variables beside the port delays
 RECORDED = ("demux_setup_ps", "demux_hold_ps", "ser2_setup_ps", "ser2_hold_ps")
@@ -247,10 +255,13 @@ def parse_records(stdout, stderr="", returncode=0):
     return commands, figures
 
 
+@functools.lru_cache(maxsize=None)
+def _pattern(pattern):
+    return re.compile("".join(".*" if c == "*" else "." if c == "?" else re.escape(c) for c in pattern))
+
+
 def _glob(pattern, name):
-    import re
-    regex = "".join(".*" if c == "*" else "." if c == "?" else re.escape(c) for c in pattern)
-    return re.fullmatch(regex, name) is not None
+    return _pattern(pattern).fullmatch(name) is not None
 
 
 def port_names(objects, all_ports):
@@ -262,14 +273,20 @@ def port_names(objects, all_ports):
     for pattern in patterns:
         if pattern.startswith("@"):
             continue
-        names += [port for port in all_ports if _glob(pattern, port)]
+        if "*" not in pattern and "?" not in pattern:
+            names += [pattern] if pattern in all_ports else []
+        else:
+            names += [port for port in all_ports if _glob(pattern, port)]
     return names
 
 
 def phy_ports():
-    return ([f"rx_q[{bit}]" for bit in range(BUS_WIDTH)]
-            + [f"tx_q[{bit}]" for bit in range(BUS_WIDTH)]
-            + [f"rx_ck1g4[{pin}]" for pin in range(PINS)] + ["clk", "tx_ck1g4"])
+    ports = ([f"rx_q[{bit}]" for bit in range(BUS_WIDTH)]
+             + [f"tx_q[{bit}]" for bit in range(BUS_WIDTH)]
+             + [f"rx_ck1g4[{pin}]" for pin in range(PINS)] + ["clk", "tx_ck1g4"])
+    for bus, width in CODE_BUSES.items():
+        ports += [f"{bus}[{bit}]" for bit in range(width)]
+    return set(ports)
 
 
 def _figure(figures, name, problems):
@@ -287,71 +304,195 @@ def _objects(command):
     return [word for word in command.words if isinstance(word, tuple)]
 
 
-def check(commands, figures):
-    """Return the list of constraint problems."""
-    problems = []
-    ports = phy_ports()
+def _single_value(command, with_value):
+    values = [w for w in command.positional(with_value) if isinstance(w, str)]
+    if len(values) != 1 or not _is_number(values[0]):
+        return None
+    return float(values[0])
 
-    # Clocks and their periods
-    clocks = {}
-    for command in commands:
-        if command.name == "create_clock":
-            name = command.option("-name")
-            period = command.option("-period")
-            sources = [n for obj in _objects(command) for n in port_names(obj, ports)]
-            if name is None and sources:
-                name = sources[0]
-            clocks[name] = (float(period) if _is_number(period) else None, sources)
-    wanted = {"clk": ("clk", CORE_PERIOD_PS), "tx_ck1g4": ("tx_ck1g4", FAST_PERIOD_PS)}
-    wanted.update({f"rx_ck1g4_{pin}": (f"rx_ck1g4[{pin}]", FAST_PERIOD_PS) for pin in range(PINS)})
-    for name, (port, period) in wanted.items():
-        if name not in clocks:
-            problems.append(f"clock {name} is not created")
-            continue
-        got, sources = clocks[name]
-        if got is None or abs(got - period) > PERIOD_TOLERANCE_PS:
-            problems.append(f"clock {name} has period {got} ps, not {period} ps")
-        if sources != [port]:
-            problems.append(f"clock {name} is on {sources}, not on port {port}")
 
-    # Derate, early and late
-    derates = {}
-    for command in commands:
-        if command.name == "set_timing_derate":
-            if any(command.flag(f) for f in ("-cell_delay", "-net_delay", "-cell_check",
-                                              "-rise", "-fall", "-clock", "-data")):
-                problems.append("set_timing_derate is limited to part of the timing")
-            values = command.positional()
-            value = float(values[0]) if values and _is_number(values[0]) else None
-            for side in ("-early", "-late"):
-                if command.flag(side):
-                    derates[side] = value
-    if derates.get("-early") is None or abs(derates["-early"] - DERATE_EARLY) > 1e-6:
-        problems.append(f"early derate is {derates.get('-early')}, not {DERATE_EARLY}")
-    if derates.get("-late") is None or abs(derates["-late"] - DERATE_LATE) > 1e-6:
-        problems.append(f"late derate is {derates.get('-late')}, not {DERATE_LATE}")
+@dataclass
+class PathException:
+    """A path exception between clocks, or between other objects."""
+    kind: str
+    sources: set
+    targets: set
+    clock_to_clock: bool
+    side: str = "both"
+    value: float = None
+    ignore_latency: bool = False
+    end: bool = True
 
-    # Port delays on rx_q and tx_q
-    demux_setup = _figure(figures, "demux_setup_ps", problems)
-    demux_hold = _figure(figures, "demux_hold_ps", problems)
-    ser2_setup = _figure(figures, "ser2_setup_ps", problems)
-    ser2_hold = _figure(figures, "ser2_hold_ps", problems)
-    delays = {}
-    for command in commands:
-        if command.name not in ("set_input_delay", "set_output_delay"):
-            continue
+
+class Constraints:
+    """The clocks, groups, exceptions and port delays that the SDC sets."""
+
+    def __init__(self, commands):
+        self.problems = []
+        self.ports = phy_ports()
+        self.clocks = {}
+        self.derates = {}
+        self.uncertainty = {}
+        self.grouped = set()
+        self.exceptions = []
+        self.delays = {}
+        for command in commands:
+            reader = getattr(self, "_read_" + command.name, None)
+            if reader:
+                reader(command)
+
+    # Names behind an object argument
+    def clock_names(self, word):
+        if not (isinstance(word, tuple) and word[0] == "clock"):
+            return set()
+        names = set()
+        for pattern in word[1]:
+            names |= {name for name in self.clocks if _glob(pattern, name)}
+        return names
+
+    def _read_create_clock(self, command):
+        name = command.option("-name")
+        period = command.option("-period")
+        sources = [n for obj in _objects(command) for n in sorted(port_names(obj, self.ports))]
+        if name is None and sources:
+            name = sources[0]
+        self.clocks[name] = (float(period) if _is_number(period) else None, sources)
+
+    def _read_set_timing_derate(self, command):
+        if any(command.flag(f) for f in ("-cell_delay", "-net_delay", "-cell_check",
+                                          "-rise", "-fall", "-clock", "-data")):
+            self.problems.append("set_timing_derate is limited to part of the timing")
+        value = _single_value(command, ())
+        for side in ("-early", "-late"):
+            if command.flag(side):
+                self.derates[side] = value
+
+    def _read_set_clock_uncertainty(self, command):
+        if any(command.flag(f) for f in ("-from", "-to", "-rise_from", "-fall_from",
+                                          "-rise_to", "-fall_to", "-rise", "-fall")):
+            self.problems.append("set_clock_uncertainty is given between clocks or on one edge")
+            return
+        value = _single_value(command, ())
+        sides = [s for s in ("setup", "hold") if command.flag(f"-{s}")] or ["setup", "hold"]
+        for word in _objects(command):
+            for clock in self.clock_names(word):
+                for side in sides:
+                    self.uncertainty[(clock, side)] = value
+
+    def _read_set_clock_groups(self, command):
+        if not command.flag("-asynchronous"):
+            self.problems.append("set_clock_groups is not -asynchronous")
+            return
+        groups = []
+        for index, word in enumerate(command.words):
+            if word == "-group" and index + 1 < len(command.words):
+                groups.append(self.clock_names(command.words[index + 1]))
+        for first in groups:
+            for second in groups:
+                if first is not second:
+                    self.grouped |= {(a, b) for a in first for b in second}
+
+    def _ends(self, command):
+        froms, tos = command.option("-from"), command.option("-to")
+        clock_to_clock = (isinstance(froms, tuple) and froms[0] == "clock"
+                          and isinstance(tos, tuple) and tos[0] == "clock"
+                          and command.option("-through") is None)
+        return self._end_names(froms), self._end_names(tos), clock_to_clock
+
+    def _end_names(self, word):
+        """Clock names, or other objects as kind:name so that a port clk is no clock clk."""
+        if not isinstance(word, tuple):
+            return set()
+        if word[0] == "clock":
+            return self.clock_names(word)
+        return {f"{word[0]}:{name}" for name in word[1]}
+
+    def _read_set_max_delay(self, command):
+        value = _single_value(command, ("-from", "-to", "-through", "-comment"))
+        if value is None:
+            self.problems.append("set_max_delay has no single value")
+        sources, targets, clock_to_clock = self._ends(command)
+        self.exceptions.append(PathException("max_delay", sources, targets, clock_to_clock, value=value,
+                                          ignore_latency=command.flag("-ignore_clock_latency")))
+
+    def _read_set_false_path(self, command):
+        sources, targets, clock_to_clock = self._ends(command)
+        side = "hold" if command.flag("-hold") else "setup" if command.flag("-setup") else "both"
+        self.exceptions.append(PathException("false_path", sources, targets, clock_to_clock, side=side))
+
+    def _read_set_multicycle_path(self, command):
+        value = _single_value(command, ("-from", "-to", "-through"))
+        sources, targets, clock_to_clock = self._ends(command)
+        side = "hold" if command.flag("-hold") else "setup" if command.flag("-setup") else "both"
+        self.exceptions.append(PathException("multicycle", sources, targets, clock_to_clock, side=side,
+                                          value=value, end=not command.flag("-start")))
+
+    def _read_set_min_delay(self, command):
+        sources, targets, clock_to_clock = self._ends(command)
+        self.exceptions.append(PathException("min_delay", sources, targets, clock_to_clock,
+                                          value=_single_value(command, ("-from", "-to", "-through"))))
+
+    def _read_port_delay(self, command):
         clock = command.option("-clock")
         reference = command.option("-reference_pin")
         edge = "fall" if command.flag("-clock_fall") else "rise"
         values = [w for w in command.positional(("-clock", "-reference_pin")) if isinstance(w, str)]
         if len(values) != 1 or not _is_number(values[0]):
-            problems.append(f"{command.name} has no single delay value: {values}")
-            continue
+            self.problems.append(f"{command.name} has no single delay value: {values}")
+            return
         sides = [s for s in ("max", "min") if command.flag(f"-{s}")] or ["max", "min"]
         for obj in _objects(command):
-            for port in port_names(obj, ports):
+            for port in port_names(obj, self.ports):
                 for side in sides:
-                    delays[(command.name, port, side)] = (clock, edge, float(values[0]), reference)
+                    self.delays[(command.name, port, side)] = (clock, edge, float(values[0]), reference)
+
+    _read_set_input_delay = _read_port_delay
+    _read_set_output_delay = _read_port_delay
+
+    # Exceptions from one clock to another
+    def between(self, source, target, kind=None, clock_to_clock=None):
+        return [e for e in self.exceptions
+                if source in e.sources and target in e.targets
+                and (kind is None or e.kind == kind)
+                and (clock_to_clock is None or e.clock_to_clock == clock_to_clock)]
+
+    def period(self, clock, default):
+        period = self.clocks.get(clock, (None, []))[0]
+        return default if period is None else period
+
+
+def check_clocks(constraints, problems):
+    wanted = {"clk": ("clk", CORE_PERIOD_PS), "tx_ck1g4": ("tx_ck1g4", FAST_PERIOD_PS)}
+    wanted.update({f"rx_ck1g4_{pin}": (f"rx_ck1g4[{pin}]", FAST_PERIOD_PS) for pin in range(PINS)})
+    for name, (port, period) in wanted.items():
+        if name not in constraints.clocks:
+            problems.append(f"clock {name} is not created")
+            continue
+        got, sources = constraints.clocks[name]
+        if got is None or abs(got - period) > PERIOD_TOLERANCE_PS:
+            problems.append(f"clock {name} has period {got} ps, not {period} ps")
+        if sources != [port]:
+            problems.append(f"clock {name} is on {sources}, not on port {port}")
+
+
+def check_derate_and_uncertainty(constraints, problems):
+    derates = constraints.derates
+    if derates.get("-early") is None or abs(derates["-early"] - DERATE_EARLY) > 1e-6:
+        problems.append(f"early derate is {derates.get('-early')}, not {DERATE_EARLY}")
+    if derates.get("-late") is None or abs(derates["-late"] - DERATE_LATE) > 1e-6:
+        problems.append(f"late derate is {derates.get('-late')}, not {DERATE_LATE}")
+    for clock in ["clk", "tx_ck1g4"] + READ_CLOCKS:
+        value = constraints.uncertainty.get((clock, "setup"))
+        if value is None or abs(value - UNCERTAINTY_PS) > VALUE_TOLERANCE_PS:
+            problems.append(f"setup uncertainty of {clock} is {value} ps, not {UNCERTAINTY_PS} ps")
+
+
+def check_port_delays(constraints, figures, problems):
+    delays = constraints.delays
+    demux_setup = _figure(figures, "demux_setup_ps", problems)
+    demux_hold = _figure(figures, "demux_hold_ps", problems)
+    ser2_setup = _figure(figures, "ser2_setup_ps", problems)
+    ser2_hold = _figure(figures, "ser2_hold_ps", problems)
 
     def check_bus(kind, bus, clock_of, expected, label, at_mean):
         for bit in range(BUS_WIDTH):
@@ -373,7 +514,7 @@ def check(commands, figures):
                 elif want is None or abs(value - want) > VALUE_TOLERANCE_PS:
                     problems.append(f"{port} -{side} {label} is {value} ps, not {want} ps")
 
-    fast = clocks.get("rx_ck1g4_0", (None, []))[0]
+    fast = constraints.clocks.get("rx_ck1g4_0", (None, []))[0]
     rx_expected = {"max": None if demux_setup is None or fast is None else fast - demux_setup,
                    "min": demux_hold}
     check_bus("set_input_delay", "rx_q", lambda bit: f"rx_ck1g4_{bit // 16}", rx_expected,
@@ -382,50 +523,110 @@ def check(commands, figures):
     check_bus("set_output_delay", "tx_q", lambda bit: "tx_ck1g4", tx_expected, "output delay",
               at_mean=True)
 
-    # FIFO crossing: a datapath max delay each way, not hidden by a group or false path
-    def clock_names(word):
-        return word[1] if isinstance(word, tuple) and word[0] == "clock" else []
 
-    limits = {}
-    for command in commands:
-        if command.name != "set_max_delay":
-            continue
-        froms, tos = command.option("-from"), command.option("-to")
-        values = [w for w in command.positional(("-from", "-to", "-through", "-comment"))
-                  if isinstance(w, str)]
-        if len(values) != 1 or not _is_number(values[0]):
-            problems.append(f"set_max_delay has no single value: {values}")
-            continue
-        for source in clock_names(froms):
-            for target in clock_names(tos):
-                limits[(source, target)] = (float(values[0]), command.flag("-ignore_clock_latency"))
-    grouped = set()
-    for command in commands:
-        if command.name == "set_clock_groups":
-            groups = []
-            for index, word in enumerate(command.words):
-                if word == "-group" and index + 1 < len(command.words):
-                    groups.append(set(clock_names(command.words[index + 1])))
-            for first in groups:
-                for second in groups:
-                    if first is not second:
-                        grouped |= {(a, b) for a in first for b in second}
-        if command.name == "set_false_path" and not command.flag("-hold"):
-            for source in clock_names(command.option("-from")):
-                for target in clock_names(command.option("-to")):
-                    grouped.add((source, target))
-    for pin in range(PINS):
-        read = f"rx_ck1g4_{pin}"
-        for pair in ((read, "clk"), ("clk", read)):
-            limit = limits.get(pair)
-            if limit is None:
-                problems.append(f"no max delay from {pair[0]} to {pair[1]}")
-            elif not limit[1]:
-                problems.append(f"max delay from {pair[0]} to {pair[1]} includes clock latency")
-            elif not 0 < limit[0] <= FAST_PERIOD_PS + VALUE_TOLERANCE_PS:
-                problems.append(f"max delay from {pair[0]} to {pair[1]} is {limit[0]} ps")
-            if pair in grouped:
-                problems.append(f"{pair[0]} to {pair[1]} is false or grouped, which drops the max delay")
+def check_code_pins(constraints, problems):
+    """Every code pin has the whole core period from its register, one line a bus and fault."""
+    expected = {"max": CODE_BUDGET_PS, "min": 0.0}
+    for bus, width in CODE_BUSES.items():
+        found = {}
+        for bit in range(width):
+            for side in ("max", "min"):
+                got = constraints.delays.get(("set_output_delay", f"{bus}[{bit}]", side))
+                if got is None:
+                    fault = f"no -{side} output delay"
+                else:
+                    clock, edge, value, reference = got
+                    if clock != "clk" or edge != "rise" or reference != "mean_arrival:clk":
+                        fault = (f"-{side} output delay on {clock} {edge} from "
+                                 f"{reference or 'the port edge'}, not from the mean arrival of clk")
+                    elif abs(value - expected[side]) > VALUE_TOLERANCE_PS:
+                        fault = f"-{side} output delay of {value} ps, not {expected[side]} ps"
+                    else:
+                        continue
+                found.setdefault(fault, []).append(bit)
+        for fault, bits in found.items():
+            problems.append(f"{bus}: {len(bits)} of {width} pins have {fault} (first {bus}[{bits[0]}])")
+
+
+def check_ring(constraints, problems):
+    """The ring's max delays from each read clock into tx_ck1g4."""
+    for read in READ_CLOCKS:
+        period = constraints.period(read, FAST_PERIOD_PS)
+        for partial in constraints.exceptions:
+            if partial.kind == "max_delay" and read in partial.sources and not partial.clock_to_clock:
+                problems.append(f"a max delay from {read} to tx_ck1g4 names pins or -through, "
+                                f"so it covers only part of the pointer and entry paths")
+        limits = constraints.between(read, "tx_ck1g4", "max_delay", clock_to_clock=True)
+        if not limits:
+            problems.append(f"no max delay from clock {read} to clock tx_ck1g4")
+        for limit in limits:
+            if not limit.ignore_latency:
+                problems.append(f"max delay from {read} to tx_ck1g4 includes clock latency")
+            if limit.value is None or abs(limit.value - period) > VALUE_TOLERANCE_PS:
+                problems.append(f"max delay from {read} to tx_ck1g4 is {limit.value} ps, "
+                                f"not one read period ({period} ps)")
+        holds = [e for e in constraints.between(read, "tx_ck1g4", "false_path", clock_to_clock=True)
+                 if e.side == "hold"]
+        if not holds:
+            problems.append(f"hold is checked from {read} to tx_ck1g4")
+        if (read, "tx_ck1g4") in constraints.grouped:
+            problems.append(f"tx_ck1g4 is in an asynchronous group against {read}, "
+                            f"which drops the ring's max delay")
+        for hidden in constraints.between(read, "tx_ck1g4", "false_path"):
+            if hidden.side != "hold":
+                problems.append(f"{read} to tx_ck1g4 is false for setup, which drops the ring's max delay")
+        for other in constraints.between(read, "tx_ck1g4", "multicycle"):
+            problems.append(f"a multicycle from {read} to tx_ck1g4 moves the ring's max delay")
+
+
+def check_clock_relations(constraints, problems):
+    """Read clocks apart from each other and from clk, and the write clock's paths to the core."""
+    for index, first in enumerate(READ_CLOCKS):
+        for second in READ_CLOCKS[index + 1:]:
+            if (first, second) not in constraints.grouped:
+                problems.append(f"{first} and {second} are not asynchronous to each other")
+
+    def false_both(source, target):
+        return any(e.side == "both"
+                   for e in constraints.between(source, target, "false_path", clock_to_clock=True))
+
+    for read in READ_CLOCKS:
+        for source, target in ((read, "clk"), ("clk", read), ("tx_ck1g4", read)):
+            if not false_both(source, target):
+                problems.append(f"{source} to {target} is not a false path, though no path joins them")
+            if constraints.between(source, target, "max_delay"):
+                problems.append(f"a max delay from {source} to {target} is left, though no path joins them")
+
+    # des8to32's word into the core: one write period, OpenSTA's own check
+    if ("tx_ck1g4", "clk") in constraints.grouped:
+        problems.append("tx_ck1g4 and clk are in asynchronous groups, which leaves des8to32's word untimed")
+    for found in constraints.between("tx_ck1g4", "clk"):
+        problems.append(f"a {found.kind} from tx_ck1g4 to clk changes des8to32's one-period path")
+
+    # Core words into ser32to8, loaded three write periods after their launch
+    if ("clk", "tx_ck1g4") in constraints.grouped:
+        problems.append("clk and tx_ck1g4 are in asynchronous groups, which leaves ser32to8's load untimed")
+    multicycles = constraints.between("clk", "tx_ck1g4", "multicycle", clock_to_clock=True)
+    for side, wanted in (("setup", CORE_TO_WRITE_SETUP), ("hold", CORE_TO_WRITE_HOLD)):
+        found = [e for e in multicycles if e.side == side]
+        if len(found) != 1 or found[0].value != wanted or not found[0].end:
+            got = [(e.value, "end" if e.end else "start") for e in found]
+            problems.append(f"clk to tx_ck1g4 has {side} multicycles {got}, not {wanted} at the end clock")
+    for other in constraints.between("clk", "tx_ck1g4"):
+        if other.kind != "multicycle" or not other.clock_to_clock or other.side == "both":
+            problems.append(f"a {other.kind} from clk to tx_ck1g4 changes ser32to8's load")
+
+
+def check(commands, figures):
+    """Return the list of constraint problems."""
+    constraints = Constraints(commands)
+    problems = list(constraints.problems)
+    check_clocks(constraints, problems)
+    check_derate_and_uncertainty(constraints, problems)
+    check_port_delays(constraints, figures, problems)
+    check_code_pins(constraints, problems)
+    check_ring(constraints, problems)
+    check_clock_relations(constraints, problems)
     return problems
 
 

@@ -24,15 +24,35 @@ export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
 # Floorplan and placement
+# Routing resources do not bind here: at 45 % the ring logic's global routes took at
+# most 26 % of any layer's tracks and overflowed nowhere, so the core keeps that size. The density is the padded cells' own, which global placement measured at
+# 0.64; a lower target is raised to it anyway.
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.50
+export PLACE_DENSITY    = 0.65
 
 # A site of padding beside every cell: pin access before global routing took 328 s
-# without it and 8 s with it on this logic
+# without it and 8 s with it on the first logic
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Global routing capacity, set in its own script because the platform's script
+# overrides ROUTING_LAYER_ADJUSTMENT
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Detailed routing
+# The ring logic's route reached no violations in five iterations (4,949, 349, 152, 3,
+# then 0). The first two took 18 of its 21 minutes. A route that still fails after ten
+# will not close within the bench's minutes, so it stops there and the violations row
+# fails, rather than running on to the default of 64.
+export DETAILED_ROUTE_END_ITERATION = 10
+
+# Reports that no row reads: the per-stage metrics, and the final report's IR drop
+# analysis, which runs only where the supply voltages are given
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 # Placement runs without timing feedback, and ABC's buffers go before it, to
 # shorten the run on this many cells

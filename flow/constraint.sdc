@@ -25,42 +25,61 @@ for {set p 0} {$p < $pins} {incr p} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Read clocks against each other and the write clock
-# Each read clock follows its own pin's delay code, so none of them has a phase
-# relation to another read clock or to tx_ck1g4. clk is kept out of the groups on
-# purpose: OpenSTA drops a max delay between grouped clocks, and the FIFO crossing
-# below needs one.
-set read_groups {}
+# Clock uncertainty
+# A setup check spans one period, across which the bench source's 1 ps rms random
+# jitter (the specification's figure for the error estimate) moves the launching and
+# the capturing edge apart: 7 sigma of sqrt(2) x 1 ps, the 1e-12 point, is 10 ps. A
+# hold check launches and captures on one source edge, where that jitter cancels, so
+# hold gets none.
+set jitter_ps 10
+set read_clocks {}
 for {set p 0} {$p < $pins} {incr p} {
-    lappend read_groups -group [get_clocks rx_ck1g4_$p]
+    lappend read_clocks rx_ck1g4_$p
 }
-set_clock_groups -asynchronous {*}$read_groups -group [get_clocks tx_ck1g4]
+set_clock_uncertainty -setup $jitter_ps [get_clocks [concat clk tx_ck1g4 $read_clocks]]
 
-# Read FIFO crossing
-# des8to32 and the FIFO memory run on the read clock, and the core reads through
-# two-stage synchronisers of Gray pointers, so no clock relation holds here. The
-# datapath of every path across is held to one 1.4 GHz period instead. That keeps
-# the skew between Gray pointer bits under one write, and a memory word settled
-# before the synchronised pointer that exposes it, which comes two core cycles later.
-# Hold is not checked across, because the synchronisers take any arrival.
-set crossing_max_ps $fast_period
-for {set p 0} {$p < $pins} {incr p} {
-    set read_clock [get_clocks rx_ck1g4_$p]
-    set_max_delay -ignore_clock_latency -from $read_clock -to [get_clocks clk] $crossing_max_ps
-    set_max_delay -ignore_clock_latency -from [get_clocks clk] -to $read_clock $crossing_max_ps
-    set_false_path -hold -from $read_clock -to [get_clocks clk]
-    set_false_path -hold -from [get_clocks clk] -to $read_clock
+# Read clocks against each other
+# Each read clock follows its own pin's delay code, so no read clock has a phase
+# relation to another. tx_ck1g4 stays out of these groups, because OpenSTA drops a max
+# delay between grouped clocks and the ring crossing below needs one.
+set read_groups {}
+foreach clock $read_clocks {
+    lappend read_groups -group [get_clocks $clock]
+}
+set_clock_groups -asynchronous {*}$read_groups
+
+# Ring crossing
+# The only paths from a read clock to tx_ck1g4 are the ring's Gray write pointer into
+# the two-flop synchroniser and the ring entries through the read mux into des8to32.
+# The read side captures each group two to three read periods after it was written,
+# whatever the phase between the clocks, so no clock relation holds here. Every path
+# across is held to one read period of datapath instead, from clock to clock, so that
+# pointer and entry paths are both covered. That keeps the skew between pointer bits
+# under one write, and an entry settled a period before the earliest capture. Hold is
+# not checked across: the synchroniser takes any arrival, and an entry is rewritten
+# only four periods after its write, a period after its latest capture.
+set ring_max_ps $fast_period
+foreach clock $read_clocks {
+    set_max_delay -ignore_clock_latency -from [get_clocks $clock] -to [get_clocks tx_ck1g4] $ring_max_ps
+    set_false_path -hold -from [get_clocks $clock] -to [get_clocks tx_ck1g4]
+}
+
+# Read clocks against the core and write clocks
+# des8to32 runs on tx_ck1g4 and the ring's write side is reset by rst_n alone, so no
+# path joins a read clock and clk either way, and none leaves tx_ck1g4 for a read
+# clock. These are declared false. The flow's timing sessions count every path
+# between them all the same, and fail on any, so a slip that adds one is not hidden.
+foreach clock $read_clocks {
+    set_false_path -from [get_clocks $clock] -to [get_clocks clk]
+    set_false_path -from [get_clocks clk] -to [get_clocks $clock]
+    set_false_path -from [get_clocks tx_ck1g4] -to [get_clocks $clock]
 }
 
 # Reset
 # rst_n is asserted asynchronously in every clock domain and released through each
 # domain's own two-flop synchroniser, so it only reaches the synchronisers' reset pins.
 # The release is still bounded to one write period, with no hold check.
-set domains {clk tx_ck1g4}
-for {set p 0} {$p < $pins} {incr p} {
-    lappend domains rx_ck1g4_$p
-}
-foreach clock $domains {
+foreach clock [concat clk tx_ck1g4 $read_clocks] {
     set_max_delay -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks $clock] $fast_period
     set_false_path -hold -from [get_ports rst_n] -to [get_clocks $clock]
 }
@@ -89,8 +108,7 @@ for {set p 0} {$p < $pins} {incr p} {
 # Write data into tx_ser2
 # From bench mux4 (benches/tx_mux4.sp) at tt_0p70v_25c, ss_0p665v_105c and
 # ff_0p735v_0c with nominal wire loads, run on 2026-12-20 by signoff sim with
-# --out build/h2/fix4_mux4_<corner> (ss: build/h2/fix4_mux4_ss_w12): d0 to d15 of
-# tx_ser2 must settle 507.0, 521.3 and 499.0 ps before the ck1g4 rise one period after
+# --out build/mux4/nominal_<corner>: d0 to d15 of tx_ser2 must settle 507.0, 521.3 and 499.0 ps before the ck1g4 rise one period after
 # the launching rise, and hold 0.3, 0.0 and 0.1 ps after it. The worst of each is
 # taken. That window leaves 193 ps for the launch, less than the write clock's tree
 # inside phy, so tx_ser2's ck1g4 is balanced to the tree: it must reach tx_ser2 at the
@@ -102,21 +120,27 @@ set_output_delay {*}$write_clock -max $ser2_setup_ps [get_ports {tx_q[*]}]
 set_output_delay {*}$write_clock -min [expr {-$ser2_hold_ps}] [get_ports {tx_q[*]}]
 
 # Core-clock ports
-# Register bus, write request, pad control, training status and code pins are
-# ordinary synchronous ports of the core, each given half a core period outside
-# phy, counted from the core clock's mean arrival as for registers on the same tree.
-# The code pins are decoded from registers with no wait here, although the
-# sequencer waits a programmable number of core cycles (delay_wait, tap_wait)
-# after a code change before it uses data.
+# Register bus, write request, pad control and training status are ordinary
+# synchronous ports of the core, each given half a core period outside phy, counted
+# from the core clock's mean arrival as for registers on the same tree.
 set io_budget [expr {$clk_period / 2}]
 set core_clock [at_mean_arrival clk]
 set core_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we write_valid}]
-set core_outputs [get_ports {reg_rdata[*] term_en_n read_open pattern[*] done timeout
-                             sel[*] coarse_pins[*] fine_pins[*]}]
+set core_outputs [get_ports {reg_rdata[*] term_en_n read_open pattern[*] done timeout}]
 set_input_delay {*}$core_clock -max $io_budget $core_inputs
 set_input_delay {*}$core_clock -min 0 $core_inputs
 set_output_delay {*}$core_clock -max $io_budget $core_outputs
 set_output_delay {*}$core_clock -min 0 $core_outputs
+
+# Code pins
+# The ladder and delay-line codes change only inside the sequencer's wait: a delay
+# code is written a core cycle after the read clock stops and a core cycle before it
+# restarts, and a tap code is followed by tap_wait cycles before data is used. Each
+# pin is given the whole core period from its register, and no budget outside phy.
+set code_pins [get_ports {sel[*] coarse_pins[*] fine_pins[*]}]
+set code_budget 0
+set_output_delay {*}$core_clock -max $code_budget $code_pins
+set_output_delay {*}$core_clock -min 0 $code_pins
 
 # Load strobe
 # tx_strobe leaves the divider of the write clock, a register on the same tree, and
@@ -125,9 +149,14 @@ set strobe_budget [expr {$fast_period / 4}]
 set_input_delay {*}$write_clock -max $strobe_budget [get_ports tx_strobe]
 set_input_delay {*}$write_clock -min 0 [get_ports tx_strobe]
 
-# Write words from the core into ser32to8
+# Words between the core and the write clock
 # clk and tx_strobe come from one divider of the write clock: clk rises on one write
 # edge, and tx_strobe is high in the third write period after it, so ser32to8 loads a
-# core word three write periods after its launch. Hold stays on the launch edge.
+# core word three write periods after its launch, and the restart of the ring's read
+# side is sampled in that period too. Hold stays on the launch edge.
 set_multicycle_path 3 -setup -end -from [get_clocks clk] -to [get_clocks tx_ck1g4]
 set_multicycle_path 2 -hold -end -from [get_clocks clk] -to [get_clocks tx_ck1g4]
+
+# des8to32 loads its word on the same strobe edge, and the core takes it on its next
+# edge, one write period later. That is OpenSTA's own setup check from tx_ck1g4 to
+# clk on these aligned edges, so the path has no exception.

@@ -24,8 +24,7 @@ puts $report "power_unit W"
 write_sdc -no_timestamp $out.sdc
 puts $report "session_sdc $out.sdc"
 
-# Logic cells and area, without fill, taps and decaps
-set cells 0
+# Logic cell area, without fill, taps and decaps
 set area 0.0
 set block [ord::get_db_block]
 set dbu [expr {double([$block getDbUnitsPerMicron])}]
@@ -35,10 +34,8 @@ foreach inst [$block getInsts] {
     if {[string match "DECAP*" [$master getName]] || [string match "FILLER*" [$master getName]]} {
         continue
     }
-    incr cells
     set area [expr {$area + [$master getWidth] * [$master getHeight] / $dbu / $dbu}]
 }
-puts $report "cell_count $cells"
 puts $report "cell_area_um2 [format %.3f $area]"
 
 if {$::env(FLOW_CORNER) eq "typical"} {
@@ -55,6 +52,21 @@ if {$::env(FLOW_CORNER) eq "typical"} {
     puts $report "worst_slack max $setup"
     puts $report "write_clock_mean [mean_clock_arrival tx_ck1g4]"
     puts $report "worst_slack min $hold"
+    # Look for paths that the SDC declares false between a read clock and clk, and from
+    # tx_ck1g4 into a read clock. The design has none, so any found is a slip. OpenSTA
+    # returns at least one path where some exist, not always all of them.
+    set crossings 0
+    set core_ends [concat [all_registers -clock clk -data_pins] [all_outputs]]
+    foreach read_clock [get_clocks rx_ck1g4_*] {
+        set read [get_name $read_clock]
+        set read_ends [all_registers -clock $read -data_pins]
+        foreach {from to} [list $read $core_ends clk $read_ends tx_ck1g4 $read_ends] {
+            if {[llength $to] == 0} { continue }
+            incr crossings [llength [find_timing_paths -unconstrained -path_delay max \
+                -group_path_count 100 -endpoint_path_count 1 -from [get_clocks $from] -to $to]]
+        }
+    }
+    puts $report "read_core_paths $crossings"
     report_checks -path_delay max -group_path_count 3 -format full_clock_expanded > $out.setup
     report_checks -path_delay min -group_path_count 3 -format full_clock_expanded > $out.hold
     check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops \

@@ -38,7 +38,7 @@ The logic trains each pin on the model, and the lane then runs on transistors wi
 
 The statistical eye at 1e-12 is 40.1 mV and 0.436 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. Every local wire load doubled stands in for layout, since no analog block is drawn on ASAP7. `make wire2x` runs every bench with corners at both loads and writes [doc/wire_loads.rst](doc/wire_loads.rst); the run of 2026-12-20 (commit 86b4ed6, 84 runs, 9272 CPU s, schematic) is summarised here. Every row met at nominal loads is also met at doubled loads at all three corners, and the only failures are those already open at nominal loads (the codechange pulse rows, and the AMI eye, which is not built). The lane wrote and read its 252 trits with no error at every corner and load. The far-pad write margin moved from 16.9, 9.1 and 23.1 mV to 16.3, 7.5 and 25.1 mV at tt, ss and ff, after tx_mux4's clocked stacks were widened (before that, one written trit of 126 was wrong at ss with doubled loads). The closest margins at doubled loads are all at ss: tx_mux4 setup 0.316 UI against 0.25 (0.452 nominal), select decision 67.6 ps against 75 (59.6), slicer resolve 26.9 ps against 35 (22.9) and the write margin of the mux4 bench 16.1 mV against the own row's 12 mV (18.3). Energies per bit rose by 1 to 4 %.
 
-The logic of eight pins synthesises to 50,367 ASAP7 cells, down from 138,498, because one training engine now trains the pins in turn and one generator sends the write pattern to every pin, odd pins mirrored. `make flow` runs the stock ORFS asap7 flow on it with `flow/constraint.sdc`, whose read-input windows come from bench demux (q settled 250 ps before and held 268 ps after the capturing edge at the worst corner, nominal loads) and whose write-output windows come from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss). Port budgets on the write clock and the core clock count from the mean clock arrival at phy's registers, so tx_ser2's ck1g4 must reach tx_ser2 at that arrival. The run of 2026-12-20 on commit 601ae6d (build/lead/run8e, 3 cores, beside a CI run) routed 51,904 cells with no violation and met every flow row: setup slack +18.4 ps at slow and +112.4 ps at fast, hold slack +50.7 and +20.3 ps, with the 5 % derate read back from its timing sessions. The routed logic draws 22.3 mW at the typical corner (2.78 mW and 0.158 pJ/bit a pin, Liberty power with gate-level activity). The flow took 4,489 s wall and 10,430 CPU s: 1.7 minutes to synthesise, 1.2 to plan the floor, 4.7 to place, 2.4 for the clock tree with its repair, 2.0 for global routing and 56 for detailed routing (147 CPU minutes, peak 15.9 GB). That is far past the architecture's 12 minutes, so the flow is not in CI yet and its six rows stay pending; the next step is fewer cells to route, above all the eight read FIFOs' 4,096 flip-flops. Own row flow_constraints checks the SDC's clocks, windows, derate and FIFO crossing in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it.
+The logic of eight pins synthesises to 50,367 ASAP7 cells, down from 138,498, because one training engine now trains the pins in turn and one generator sends the write pattern to every pin, odd pins mirrored. `make flow` runs the stock ORFS asap7 flow on it with `flow/constraint.sdc`, whose read-input windows come from bench demux (q settled 250 ps before and held 268 ps after the capturing edge at the worst corner, nominal loads) and whose write-output windows come from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss). Port budgets on the write clock and the core clock count from the mean clock arrival at phy's registers, so tx_ser2's ck1g4 must reach tx_ser2 at that arrival. The run of 2026-12-20 on commit 601ae6d (build/flow/fifo_routed, 3 cores, beside a CI run) routed 51,904 cells with no violation and met every flow row: setup slack +18.4 ps at slow and +112.4 ps at fast, hold slack +50.7 and +20.3 ps, with the 5 % derate read back from its timing sessions. The routed logic draws 22.3 mW at the typical corner (2.78 mW and 0.158 pJ/bit a pin, Liberty power with gate-level activity). The flow took 4,489 s wall and 10,430 CPU s: 1.7 minutes to synthesise, 1.2 to plan the floor, 4.7 to place, 2.4 for the clock tree with its repair, 2.0 for global routing and 56 for detailed routing (147 CPU minutes, peak 15.9 GB). That is far past the architecture's 12 minutes, so the flow is not in CI yet and its six rows stay pending; the next step is fewer cells to route, above all the eight read FIFOs' 4,096 flip-flops. Own row flow_constraints checks the SDC's clocks, windows, derate and FIFO crossing in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it.
 
 The lane holds 979 transistors. In the clean-clone CI run of 2026-12-20 on 8 cores (commit b4b7e7a), each lane bench spent 134 to 151 CPU s measuring the blocks and training, and 469 to 560 CPU s in its transient at a 2 ps maximum step. The spec check of `signoff run` took 943 s, its three faults 265 s, and the whole of `.ci/run` took 1355 s, ending SIGNOFF OPEN with 39 of 48 spec items passed (the 9 others are in signoff/pending) and 3 of 3 faults caught, within the 30-minute aim on this machine. An earlier clean-clone run of the same code (commit 532f524) beside a running `make flow` took 1749 s, with the same verdict. Earlier clean-clone runs of this project took 2012 to 2215 s on a machine about half as fast, so the aim can still be missed on the slower machine class. The logic's flow is not part of CI yet.
 
