@@ -37,6 +37,11 @@ export PLACE_DENSITY    = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Buffer the inputs only. An output buffer behind tx_q's launch flop, ASAP7's slow
+# set-reset flop, cost 56 ps of the 183 ps that tx_ser2's window leaves the launch,
+# and left tx_q 8 ps short at slow; the flop now drives its port directly.
+export BUFFER_PORTS_ARGS = -inputs
+
 # Global routing capacity, set in its own script because the platform's script
 # overrides ROUTING_LAYER_ADJUSTMENT
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -80,22 +80,32 @@ module phy #(
     assign core_rst_n = core_sync[1];
     assign tx_rst_n   = tx_sync[1];
 
-    // Load strobe of each pin, rebuilt from tx_strobe one core cycle later.
-    // tx_strobe is high in one write period of four, so the fourth flop on is
-    // high in the same period. The port's quarter-period budget cannot reach
-    // the 1,000 word enables of the serializers and deserializers, but a flop
-    // for each pin can.
+    // Load strobe, rebuilt from tx_strobe one core cycle later. tx_strobe is
+    // high in one write period of four, so the fourth flop on is high in the
+    // same period. The port's quarter-period budget cannot reach the 1,000 word
+    // enables of the serializers and deserializers, so each pin gets its own
+    // last flop, kept apart in synthesis, which would otherwise merge them.
     logic [2:0]         strobe_delay;
-    logic [PINS-1:0]    pin_strobe;
+    wire  [PINS-1:0]    pin_strobe;
 
     always_ff @(posedge tx_ck1g4 or negedge tx_rst_n)
-        if (!tx_rst_n) begin
+        if (!tx_rst_n)
             strobe_delay <= '0;
-            pin_strobe   <= '0;
-        end else begin
+        else
             strobe_delay <= {strobe_delay[1:0], tx_strobe};
-            pin_strobe   <= {PINS{strobe_delay[2]}};
-        end
+
+    for (genvar p = 0; p < PINS; p++) begin : strobe_copy
+        logic copy;
+
+        (* keep *)
+        always_ff @(posedge tx_ck1g4 or negedge tx_rst_n)
+            if (!tx_rst_n)
+                copy <= 1'b0;
+            else
+                copy <= strobe_delay[2];
+
+        assign pin_strobe[p] = copy;
+    end
 
     for (genvar p = 0; p < PINS; p++) begin : read_reset
         logic [1:0] sync;

@@ -66,7 +66,7 @@ Other targets:
 | `make model-cases` | regenerates `tests/cases/model/*.json` from the blocks bench at tt, ss and ff |
 | `make crossed` | runs the block benches at four crossed corners (not in CI) and writes doc/crossed_corners.rst |
 | `make wire2x` | runs every bench with corners at nominal and doubled wire loads at tt, ss and ff, six runs at a time (not in CI), and writes doc/wire_loads.rst |
-| `make flow` | runs the logic of eight pins through the stock ORFS asap7 flow, then times it at the slow and fast corners and takes its power at typical (not in CI yet; 75 minutes on 3 cores beside a CI run, `FLOW_CORES` sets the cores, 6 by default) |
+| `make flow` | runs the flow bench (`flow/run.sh`) with `--power`: the logic of eight pins through the stock ORFS asap7 flow, timed at the slow and fast corners, then the GDS, a gate-level write and read of the routed netlist and its power at typical. `FLOW_CORES` sets the routing threads, 4 by default, and `FLOW_WORK` the run folder |
 | `make channel` | regenerates the channel model and its loss plot |
 
 `signoff` is a tool that this project needs and does not contain. It judges every figure of `signoff/saddle_trit.toml` against the locked limits in `signoff/saddle_trit.limits.toml` with `signoff run signoff/saddle_trit.toml`. Only a last line of SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in `signoff/pending`, which CI prints. `.ci/run` installs what it uses, runs `make test` and then `signoff run` on every configuration in `signoff/`.
@@ -78,7 +78,7 @@ Other targets:
 | circuits/ | one subcircuit a block |
 | benches/ | ngspice decks, one a bench of `signoff/saddle_trit.toml`, and the lane deck |
 | channel/ | the channel model, its generator and the generated subcircuit and Touchstone file |
-| rtl/ | the logic: encoder, decoder, gearboxes, PRBS, FIFO, registers, sequencer, training loops, pin slice and eight-pin top, and the lane's RTL stages |
+| rtl/ | the logic: encoder, decoder, gearboxes, PRBS, read ring, registers, sequencer, training loops, pin slice and eight-pin top, and the lane's RTL stages |
 | tb/ | the logic bench, the training and code-pin runners, and the lane's d_cosim wrapper |
 | model/ | the 11B7T reference code, the PRBS generators, block parameters, the pulse response, the front end of the logic bench, the statistical eye and the lane replay |
 | scripts/ | the corner script of the blocks and lane benches, the block characterisation, the slicer and mismatch benches, the crossed corners and the measurements |
