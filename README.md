@@ -3,10 +3,10 @@
 saddle-trit is the memory-controller side of a GDDR-style PAM3 data pin on the ASAP7 predictive FinFET PDK. It writes and reads 11B7T-coded trits at 11.2 GBd (17.6 Gb/s of data) over a 40 ohm single-ended channel that loses 6 dB at 5.6 GHz. The analog blocks are hand-written ngspice subcircuits, the logic is SystemVerilog and the model and scripts are Python. Board and package teams will receive it as an IBIS-AMI model.
 
 ```
- write  RTL ser32to8 (1.4 GHz) ─ tx_ser2 ─ tx_mux4 ─ tx_driver ─┐
-              tx_clkgen (5.6 GHz in: 2.8 GHz I/Q, 1.4 GHz) ─┘   │
-                                                               pad ═ channel ═ bench DRAM
- read   RTL des8to32 ─ rx_demux ─ rx_select x2 ─ rx_slicer x12 ─┤
+ write  RTL ser32to8 (1.4 GHz) ─ tx_ser2 ─ tx_mux4 ─ tx_driver ────────┐
+              tx_clkgen (5.6 GHz in: 2.8 GHz I/Q, 1.4 GHz) ────────┘   │
+                                                                      pad ═ channel ═ bench DRAM
+ read   RTL des8to32 ─ ring ─ rx_demux ─ rx_select x2 ─ rx_slicer x12 ─┤
               rx_ladder (6 refs) ─┘   bench 5.6 GHz ─ rx_clkbuf ─ rx_delay ─ ck, ckb ─┘  rx_term
 ```
 
