@@ -45,21 +45,21 @@ The logic trains each pin on the model before the lane runs. The blocks steps of
      - ss_0p665v_105c
      - ff_0p735v_0c
    * - Delay code (coarse, fine)
-     - 60 (6, 6)
-     - 30 (3, 3)
-     - 86 (9, 5)
+     - 61 (6, 7)
+     - 29 (3, 2)
+     - 87 (9, 6)
    * - Tap codes (vref0 to vref5)
      - 20 10 24 14 28 18
      - 16 8 21 12 25 16
      - 25 12 28 16 31 19
    * - Training (core cycles)
-     - 7876
-     - 6360
-     - 8343
+     - 7296
+     - 6114
+     - 7946
    * - Trained instant from the eye centre (UI)
-     - -0.030
-     - -0.008
-     - -0.030
+     - -0.016
+     - -0.025
+     - -0.017
 
 .. image:: figures/training_ss.png
 
@@ -70,7 +70,7 @@ Lane
 
 One transient a corner writes 126 trits (18 codewords of 11B7T-coded PRBS15, 198 data bits) and then reads 126 trits behind an 8-trit preamble, with the trained codes. Every data-path block is transistors, the 12 slicers carry the threshold mismatch of the seeds that the model was characterised with, and the RTL stages (ser32to8, des8to32 and the sequencer's direction logic) run in Icarus through d_cosim. The direction logic enables the termination two core cycles after the last write word, and the read burst starts one core cycle later, on the bench clock edge that launches that core edge. The written trits are decided at the far pad by the bench DRAM's sampler, whose references sit midway between the received class means. The read trits are the ones that rx_demux hands to des8to32. The read eye is taken at the slicer input at the sampling instants of the lane's own clocks, about the trained ladder references, over the 126 read trits, as the worst of the six thresholds and two phases. The model replays the same burst by pulse-response superposition at the same instants and references, with noise, jitter and offset off, and takes the same eye. Energy is the energy of the path's own supplies over the burst divided by 198 data bits. The write path excludes the far-end termination, and the read path includes the termination and the read clock path.
 
-The lane figures are schematic and the replay figures are model, from the lane bench of ``signoff run signoff/saddle_trit.toml`` in the clean-clone CI run of 2026-12-20 on commit b4b7e7a ("Routed logic: flow rows met in make flow ..."), with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
+The lane figures are schematic and the replay figures are model, from the lane bench of ``signoff run signoff/saddle_trit.toml`` in the clean-clone CI run of 2026-12-21 on commit c253e72 ("Channel subcircuit regenerated ..."), with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -88,28 +88,28 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 0
      - 0
    * - Read inner eye height (mV)
-     - 67.6
-     - 76.3
-     - 67.7
+     - 68.0
+     - 75.6
+     - 68.0
    * - Read inner eye width (UI)
      - 0.696
      - 0.688
      - 0.676
    * - Model replay eye height (mV), model
-     - 69.4
-     - 77.4
-     - 69.4
+     - 70.0
+     - 76.6
+     - 69.5
    * - Model against lane (%)
-     - 2.70
-     - 1.47
-     - 2.48
+     - 2.93
+     - 1.28
+     - 2.26
    * - Lane sampling instant from the model's eye centre (UI)
-     - -0.027
-     - 0.010
-     - -0.025
+     - -0.014
+     - -0.007
+     - -0.011
    * - Termination on before the burst (ns)
      - 2.723
-     - 2.708
+     - 2.709
      - 2.726
    * - Write margin at the far pad (mV)
      - 16.9
@@ -121,16 +121,16 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 0.268
    * - Write energy (pJ/bit)
      - 0.0182
-     - 0.0149
+     - 0.0148
      - 0.0235
    * - Lane transient (CPU s)
-     - 527
-     - 469
-     - 560
+     - 848
+     - 791
+     - 887
    * - Blocks steps (CPU s)
-     - 145
-     - 134
-     - 151
+     - 154
+     - 158
+     - 166
 
 The write margin is the least distance of a far-pad sample from the nearer DRAM reference at the chosen sampling phase. It is thin at the slow corner because the write path has no equalisation. A write-path FFE is the remedy.
 
@@ -213,25 +213,25 @@ The statistical eye of the one-tap loop-unrolled DFE is computed by the model at
      - ss_0p665v_105c
      - ff_0p735v_0c
    * - Error propagation a
-     - 2.0e-15
-     - 1.4e-17
-     - 7.2e-17
+     - 1.1e-15
+     - 4.4e-16
+     - 1.2e-17
    * - Decoded BER estimate
-     - 5.4e-45
-     - 4.1e-51
-     - 6.1e-45
+     - 8.2e-46
+     - 2.3e-46
+     - 3.4e-47
    * - SER estimate
-     - 5.6e-45
-     - 4.2e-51
-     - 6.2e-45
+     - 8.4e-46
+     - 2.4e-46
+     - 3.5e-47
    * - Statistical eye height at 1e-12 (mV)
-     - 33.6
-     - 40.1
-     - 35.1
+     - 34.2
+     - 39.4
+     - 35.6
    * - Statistical eye width at 1e-12 (UI)
      - 0.450
      - 0.436
-     - 0.431
+     - 0.430
    * - h1/h0 at the trained references
      - 0.222
      - 0.220
@@ -241,7 +241,7 @@ The statistical eye at 1e-12 is smaller than the lane's burst eye, because the b
 
 .. image:: figures/stat_eye_ss.png
 
-The bathtubs are those of the slow corner at the trained references and sampling instant (model, blocks steps of the lane bench in the clean-clone CI run of commit cf92f57, before the training engine was shared; training at ss in the run above found the same tap codes and a delay code one fine step later).
+The bathtubs are those of the slow corner at the trained references and sampling instant (model, blocks steps of the lane bench in the clean-clone CI run of commit cf92f57, before the training engine was shared; training at ss in the run above found the same tap codes and the same delay code, 29).
 
 Blocks
 ------
@@ -313,7 +313,7 @@ The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at
 Logic flow and energy
 ---------------------
 
-The logic of eight pins was placed and routed by ``make flow`` (flow/run.sh on commit 601ae6d, build/flow/fifo_routed, 2026-12-20), which runs the stock ORFS asap7 flow and then times the routed design one corner at a time with its extracted parasitics. It is not part of CI yet, because it runs for over an hour. The power is OpenSTA's at the typical corner's Liberty, with switching activity from a gate-level simulation of the routed netlist writing and then reading for 32 core cycles each.
+The logic of eight pins is placed and routed by the flow bench (flow/run.sh), which runs the stock ORFS asap7 flow on four routing threads and then times the routed design one corner at a time with its extracted parasitics. The figures below come from the clean-clone CI run of 2026-12-21 on commit c253e72, where the bench ran beside the four lane runs. The power is OpenSTA's at the typical corner's Liberty, with switching activity from a gate-level simulation of the same routed netlist writing and then reading for 32 core cycles each (``flow/run.sh --power`` on the CI run's layout, build/flow/ci_routed).
 
 .. list-table::
    :header-rows: 1
@@ -322,36 +322,39 @@ The logic of eight pins was placed and routed by ``make flow`` (flow/run.sh on c
    * - Figure
      - Value
      - Source
-   * - Cells, area
-     - 51,904, 7,628 um2
+   * - Cells, flops, area
+     - 28,671, 4,178, 4,129 um2
      - routed layout
    * - Setup slack at slow, at fast (ns)
-     - +0.0184, +0.1124
-     - routed layout, 5 % derate
+     - +0.0282, +0.1210
+     - routed layout, 5 % derate, 10 ps setup uncertainty
    * - Hold slack at slow, at fast (ns)
-     - +0.0507, +0.0203
+     - +0.0487, +0.0205
      - routed layout, 5 % derate
    * - Detailed-route violations
      - 0
      - routed layout
    * - Mean arrival of tx_ck1g4 at the registers, slow and fast (ns)
-     - 0.0848, 0.0509
+     - 0.1707, 0.1045
      - routed layout
+   * - Flow wall time, CPU time, peak memory
+     - 38.4 min, 108 CPU min, 9.69 GB
+     - flow bench in CI
    * - Logic power, eight pins (mW)
-     - 22.27
+     - 11.89
      - routed netlist, Liberty, typical
    * - Logic power a pin (mW), energy a bit (pJ/bit)
-     - 2.78, 0.158
+     - 1.49, 0.084
      - routed netlist, Liberty, typical
 
-The logic's 0.158 pJ/bit is the average over the write and the read burst. Added to the transistor paths' figures at tt, it gives about 0.375 pJ/bit for the read path and 0.176 pJ/bit for the write path with the RTL stages, each an upper bound, because the logic's average includes the other direction's activity.
+The logic's 0.084 pJ/bit is the average over the write and the read burst. Added to the transistor paths' figures at tt, it gives about 0.30 pJ/bit for the read path and 0.10 pJ/bit for the write path with the RTL stages, each an upper bound, because the logic's average includes the other direction's activity.
 
 .. image:: figures/flow_routed.png
    :width: 60 %
 
-The figure shows the routed logic's metal layers (flow/plot_routed.py on the same run's GDS).
+The figure shows the routed logic's metal layers (flow/plot_routed.py on the GDS of the same layout).
 
 Not yet built
 -------------
 
-The IBIS-AMI model is not built. The logic's flow meets every flow row in ``make flow``, but it runs for over an hour, so it is not yet a CI bench and signoff does not judge its rows. The read clock is not stopped around a delay-code change, so the codechange pulse rows are missed. Each open item is listed in ``signoff/pending``.
+The IBIS-AMI model is not built. The read clock is not stopped around a delay-code change, so the codechange pulse rows are missed. Each open item, with the design review's open findings, is listed in ``signoff/pending``.

@@ -344,6 +344,18 @@ run are tens of ps away from a pair and are still rejected.
 Channel
 -------
 
+Fit drift with newer packages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean-clone CI run on 2026-12-20 installed numpy 2.5.5 and scipy 1.18.1,
+and the regenerated subcircuit's coefficients moved by up to 5.1e-5 of their
+value against the committed file, past the 1e-5 that
+tests/test_channel.py allows, so the generated-files test failed. The
+subcircuit was regenerated with ``make channel``, the Touchstone file and the
+loss plot came out unchanged, and numpy and scipy are now pinned in
+requirements.txt, so a fresh environment installs the packages that made the
+committed fit.
+
 Delay removal broke passivity
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -715,6 +727,40 @@ eight pins, flat, fell from 40,186 cells and 8,474 flops to 23,199 cells and
 3,762 flops. The logic bench passed all 14 cases with a worst threshold error
 of 10.66 mV over 20 seeds at ss (build/ring/logic_all).
 
+Load strobe fanout
+~~~~~~~~~~~~~~~~~~
+
+With des8to32 on the write clock, tx_strobe enabled the word flops of the
+eight deserializers as well as the eight serializers, about 1,000 enables,
+within the quarter write period that the SDC gives the port. The first routed
+run of the ring logic failed setup at slow by 85 ps on 225 endpoints, every
+one behind tx_strobe (build/flow/ring_trial, 2026-12-20). phy now takes
+tx_strobe into a flop and rebuilds the strobe three flops on, a core cycle
+later and in the same write period, since tx_strobe has exactly one pulse in
+four periods. Synthesis merged the eight identical last flops into one, whose
+net crossed the whole die through a chain of twelve buffers and left the
+deserializers' word_valid 43 ps short after the clock tree's repair
+(build/flow/output_ports_trial). Each pin's last flop is now kept apart with
+a keep attribute, and the repair after the clock tree ended at +25 ps with
+placement parasitics (build/flow/strobe_copy_trial).
+
+tx_q launch
+~~~~~~~~~~~
+
+tx_ser2 needs tx_q 521 ps before its capturing edge, which leaves 183 ps of a
+write period after the mean clock arrival once the 10 ps setup uncertainty is
+taken. ser32to8's q resets to the idle trit asynchronously, so it leaves
+ASAP7's only set-reset flop (DFFASRHQNx1), 117 ps from clock to its inverted
+output at slow, and the ring logic's first route added an inverter (43 ps)
+and a port buffer (37 ps): tx_q missed by 22 ps (build/flow/ring_trial).
+Storing q inverted and clearing it in reset lets the flop's inverted output
+drive the port buffer directly, which gave -8.1 ps (build/flow/serializer_trial,
+2026-12-20), with a BUFx2 port buffer taking 56 ps of the path. The flow now
+buffers inputs only (BUFFER_PORTS_ARGS), so the flop drives its port. The
+asynchronous reset stays, because the driver must be off in reset before the
+write clock runs.
+
+
 Lane
 ----
 
@@ -808,6 +854,24 @@ Every figure agrees within 2 % (the worst is the write margin, 1.3 %), as the ty
 an earlier trial (0.3 %). The 2 ps runs kept 19,853 time points at ss against about 32,600 at 1 ps.
 The lane now runs at a 2 ps maximum step. The delay line is characterised at a 1 ps step, and only
 its binary coarse stages and fine codes are run, because the stages add.
+
+Read ring in the lane's RTL stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane's RTL stage first released the ring from the 1 ps reset pulse at
+once. ck1g4_rx rises once as the deck starts, so the ring set its read pointer
+on that edge, and the pointer ran on alone until the bench read clock started
+at 11.8 ns. The burst still came back without error, but each group was
+captured 0.1 to 0.4 read periods after its write instead of 2 to 3
+(build/lane/ring_tt_unsynced, 2026-12-20). Each side of the ring now leaves
+reset on the second edge of its own clock, as in phy. The ring then logs
+nothing for up to six read periods after the read clock's first edge, so the
+read clock starts six periods (4.29 ns) earlier and the transient runs 4.29 ns
+longer (34.34 against 30.06 ns at tt). The typical lane took 814 CPU s on a
+machine shared with other runs (build/lane/ring_tt), against 503 s in the last
+clean-clone CI run before the change, so the machine's load and the longer
+transient are not separated by these two runs.
+
 
 Read burst placed off the enable edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

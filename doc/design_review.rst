@@ -19,9 +19,9 @@ First review
    * - 1
      - Each rx_demux phase divided its own clock by 4 with no reset, so the two 1.4 GHz clocks could start up to three half-rate cycles apart. Three of the four start states are not a shift of the stream, and training times out on a good channel. The read 1.4 GHz clock also had no defined crossing into the 350 MHz core.
      - high
-     - One divide-by-4 on ck serves both phases, and the ckb phase is retimed into it. des8to32 crosses into the core through a small Gray-pointer FIFO, constrained in the flow.
+     - One divide-by-4 on ck serves both phases, and the ckb phase is retimed into it. The read data cross into the write clock's domain through a small Gray-pointer crossing, constrained in the flow.
      - Bench demux starts the divider from each of its four states (``demux_order_errors``). A logic bench case sweeping the delay code across the crossing.
-     - Built. rx_demux has one divider, and bench demux gives 0 at tt, ss and ff (row demux_order). rx_fifo with des8to32 passes data at six read-clock phases by four word phases and restarts after a pointer reset (tests/test_logic_datapath.py). Logic bench case crossing: 76 delay changes through coarse 7 to 8 on phy, one pointer reset each, no word counted before it. flow/constraint.sdc bounds every path across the FIFO to one write period with no hold check (row flow_constraints), and at global routing the worst of them had 350 ps to spare at slow (build/flow/fifo_routed, 2026-12-20).
+     - Built. rx_demux has one divider, and bench demux gives 0 at tt, ss and ff (row demux_order). Each pin's groups cross into the write clock's domain through rx_ring, whose sweep over a whole read period passes every group once and in order (data-path case ring_sweep). Logic bench case crossing: 76 delay changes through coarse 7 to 8 on phy, one restart each, no word counted before it. flow/constraint.sdc holds every ring path to one read period with no hold check (row flow_constraints), and the flow bench met every flow row on the routed layout (clean-clone CI run of 2026-12-21).
    * - 2
      - Delay centring ran first on reset codes with no h1. No code passed a PRBS check, so training timed out on a channel that can train.
      - high
@@ -99,15 +99,15 @@ Second reading
    * - R3
      - Delay codes change on a running clock. A binary coarse code passing 0111 to 1000 can select a far tap for a moment and cut a clock pulse, which can upset the divide-by-4 and the FIFO pointers.
      - medium
-     - The read clock is stopped around each code change, and des8to32 and both FIFO pointers are reset before data are checked.
+     - The read clock is stopped around each code change, and the read ring and des8to32 are restarted before data are checked.
      - A simulation of one coarse code change through rx_delay and rx_demux, and a logic bench case across the change.
-     - Partly built. The logic ignores data for 16 core cycles after a delay-code change and then resets des8to32 and both FIFO pointers (logic bench case crossing). Bench codechange steps the coarse code from 7 to 8 three times on a running clock through rx_clkbuf, rx_delay and the loaded rx_demux: pulses of 27.1, 13.9 and 25.6 ps reach the slicers at tt, ss and ff against the 35 ps of rows codechange_ck_pulse and codechange_ckb_pulse (missed, listed in signoff/pending), and rx_demux is a pure shift of the stream again 0.86, 1.50 and 0.85 ns after the last step, within the 45.7 ns wait (row codechange_recovery). The read clock is not stopped around a code change.
+     - Partly built. The logic ignores data for 16 core cycles after a delay-code change and then restarts the read ring and des8to32 (logic bench case crossing). Bench codechange steps the coarse code from 7 to 8 three times on a running clock through rx_clkbuf, rx_delay and the loaded rx_demux: pulses of 27.1, 13.9 and 25.6 ps reach the slicers at tt, ss and ff against the 35 ps of rows codechange_ck_pulse and codechange_ckb_pulse (missed, listed in signoff/pending), and rx_demux is a pure shift of the stream again 0.86, 1.50 and 0.85 ns after the last step, within the 45.7 ns wait (row codechange_recovery). The read clock is not stopped around a code change.
    * - R4
      - The 1.4 GHz boundary between rx_demux and the routed logic had no timing contract, so a hold violation at the capturing flops could mix words.
      - medium
      - rx_demux launches q on the falling edge of ck1g4, so des8to32 captures on the rising edge with half a period each side. The flow takes its input delays from rx_demux simulations.
      - Bench demux prints ``demux_setup_ps`` and ``demux_hold_ps``.
-     - Partly built. rx_demux: q settled 250 ps before and held 268 ps after ck1g4 at the worst corner (rows demux_setup, demux_hold; 243 ps setup at ss with doubled wire loads). flow/constraint.sdc takes its rx_q input delays from those figures against the port's own edge, and its tx_q output delays from tx_ser2's window on bench mux4 (521 ps setup, 0 ps hold at ss) against the mean arrival of the write clock (case F2). Own row flow_constraints checks them in every sign-off run. The routed logic met every flow row in ``make flow`` (build/flow/fifo_routed on commit 601ae6d, 2026-12-20): setup +18.4 ps at slow on tx_q and +112.4 ps at fast, hold +50.7 and +20.3 ps, no route violation. The flow runs for over an hour, so it is not a CI bench yet and its rows are listed in signoff/pending.
+     - Fixed. rx_demux: q settled 250 ps before and held 268 ps after ck1g4 at the worst corner (rows demux_setup, demux_hold; 243 ps setup at ss with doubled wire loads). flow/constraint.sdc takes its rx_q input delays from those figures against the port's own edge, and its tx_q output delays from tx_ser2's window on bench mux4 (521 ps setup, 0 ps hold at ss) against the mean arrival of the write clock (case F2). Own row flow_constraints checks them in every sign-off run, and the flow bench times them on the routed layout in CI: every flow row met, setup +28.2 ps at slow, with tx_q launched straight from ser32to8's flop (clean-clone CI run of 2026-12-21, commit c253e72).
 
 Second round
 ------------
@@ -209,7 +209,7 @@ Taking the logic through the stock flow showed three more failing cases (F1 to F
      - high
      - One training engine trains the pins in turn, and one generator feeds the write pattern to every pin, odd pins mirrored. The register read path and tap_adapt's sums are pipelined, and data registers carry no reset.
      - Logic bench (all rows), tests/test_logic_datapath.py, tests/test_logic_rtl.py; ORFS synthesis of the eight pins.
-     - Fixed in part. 50,367 cells after synthesis and 51,904 routed, every flow row met in ``make flow`` (build/flow/fifo_routed, 2026-12-20), training 57,726 to 64,045 core cycles. The flow still takes 75 minutes, 56 of them in detailed routing, so it is not in CI (signoff/pending, flow).
+     - Fixed. 50,367 cells after synthesis and 51,904 routed, every flow row met in ``make flow`` (build/flow/fifo_routed, 2026-12-20), training 57,726 to 64,045 core cycles. That flow took 75 minutes, so it stayed out of CI until the read ring replaced the FIFOs (finding 21 of the third round); the flow now runs as a CI bench (finding 23).
    * - F2
      - tx_ser2 needs its inputs 521 ps before its capturing edge, which leaves 193 ps of the 714 ps write period for the launch, less than the write clock's tree inside phy, so tx_q could never meet timing against the port's edge.
      - high
@@ -273,19 +273,19 @@ Every netlist and bench of the landed lane, the logic with a Yosys synthesis aga
      - high
      - A 4-entry ring of 16-bit groups per pin on rx_ck1g4, its read side and des8to32 on tx_ck1g4.
      - Logic bench crossing cases; flow bench in CI with its six rows.
-     - @21@
+     - Fixed. Each pin has rx_ring (four 16-bit entries on rx_ck1g4, a 2-bit Gray pointer and a two-flop synchroniser on tx_ck1g4) and des8to32 on tx_ck1g4, and rx_fifo is gone. phy with eight pins fell from 40,186 cells and 8,474 flops to 23,199 cells and 3,762 flops in Yosys (build/smaller/synth, 2026-12-20). Logic bench case crossing: 76 delay changes through coarse 7 to 8, one restart a code, no word counted before it, no checker error; case read_groups passes numbered groups through every pin (build/ring/logic_all). The flow bench routed the eight pins in CI with every flow row met (clean-clone CI run of 2026-12-21, commit c253e72).
    * - 22
      - Counting the ring's read offset from the synchronised pointer lets a group be captured 4T less the phase after it was written, on the very edge that rewrites its entry, at some of the phases that the divider states and the 202 ps delay span produce. No restart follows reset, so the lane's first read has an arbitrary offset.
      - high
      - Count the offset against the capture edge, so every group is captured 2T to 3T after it was written; set it after reset release too.
      - Logic bench sweep of the read-to-write phase over a period in 10 ps steps, with each synchroniser outcome forced.
-     - @22@
+     - Fixed. The read pointer follows the synchronised pointer until it moves and then counts on; the capture edge is three read periods after the pointer sample, so the offset is zero and the age 2 to 3 periods. It is set after reset release and after every restart. Data-path case ring_sweep: 72 phases in 10 ps steps, both synchroniser outcomes forced at phase 0, from reset release and from a restart, 288 runs and 16,128 groups, ages 1428 to 2142 ps, none lost, doubled or captured on the edge that rewrites its entry (build/ring/sweep). Copies with the pointer one group nearer or further fail the sweep (tests/test_logic_datapath.py). The lane's RTL stage reads through the same ring at every corner (0 trit errors of 252 at tt, ss and ff and at ss with doubled loads, clean-clone CI run of 2026-12-21).
    * - 23
      - The flow budget of 24,000 cells and 25 minutes did not follow from the plan's own figures: without the FIFOs and with the rings the logic is about 30,000 routed cells, about 83 CPU minutes of routing, 31 minutes wall on the four cores the lane runs leave, and 9 to 12 GB at 3 to 6 routing threads.
      - medium
      - Budget restated at 30,000 cells and four routing threads, measured on a clean clone beside the lanes.
      - Flow bench prints its peak memory and cells; the README records the CI time.
-     - @23@
+     - Fixed. The flow bench runs first in the configuration on four routing threads beside the four lane runs and prints its cells, flops, peak memory and wall time. In the clean-clone CI run of 2026-12-21 (commit c253e72) it placed 28,671 cells with 4,178 flops, routed them with no violation in seven iterations, and met every flow row (setup +28.2 ps at slow and +121.0 ps at fast, hold +48.7 and +20.5 ps, derate 5 %) in 38.4 minutes wall and 108 CPU minutes, 29.8 of them in detailed routing, with a peak of 9.69 GB. flow/fastroute.tcl holds back 0.7 of M2 for global routing, DETAILED_ROUTE_END_ITERATION is 10 and unread reports are skipped. The constraints hold every ring path to one read period with latencies ignored and no hold check, leave tx_ck1g4 out of the asynchronous groups, false-path the read clocks against clk, put 10 ps of setup uncertainty on every clock and give the code pins a whole core period; own row flow_constraints checks them, and fault flow_clock_period is caught. The whole .ci/run took 3192 s, past the 30-minute aim, because the flow bench sets the length of the spec check (README).
    * - 24
      - The delay bench takes the absolute step, which hides a backward step of about 1.9 ps at each coarse boundary at ff (eight fine steps of 9.6 ps against a smallest coarse step of 7.7 ps), and it measures the first edge after a DC start, which runs up to 2.3 ps late. The fine span does not track the coarse unit (0.121 of it at ss, 0.141 at ff): on settled edges the blocks bench's characterisation gave a largest step of 3.03 ps at ss (4.27 ps with doubled wires) against the binding 3 ps, where bench delay printed 1.54 ps.
      - high

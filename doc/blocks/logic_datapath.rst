@@ -414,9 +414,13 @@ Verification).
 Restart and reset
 ~~~~~~~~~~~~~~~~~
 
-``phy`` gates the core's ``rx_restart`` of the pin with ``tx_strobe``, so the
-ring and ``des8to32`` take the restart on the strobe edge, three write
-periods after the core edge that launched it. That path is timed by the
+``phy`` gates the core's ``rx_restart`` of the pin with the pin's load
+strobe, so the ring and ``des8to32`` take the restart on the strobe edge,
+three write periods after the core edge that launched it. The load strobe
+of each pin is its own flop, rebuilt from ``tx_strobe`` four flops on, one
+core cycle later and in the same write period, because the port could not
+drive the thousand word enables of all pins within its budget (Design notes,
+Load strobe fanout). That path is timed by the
 multicycle path of 3 from the core clock to ``tx_ck1g4``. A restart drops
 ``q_valid``, the group count of ``des8to32`` and ``word_valid`` on that
 edge, and the read pointer then follows the synchronised pointer again until

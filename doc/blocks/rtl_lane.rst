@@ -54,7 +54,10 @@ A word is loaded on a rising edge with ``strobe`` and ``valid`` both high,
 and its trits 0 to 7 leave on that edge. Trits 8 to 15, 16 to 23 and 24 to
 31 follow on the next three edges. After reset, and on every edge with no
 word left, ``q`` is all ones (trit 2 on every lane), which keeps the
-pseudo-open-drain driver off during reset, idle, training and read.
+pseudo-open-drain driver off during reset, idle, training and read. ``q`` is
+held inverted in flops that reset clears, because ASAP7's only set-reset flop
+has an inverted output alone. That output then drives the port with no
+inverter, which tx_ser2's input window needs (Design notes, tx_q launch).
 
 des8to32
 --------
