@@ -53,7 +53,8 @@ channel:
 
 # RTL lane and cosimulation
 
-LANE_SLICE_SOURCES = tb/lane_slice.sv rtl/ser32to8.sv rtl/rx_ring.sv rtl/des8to32.sv rtl/direction.sv
+LANE_SLICE_SOURCES = tb/lane_slice.sv rtl/ser32to8.sv rtl/rx_ring.sv rtl/des8to32.sv rtl/direction.sv \
+                     rtl/reset_sync.sv
 
 vvp: $(BUILD)/lane_slice.vvp
 
@@ -77,11 +78,13 @@ figures:
 	$(PYTHON) scripts/plot_lane.py $(LANE_RUNS)/tt_0p70v_25c
 	$(PYTHON) scripts/plot_lane.py $(LANE_RUNS)/ss_0p665v_105c --eyes read
 
-# Block benches at the crossed corners, one run at a time (not run by CI)
+# Block benches at the crossed corners of crossed/saddle_trit_crossed.toml (not run by CI)
+
+CROSSED_JOBS ?= 1
 
 .PHONY: crossed
 crossed:
-	$(PYTHON) scripts/crossed.py
+	$(PYTHON) scripts/crossed.py -j $(CROSSED_JOBS)
 
 # Every bench at nominal and doubled wire loads, several runs at a time (not run by CI)
 

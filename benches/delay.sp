@@ -10,7 +10,7 @@ vck cksrc 0 pulse(0 {vdd} 20p 20p 20p 69.29p 178.57p)
 rck cksrc ckin 50
 
 xbuf ckin ck vdd_dly 0 rx_clkbuf
-xdly ck c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 ck_out ckb_out vdd_dly 0 rx_delay
+xdly ck vdd_dly c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 ck_out ckb_out vdd_dly 0 rx_delay
 
 * code pins through 1 kohm
 vc0 c0s 0 dc 0

@@ -28,7 +28,9 @@ Rdram dram dram_src 40
 * read clock
 Rrxclk ck_rx_src ck_rx_in 50
 Xclkbuf ck_rx_in ck_rx vdd_rxck 0 rx_clkbuf
-Xdelay ck_rx c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 ck ckb vdd_rxck 0 rx_delay
+Xdelay ck_rx run c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 ck ckb vdd_rxck 0 rx_delay
+* The lane keeps its trained delay code, so run stays high from the start.
+Rtie_run vdd_rxck run 1000
 
 * references
 Xladder

@@ -1,10 +1,52 @@
 * read delay line
-.subckt rx_delay ck c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 ck_out ckb_out vdd vss
+.subckt rx_delay ck run c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 ck_out ckb_out vdd vss
 
-* fine section
-N1 fa ck vss vss nmos_lvt nfin=2 $ 2 fins: sets the fine step with the 3-fin loads
-N2 fa ck vdd vdd pmos_lvt nfin=2 $ 2 fins: matches N1
-N3 fb fa vss vss nmos_lvt nfin=2 $ 2 fins: same drive as N1 so both nodes step alike
+* local clocks for the run retiming
+N150 ckn ck vss vss nmos_lvt nfin=1 $ 1 fin: light load on the line input
+N151 ckn ck vdd vdd pmos_lvt nfin=1 $ 1 fin: matches N150
+N152 ckp ckn vss vss nmos_lvt nfin=1 $ 1 fin: drives six 1-fin pass gates
+N153 ckp ckn vdd vdd pmos_lvt nfin=1 $ 1 fin: matches N152
+
+* run flop, master open while ck is low
+N154 ma ckn run vss nmos_lvt nfin=1 $ 1 fin: light load on the logic's run wire
+N155 ma ckp run vdd pmos_lvt nfin=1 $ 1 fin: other half of the pass gate
+N156 mb ma vss vss nmos_lvt nfin=1 $ 1 fin: minimum storage inverter
+N157 mb ma vdd vdd pmos_lvt nfin=1 $ 1 fin: matches N156
+N158 mf mb vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N159 mf mb vdd vdd pmos_lvt nfin=1 $ 1 fin: matches N158
+N160 ma ckp mf vss nmos_lvt nfin=1 $ 1 fin: feedback open only while the input gate is off
+N161 ma ckn mf vdd pmos_lvt nfin=1 $ 1 fin: other half of the feedback gate
+
+* run flop, slave open while ck is high
+N162 sa ckp mb vss nmos_lvt nfin=1 $ 1 fin: minimum pass gate
+N163 sa ckn mb vdd pmos_lvt nfin=1 $ 1 fin: other half of the pass gate
+N164 sb sa vss vss nmos_lvt nfin=1 $ 1 fin: minimum storage inverter
+N165 sb sa vdd vdd pmos_lvt nfin=1 $ 1 fin: matches N164
+N166 sf sb vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N167 sf sb vdd vdd pmos_lvt nfin=1 $ 1 fin: matches N166
+N168 sa ckn sf vss nmos_lvt nfin=1 $ 1 fin: feedback open only while the input gate is off
+N169 sa ckp sf vdd pmos_lvt nfin=1 $ 1 fin: other half of the feedback gate
+N170 qn sb vss vss nmos_lvt nfin=1 $ 1 fin: one more stage so the gate latch has shut before a new run reaches it
+N171 qn sb vdd vdd pmos_lvt nfin=1 $ 1 fin: matches N170
+
+* clock-gate latch, open while ck is low
+N172 la ckn qn vss nmos_lvt nfin=1 $ 1 fin: minimum pass gate
+N173 la ckp qn vdd pmos_lvt nfin=1 $ 1 fin: other half of the pass gate
+N174 en la vss vss nmos_lvt nfin=2 $ 2 fins: drives the 4-fin gate device within the low half period
+N175 en la vdd vdd pmos_lvt nfin=2 $ 2 fins: matches N174
+N176 lf en vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N177 lf en vdd vdd pmos_lvt nfin=1 $ 1 fin: matches N176
+N178 la ckp lf vss nmos_lvt nfin=1 $ 1 fin: feedback open only while the input gate is off
+N179 la ckn lf vdd pmos_lvt nfin=1 $ 1 fin: other half of the feedback gate
+
+* clock gate and fine section
+* The gate takes the place of the first fine inverter. en sits next to fa, so while the
+* line is stopped the stack node under it shares no charge with fa.
+N1 fs ck vss vss nmos_lvt nfin=3 $ 3 fins: with N5, keeps the fine span and duty cycle of the 2-fin inverter it replaced
+N2 fa ck vdd vdd pmos_lvt nfin=2 $ 2 fins: sets the fine step with the 3-fin loads
+N5 fa en fs vss nmos_lvt nfin=4 $ 4 fins: wider than N1 because its gate is static and costs the line input nothing
+N6 fa en vdd vdd pmos_lvt nfin=1 $ 1 fin: only holds fa high while stopped
+N3 fb fa vss vss nmos_lvt nfin=2 $ 2 fins: about the drive of the gate, so both nodes step alike
 N4 fb fa vdd vdd pmos_lvt nfin=2 $ 2 fins: matches N3
 
 * fine loads
@@ -126,6 +168,20 @@ N142 ckb_out q1 vss vss nmos_lvt nfin=24 $ 24 fins: same load as ck_out
 N143 ckb_out q1 vdd vdd pmos_lvt nfin=24 $ 24 fins: matches N142
 
 * wire loads
+Crun run vss {0.15f*wire_scale*cscale}
+Cckn ckn vss {0.15f*wire_scale*cscale}
+Cckp ckp vss {0.15f*wire_scale*cscale}
+Cma ma vss {0.15f*wire_scale*cscale}
+Cmb mb vss {0.15f*wire_scale*cscale}
+Cmf mf vss {0.15f*wire_scale*cscale}
+Csa sa vss {0.15f*wire_scale*cscale}
+Csb sb vss {0.15f*wire_scale*cscale}
+Csf sf vss {0.15f*wire_scale*cscale}
+Cqn qn vss {0.15f*wire_scale*cscale}
+Cla la vss {0.15f*wire_scale*cscale}
+Cen en vss {0.15f*wire_scale*cscale}
+Clf lf vss {0.15f*wire_scale*cscale}
+Cfs fs vss {0.15f*wire_scale*cscale}
 Cfa fa vss {0.15f*wire_scale*cscale}
 Cfb fb vss {0.15f*wire_scale*cscale}
 Cc0b c0b vss {0.15f*wire_scale*cscale}

@@ -2,161 +2,287 @@
 .subckt rx_demux a1 a0 b1 b0 ck ckb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ck1g4 vdd vss
 
 * divide-by-4 Johnson counter on ck
-* Every latch in this block is dynamic. At 105 C a low-threshold pass leaks a held
-* node by up to about 100 mV a nanosecond, and no node is held longer than 625 ps.
+* Every stored node is static, because the read clock stops for nanoseconds around
+* each delay-code change. A latch closes its loop through two inverters and an NMOS
+* feedback device whose gate is the complement of the pass enable, so the feedback is
+* off whenever the pass writes. An always-on keeper would fight the NMOS pass, which
+* lifts a high only to about 0.5 V.
 * All four counter states are valid, so the counter needs no reset.
 N1 x1m ckb q2b vss nmos_slvt nfin=1 $ 1 fin: low-threshold pass keeps a passed high near 0.5 V
 N2 y1m x1m vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
 N3 y1m x1m vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N4 x1s ck y1m vss nmos_slvt nfin=1 $ 1 fin: low-threshold pass keeps a passed high near 0.5 V
-N5 y1s x1s vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
-N6 y1s x1s vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N7 x2m ckb y1s vss nmos_slvt nfin=1 $ 1 fin: low-threshold pass keeps a passed high near 0.5 V
-N8 y2m x2m vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
-N9 y2m x2m vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N10 x2s ck y2m vss nmos_slvt nfin=1 $ 1 fin: low-threshold pass keeps a passed high near 0.5 V
-N11 y2s x2s vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
-N12 y2s x2s vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N4 x1m ck y1mb vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N5 x1s ck y1m vss nmos_slvt nfin=1 $ 1 fin: low-threshold pass keeps a passed high near 0.5 V
+N6 y1s x1s vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
+N7 y1s x1s vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N8 x1s ckb q1b vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N9 x2m ckb y1s vss nmos_slvt nfin=1 $ 1 fin: low-threshold pass keeps a passed high near 0.5 V
+N10 y2m x2m vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
+N11 y2m x2m vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N12 x2m ck y2mb vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N13 x2s ck y2m vss nmos_slvt nfin=1 $ 1 fin: low-threshold pass keeps a passed high near 0.5 V
+N14 y2s x2s vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
+N15 y2s x2s vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N16 x2s ckb q2b vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
 
 * counter complements
-N13 q1b y1s vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
-N14 q1b y1s vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N15 q2b y2s vss vss nmos_lvt nfin=1 $ 1 fin: counter feedback and gate loads
-N16 q2b y2s vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N17 y1mb y1m vss vss nmos_lvt nfin=1 $ 1 fin: enable gates and the ck1g4 driver
-N18 y1mb y1m vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N19 y2mb y2m vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
-N20 y2mb y2m vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N17 q1b y1s vss vss nmos_lvt nfin=1 $ 1 fin: enable gates and one feedback device
+N18 q1b y1s vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N19 q2b y2s vss vss nmos_lvt nfin=1 $ 1 fin: counter feedback and gate loads
+N20 q2b y2s vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N21 y1mb y1m vss vss nmos_lvt nfin=1 $ 1 fin: enable gates and the ck1g4 driver
+N22 y1mb y1m vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N23 y2mb y2m vss vss nmos_lvt nfin=1 $ 1 fin: light enable load
+N24 y2mb y2m vdd vdd pmos_lvt nfin=1 $ matches the NMOS
 
 * 1.4 GHz clock out, rising one and a half cycles after the last output moves
-N21 ck1g4 y1mb vss vss nmos_lvt nfin=4 $ 4 fins: drives the des8to32 clock tree
-N22 ck1g4 y1mb vdd vdd pmos_lvt nfin=4 $ matches the NMOS
+N25 ck1g4 y1mb vss vss nmos_lvt nfin=4 $ 4 fins: drives the des8to32 clock tree
+N26 ck1g4 y1mb vdd vdd pmos_lvt nfin=4 $ matches the NMOS
 
 * sample and output enables
 * Each enable is a gate output that drives single pass devices. A series pair of
 * passes would share a stale inner node onto the held node when its second gate opens.
-N23 ena1 y2m vss vss nmos_lvt nfin=1 $ 1 fin: two sample passes
-N24 ena1 y1m vss vss nmos_lvt nfin=1 $ matches the other pull-down
-N25 ena1_p y2m vdd vdd pmos_lvt nfin=2 $ 2 fins: two in series rise as fast as one NMOS falls
-N26 ena1 y1m ena1_p vdd pmos_lvt nfin=2 $ 2 fins: second of the series pair
-N27 enb0 y2m vss vss nmos_lvt nfin=1 $ 1 fin: two sample passes
-N28 enb0 y2s vss vss nmos_lvt nfin=1 $ matches the other pull-down
-N29 enb0_p y2m vdd vdd pmos_lvt nfin=2 $ 2 fins: two in series rise as fast as one NMOS falls
-N30 enb0 y2s enb0_p vdd pmos_lvt nfin=2 $ 2 fins: second of the series pair
-N31 win2 y2s vss vss nmos_lvt nfin=2 $ 2 fins: twelve output passes
-N32 win2 y1mb vss vss nmos_lvt nfin=2 $ matches the other pull-down
-N33 win2_p y2s vdd vdd pmos_lvt nfin=4 $ 4 fins: two in series rise as fast as one NMOS falls
-N34 win2 y1mb win2_p vdd pmos_lvt nfin=4 $ 4 fins: second of the series pair
-N35 win3 y1m vss vss nmos_lvt nfin=1 $ 1 fin: two output passes
-N36 win3 y1s vss vss nmos_lvt nfin=1 $ matches the other pull-down
-N37 win3_p y1m vdd vdd pmos_lvt nfin=2 $ 2 fins: two in series rise as fast as one NMOS falls
-N38 win3 y1s win3_p vdd pmos_lvt nfin=2 $ 2 fins: second of the series pair
-N39 win4 q1b vss vss nmos_lvt nfin=1 $ 1 fin: two sample and two output passes
-N40 win4 y2mb vss vss nmos_lvt nfin=1 $ matches the other pull-down
-N41 win4_p q1b vdd vdd pmos_lvt nfin=2 $ 2 fins: two in series rise as fast as one NMOS falls
-N42 win4 y2mb win4_p vdd pmos_lvt nfin=2 $ 2 fins: second of the series pair
+N27 ena1 y2m vss vss nmos_lvt nfin=1 $ 1 fin: two sample passes
+N28 ena1 y1m vss vss nmos_lvt nfin=1 $ matches the other pull-down
+N29 ena1_p y2m vdd vdd pmos_lvt nfin=2 $ 2 fins: two in series rise as fast as one NMOS falls
+N30 ena1 y1m ena1_p vdd pmos_lvt nfin=2 $ 2 fins: second of the series pair
+N31 enb0 y2m vss vss nmos_lvt nfin=1 $ 1 fin: two sample passes
+N32 enb0 y2s vss vss nmos_lvt nfin=1 $ matches the other pull-down
+N33 enb0_p y2m vdd vdd pmos_lvt nfin=2 $ 2 fins: two in series rise as fast as one NMOS falls
+N34 enb0 y2s enb0_p vdd pmos_lvt nfin=2 $ 2 fins: second of the series pair
+N35 win2 y2s vss vss nmos_lvt nfin=2 $ 2 fins: twelve output passes
+N36 win2 y1mb vss vss nmos_lvt nfin=2 $ matches the other pull-down
+N37 win2_p y2s vdd vdd pmos_lvt nfin=4 $ 4 fins: two in series rise as fast as one NMOS falls
+N38 win2 y1mb win2_p vdd pmos_lvt nfin=4 $ 4 fins: second of the series pair
+N39 win3 y1m vss vss nmos_lvt nfin=1 $ 1 fin: two output passes
+N40 win3 y1s vss vss nmos_lvt nfin=1 $ matches the other pull-down
+N41 win3_p y1m vdd vdd pmos_lvt nfin=2 $ 2 fins: two in series rise as fast as one NMOS falls
+N42 win3 y1s win3_p vdd pmos_lvt nfin=2 $ 2 fins: second of the series pair
+N43 win4 q1b vss vss nmos_lvt nfin=1 $ 1 fin: two sample and two output passes
+N44 win4 y2mb vss vss nmos_lvt nfin=1 $ matches the other pull-down
+N45 win4_p q1b vdd vdd pmos_lvt nfin=2 $ 2 fins: two in series rise as fast as one NMOS falls
+N46 win4 y2mb win4_p vdd pmos_lvt nfin=2 $ 2 fins: second of the series pair
+
+* enable complements for the feedback devices
+* Each lags its enable by one inverter, so a feedback device turns on only after its
+* pass is off. At the opening of a window the two overlap for that delay, which only
+* delays the write.
+N47 ena1b ena1 vss vss nmos_lvt nfin=1 $ 1 fin: two feedback devices
+N48 ena1b ena1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N49 enb0b enb0 vss vss nmos_lvt nfin=1 $ 1 fin: two feedback devices
+N50 enb0b enb0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N51 win2b win2 vss vss nmos_lvt nfin=2 $ 2 fins: twelve feedback devices, let go soon after win2 rises
+N52 win2b win2 vdd vdd pmos_lvt nfin=2 $ matches the NMOS
+N53 win3b win3 vss vss nmos_lvt nfin=1 $ 1 fin: two feedback devices
+N54 win3b win3 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N55 win4b win4 vss vss nmos_lvt nfin=1 $ 1 fin: four feedback devices
+N56 win4b win4 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+
+* q1b and y2mb have complements already, y1s and y2m, but those lead them. Feedback
+* on a leading complement closes the window an inverter early, so it gets a copy
+* one inverter late.
+N57 y1s_late q1b vss vss nmos_lvt nfin=1 $ 1 fin: two feedback devices
+N58 y1s_late q1b vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N59 y2m_late y2mb vss vss nmos_lvt nfin=1 $ 1 fin: two feedback devices
+N60 y2m_late y2mb vdd vdd pmos_lvt nfin=1 $ matches the NMOS
 
 * sample latches
 * The first three trits of a group are sampled in windows shorter than two
 * cycles, so they are still held when six trits move to the outputs together.
-N43 sa0t0 win4 a0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N44 za0t0 sa0t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N45 za0t0 sa0t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N46 sa0t1 win4 a1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N47 za0t1 sa0t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N48 za0t1 sa0t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N49 sb0t0 enb0 b0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N50 zb0t0 sb0t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N51 zb0t0 sb0t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N52 sb0t1 enb0 b1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N53 zb0t1 sb0t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N54 zb0t1 sb0t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N55 sa1t0 ena1 a0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N56 za1t0 sa1t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N57 za1t0 sa1t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N58 sa1t1 ena1 a1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N59 za1t1 sa1t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N60 za1t1 sa1t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N61 sb1t0 y1s b0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N62 zb1t0 sb1t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N63 zb1t0 sb1t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N64 sb1t1 y1s b1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N65 zb1t1 sb1t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N66 zb1t1 sb1t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N67 sa2t0 y2mb a0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N68 za2t0 sa2t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N69 za2t0 sa2t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N70 sa2t1 y2mb a1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N71 za2t1 sa2t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N72 za2t1 sa2t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N73 sb2t0 y2s b0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N74 zb2t0 sb2t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N75 zb2t0 sb2t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N76 sb2t1 y2s b1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N77 zb2t1 sb2t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N78 zb2t1 sb2t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N79 sa3t0 y1m a0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N80 za3t0 sa3t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N81 za3t0 sa3t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N82 sa3t1 y1m a1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N83 za3t1 sa3t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N84 za3t1 sa3t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N85 sb3t0 q1b b0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N86 zb3t0 sb3t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N87 zb3t0 sb3t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N88 sb3t1 q1b b1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
-N89 zb3t1 sb3t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch
-N90 zb3t1 sb3t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N61 sa0t0 win4 a0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N62 za0t0 sa0t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N63 za0t0 sa0t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N64 fsa0t0 za0t0 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N65 fsa0t0 za0t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N66 sa0t0 win4b fsa0t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N67 sa0t1 win4 a1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N68 za0t1 sa0t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N69 za0t1 sa0t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N70 fsa0t1 za0t1 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N71 fsa0t1 za0t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N72 sa0t1 win4b fsa0t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N73 sb0t0 enb0 b0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N74 zb0t0 sb0t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N75 zb0t0 sb0t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N76 fsb0t0 zb0t0 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N77 fsb0t0 zb0t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N78 sb0t0 enb0b fsb0t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N79 sb0t1 enb0 b1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N80 zb0t1 sb0t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N81 zb0t1 sb0t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N82 fsb0t1 zb0t1 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N83 fsb0t1 zb0t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N84 sb0t1 enb0b fsb0t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N85 sa1t0 ena1 a0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N86 za1t0 sa1t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N87 za1t0 sa1t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N88 fsa1t0 za1t0 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N89 fsa1t0 za1t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N90 sa1t0 ena1b fsa1t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N91 sa1t1 ena1 a1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N92 za1t1 sa1t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N93 za1t1 sa1t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N94 fsa1t1 za1t1 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N95 fsa1t1 za1t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N96 sa1t1 ena1b fsa1t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N97 sb1t0 y1s b0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N98 zb1t0 sb1t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N99 zb1t0 sb1t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N100 fsb1t0 zb1t0 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N101 fsb1t0 zb1t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N102 sb1t0 q1b fsb1t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N103 sb1t1 y1s b1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N104 zb1t1 sb1t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N105 zb1t1 sb1t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N106 fsb1t1 zb1t1 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N107 fsb1t1 zb1t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N108 sb1t1 q1b fsb1t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N109 sa2t0 y2mb a0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N110 za2t0 sa2t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N111 za2t0 sa2t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N112 fsa2t0 za2t0 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N113 fsa2t0 za2t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N114 sa2t0 y2m_late fsa2t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N115 sa2t1 y2mb a1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N116 za2t1 sa2t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N117 za2t1 sa2t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N118 fsa2t1 za2t1 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N119 fsa2t1 za2t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N120 sa2t1 y2m_late fsa2t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N121 sb2t0 y2s b0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N122 zb2t0 sb2t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N123 zb2t0 sb2t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N124 fsb2t0 zb2t0 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N125 fsb2t0 zb2t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N126 sb2t0 q2b fsb2t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N127 sb2t1 y2s b1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N128 zb2t1 sb2t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N129 zb2t1 sb2t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N130 fsb2t1 zb2t1 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N131 fsb2t1 zb2t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N132 sb2t1 q2b fsb2t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N133 sa3t0 y1m a0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N134 za3t0 sa3t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N135 za3t0 sa3t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N136 fsa3t0 za3t0 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N137 fsa3t0 za3t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N138 sa3t0 y1mb fsa3t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N139 sa3t1 y1m a1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N140 za3t1 sa3t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N141 za3t1 sa3t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N142 fsa3t1 za3t1 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N143 fsa3t1 za3t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N144 sa3t1 y1mb fsa3t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N145 sb3t0 q1b b0 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N146 zb3t0 sb3t0 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N147 zb3t0 sb3t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N148 fsb3t0 zb3t0 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N149 fsb3t0 zb3t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N150 sb3t0 y1s_late fsb3t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N151 sb3t1 q1b b1 vss nmos_slvt nfin=2 $ 2 fins: charges its node within 20 ps of setup
+N152 zb3t1 sb3t1 vss vss nmos_lvt nfin=1 $ 1 fin: drives one output latch and one feedback inverter
+N153 zb3t1 sb3t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N154 fsb3t1 zb3t1 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N155 fsb3t1 zb3t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N156 sb3t1 y1s_late fsb3t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
 
 * output latches, open half a cycle each
-N91 oa0t0 win2 za0t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N92 q0 oa0t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N93 q0 oa0t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N94 oa0t1 win2 za0t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N95 q1 oa0t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N96 q1 oa0t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N97 ob0t0 win2 zb0t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N98 q2 ob0t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N99 q2 ob0t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N100 ob0t1 win2 zb0t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N101 q3 ob0t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N102 q3 ob0t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N103 oa1t0 win2 za1t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N104 q4 oa1t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N105 q4 oa1t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N106 oa1t1 win2 za1t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N107 q5 oa1t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N108 q5 oa1t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N109 ob1t0 win2 zb1t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N110 q6 ob1t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N111 q6 ob1t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N112 ob1t1 win2 zb1t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N113 q7 ob1t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N114 q7 ob1t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N115 oa2t0 win2 za2t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N116 q8 oa2t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N117 q8 oa2t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N118 oa2t1 win2 za2t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N119 q9 oa2t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N120 q9 oa2t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N121 ob2t0 win2 zb2t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N122 q10 ob2t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N123 q10 ob2t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N124 ob2t1 win2 zb2t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N125 q11 ob2t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N126 q11 ob2t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N127 oa3t0 win3 za3t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N128 q12 oa3t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N129 q12 oa3t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N130 oa3t1 win3 za3t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N131 q13 oa3t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N132 q13 oa3t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N133 ob3t0 win4 zb3t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N134 q14 ob3t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N135 q14 ob3t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
-N136 ob3t1 win4 zb3t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
-N137 q15 ob3t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input
-N138 q15 ob3t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N157 oa0t0 win2 za0t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N158 q0 oa0t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N159 q0 oa0t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N160 foa0t0 q0 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N161 foa0t0 q0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N162 oa0t0 win2b foa0t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N163 oa0t1 win2 za0t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N164 q1 oa0t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N165 q1 oa0t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N166 foa0t1 q1 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N167 foa0t1 q1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N168 oa0t1 win2b foa0t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N169 ob0t0 win2 zb0t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N170 q2 ob0t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N171 q2 ob0t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N172 fob0t0 q2 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N173 fob0t0 q2 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N174 ob0t0 win2b fob0t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N175 ob0t1 win2 zb0t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N176 q3 ob0t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N177 q3 ob0t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N178 fob0t1 q3 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N179 fob0t1 q3 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N180 ob0t1 win2b fob0t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N181 oa1t0 win2 za1t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N182 q4 oa1t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N183 q4 oa1t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N184 foa1t0 q4 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N185 foa1t0 q4 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N186 oa1t0 win2b foa1t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N187 oa1t1 win2 za1t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N188 q5 oa1t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N189 q5 oa1t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N190 foa1t1 q5 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N191 foa1t1 q5 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N192 oa1t1 win2b foa1t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N193 ob1t0 win2 zb1t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N194 q6 ob1t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N195 q6 ob1t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N196 fob1t0 q6 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N197 fob1t0 q6 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N198 ob1t0 win2b fob1t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N199 ob1t1 win2 zb1t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N200 q7 ob1t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N201 q7 ob1t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N202 fob1t1 q7 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N203 fob1t1 q7 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N204 ob1t1 win2b fob1t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N205 oa2t0 win2 za2t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N206 q8 oa2t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N207 q8 oa2t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N208 foa2t0 q8 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N209 foa2t0 q8 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N210 oa2t0 win2b foa2t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N211 oa2t1 win2 za2t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N212 q9 oa2t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N213 q9 oa2t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N214 foa2t1 q9 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N215 foa2t1 q9 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N216 oa2t1 win2b foa2t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N217 ob2t0 win2 zb2t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N218 q10 ob2t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N219 q10 ob2t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N220 fob2t0 q10 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N221 fob2t0 q10 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N222 ob2t0 win2b fob2t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N223 ob2t1 win2 zb2t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N224 q11 ob2t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N225 q11 ob2t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N226 fob2t1 q11 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N227 fob2t1 q11 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N228 ob2t1 win2b fob2t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N229 oa3t0 win3 za3t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N230 q12 oa3t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N231 q12 oa3t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N232 foa3t0 q12 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N233 foa3t0 q12 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N234 oa3t0 win3b foa3t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N235 oa3t1 win3 za3t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N236 q13 oa3t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N237 q13 oa3t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N238 foa3t1 q13 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N239 foa3t1 q13 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N240 oa3t1 win3b foa3t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N241 ob3t0 win4 zb3t0 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N242 q14 ob3t0 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N243 q14 ob3t0 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N244 fob3t0 q14 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N245 fob3t0 q14 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N246 ob3t0 win4b fob3t0 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
+N247 ob3t1 win4 zb3t1 vss nmos_slvt nfin=1 $ 1 fin: 0.3 fF node inside a half-cycle window
+N248 q15 ob3t1 vss vss nmos_lvt nfin=1 $ 1 fin: one des8to32 input and one feedback inverter
+N249 q15 ob3t1 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N250 fob3t1 q15 vss vss nmos_lvt nfin=1 $ 1 fin: minimum feedback inverter
+N251 fob3t1 q15 vdd vdd pmos_lvt nfin=1 $ matches the NMOS
+N252 ob3t1 win4b fob3t1 vss nmos_lvt nfin=1 $ 1 fin: the held node draws only leakage
 
 * wire loads
 Cy1m y1m vss {0.15f*wire_scale*cscale}
@@ -183,50 +309,89 @@ Cwin4_p win4_p vss {0.15f*wire_scale*cscale}
 Cwin4 win4 vss {0.15f*wire_scale*cscale}
 Csa0t0 sa0t0 vss {0.15f*wire_scale*cscale}
 Cza0t0 za0t0 vss {0.15f*wire_scale*cscale}
+Cfsa0t0 fsa0t0 vss {0.15f*wire_scale*cscale}
 Csa0t1 sa0t1 vss {0.15f*wire_scale*cscale}
 Cza0t1 za0t1 vss {0.15f*wire_scale*cscale}
+Cfsa0t1 fsa0t1 vss {0.15f*wire_scale*cscale}
 Csb0t0 sb0t0 vss {0.15f*wire_scale*cscale}
 Czb0t0 zb0t0 vss {0.15f*wire_scale*cscale}
+Cfsb0t0 fsb0t0 vss {0.15f*wire_scale*cscale}
 Csb0t1 sb0t1 vss {0.15f*wire_scale*cscale}
 Czb0t1 zb0t1 vss {0.15f*wire_scale*cscale}
+Cfsb0t1 fsb0t1 vss {0.15f*wire_scale*cscale}
 Csa1t0 sa1t0 vss {0.15f*wire_scale*cscale}
 Cza1t0 za1t0 vss {0.15f*wire_scale*cscale}
+Cfsa1t0 fsa1t0 vss {0.15f*wire_scale*cscale}
 Csa1t1 sa1t1 vss {0.15f*wire_scale*cscale}
 Cza1t1 za1t1 vss {0.15f*wire_scale*cscale}
+Cfsa1t1 fsa1t1 vss {0.15f*wire_scale*cscale}
 Csb1t0 sb1t0 vss {0.15f*wire_scale*cscale}
 Czb1t0 zb1t0 vss {0.15f*wire_scale*cscale}
+Cfsb1t0 fsb1t0 vss {0.15f*wire_scale*cscale}
 Csb1t1 sb1t1 vss {0.15f*wire_scale*cscale}
 Czb1t1 zb1t1 vss {0.15f*wire_scale*cscale}
+Cfsb1t1 fsb1t1 vss {0.15f*wire_scale*cscale}
 Csa2t0 sa2t0 vss {0.15f*wire_scale*cscale}
 Cza2t0 za2t0 vss {0.15f*wire_scale*cscale}
+Cfsa2t0 fsa2t0 vss {0.15f*wire_scale*cscale}
 Csa2t1 sa2t1 vss {0.15f*wire_scale*cscale}
 Cza2t1 za2t1 vss {0.15f*wire_scale*cscale}
+Cfsa2t1 fsa2t1 vss {0.15f*wire_scale*cscale}
 Csb2t0 sb2t0 vss {0.15f*wire_scale*cscale}
 Czb2t0 zb2t0 vss {0.15f*wire_scale*cscale}
+Cfsb2t0 fsb2t0 vss {0.15f*wire_scale*cscale}
 Csb2t1 sb2t1 vss {0.15f*wire_scale*cscale}
 Czb2t1 zb2t1 vss {0.15f*wire_scale*cscale}
+Cfsb2t1 fsb2t1 vss {0.15f*wire_scale*cscale}
 Csa3t0 sa3t0 vss {0.15f*wire_scale*cscale}
 Cza3t0 za3t0 vss {0.15f*wire_scale*cscale}
+Cfsa3t0 fsa3t0 vss {0.15f*wire_scale*cscale}
 Csa3t1 sa3t1 vss {0.15f*wire_scale*cscale}
 Cza3t1 za3t1 vss {0.15f*wire_scale*cscale}
+Cfsa3t1 fsa3t1 vss {0.15f*wire_scale*cscale}
 Csb3t0 sb3t0 vss {0.15f*wire_scale*cscale}
 Czb3t0 zb3t0 vss {0.15f*wire_scale*cscale}
+Cfsb3t0 fsb3t0 vss {0.15f*wire_scale*cscale}
 Csb3t1 sb3t1 vss {0.15f*wire_scale*cscale}
 Czb3t1 zb3t1 vss {0.15f*wire_scale*cscale}
+Cfsb3t1 fsb3t1 vss {0.15f*wire_scale*cscale}
+Cena1b ena1b vss {0.15f*wire_scale*cscale}
+Cenb0b enb0b vss {0.15f*wire_scale*cscale}
+Cwin2b win2b vss {0.15f*wire_scale*cscale}
+Cwin3b win3b vss {0.15f*wire_scale*cscale}
+Cwin4b win4b vss {0.15f*wire_scale*cscale}
+Cy1s_late y1s_late vss {0.15f*wire_scale*cscale}
+Cy2m_late y2m_late vss {0.15f*wire_scale*cscale}
 Coa0t0 oa0t0 vss {0.15f*wire_scale*cscale}
+Cfoa0t0 foa0t0 vss {0.15f*wire_scale*cscale}
 Coa0t1 oa0t1 vss {0.15f*wire_scale*cscale}
+Cfoa0t1 foa0t1 vss {0.15f*wire_scale*cscale}
 Cob0t0 ob0t0 vss {0.15f*wire_scale*cscale}
+Cfob0t0 fob0t0 vss {0.15f*wire_scale*cscale}
 Cob0t1 ob0t1 vss {0.15f*wire_scale*cscale}
+Cfob0t1 fob0t1 vss {0.15f*wire_scale*cscale}
 Coa1t0 oa1t0 vss {0.15f*wire_scale*cscale}
+Cfoa1t0 foa1t0 vss {0.15f*wire_scale*cscale}
 Coa1t1 oa1t1 vss {0.15f*wire_scale*cscale}
+Cfoa1t1 foa1t1 vss {0.15f*wire_scale*cscale}
 Cob1t0 ob1t0 vss {0.15f*wire_scale*cscale}
+Cfob1t0 fob1t0 vss {0.15f*wire_scale*cscale}
 Cob1t1 ob1t1 vss {0.15f*wire_scale*cscale}
+Cfob1t1 fob1t1 vss {0.15f*wire_scale*cscale}
 Coa2t0 oa2t0 vss {0.15f*wire_scale*cscale}
+Cfoa2t0 foa2t0 vss {0.15f*wire_scale*cscale}
 Coa2t1 oa2t1 vss {0.15f*wire_scale*cscale}
+Cfoa2t1 foa2t1 vss {0.15f*wire_scale*cscale}
 Cob2t0 ob2t0 vss {0.15f*wire_scale*cscale}
+Cfob2t0 fob2t0 vss {0.15f*wire_scale*cscale}
 Cob2t1 ob2t1 vss {0.15f*wire_scale*cscale}
+Cfob2t1 fob2t1 vss {0.15f*wire_scale*cscale}
 Coa3t0 oa3t0 vss {0.15f*wire_scale*cscale}
+Cfoa3t0 foa3t0 vss {0.15f*wire_scale*cscale}
 Coa3t1 oa3t1 vss {0.15f*wire_scale*cscale}
+Cfoa3t1 foa3t1 vss {0.15f*wire_scale*cscale}
 Cob3t0 ob3t0 vss {0.15f*wire_scale*cscale}
+Cfob3t0 fob3t0 vss {0.15f*wire_scale*cscale}
 Cob3t1 ob3t1 vss {0.15f*wire_scale*cscale}
+Cfob3t1 fob3t1 vss {0.15f*wire_scale*cscale}
 .ends

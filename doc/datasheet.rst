@@ -246,7 +246,7 @@ The bathtubs are those of the slow corner at the trained references and sampling
 Blocks
 ------
 
-The figures are schematic, from each block's own bench in ``signoff/saddle_trit.toml`` at the typical corner unless named. The lane holds 979 transistors, 69 resistors and 394 wire capacitors.
+The figures are schematic, from each block's own bench in ``signoff/saddle_trit.toml`` at the typical corner unless named. The lane holds 1125 transistors, 69 resistors and 459 capacitors (lane bench at tt, build/lane_run/tt, 2026-12-21), 146 transistors more than before the clock stop: 32 in rx_delay and 114 in rx_demux.
 
 .. list-table::
    :header-rows: 1
@@ -279,14 +279,14 @@ The figures are schematic, from each block's own bench in ``signoff/saddle_trit.
      - 60 (x2)
      - slicer plus select 47.6 ps at tt and 59.6 ps at ss, 44 trits with no error at every corner (select)
    * - rx_demux
-     - 138
-     - same trit order from all four divider states, q settled 250 ps before and held 268 ps after ck1g4 at ss (demux)
+     - 252
+     - every stored node static; same trit order from all four divider states, q settled 240 ps before and held 273 ps after ck1g4 at ss; four 6 ns clock stops at every corner with no stored node moved and no group out of order, 0.016 mW (demux, build/demux_run, 2026-12-21)
    * - rx_clkbuf
      - 4
      - see rx_delay
    * - rx_delay
-     - 104
-     - largest step 1.27, 1.54 and 1.81 ps and range 160, 202 and 138 ps at tt, ss and ff, 0.36 mW (delay). A coarse step from 7 to 8 on the running clock leaves pulses of 27.1, 13.9 and 25.6 ps at the slicers at tt, ss and ff, and rx_demux is a pure shift of the stream again 0.86, 1.50 and 0.85 ns later (codechange)
+     - 136
+     - largest step 1.29, 1.57 and 1.89 ps and range 160, 202 and 139 ps at tt, ss and ff, 0.37 mW (delay, build/delay_run, 2026-12-21). run stops the line within 0.59 ns at ss. Over 36 events of stop, coarse step between 7 and 8 and restart, with the stop and restart swept over a clock period, the shortest pulse at the slicers is 85.0, 83.2 and 85.5 ps on ck and 87.2, 86.0 and 87.4 ps on ckb at tt, ss and ff, and rx_demux is a pure shift of the stream 1.44, 1.86 and 1.59 ns after the last restart (codechange, build/codechange_run/full_CORNER, 2026-12-21)
 
 Logic interface
 ---------------
@@ -300,7 +300,7 @@ The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at
    * - Item
      - Requirement
    * - Register bus
-     - A write reaches its register one core cycle after reg_we, and the code pins change in the same cycle as the register. A read returns reg_rdata one core cycle after the address is set. STATUS (0x10) holds done, timeout, busy, the last failure cause, the stage and, in bits 15:12, the pin in training.
+     - A write reaches its register one core cycle after reg_we, and the tap code pins change in the same cycle as the register. A new delay code waits for the sequencer, which drops the pin's rx_run, writes the code pins a core cycle later and raises rx_run a core cycle after that. A read returns reg_rdata one core cycle after the address is set. STATUS (0x10) holds done, timeout, busy, the last failure cause, the stage and, in bits 15:12, the pin in training.
    * - Write clock
      - tx_ser2's ck1g4 must reach tx_ser2 at the mean arrival of tx_ck1g4 at phy's registers, which ``make flow`` prints at the slow and fast corners (write_clock_mean_slow_ns, write_clock_mean_fast_ns), because tx_ser2's 521 ps setup leaves 193 ps of a write period for the launch.
    * - Load strobe
@@ -309,6 +309,8 @@ The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at
      - One generator feeds every pin. Odd pins send each trit t as 2 - t, so a checker of the written pattern at the far end must mirror odd pins back.
    * - Read data
      - rx_q of each pin is timed against the edge of its own rx_ck1g4 at the port, as rx_demux launches it.
+   * - Read clock run
+     - rx_run of each pin goes to rx_delay's run input. It is high out of reset and falls a core cycle before the sequencer writes a new delay code and rises a core cycle after. It must reach rx_delay at least 0.8 ns before the next core edge, because the line takes up to 0.59 ns at ss to stop. After a delay change on a trained pin its word framing can move, and the pin must be aligned again (design review, case C1).
 
 Logic flow and energy
 ---------------------
@@ -357,4 +359,4 @@ The figure shows the routed logic's metal layers (flow/plot_routed.py on the GDS
 Not yet built
 -------------
 
-The IBIS-AMI model is not built. The read clock is not stopped around a delay-code change, so the codechange pulse rows are missed. Each open item, with the design review's open findings, is listed in ``signoff/pending``.
+The IBIS-AMI model is not built. A delay-code change on a trained pin can move its word framing (design review, case C1), and the sequencer does not align the pin again. Each open item, with the design review's open findings, is listed in ``signoff/pending``.

@@ -329,7 +329,89 @@ the runt, because the stage-3 inputs agree for only 7 to 9 ps of each half perio
 the logic ignores the data of 16 core cycles after a delay-code change and then restarts the
 pin's read ring and des8to32, which covers the recovery, but no clock stop keeps the runts from
 the slicers. The shift also moves the codeword alignment, so the delay code must not change after
-PAM3 alignment.
+PAM3 alignment. Fixed by the clock stop: rx_delay's run input gates the clock at the line's
+input, and the sequencer drops run a core cycle before it writes a delay code and raises it a
+core cycle after.
+
+Gate of the clock stop
+~~~~~~~~~~~~~~~~~~~~~~
+
+A NAND of ck and the gate latch's output takes the place of the first fine inverter. With
+4 fins on each NMOS the duty error at tt grew by 2.2 ps to 5.87 ps, because fa also charged the
+stack node on each rise. The ck device is now 3 fins and the static enable device 4 fins, placed
+next to fa so that a stopped gate shares no charge with it. The fine span is 10.13 ps against
+10.01 ps of the inverter it replaced, and the insertion delay at code 0 is 2.8 ps longer at tt
+(bench delay, build/delay_run/tt, 2026-12-21). The first flop nets were named m1 and m2, which
+are the coarse multiplexer outputs, and ngspice stopped with "device already exists" on the
+wire capacitor; they are now ma, mb, sa, sb and la.
+
+Stopping time of the read line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan put the time from a falling run to a stopped and empty line at 0.35 ns at ss. A deck
+that drops run at 36 instants over one clock period at the largest code measured up to 0.59 ns
+at ss (0.51 ns at tt, 0.47 ns at ff, 0.36 ns at ss at code 0), because the retiming flop can
+wait most of a period for its edge and the latch half a period more. The sequencer waits a
+whole core cycle (2.857 ns) before it writes the code, so nothing changes in the logic, and the
+flow's bound on rx_run now leaves 0.8 ns instead of 0.35 ns. The first pulse after a restart is
+2.08 ps shorter than a running pulse at ss (93.10 against 95.18 ps), because the heavily loaded
+nodes of coarse stages 2 and 3 start it from settled levels; no pulse of that deck was shorter
+than 83.4 ps.
+
+Code step inside a stopping line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first version of the swept codechange testbench stepped the code 0.45 ns after run fell,
+and a short run at ss showed pulses of 25.9 ps on ck and 27.9 ps on ckb at the slicers. The
+step reached the coarse multiplexers while the last gated pulse was still in the line, which
+after run falls can take one and a half clock periods to leave the retiming and then the line's
+own delay: 482 ps at ss, 435 ps at tt and 399 ps at ff at codes 7 and 8. The cause was the
+testbench, since the sequencer waits a whole core cycle. The testbench now steps the code
+0.6 ns after run falls and raises run 0.37 ns after that. Its check that the clock came back
+after each restart first counted four crossings before the next stop and failed events 18 to
+22 at ss, where run rose just after a ck edge and the first pulse came out up to 564 ps later.
+The check now counts from one restart to the next.
+
+Static storage in the demultiplexer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Held for 6 ns with the clock stopped, the dynamic rx_demux lost 32 stored values and four groups
+of order at ss (bench demux with its stopped-clock case). Every stored node now has a feedback
+NMOS gated by the complement of its pass enable. Trit 7's sample latch passes on q1b, and its
+feedback was first gated by y1s, which switches one inverter earlier than q1b, so the feedback
+closed the window early: at ss with input edges ending 110 ps after the clock edge, all four
+order errors of start state 0 were trit 7. Two more inverters (y1s_late and y2m_late) now gate
+those feedback devices one inverter after q1b and y2mb. The block grew from 138 to 252
+transistors. The planted fault first left out the feedback of an output latch, and the stopped-clock case did not catch
+it: a 1-fin output node loses only about 0.14 V in 6 ns at ss and stays above half supply. The
+2-fin sample nodes cross half supply 4.9 to 5.5 ns into a stop, so the fault now leaves out a
+sample latch's feedback, and that node ends 20 to 40 mV below half supply.
+
+Delay pins written outside the sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Register writes of a delay code, override bits and a new training start drove the delay pins
+straight from the registers, so the clock stop never happened for them. Each pin now has an
+applied-code register that only the sequencer loads, inside its stop, and every source of a new
+code raises a request. Training at ss now retries once (pin 2's first level search found no
+level clusters): the same run with good words in place of the stopped pin's random words gave
+the same 58,308 cycles and the same retry (build/logic_run/nogarbage), so the retry comes from
+other noise draws, not from the stop.
+
+Word framing after a delay change on a trained pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring's restart sets its read offset for the read clock's phase at that moment. An override
+that moved the read edges from 710 ps to 11 ps past the next write edge (read clock 508 ps later
+in the logic bench, build/logic_run/wrap) made every group after the restart one group off the
+stream, although the stop was correct and the new code sampled the same eye: the word framing
+moved by 8 trits. A move of the delay by d crosses a write edge with a chance of about d / 714 ps.
+The stop itself keeps the rx_demux groups in place: rx_delay retimes run on the clock at its own
+input, which a code change does not move, and both edges of run leave core flops at the same
+phase of that clock, so the stop removes 32 pulses, 8 whole groups. Only a run edge inside the
+retiming flop's aperture could make it 31 or 33. Training is not affected, because it aligns
+after its last delay change. Not fixed: a delay change on a trained pin must be followed by a new
+codeword alignment of that pin (signoff/pending, delay_change_framing).
 
 Delay pairing at doubled wire loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

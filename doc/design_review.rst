@@ -101,7 +101,7 @@ Second reading
      - medium
      - The read clock is stopped around each code change, and the read ring and des8to32 are restarted before data are checked.
      - A simulation of one coarse code change through rx_delay and rx_demux, and a logic bench case across the change.
-     - Partly built. The logic ignores data for 16 core cycles after a delay-code change and then restarts the read ring and des8to32 (logic bench case crossing). Bench codechange steps the coarse code from 7 to 8 three times on a running clock through rx_clkbuf, rx_delay and the loaded rx_demux: pulses of 27.1, 13.9 and 25.6 ps reach the slicers at tt, ss and ff against the 35 ps of rows codechange_ck_pulse and codechange_ckb_pulse (missed, listed in signoff/pending), and rx_demux is a pure shift of the stream again 0.86, 1.50 and 0.85 ns after the last step, within the 45.7 ns wait (row codechange_recovery). The read clock is not stopped around a code change.
+     - Fixed. rx_delay stops the clock at its input on run, and the sequencer drops run a core cycle before it writes a delay code and raises it a core cycle after, then waits and restarts the read ring and des8to32 (finding 16). Bench codechange runs rx_clkbuf, rx_delay, rx_ladder with tied codes, twelve loaded slicers, both select latches and the static rx_demux through 36 events of stop, coarse step between 7 and 8 and restart, with the stop and the restart swept over a whole clock period in 9.92 ps steps for each direction. The shortest ck pulse at the slicers was 85.0, 83.2 and 85.5 ps and the shortest ckb pulse 87.2, 86.0 and 87.4 ps at tt, ss and ff (rows codechange_ck_pulse and codechange_ckb_pulse, at least 35 ps), all of them running pulses, and rx_demux was a pure shift of the stream 1.44, 1.86 and 1.59 ns after the last restart (row codechange_recovery). Those runs used signoff's deck of the bench with ngspice directly (build/codechange_run/full_CORNER, 2026-12-21). Logic bench case crossing steps the code 76 times with the pin's read clock stopped around each change. The word framing of a trained pin can still move at a delay change (case C1).
    * - R4
      - The 1.4 GHz boundary between rx_demux and the routed logic had no timing contract, so a hold violation at the capturing flops could mix words.
      - medium
@@ -243,19 +243,19 @@ Every netlist and bench of the landed lane, the logic with a Yosys synthesis aga
      - high
      - A run input stops the clock at the line's input, retimed on the line's own clock; the sequencer stops, writes, restarts.
      - Bench codechange with the stop and restart instants swept over a whole period at every corner; rows codechange_ck_pulse and codechange_ckb_pulse.
-     - Open: rx_delay has no run input yet, and the codechange pulse rows are missed (signoff/pending, review_clock_stop).
+     - Fixed. rx_delay's run input is retimed by a static flop on the rising edge of ck and a clock-gate latch open while ck is low, and a NAND of ck and the latch output takes the place of the first fine inverter, so the line stops low and restarts on whole pulses (136 transistors, was 104). Delay rows still met: largest step 1.29, 1.57 and 1.89 ps, range 160, 202 and 139 ps at tt, ss and ff (bench delay, build/delay_run). The line is stopped and empty at most 0.59 ns after run falls at ss, inside the sequencer's core cycle. Bench codechange meets both pulse rows at every corner (case R3).
    * - 17
      - rx_demux stores every bit on a dynamic NMOS-only node that lifts a high to about 0.5 V. At ss, 105 C a held high decays to the trip point about 1.7 ns after its pass opens, so a stopped clock corrupts the divider and the samples. A plain keeper would fight the weak pass and could freeze the 1-fin divider.
      - high
      - Static storage with clocked feedback that is off while its pass conducts.
      - Bench demux holds the clock stopped for 6 ns at ss, 105 C and writes every node both ways.
-     - Open (signoff/pending, review_demux_static).
+     - Fixed. Every stored node of rx_demux has a feedback NMOS gated by the complement of its pass enable (252 transistors, was 138). Bench demux stops the clock four times for 6 ns, once in each divider state, with the inputs turned the other way during each stop, so every one of the 36 stored nodes is held both high and low: 0 nodes moved and 0 groups out of order at tt, ss and ff (rows demux_stop_hold and demux_stop_order at ss), where the dynamic block lost 32 nodes and 4 groups at ss. demux_setup fell to 240 ps at ss (was 250) and the SDC follows it (build/demux_run, 2026-12-21). Fault demux_feedback_missing leaves out one sample latch's feedback device and is caught by row demux_stop_hold.
    * - 18
      - A register write or override of a delay code, and a new training start that drops pins back to their register values, change the delay code pins without the sequencer, so the clock stop never happens there and a working pin loses its codeword alignment.
      - medium
      - Every delay-code change is a request that the sequencer carries out with stop, write and restart.
      - Logic bench case writing a delay override on a trained pin.
-     - Open (signoff/pending, review_delay_requests).
+     - Fixed. Each pin drives its delay pins from an applied-code register that only the sequencer loads inside its stop, and phy has an output rx_run for each pin. Training steps, register writes, override bits, a new training start and the end of training only raise a request. Logic bench cases override_trained (a trained pin at code 106, window 79 to 133, overridden to 119: 49 words before and 137 after the restart at one stream offset with no trit error), delay_write_untrained and training_restart check the stop on the pins, and every training case checks every code change (858, 669 and 921 changes at tt, ss and ff, none outside the stop; build/logic_run/clockstop, 2026-12-21).
    * - 19
      - The lane deck loads no net between blocks: the block benches assume 2 fF clocks, a 30 ohm pad route and loaded slicer outputs that the lane never carries, and q0..q15 end in bridges with no input load. The binding eye and the doubled-wire runs never see the chip's longest wires.
      - high
@@ -267,7 +267,7 @@ Every netlist and bench of the landed lane, the logic with a Yosys synthesis aga
      - medium
      - The bench instantiates rx_ladder with tied codes.
      - Bench codechange.
-     - Open (signoff/pending, review_codechange_ladder).
+     - Fixed. Bench codechange instantiates rx_ladder with codes tied nearest the two mid levels of each corner (20 and 18 at tt, 16 and 17 at ss, 24 and 19 at ff).
    * - 21
      - The eight 8-deep 64-bit read FIFOs hold 4,096 memory flops and take 45 % of the logic's cells (Yosys, 20,718 of 46,491), for a crossing between two mesochronous clocks that restarts after every delay change. The routed logic needs over an hour, so the flow rows are judged outside CI.
      - high
@@ -322,3 +322,25 @@ Every netlist and bench of the landed lane, the logic with a Yosys synthesis aga
      - rx_term gets its own gate driver, sized to hold the gate within 30 mV of its rail while the pad swings.
      - Lane row on the gate's worst excursion from its rail at every corner; read_turnaround.
      - Open (signoff/pending, review_term_gate).
+
+Clock stop
+----------
+
+Building the clock stop and the sequencer's requests showed one more failing case (C1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - A delay-code change on a trained pin can move its word framing. The ring's restart sets its read offset for the read phase after the change, so a move of the read edges across a write edge captures every group one read period earlier or later (8 trits). The stop itself removes 32 pulses, 8 whole groups, because rx_delay retimes run on its input clock, which the code does not move. Training is not affected, because it aligns after its last delay change.
+     - medium
+     - A new codeword alignment of the pin after any delay change once it is trained, or a restart that keeps the ring's read offset, which the delay span of 0.28 read periods leaves inside the ring.
+     - Logic bench with the read clock placed 11 ps past a write edge after the override.
+     - Open. Shown once outside the bench: with the read clock 508 ps later the override of case override_trained left all 137 words after the restart one group off the stream (build/logic_run/wrap, 2026-12-21). Case override_trained covers only a phase away from the write edges (signoff/pending, delay_change_framing).

@@ -21,6 +21,7 @@ DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
 UNCERTAINTY_PS = 10.0
 CODE_BUDGET_PS = 0.0
+RUN_STOP_PS = 800.0
 CORE_TO_WRITE_SETUP = 3
 CORE_TO_WRITE_HOLD = 2
 READ_CLOCKS = [f"rx_ck1g4_{pin}" for pin in range(PINS)]
@@ -286,6 +287,7 @@ def phy_ports():
              + [f"rx_ck1g4[{pin}]" for pin in range(PINS)] + ["clk", "tx_ck1g4"])
     for bus, width in CODE_BUSES.items():
         ports += [f"{bus}[{bit}]" for bit in range(width)]
+    ports += [f"rx_run[{pin}]" for pin in range(PINS)]
     return set(ports)
 
 
@@ -525,9 +527,12 @@ def check_port_delays(constraints, figures, problems):
 
 
 def check_code_pins(constraints, problems):
-    """Every code pin has the whole core period from its register, one line a bus and fault."""
-    expected = {"max": CODE_BUDGET_PS, "min": 0.0}
-    for bus, width in CODE_BUSES.items():
+    """Every code pin has the whole core period from its register, and every run pin that
+    period less the line's stop time, one line a bus and fault."""
+    buses = {bus: (width, CODE_BUDGET_PS) for bus, width in CODE_BUSES.items()}
+    buses["rx_run"] = (PINS, RUN_STOP_PS)
+    for bus, (width, budget) in buses.items():
+        expected = {"max": budget, "min": 0.0}
         found = {}
         for bit in range(width):
             for side in ("max", "min"):

@@ -90,12 +90,12 @@ set_load 2 [all_outputs]
 
 # Read data from rx_demux
 # From bench demux (benches/rx_demux.sp) at tt_0p70v_25c, ss_0p665v_105c and
-# ff_0p735v_0c, run on 2026-12-20 by signoff sim with --out build/flow/demux:
-# q settled 255, 250 and 259 ps before the rising ck1g4 edge and held 270, 268
-# and 270 ps after it. The worst of each is taken. rx_demux launches q on the same ck1g4
+# ff_0p735v_0c, run on 2026-12-21 by signoff sim with --out build/demux_run/CORNER:
+# q settled 247, 240 and 251 ps before the rising ck1g4 edge and held 273, 273
+# and 272 ps after it. The worst of each is taken. rx_demux launches q on the same ck1g4
 # that enters rx_ck1g4, so these delays count from the port's own edge.
-set demux_setup_ps 250
-set demux_hold_ps 268
+set demux_setup_ps 240
+set demux_hold_ps 272
 for {set p 0} {$p < $pins} {incr p} {
     set bits {}
     for {set b 0} {$b < 16} {incr b} {
@@ -141,6 +141,19 @@ set code_pins [get_ports {sel[*] coarse_pins[*] fine_pins[*]}]
 set code_budget 0
 set_output_delay {*}$core_clock -max $code_budget $code_pins
 set_output_delay {*}$core_clock -min 0 $code_pins
+
+# Read clock run
+# Each pin's rx_run leaves its own flop in the sequencer and stops the read clock at
+# rx_delay's input, where it is retimed on the line's clock. The delay pins change on
+# the core edge after run falls, and the line took up to 0.59 ns from run to a stopped
+# and empty line at ss, retiming included (36 run instants over a clock period at the
+# largest code). So run is given its core period less 0.8 ns from its register, and no
+# budget outside phy.
+# It rises a core cycle after the delay pins change, which their own bound covers.
+set run_pins [get_ports {rx_run[*]}]
+set run_stop_ps 800
+set_output_delay {*}$core_clock -max $run_stop_ps $run_pins
+set_output_delay {*}$core_clock -min 0 $run_pins
 
 # Load strobe
 # tx_strobe leaves the divider of the write clock, a register on the same tree, and

@@ -29,10 +29,11 @@ module phy #(
     output logic               read_open,
     output logic [1:0]         pattern,
 
-    // code pins
+    // code pins, and the read clock's run of each pin
     output logic [192*PINS-1:0] sel,
     output logic [4*PINS-1:0]  coarse_pins,
     output logic [8*PINS-1:0]  fine_pins,
+    output logic [PINS-1:0]    rx_run,
 
     // training status
     output logic               done,
@@ -47,6 +48,7 @@ module phy #(
     logic [2:0]         cause, stage;
     logic               stage_go, stage_done, stage_fail, step_delay, step_tap, quiet;
     logic [PINS-1:0]    delay_override, tap_override, selected, passed, rx_restart;
+    logic [PINS-1:0]    delay_request, code_write, rx_hold;
     logic [8*PINS-1:0]  delay_reg, ceiling, delay_active;
     logic [30*PINS-1:0] tap_reg, tap_active;
     logic [16*PINS-1:0] bit_errors, word_errors;
@@ -60,25 +62,29 @@ module phy #(
     logic [63:0]        tx_word, tx_mirror;
     logic               tx_valid;
 
-    // Reset synchronisers: assert at once, release on the second edge of each clock
-    logic [1:0]         core_sync, tx_sync;
+    // Reset synchronisers of the core, the write clock and each read clock
     logic               core_rst_n, tx_rst_n;
     logic [PINS-1:0]    rx_rst_n;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            core_sync <= '0;
-        else
-            core_sync <= {core_sync[0], 1'b1};
+    reset_sync core_reset (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .sync_rst_n(core_rst_n)
+    );
 
-    always_ff @(posedge tx_ck1g4 or negedge rst_n)
-        if (!rst_n)
-            tx_sync <= '0;
-        else
-            tx_sync <= {tx_sync[0], 1'b1};
+    reset_sync write_reset (
+        .clk       (tx_ck1g4),
+        .rst_n     (rst_n),
+        .sync_rst_n(tx_rst_n)
+    );
 
-    assign core_rst_n = core_sync[1];
-    assign tx_rst_n   = tx_sync[1];
+    for (genvar p = 0; p < PINS; p++) begin : read_reset
+        reset_sync sync (
+            .clk       (rx_ck1g4[p]),
+            .rst_n     (rst_n),
+            .sync_rst_n(rx_rst_n[p])
+        );
+    end
 
     // Load strobe, rebuilt from tx_strobe one core cycle later. tx_strobe is
     // high in one write period of four, so the fourth flop on is high in the
@@ -105,18 +111,6 @@ module phy #(
                 copy <= strobe_delay[2];
 
         assign pin_strobe[p] = copy;
-    end
-
-    for (genvar p = 0; p < PINS; p++) begin : read_reset
-        logic [1:0] sync;
-
-        always_ff @(posedge rx_ck1g4[p] or negedge rst_n)
-            if (!rst_n)
-                sync <= '0;
-            else
-                sync <= {sync[0], 1'b1};
-
-        assign rx_rst_n[p] = sync[1];
     end
 
     regs #(.PINS(PINS)) registers (
@@ -158,36 +152,40 @@ module phy #(
     );
 
     sequencer #(.PINS(PINS)) control (
-        .clk         (clk),
-        .rst_n       (core_rst_n),
-        .start       (train_start),
-        .budget      (train_budget),
-        .delay_wait  (delay_wait),
-        .tap_wait    (tap_wait),
-        .drain_cycles(drain_cycles),
-        .read_latency(read_latency),
-        .write_valid (write_valid),
-        .tx_idle     (tx_idle),
-        .term_en_n   (term_en_n),
-        .read_open   (read_open),
-        .stage       (stage),
-        .stage_go    (stage_go),
-        .pattern     (pattern),
-        .pin         (train_pin),
-        .selected    (selected),
-        .passed      (passed),
-        .stage_done  (stage_done),
-        .stage_fail  (stage_fail),
-        .step_delay  (step_delay),
-        .step_tap    (step_tap),
-        .quiet       (quiet),
-        .rx_restart  (rx_restart),
-        .done        (done),
-        .timeout     (timeout),
-        .busy        (busy),
-        .cause       (cause),
-        .cycles      (cycles),
-        .retries     (retries)
+        .clk          (clk),
+        .rst_n        (core_rst_n),
+        .start        (train_start),
+        .budget       (train_budget),
+        .delay_wait   (delay_wait),
+        .tap_wait     (tap_wait),
+        .drain_cycles (drain_cycles),
+        .read_latency (read_latency),
+        .write_valid  (write_valid),
+        .tx_idle      (tx_idle),
+        .term_en_n    (term_en_n),
+        .read_open    (read_open),
+        .stage        (stage),
+        .stage_go     (stage_go),
+        .pattern      (pattern),
+        .pin          (train_pin),
+        .selected     (selected),
+        .passed       (passed),
+        .stage_done   (stage_done),
+        .stage_fail   (stage_fail),
+        .step_delay   (step_delay),
+        .step_tap     (step_tap),
+        .quiet        (quiet),
+        .delay_request(delay_request),
+        .code_write   (code_write),
+        .rx_run       (rx_run),
+        .rx_hold      (rx_hold),
+        .rx_restart   (rx_restart),
+        .done         (done),
+        .timeout      (timeout),
+        .busy         (busy),
+        .cause        (cause),
+        .cycles       (cycles),
+        .retries      (retries)
     );
 
     trainer #(.PINS(PINS)) engine (
@@ -240,7 +238,7 @@ module phy #(
     for (genvar p = 0; p < PINS; p++) begin : pin
         logic [63:0] write_word;
         logic [15:0] group;
-        logic        group_valid, restart;
+        logic        group_valid, word_valid, restart;
 
         // Take the core's restart on the strobe edge, three write periods after
         // its launch, which the core to write clock multicycle path times
@@ -266,8 +264,11 @@ module phy #(
             .d         (group),
             .d_valid   (group_valid),
             .word      (rx_words[64*p +: 64]),
-            .word_valid(rx_valid[p])
+            .word_valid(word_valid)
         );
+
+        // Words of a pin in its delay-code change are never used
+        assign rx_valid[p] = word_valid && !rx_hold[p];
 
         pin_slice slice (
             .clk              (clk),
@@ -283,6 +284,8 @@ module phy #(
             .train_bit_errors (train_bit_errors),
             .train_word_errors(train_word_errors),
             .train_status     (train_status),
+            .code_write       (code_write[p]),
+            .delay_request    (delay_request[p]),
             .delay_active     (delay_active[8*p +: 8]),
             .tap_active       (tap_active[30*p +: 30]),
             .sel              (sel[192*p +: 192]),

@@ -21,6 +21,10 @@ module pin_slice (
     input  logic [15:0]  train_word_errors,
     input  logic [31:0]  train_status,
 
+    // delay-code change
+    input  logic         code_write,
+    output logic         delay_request,
+
     // codes and pins
     output logic [7:0]   delay_active,
     output logic [29:0]  tap_active,
@@ -34,7 +38,7 @@ module pin_slice (
     output logic [31:0]  pin_status
 );
 
-    logic [7:0]  held_delay;
+    logic [7:0]  held_delay, wanted_delay, applied_delay;
     logic [29:0] held_taps;
     logic [15:0] held_bit_errors, held_word_errors;
     logic [31:0] held_status;
@@ -46,7 +50,8 @@ module pin_slice (
 
     // Codes without reset: they are shown only after a cycle of following the
     // trainer or once passed, so always after a load. They lag the trainer by
-    // one cycle, which the sequencer's wait counts from.
+    // one cycle, so the sequencer writes a stepped delay code on the edge after
+    // it takes the step.
     always_ff @(posedge clk)
         if (live) begin
             held_delay <= train_delay;
@@ -70,17 +75,29 @@ module pin_slice (
         end
     end
 
-    // Active codes: override bits first, then the trainer's codes while the pin
-    // trains, the trained codes once passed, else the registers. The code pins
-    // are quasi-static, so this mux feeds them directly.
+    // Wanted codes: override bits first, then the trainer's codes while the pin
+    // trains, the trained codes once passed, else the registers. The ladder's
+    // code pins follow this mux directly.
     assign trained      = following || passed;
-    assign delay_active = delay_override || !trained ? delay_reg : held_delay;
+    assign wanted_delay = delay_override || !trained ? delay_reg : held_delay;
     assign tap_active   = tap_override || !trained ? tap_reg : held_taps;
+
+    // Applied delay code, loaded only in the sequencer's stop. A delay pin that
+    // changed while the read clock runs would cut a runt pulse into it, so every
+    // new code waits here as a request. The reset code is the DELAY register's.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            applied_delay <= '0;
+        else if (code_write)
+            applied_delay <= wanted_delay;
+
+    assign delay_request = wanted_delay != applied_delay;
+    assign delay_active  = applied_delay;
 
     code_pins pins (
         .tap_codes  (tap_active),
-        .coarse     (delay_active[7:4]),
-        .fine       (delay_active[3:0]),
+        .coarse     (applied_delay[7:4]),
+        .fine       (applied_delay[3:0]),
         .sel        (sel),
         .coarse_pins(coarse_pins),
         .fine_pins  (fine_pins)

@@ -36,6 +36,12 @@ module sequencer #(
     input  logic            step_delay,
     input  logic            step_tap,
     output logic            quiet,
+
+    // delay-code changes of every pin
+    input  logic [PINS-1:0] delay_request,
+    output logic [PINS-1:0] code_write,
+    output logic [PINS-1:0] rx_run,
+    output logic [PINS-1:0] rx_hold,
     output logic [PINS-1:0] rx_restart,
 
     // status
@@ -65,10 +71,14 @@ module sequencer #(
     // the trainer's mux took on the restart's own edge.
     localparam logic [3:0] RESTART_GUARD = 4'd1;
 
-    logic       armed, restart, restart_pending;
-    logic [7:0] tap_part, delay_part, wait_cycles;
-    logic [8:0] settle;
-    logic [3:0] guard;
+    typedef enum logic [2:0] {CHANGE_IDLE, CHANGE_STOP, CHANGE_HELD, CHANGE_WAIT, CHANGE_GUARD} change_t;
+
+    change_t         change;
+    logic            armed, restart, train_pending, train_busy;
+    logic [3:0]      serve, next_pin, guard;
+    logic [7:0]      run_wait;
+    logic [8:0]      tap_settle;
+    logic [PINS-1:0] in_training, asked;
 
     direction turnaround (
         .clk         (clk),
@@ -149,43 +159,90 @@ module sequencer #(
     end
 
     for (genvar p = 0; p < PINS; p++) begin : pins
-        assign selected[p]   = stage != IDLE && pin == 4'(p);
-        assign rx_restart[p] = restart && pin == 4'(p);
+        assign selected[p]    = stage != IDLE && pin == 4'(p);
+        assign in_training[p] = pin == 4'(p);
+        assign code_write[p]  = change == CHANGE_STOP && serve == 4'(p);
+        assign rx_hold[p]     = change != CHANGE_IDLE && serve == 4'(p);
+        assign rx_restart[p]  = restart && serve == 4'(p);
     end
 
-    // Ignore data for the wait after each code change of the pin in training,
-    // then reset its read path after a delay-code change
-    assign tap_part    = step_tap ? tap_wait : 8'd0;
-    assign delay_part  = step_delay ? delay_wait : 8'd0;
-    assign wait_cycles = delay_part > tap_part ? delay_part : tap_part;
+    // Wait for the ladder after each tap-code change of the pin in training. The
+    // code pins change one cycle after the step, so the wait starts then.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            tap_settle <= '0;
+        else if (step_tap)
+            tap_settle <= {1'b0, tap_wait} + 9'd1;
+        else if (tap_settle != '0)
+            tap_settle <= tap_settle - 9'd1;
 
+    // Delay-code requests: a pin whose wanted code differs from its applied code,
+    // and the pin in training on every delay step of the engine, even to the same
+    // code. The pin in training goes first, then the lowest pin.
+    assign asked = delay_request | (in_training & {PINS{step_delay || train_pending}});
+
+    always_comb begin
+        next_pin = pin;
+        if (!(|(asked & in_training)))
+            for (int p = PINS - 1; p >= 0; p--)
+                if (asked[p])
+                    next_pin = 4'(p);
+    end
+
+    // One change at a time: stop the pin's read clock, write its code a cycle
+    // later, restart the clock a cycle after that, ignore its data for the wait,
+    // then restart its ring and des8to32
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            settle          <= '0;
-            guard           <= '0;
-            restart_pending <= 1'b0;
-            restart         <= 1'b0;
+            change        <= CHANGE_IDLE;
+            serve         <= '0;
+            run_wait      <= '0;
+            guard         <= '0;
+            restart       <= 1'b0;
+            train_pending <= 1'b0;
+            rx_run        <= '1;
         end else begin
             restart <= 1'b0;
-            if (step_tap || step_delay) begin
-                // The code pins change one cycle after the step, so the wait starts then
-                settle          <= {1'b0, wait_cycles} + 9'd1;
-                restart_pending <= restart_pending || step_delay;
-                guard           <= '0;
-            end else if (settle > 9'd1)
-                settle <= settle - 9'd1;
-            else if (settle == 9'd1) begin
-                settle <= '0;
-                if (restart_pending) begin
-                    restart         <= 1'b1;
-                    restart_pending <= 1'b0;
-                    guard           <= RESTART_GUARD;
+            if (step_delay)
+                train_pending <= 1'b1;
+            case (change)
+                CHANGE_IDLE:
+                    if (|asked) begin
+                        change <= CHANGE_STOP;
+                        serve  <= next_pin;
+                        for (int p = 0; p < PINS; p++)
+                            if (next_pin == 4'(p))
+                                rx_run[p] <= 1'b0;
+                        if (next_pin == pin)
+                            train_pending <= 1'b0;
+                    end
+                CHANGE_STOP:
+                    change <= CHANGE_HELD;
+                CHANGE_HELD: begin
+                    change   <= CHANGE_WAIT;
+                    rx_run   <= '1;
+                    run_wait <= delay_wait;
                 end
-            end else if (guard != '0)
-                guard <= guard - 4'd1;
+                CHANGE_WAIT:
+                    if (run_wait != '0)
+                        run_wait <= run_wait - 8'd1;
+                    else begin
+                        change  <= CHANGE_GUARD;
+                        restart <= 1'b1;
+                        guard   <= RESTART_GUARD;
+                    end
+                default:
+                    if (guard > 4'd1)
+                        guard <= guard - 4'd1;
+                    else
+                        change <= CHANGE_IDLE;
+            endcase
         end
     end
 
-    assign quiet = settle == '0 && guard == '0 && !step_tap && !step_delay;
+    // The engine measures only while no code change of its pin is asked for or
+    // under way
+    assign train_busy = |(in_training & (rx_hold | delay_request));
+    assign quiet      = tap_settle == '0 && !step_tap && !step_delay && !train_pending && !train_busy;
 
 endmodule

@@ -270,7 +270,8 @@ def read_clock_lines(vdd, t_stop, with_demux=True, with_select=True):
     lines = [f"Vsrc ck_rx_src 0 {clock}",
              f"Rsrc ck_rx_src ck_rx_in {CLOCK_SOURCE_OHMS}",
              "Xclkbuf ck_rx_in ck_rx vdd_rxck 0 rx_clkbuf",
-             "Xdelay ck_rx c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 ck ckb vdd_rxck 0 rx_delay"]
+             "Xdelay ck_rx run c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 ck ckb vdd_rxck 0 rx_delay",
+             f"Rrun vdd_rxck run {LOGIC_SOURCE_OHMS}"]
     for pin in [f"c{bit}" for bit in range(4)] + [f"f{bit}" for bit in range(8)]:
         lines.append(f"V{pin} {pin}s 0 0")
         lines.append(f"R{pin} {pin}s {pin} {LOGIC_SOURCE_OHMS}")

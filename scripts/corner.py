@@ -143,7 +143,7 @@ def pin_ties(pins):
 # RTL stages
 
 RTL_SOURCES = ["tb/lane_slice.sv", "rtl/ser32to8.sv", "rtl/rx_ring.sv", "rtl/des8to32.sv",
-               "rtl/direction.sv"]
+               "rtl/direction.sv", "rtl/reset_sync.sv"]
 RTL_CLOCK_TO_Q = 25e-12
 WORD_GROUPS = 4
 DRAIN_CYCLES = 2

@@ -20,7 +20,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from crossed import CrossedError, deck_cells, limit_text, load_config, parse_figures  # noqa: E402
+from crossed import CrossedError, deck_cells, limit_text, load_config, logged_figures, parse_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/saddle_trit.toml"
@@ -237,7 +237,8 @@ def evaluate(record):
     try:
         figures = parse_figures(line[:cut.start()] if cut else line, record["bench"])
         if cut:
-            figures = logged_figures(record, figures, int(cut.group(1)))
+            figures = logged_figures(run_log(record).read_text(errors="replace"), figures, int(cut.group(1)),
+                                     record["bench"])
     except CrossedError as error:
         return {}, str(error)
     return figures, general
@@ -255,29 +256,6 @@ def run_log(record):
         raise CrossedError(f"{len(found)} logs of {record['bench']} at {record['corner']}, "
                            f"wire_scale {record['load']:g} under {relative(folder)}, expected one")
     return found[0]
-
-
-def logged_figures(record, shown, hidden):
-    """Every figure from the bench's log, where signoff cut its summary line short.
-
-    The log must hold the shown figures at the same values and exactly the number
-    of further figures that signoff said it left out."""
-    text = run_log(record).read_text(errors="replace")
-    figures = {}
-    for name, number in re.findall(r"(?m)^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*(\S+)(?:[ \t].*)?$", text):
-        try:
-            figures.setdefault(name, []).append(float(number))
-        except ValueError:
-            raise CrossedError(f"figure {name} in the log of {record['bench']} is not a number: '{number}'") from None
-    for name, values in shown.items():
-        logged = figures.get(name)
-        if logged is None or not all(any(math.isclose(value, other, rel_tol=1e-3, abs_tol=1e-9)
-                                         for other in logged) for value in values):
-            raise CrossedError(f"the log of {record['bench']} does not hold {name} as printed by signoff")
-    if len(figures) - len(shown) != hidden:
-        raise CrossedError(f"the log of {record['bench']} holds {len(figures) - len(shown)} figures beyond "
-                           f"the summary line, signoff said {hidden}")
-    return figures
 
 
 # Judgement

@@ -163,7 +163,6 @@ module lane_slice #(
 
     // Read side: the pin's ring into the tx_ck1g4 domain, then des8to32 on the write strobe.
     // Neither gets a restart, because the ring sets itself once its pointer first moves.
-    logic [1:0]  tx_sync, rx_sync;
     logic        tx_rst_n, rx_rst_n;
     logic [15:0] ring_q;
     logic        ring_valid;
@@ -175,20 +174,17 @@ module lane_slice #(
     // The read clock starts long after the reset pulse, and ck1g4_rx rises once as the
     // deck starts; released at once, the ring would set itself on that edge, and its read
     // pointer would run on alone until the bench read clock starts.
-    always_ff @(posedge tx_ck1g4 or negedge rst_n)
-        if (!rst_n)
-            tx_sync <= '0;
-        else
-            tx_sync <= {tx_sync[0], 1'b1};
+    reset_sync write_reset (
+        .clk       (tx_ck1g4),
+        .rst_n     (rst_n),
+        .sync_rst_n(tx_rst_n)
+    );
 
-    always_ff @(posedge rx_ck1g4 or negedge rst_n)
-        if (!rst_n)
-            rx_sync <= '0;
-        else
-            rx_sync <= {rx_sync[0], 1'b1};
-
-    assign tx_rst_n = tx_sync[1];
-    assign rx_rst_n = rx_sync[1];
+    reset_sync read_reset (
+        .clk       (rx_ck1g4),
+        .rst_n     (rst_n),
+        .sync_rst_n(rx_rst_n)
+    );
 
     rx_ring ring (
         .wclk   (rx_ck1g4),

@@ -33,9 +33,22 @@ LOSSY_BUDGET = 20000
 SEEDS = 20
 RING_PERIOD_PS = 714
 RING_STEP_PS = 10
+CORE_PS = 2856
+
+# Read edges this far after the write clock's, plus the delay of the code, keep every
+# code's read-to-write phase clear of the ring's capture wrap at every corner
+READ_OFFSET_PS = 100
 
 # register addresses
 TRAIN_BUDGET = 0x02
+PIN_BASE = 0x40
+DELAY = 1
+
+# Register write of the delay code on an untrained pin, and a second training start
+SOURCES_PIN = 1
+SOURCES_CODE = 0x80
+SOURCES_CYCLE = 400
+CHANGE_CYCLES = 64
 
 
 def corner_params(corner):
@@ -95,6 +108,130 @@ def judge_turnaround(setting, log):
     term_ok = all(row["term_en_n"] == (0 if row["edge"] >= want_fall else 1) for row in log)
     return {"ok": idle_ok and term_ok and opens == [want_open], "last": last, "falls": falls,
             "opens": opens, "want_fall": want_fall, "want_open": want_open}
+
+
+def code_order(pins):
+    """Delay order of a pin's delay-code pins, coarse in bits 3:0 and the fine thermometer above."""
+    return 9 * (pins & 15) + bin(pins >> 4).count("1")
+
+
+def judge_code_changes(events, core_ps=CORE_PS):
+    """Every change of a pin's delay-code pins against its run, pin by pin.
+
+    events holds [time ps, run bits, code pins of each pin] at the end of every time step
+    in which any of them changed, the first row the state at the start. A change must come
+    while run is low, at least core_ps after it fell and at least core_ps before it rises,
+    once a stop at most. Returns stops, changes, moves [time, old, new] (delay order) and
+    faults of each pin."""
+    if not events or not events[0][2]:
+        raise ValueError("no pin events to judge")
+    judged = []
+    for p in range(len(events[0][2])):
+        run, code = events[0][1] >> p & 1, events[0][2][p]
+        fell, changed, in_stop = None, None, 0
+        stops, moves, faults = 0, [], []
+        for time, runs, codes in events[1:]:
+            new_run, new_code = runs >> p & 1, codes[p]
+            if new_code != code:
+                moves.append([time, code_order(code), code_order(new_code)])
+                if run or new_run:
+                    faults.append(f"code pins changed at {time} ps with run high")
+                elif fell is None or time - fell < core_ps:
+                    faults.append(f"code pins changed {time - (fell or 0)} ps after run fell at {fell} ps")
+                in_stop += 1
+                if in_stop > 1:
+                    faults.append(f"a second code change in the stop from {fell} ps")
+                changed, code = time, new_code
+            if new_run != run:
+                if not new_run:
+                    stops, fell, changed, in_stop = stops + 1, time, None, 0
+                elif changed is not None and time - changed < core_ps:
+                    faults.append(f"run rose {time - changed} ps after the code change at {changed} ps")
+                run = new_run
+        judged.append({"stops": stops, "changes": len(moves), "moves": moves, "faults": faults})
+    return judged
+
+
+def pin_check(result, label):
+    """Judge the pin events of a run; print and return the number of faults."""
+    pins = judge_code_changes(result["pin_events"], result["core_ps"])
+    faults = [fault for pin in pins for fault in pin["faults"]]
+    print(f"logic: {label}: {sum(pin['changes'] for pin in pins)} delay-code changes in "
+          f"{sum(pin['stops'] for pin in pins)} stops on {len(pins)} pins, {len(faults)} outside the "
+          f"sequence{': ' + '; '.join(faults[:3]) if faults else ''}", flush=True)
+    return len(faults)
+
+
+def judge_code_sources(result, pin, value, core_ps=CORE_PS):
+    """A register write of pin's delay code while it is untrained, then a second training
+    start: each pin's move to its register code, through the stop."""
+    pins = judge_code_changes(result["pin_events"], core_ps)
+    faults = sum(len(judged["faults"]) for judged in pins)
+    target, runs = 9 * (value >> 4) + min(value & 15, 8), result["runs"]
+    writes = [w for w in result["writes"] if w["address"] == PIN_BASE + 16 * pin + DELAY and w["value"] == value]
+    if len(writes) != 1 or len(runs) != 2 or len(result["starts_ps"]) != 2:
+        raise ValueError("the run holds no single delay write and two trainings")
+    written, restarted = writes[0]["time_ps"], result["starts_ps"][1]
+    trained = [[entry["delay_code"] for entry in run["pins"]] for run in runs]
+    turns = [time for time, active in result["pin_turns"] if active == pin]
+
+    def moves_after(p, time):
+        return [move for move in pins[p]["moves"] if time < move[0] <= time + CHANGE_CYCLES * core_ps]
+
+    # The untrained pin takes the written code before its own training starts
+    written_moves = moves_after(pin, written)
+    untrained = (len(written_moves) == 1 and written_moves[0][2] == target
+                 and bool(turns) and written_moves[0][0] < turns[0])
+
+    # A new start drops the pin in training to its register code 0 and the other to its own
+    dropped = {p: moves_after(p, restarted) for p in range(len(pins))}
+    wanted = {p: (target if p == pin else 0) for p in range(len(pins))}
+    differ = all(trained[0][p] != wanted[p] for p in wanted)
+    restart = differ and all(dropped[p] and dropped[p][0][1] == trained[0][p] and dropped[p][0][2] == wanted[p]
+                             for p in wanted)
+    readback = all(entry["delay_read"] == (entry["coarse"] << 4 | entry["fine"]) for run in runs
+                   for entry in run["pins"])
+    trainings = all(run["done"] == 1 and run["timeout"] == 0 for run in runs)
+    return {"faults": faults, "untrained": untrained, "restart": restart, "codes_differ": differ,
+            "readback": readback, "trainings": trainings, "written_moves": written_moves,
+            "dropped": dropped, "trained": trained, "first_turn_ps": turns[0] if turns else None}
+
+
+def judge_override(result):
+    """The override on a trained pin, from the pins, the core's log and the word check."""
+    core_ps, log = result["core_ps"], result["log"]
+    pin = judge_code_changes(result["pin_events"], core_ps)[0]
+    written = result["written_at"]
+    low = next((row[0] for row in log[written:] if not row[1]), None)
+    if low is None:
+        return {"ok": False, "reason": "run never fell after the override"}
+    rise = next((row[0] for row in log[low:] if row[1]), None)
+    restart = next((row[0] for row in log[low:] if row[2]), None)
+    if rise is None or restart is None:
+        return {"ok": False, "reason": "no raise of run or no restart after the stop"}
+    restarts = sum(row[2] for row in log[written:])
+    ignored = not any(row[3] for row in log[low:restart + 1])
+
+    # Words before the override and after the restart, all on the stream shift found first
+    words = result["words"]
+    before = [w for w in words if w[0] < written]
+    after = [w for w in words if w[0] > restart]
+    errors_before = sum(w[1] for w in before)
+    errors_after = sum(w[1] for w in after)
+    slips = sum(1 for w in words if w[1] and w[2] is not None)
+    moves = [move for move in pin["moves"] if move[0] > result["written_ps"]]
+    through_stop = (not pin["faults"] and len(moves) == 1
+                    and moves[0][1:] == [result["trained_code"], result["override_code"]])
+    window, code = result["window"], result["override_code"]
+    inside = window[0] <= code <= window[1]
+    readback = result["readback"] == (code // 9) << 4 | code % 9
+    ok = (through_stop and ignored and inside and readback and restarts == 1 and rise - low >= 2
+          and restart > rise and len(before) >= 16 and len(after) >= 16 and errors_before == 0
+          and errors_after == 0 and slips == 0 and result["runts"] == 0 and result["status"] == 1)
+    return {"ok": ok, "faults": pin["faults"], "through_stop": through_stop, "ignored": ignored,
+            "inside": inside, "readback": readback, "low": low, "rise": rise, "restart": restart, "restarts": restarts,
+            "before": len(before), "after": len(after), "errors_before": errors_before,
+            "errors_after": errors_after, "slips": slips, "reason": ""}
 
 
 def judge_crossing(log):
@@ -179,7 +316,8 @@ class Bench:
         print(f"logic: {key}: done {result['done']}, time-out {result['timeout']}, "
               f"{result['core_cycles']} core cycles, {result['retries']} retries, "
               f"last cause '{result['cause_text']}'", flush=True)
-        trained_ok, instants_ok = result["done"] == 1 and result["timeout"] == 0, True
+        faults = pin_check(result, f"training_{key}")
+        trained_ok, instants_ok = result["done"] == 1 and result["timeout"] == 0 and faults == 0, True
         for p, (pin, trained) in enumerate(zip(pins, result["pins"])):
             judged = judge_pin(pin, trained)
             print(f"logic: {key} pin {p}: phase {pin['phase_ps']:.1f} ps, code {trained['delay_code']} "
@@ -190,7 +328,7 @@ class Bench:
             trained_ok &= judged["threshold_error_mv"] <= THRESHOLD_LIMIT_MV and trained["bit_errors"] == 0
             instants_ok &= judged["instant_error_ui"] <= INSTANT_LIMIT_UI
         self.case(f"training_{key}", trained_ok and instants_ok,
-                  f"(every pin trained, thresholds within {THRESHOLD_LIMIT_MV} mV)")
+                  f"(every pin trained, thresholds within {THRESHOLD_LIMIT_MV} mV, delay codes through the stop)")
         if key in ("ss", "ff"):
             self.case(f"phases_{key}", instants_ok,
                       f"(eight phases, each instant within {INSTANT_LIMIT_UI} UI of the eye centre)")
@@ -206,7 +344,9 @@ class Bench:
         print(f"logic: lossy channel (+{LOSSY_DB} dB): time-out {result['timeout']}, done {result['done']}, "
               f"last cause '{result['cause_text']}', {result['retries']} retries, "
               f"{result['core_cycles']} core cycles", flush=True)
-        self.case("lossy_timeout", result["timeout"] == 1 and result["done"] == 0 and result["retries"] >= 1)
+        faults = pin_check(result, "lossy")
+        self.case("lossy_timeout", result["timeout"] == 1 and result["done"] == 0 and result["retries"] >= 1
+                  and faults == 0)
 
     def seeds(self):
         import training
@@ -223,7 +363,7 @@ class Bench:
             phases = [(37.0 * seed) % UI_PS for seed in seeds]
             pins = pin_set(params, seeds, phases)
             result = training.train_pins(pins, self.folder, name=f"seeds_{half}")
-            all_trained &= result["done"] == 1
+            all_trained &= result["done"] == 1 and pin_check(result, f"seeds {half}") == 0
             for pin, trained in zip(pins, result["pins"]):
                 judged = judge_pin(pin, trained)
                 worst = max(worst, judged["threshold_error_mv"])
@@ -278,15 +418,74 @@ class Bench:
         params, _ = corner_params(CORNERS["ss"])
         build_dir = harness.build("phy", self.folder, {"PINS": 1})
         result = harness.run("crossing", "phy", build_dir,
-                             {"delay_ps": params.delay_ps, "cycles": 4000, "last_code": 76}, "crossing")
+                             {"delay_ps": params.delay_ps, "cycles": 4000, "last_code": 76,
+                              "offset_ps": READ_OFFSET_PS}, "crossing")
         log = result["log"]
         judged = judge_crossing(log)
-        print(f"logic: crossing: {judged['changes']} delay changes up to code {log[-1]['code']}, "
-              f"{result['runts']} runt read-clock pulses at coarse steps, {judged['missing']} codes without "
-              f"one ring restart, {judged['early']} words counted before the restart, {judged['errors']} "
-              f"checker errors or unlocked codes", flush=True)
-        self.case("crossing", result["runts"] >= 1 and judged["coarse_7_to_8"] == 1 and judged["missing"] == 0
+        faults = pin_check(result, "crossing")
+        print(f"logic: crossing: {judged['changes']} delay changes up to code {log[-1]['code']}, read clock "
+              f"stopped {result['stops']} times and started {result['starts']} times, {result['runts']} codes "
+              f"changed under a running read clock, {judged['missing']} codes without one ring restart, "
+              f"{judged['early']} words counted before the restart, {judged['errors']} checker errors or "
+              f"unlocked codes", flush=True)
+        self.case("crossing", result["runts"] == 0 and faults == 0 and judged["coarse_7_to_8"] == 1
+                  and result["stops"] >= judged["changes"] and judged["missing"] == 0
                   and judged["early"] == 0 and judged["errors"] == 0)
+
+    def code_sources(self):
+        import training
+
+        params, _ = corner_params(CORNERS["tt"])
+        pins = pin_set(params, [31, 32], [30.0, 75.0])
+        write = {"cycle": SOURCES_CYCLE, "address": PIN_BASE + 16 * SOURCES_PIN + DELAY, "value": SOURCES_CODE}
+        result = training.train_pins(pins, self.folder, name="code_sources", writes=[write], trainings=2)
+        judged = judge_code_sources(result, SOURCES_PIN, SOURCES_CODE)
+        pin_check(result, "code sources")
+        print(f"logic: code sources: trained codes {judged['trained']}, pin {SOURCES_PIN} moves after its "
+              f"register write {judged['written_moves']} (its training from {judged['first_turn_ps']} ps), "
+              f"moves after the second start {judged['dropped']}, read-back equal to the pins "
+              f"{judged['readback']}", flush=True)
+        self.case("delay_write_untrained", judged["faults"] == 0 and judged["untrained"] and judged["readback"],
+                  f"(pin {SOURCES_PIN}'s DELAY written with {SOURCES_CODE:#04x} on cycle {SOURCES_CYCLE})")
+        self.case("training_restart", judged["faults"] == 0 and judged["restart"] and judged["trainings"],
+                  "(every pin back to its register code through the stop, then trained again)")
+
+    def override(self):
+        import training
+        from model.frontend import FrontEnd
+
+        params, _ = corner_params(CORNERS["tt"])
+        pin = pin_set(params, [41], [30.0])[0]
+        build_dir = harness.build("phy", self.folder, {"PINS": 1})
+        case = {"pin": {"params": pin["params"].to_json(), "phase_ps": pin["phase_ps"], "seed": pin["seed"]},
+                "offset_ps": READ_OFFSET_PS, "budget": training.BENCH_BUDGET_PER_PIN,
+                "max_cycles": training.BENCH_BUDGET_PER_PIN + 2000, "settle_cycles": 48, "after_cycles": 160}
+        result = harness.run("override", "phy", build_dir, case, "override")
+        judged = judge_override(result)
+        pin_check(result, "override")
+        window, trained, target = result["window"], result["trained_code"], result["override_code"]
+        phases = [(READ_OFFSET_PS + params.delay_ps[code]) % RING_PERIOD_PS for code in (trained, target)]
+        centre = FrontEnd(pin["params"], pin["phase_ps"], pin["seed"]).eye_centre_ps()
+        misses = [instant_error_ui(pin["phase_ps"] + params.delay_ps[code] + params.aperture_ps, centre)
+                  for code in (trained, target)]
+        print(f"logic: override: instants {misses[0]:.3f} and {misses[1]:.3f} UI from the model's eye centre",
+              flush=True)
+        print(f"logic: override: trained code {trained} in passing window {window[0]} to {window[1]}, "
+              f"override {target} ({params.delay_ps[target] - params.delay_ps[trained]:+.1f} ps), read back "
+              f"{result['readback']:#04x}; read edge {phases[0]:.0f} then {phases[1]:.0f} ps after the write "
+              f"clock's", flush=True)
+        if judged["reason"]:
+            print(f"logic: override: {judged['reason']}", flush=True)
+        else:
+            print(f"logic: override: one move through the stop {judged['through_stop']}, inside the window "
+                  f"{judged['inside']}", flush=True)
+            print(f"logic: override: run low on cycle {judged['low']}, high on {judged['rise']}, ring restart on "
+                  f"{judged['restart']} ({judged['restarts']} in all), words ignored until then "
+                  f"{judged['ignored']}; {judged['before']} words before and {judged['after']} after, "
+                  f"{judged['errors_before']} and {judged['errors_after']} trit errors, {judged['slips']} "
+                  f"slipped", flush=True)
+        self.case("override_trained", judged["ok"],
+                  "(override a quarter window from the centre goes through the stop and keeps the alignment)")
 
     def code_pins(self):
         import code_pins
@@ -349,7 +548,8 @@ def main(argv):
     steps = [("reset", bench.reset), ("code_pins", bench.code_pins), ("turnaround", bench.turnaround),
              ("training_tt", lambda: bench.corners("tt")), ("training_ss", lambda: bench.corners("ss")),
              ("training_ff", lambda: bench.corners("ff")), ("lossy", bench.lossy),
-             ("crossing", bench.crossing), ("seeds", bench.seeds), ("datapath", bench.datapath)]
+             ("crossing", bench.crossing), ("code_sources", bench.code_sources), ("override", bench.override),
+             ("seeds", bench.seeds), ("datapath", bench.datapath)]
     for name, step in steps:
         if not chosen or name in chosen:
             bench.run(name, step)

@@ -22,10 +22,12 @@ TRAIN_BUDGET = 0x02
 BENCH_BUDGET_PER_PIN = 24000
 
 
-def train_pins(pins, folder, name="training", registers=(), trace=False):
+def train_pins(pins, folder, name="training", registers=(), trace=False, writes=(), trainings=1):
     """Train len(pins) pins in turn; each pin is a dict of params, phase_ps, seed and
-    optionally extra_loss_db and skew_trits. Returns the run's result with one entry
-    a pin."""
+    optionally extra_loss_db and skew_trits. writes are register writes ({cycle, address,
+    value}) on cycles of the first training, and trainings the number of starts. Returns
+    the last training's result with one entry a pin, every training in runs, and the pin
+    events of the whole run."""
     if not pins:
         raise ValueError("no pins to train")
     registers = dict([(TRAIN_BUDGET, BENCH_BUDGET_PER_PIN * len(pins))]
@@ -37,7 +39,7 @@ def train_pins(pins, folder, name="training", registers=(), trace=False):
                       "skew_trits": int(pin.get("skew_trits", 3 + 5 * index))}
                      for index, pin in enumerate(pins)],
             "registers": [[address, value] for address, value in registers.items()],
-            "max_cycles": budget + 2000, "trace": trace}
+            "max_cycles": budget + 2000, "trace": trace, "writes": list(writes), "trainings": trainings}
     result = harness.run("training", "train_top", build_dir, case, name)
     if len(result["pins"]) != len(pins):
         raise RuntimeError(f"{name}: {len(result['pins'])} pins came back, {len(pins)} were trained")

@@ -211,6 +211,40 @@ def test_echoed_values():
         characterise.echoed("tap_0 = nan\n", ["tap_0"], "deck")
 
 
+# Read clock instance
+
+def rx_delay_ports():
+    lines = characterise.subcircuit((ROOT / "circuits" / "rx_delay.sp").read_text(), "rx_delay")
+    return [word.lower() for word in lines[0].split()[2:]]
+
+
+@pytest.mark.parametrize("t_stop", [1e-9, None])
+def test_read_clock_lines_hold_run_high(t_stop):
+    lines = characterise.read_clock_lines(VDD, t_stop)
+    instances = [line.split() for line in lines if line.split()[-1] == "rx_delay"]
+    assert len(instances) == 1
+    ports = rx_delay_ports()
+    nodes = instances[0][1:-1]
+    say(f"rx_delay ports {' '.join(ports[:3])} ..., instance {' '.join(nodes[:3])} ...")
+    assert ports[:2] == ["ck", "run"] and len(ports) == 18
+    assert len(nodes) == len(ports)
+    pins = dict(zip(ports, nodes))
+    assert (pins["ck"], pins["ck_out"], pins["ckb_out"], pins["vdd"]) == ("ck_rx", "ck", "ckb", "vdd_rxck")
+    assert [pins[f"c{bit}"] for bit in range(4)] == [f"c{bit}" for bit in range(4)]
+
+    # run tied to the line's own supply and to nothing else
+    ties = [words for words in map(str.split, lines) if words[-1] != "rx_delay" and pins["run"] in words[1:]]
+    assert len(ties) == 1
+    assert ties[0][0][0].upper() == "R"
+    assert set(ties[0][1:3]) == {pins["run"], "vdd_rxck"}
+    assert float(ties[0][3]) == characterise.LOGIC_SOURCE_OHMS
+
+
+def test_rx_delay_ports_need_the_subcircuit():
+    with pytest.raises(SimulationError):
+        characterise.subcircuit("* read delay line\n.subckt rx_clkbuf ckin ck vdd vss\n.ends\n", "rx_delay")
+
+
 # Ladder netlist
 
 def test_ladder_layout_reads_taps_and_select_levels():

@@ -12,12 +12,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import crossed  # noqa: E402
 from crossed import CrossedError  # noqa: E402
 
-SUMMARY = ("clkgen ss_0p665v_105c temp=0.0 vdd=0.665: t0a=2.0347e-09, phase_error_ps=0.122, "
-           "clkgen_mw=0.02312, ck2g8_period_ps=357.14\n"
-           "row clkgen_phase_error, met on the schematic: 0.122 ps (at most 3)\n")
-
-CORNER_SS = {"name": "ss_0p665v_105c", "vdd": 0.665, "temp": 105,
-             "params": {"rscale": 1.2, "cscale": 1.2, "wire_scale": 1.0}}
+SUMMARY = ("clkgen slow_cold: t0a=2.0347e-09, phase_error_ps=0.122, clkgen_mw=0.02312, ck2g8_period_ps=357.14\n"
+           "row clkgen_phase_error, met on the schematic: 0.122 ps (at most 3) at slow_cold\n")
 
 
 def say(message):
@@ -41,20 +37,22 @@ def test_reads_the_summary_line():
 
 
 def test_reads_only_the_crossing_among_other_conditions():
-    text = ("delay ss_0p665v_105c temp=0.0: tout_s=1.3e-10..3.2e-10, step_ps=1.85\n"
-            "delay ss_0p665v_105c temp=0.0 wire_scale=2.0: tout_s=1.5e-10..3.3e-10, step_ps=1.80\n")
-    figures = crossed.parse_figures(text, "delay", {"temp": 0})
+    text = ("delay ss_rc_low wire_scale=2.0: tout_s=1.5e-10..3.3e-10, step_ps=1.80\n"
+            "delay ss_rc_low: tout_s=1.3e-10..3.2e-10, step_ps=1.85\n")
+    figures = crossed.parse_figures(text, "delay", {})
     assert figures["step_ps"] == [1.85]
     assert figures["tout_s"] == [1.3e-10, 3.2e-10]
-    assert crossed.parse_figures(text, "delay", {"temp": 0, "wire_scale": 2})["step_ps"] == [1.80]
+    assert crossed.parse_figures(text, "delay", {"wire_scale": 2})["step_ps"] == [1.80]
+    with pytest.raises(CrossedError, match="expected one"):
+        crossed.parse_figures(text, "delay")
     with pytest.raises(CrossedError, match="no figures"):
-        crossed.parse_figures(text, "delay", {"vdd": 0.665, "temp": 105})
+        crossed.parse_figures(text, "delay", {"vdd": 0.665})
     with pytest.raises(CrossedError, match="not a number"):
         crossed.parse_figures("delay tt: tout_s=1..2..3\n", "delay")
 
 
 def test_refusal_and_exit_status_make_faults():
-    base = {"bench": "driver", "settings": {}, "exit": 0, "fault": "", "figures": {}}
+    base = {"bench": "driver", "exit": 0, "fault": "", "figures": {}}
     refused = dict(base, exit=2, output="SIGNOFF ERROR: the deck of bench driver never uses {rscale}\n")
     assert crossed.evaluate(refused)["fault"].startswith("refused by signoff: the deck")
     crashed = dict(base, exit=1, output="driver tt_0p70v_25c: level_ratio=0.9\n")
@@ -73,6 +71,35 @@ def test_refusal_and_exit_status_make_faults():
     assert crossed.evaluate(clean)["figures"] == {"level_ratio": [0.9]}
     timed_out = dict(base, exit=None, output="", fault="timed out after 40 minutes")
     assert crossed.evaluate(timed_out)["fault"] == "timed out after 40 minutes"
+
+
+def test_cut_summary_line_is_read_from_the_log(tmp_path, monkeypatch):
+    line = "mux4 ss_rc_low: setup_ui=0.49985, t_d0=6.7205e-10..8.3656e-10, ser2_setup_ps=515.98 and 1 more\n"
+    shown, hidden = crossed.summary(line, "mux4", {})
+    assert shown == {"setup_ui": [0.49985], "t_d0": [6.7205e-10, 8.3656e-10], "ser2_setup_ps": [515.98]}
+    assert hidden == 1
+    with pytest.raises(CrossedError, match="left 1 figures"):
+        crossed.parse_figures(line, "mux4")
+    log = ("setup_ui = 0.499852\nt_d0 = 6.7205e-10\nt_d0 = 8.36561e-10\nser2_setup_ps = 515.978\n"
+           "ser2_hold_ps = 0.2556 ps\n")
+    figures = crossed.logged_figures(log, shown, hidden, "mux4")
+    assert figures["ser2_hold_ps"] == [0.2556] and figures["setup_ui"] == [0.499852]
+    with pytest.raises(CrossedError, match="signoff said 2"):
+        crossed.logged_figures(log, shown, 2, "mux4")
+    with pytest.raises(CrossedError, match="does not hold setup_ui"):
+        crossed.logged_figures(log.replace("0.499852", "0.52"), shown, hidden, "mux4")
+    with pytest.raises(CrossedError, match="not a number"):
+        crossed.logged_figures(log + "tx_trit_errors = nan0x\n", shown, hidden, "mux4")
+
+    # a kept run whose summary line was cut
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    folder = tmp_path / "out" / "spec" / "mux4" / "ss_rc_low"
+    folder.mkdir(parents=True)
+    kept = {"bench": "mux4", "crossing": "ss_rc_low", "command": "signoff sim c mux4 --out out", "exit": 0,
+            "output": line}
+    assert crossed.evaluate(dict(kept))["fault"] == "0 logs of mux4 in out/spec/mux4/ss_rc_low, expected one"
+    (folder / "run.log").write_text(log)
+    assert crossed.evaluate(dict(kept))["figures"]["ser2_hold_ps"] == [0.2556]
 
 
 def test_missing_summary_fails():
@@ -132,36 +159,215 @@ def test_rows_of_a_bench_leave_other_conditions_out():
     rows = [{"name": "a", "figure": "delay.step_ps", "max": 3},
             {"name": "b", "figure": "delay.step_ps", "max": 3, "at": {"wire_scale": 2.0}},
             {"name": "c", "figure": "demux.x", "max": 0},
-            {"name": "d", "figure": "delay.range_ps", "min": 100}]
+            {"name": "d", "figure": "delay.range_ps", "min": 100},
+            {"name": "e", "figure": "delay.range_ps", "min": 100, "corners": ["ss_0p665v_105c"]}]
     assert [row["name"] for row in crossed.bench_rows(rows, "delay")] == ["a", "d"]
 
 
-# Crossing conditions
+# Cells and files of a bench
 
-def test_sets_only_what_moves_the_corner():
-    slow_cold, _, ss_rc_low, _ = crossed.CROSSINGS
-    assert crossed.conditions(slow_cold, CORNER_SS, {"rscale", "cscale"}) == {"temp": 0}
-    assert crossed.conditions(ss_rc_low, CORNER_SS, {"rscale", "cscale"}) == {"rscale": 0.8, "cscale": 0.8}
-    assert crossed.conditions(ss_rc_low, CORNER_SS, {"cscale"}) == {"cscale": 0.8}
-    assert crossed.conditions(ss_rc_low, CORNER_SS, set()) == {}
-
-
-def test_finds_cells_and_their_scales():
+def test_finds_cells_of_a_deck():
     deck = "* Xfake rx_ladder\nXbuf ckin ck vdd 0 rx_clkbuf\nxdly ck c0 ck_out vdd 0 rx_delay\nXdriver a b tx_driver\n"
     cells = crossed.deck_cells(deck, ["rx_clkbuf", "rx_delay", "rx_ladder", "tx_driver"])
     assert cells == ["rx_clkbuf", "rx_delay", "tx_driver"]
     continued = "Xladder\n+ sel0_0 sel0_1\n+ vref0 vdd 0 rx_ladder\nVdd vdd 0 0.7\n"
     assert crossed.deck_cells(continued, ["rx_ladder", "rx_delay"]) == ["rx_ladder"]
-    assert crossed.cell_scales(["rx_clkbuf", "rx_delay"]) == {"cscale"}
-    assert crossed.cell_scales(["tx_driver"]) == {"rscale", "cscale"}
 
 
-def test_every_crossing_is_inside_the_specification():
+def test_sources_of_a_command_bench():
+    bench = {"command": ".venv/bin/python scripts/mismatch.py --seeds 1-64", "cell": ["rx_slicer", "rx_select"]}
+    assert crossed.bench_sources(bench, []) == ["scripts/mismatch.py", "circuits/rx_slicer.sp",
+                                                "circuits/rx_select.sp"]
+
+
+# The crossed configuration
+
+CROSSED = {"slow_cold": ("ss", 0.665, 0, 1.2), "fast_hot_low": ("ff", 0.665, 105, 0.8),
+           "ss_rc_low": ("ss", 0.665, 105, 0.8), "ff_rc_high": ("ff", 0.735, 0, 1.2)}
+
+
+def corner_text(name, process, vdd, temp, scale, wire=1.0):
+    return (f'[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
+            f'params = {{ rscale = {scale}, cscale = {scale}, wire_scale = {wire} }}\n\n')
+
+
+def crossed_text(corners=CROSSED, include=crossed.CONFIG, extra=""):
+    head = f'include = "{include}"\n\n' if include else ""
+    return head + "".join(corner_text(name, *values) for name, values in corners.items()) + extra
+
+
+def test_crossed_corners_are_the_four_crossings():
+    own = crossed.read_config(ROOT / crossed.CROSSED_CONFIG)["own_corners"]
+    found = {corner["name"]: (corner["process"], corner["vdd"], corner["temp"], corner["params"]["rscale"])
+             for corner in own}
+    say(f"crossed corners {found}")
+    assert found == CROSSED
+    for corner in own:
+        assert corner["params"]["cscale"] == corner["params"]["rscale"]
+        assert corner["params"]["wire_scale"] == 1.0
+    assert [crossing.name for crossing in crossed.CROSSINGS] == list(CROSSED)
     for crossing in crossed.CROSSINGS:
-        target = crossing.target
-        assert 0.665 <= target["vdd"] <= 0.735 and 0 <= target["temp"] <= 105
-        assert {target["rscale"], target["cscale"]} <= {0.8, 1.2}
-    say(f"{len(crossed.CROSSINGS)} crossings")
+        assert (crossing.process, crossing.vdd, crossing.temp, crossing.rscale) == CROSSED[crossing.name]
+        assert crossing.cscale == crossing.rscale
+        assert 0.665 <= crossing.vdd <= 0.735 and 0 <= crossing.temp <= 105
+
+
+def test_crossing_titles():
+    titles = [crossing.title for crossing in crossed.CROSSINGS]
+    assert titles[0] == "ss devices, 0.665 V, 0 C, R and C +20 %"
+    assert titles[1] == "ff devices, 0.665 V, 105 C, R and C -20 %"
+
+
+def test_crossed_configuration_matches_sign_off():
+    config = crossed.check_crossed_config()
+    reference = crossed.read_config(ROOT / crossed.CONFIG)
+    assert config["benches"] == reference["benches"]
+    assert config["library"]["cells"] == reference["library"]["cells"]
+    assert {"tt_0p70v_25c", "ss_0p665v_105c", "ff_0p735v_0c"} <= set(config["corners"])
+    assert len(config["corners"]) == 7
+    say(f"{len(config['benches'])} benches and {len(config['rows'])} rows match")
+
+
+def test_corner_drift_fails():
+    good = [{"name": name, "process": process, "vdd": vdd, "temp": temp,
+             "params": {"rscale": scale, "cscale": scale, "wire_scale": 1.0}}
+            for name, (process, vdd, temp, scale) in CROSSED.items()]
+    assert crossed.corner_problems(good, crossed.CROSSINGS) == []
+    assert "not slow_cold" in crossed.corner_problems(good[1:], crossed.CROSSINGS)[0]
+    swapped = [dict(corner) for corner in good]
+    swapped[0]["temp"], swapped[2]["process"] = 105, "ff"
+    problems = crossed.corner_problems(swapped, crossed.CROSSINGS)
+    assert problems == ["corner slow_cold has temp 105, not 0", "corner ss_rc_low has process ff, not ss"]
+    scaled = [dict(corner) for corner in good]
+    scaled[3] = dict(scaled[3], params={"rscale": 0.8, "cscale": 1.2, "wire_scale": 2.0})
+    problems = crossed.corner_problems(scaled, crossed.CROSSINGS)
+    assert problems == ["corner ff_rc_high has rscale 0.8, not 1.2", "corner ff_rc_high has wire_scale 2.0, not 1"]
+    bare = [dict(corner) for corner in good]
+    bare[1] = dict(bare[1], params={"rscale": 0.8})
+    assert "sets rscale" in crossed.corner_problems(bare, crossed.CROSSINGS)[0]
+
+
+def test_bench_drift_fails():
+    reference = {"driver": {"name": "driver", "deck": "benches/driver.sp"},
+                 "ladder": {"name": "ladder", "deck": "benches/rx_ladder.sp", "minutes": 3}}
+    assert crossed.bench_problems(dict(reference), reference) == []
+    drifted = dict(reference, ladder={"name": "ladder", "deck": "benches/rx_ladder.sp", "minutes": 4})
+    assert crossed.bench_problems(drifted, reference) == [
+        "bench ladder differs from its entry in signoff/saddle_trit.toml"]
+    assert crossed.bench_problems({"driver": reference["driver"]}, reference) == ["bench ladder is missing"]
+    extra = dict(reference, spare={"name": "spare", "deck": "benches/spare.sp"})
+    assert crossed.bench_problems(extra, reference) == ["bench spare is not in signoff/saddle_trit.toml"]
+
+
+def test_crossed_file_drift_fails(tmp_path):
+    path = tmp_path / "crossed.toml"
+    path.write_text(crossed_text())
+    crossed.check_crossed_config(path)
+    path.write_text(crossed_text(extra='[[bench]]\nname = "spare"\ndeck = "benches/driver.sp"\n'))
+    with pytest.raises(CrossedError, match="bench spare is not in"):
+        crossed.check_crossed_config(path)
+    path.write_text(crossed_text(include="signoff/saddle_trit.limits.toml"))
+    with pytest.raises(CrossedError, match="bench driver is missing"):
+        crossed.check_crossed_config(path)
+    path.write_text(crossed_text(extra=corner_text("tt_0p70v_25c", "tt", 0.7, 25, 1.0)))
+    with pytest.raises(CrossedError, match="names corner tt_0p70v_25c twice"):
+        crossed.check_crossed_config(path)
+    path.write_text(crossed_text(corners=dict(CROSSED, ff_rc_high=("ff", 0.735, 0, 0.8))))
+    with pytest.raises(CrossedError, match="ff_rc_high has rscale 0.8"):
+        crossed.check_crossed_config(path)
+    path.write_text("include = [\n")
+    with pytest.raises(CrossedError, match="not TOML"):
+        crossed.check_crossed_config(path)
+    with pytest.raises(CrossedError, match="no configuration"):
+        crossed.check_crossed_config(tmp_path / "absent.toml")
+
+
+def test_block_benches_are_every_deck_bench_and_mismatch():
+    benches = crossed.block_benches(crossed.check_crossed_config()["benches"])
+    say(f"block benches {benches}")
+    assert benches == ["driver", "clkgen", "mux4", "delay", "demux", "slicer", "select", "ladder",
+                       "ladder_taps", "ladder_settle", "codechange", "mismatch"]
+    with pytest.raises(CrossedError, match="no bench mismatch"):
+        crossed.block_benches({"driver": {"name": "driver", "deck": "benches/driver.sp"}})
+
+
+# The run
+
+def test_run_command_names_the_crossing_as_its_corner():
+    for crossing in crossed.CROSSINGS:
+        command = crossed.sim_command("slicer", crossing)
+        say(" ".join(command))
+        assert "--at" not in command
+        assert command[:4] == ["signoff", "sim", "crossed/saddle_trit_crossed.toml", "slicer"]
+        assert command[command.index("--corner") + 1] == crossing.name
+        assert command[command.index("-j") + 1] == "1"
+        assert command[command.index("--out") + 1] == f"build/crossed/{crossing.name}/slicer/run"
+
+
+def fake_signoff(monkeypatch, script):
+    monkeypatch.setattr(crossed, "sim_command", lambda bench, crossing, build=None: ["sh", "-c", script])
+
+
+def test_run_reads_figures_and_keeps_its_record(tmp_path, monkeypatch):
+    fake_signoff(monkeypatch, "echo 'slicer ss_rc_low: t_resolve_ps=21.5'; "
+                              "echo 'slicer ss_rc_low wire_scale=2.0: t_resolve_ps=30'")
+    record = crossed.run_bench("slicer", crossed.CROSSINGS[2], 1, build=tmp_path)
+    assert record["fault"] == "" and record["exit"] == 0
+    assert record["figures"] == {"t_resolve_ps": [21.5]}
+    kept = json.loads((tmp_path / "ss_rc_low" / "slicer" / "record.json").read_text())
+    assert kept["figures"] == {"t_resolve_ps": [21.5]} and kept["date"].endswith("UTC")
+
+
+def test_crashed_and_timed_out_runs_fail(tmp_path, monkeypatch):
+    fake_signoff(monkeypatch, "echo 'ngspice stopped'; exit 3")
+    record = crossed.run_bench("slicer", crossed.CROSSINGS[3], 1, build=tmp_path)
+    assert record["fault"] == "signoff printed no figures of bench slicer"
+    fake_signoff(monkeypatch, "echo 'slicer ff_rc_high: t_resolve_ps=21.5'; exit 3")
+    assert crossed.run_bench("slicer", crossed.CROSSINGS[3], 1, build=tmp_path)["fault"] == "signoff sim exited 3"
+    fake_signoff(monkeypatch, "sleep 30")
+    record = crossed.run_bench("slicer", crossed.CROSSINGS[3], 0.01, build=tmp_path)
+    say(f"timed out after {record['wall_s']} s")
+    assert record["fault"] == "timed out after 0.02 minutes" and record["exit"] is None
+    assert record["wall_s"] < 10
+    row = {"name": "slicer_resolve", "figure": "slicer.t_resolve_ps", "max": 35}
+    assert crossed.judge(row, record) == ("no figure", "fail")
+
+
+def test_several_runs_at_a_time(tmp_path, monkeypatch):
+    fake_signoff(monkeypatch, "echo 'clkgen x: phase_error_ps=0.5'")
+    jobs = [("clkgen", crossing, 1, (), seconds) for crossing, seconds in zip(crossed.CROSSINGS, [1, 4, 2, 3])]
+    records = crossed.run_all(jobs, 2, build=tmp_path)
+    assert sorted(records) == sorted((crossing.name, "clkgen") for crossing in crossed.CROSSINGS)
+    assert all(record["figures"] == {"phase_error_ps": [0.5]} for record in records.values())
+
+
+def test_whole_run_writes_the_page(tmp_path, monkeypatch):
+    page = tmp_path / "page.rst"
+    monkeypatch.setattr(crossed, "DOCUMENT", page)
+    monkeypatch.setattr(crossed, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(crossed, "sim_command", lambda bench, crossing, build=None:
+                        ["echo", f"{bench} {crossing.name}: r_ratio=3.0, level_ratio=0.9"])
+    assert crossed.main(["-j", "4"]) == 1
+    text = page.read_text()
+    assert text.count("3 pass") == 4 and text.count("0.9 pass") == 4
+    assert "* mismatch at ff_rc_high: slicer_offset (not printed)" in text
+    assert crossed.main(["--report-only"]) == 1
+    assert page.read_text().count("0.9 pass") == 4
+
+
+def test_partial_run_writes_no_page(tmp_path, monkeypatch):
+    page = tmp_path / "page.rst"
+    monkeypatch.setattr(crossed, "DOCUMENT", page)
+    monkeypatch.setattr(crossed, "BUILD", tmp_path / "build")
+    fake_signoff(monkeypatch, "echo 'driver x: r_ratio=3.0, level_ratio=0.6'")
+    assert crossed.main(["--bench", "driver", "--crossing", "ss_rc_low"]) == 1
+    assert not page.exists()
+    assert crossed.main(["--report-only", "--bench", "driver", "--crossing", "ss_rc_low"]) == 1
+    with pytest.raises(CrossedError, match="no kept run of driver at slow_cold"):
+        crossed.main(["--report-only", "--bench", "driver"])
+    with pytest.raises(CrossedError, match="no kept run"):
+        crossed.main(["--report-only"])
+    assert not page.exists()
 
 
 # The page
@@ -180,6 +386,9 @@ def test_page_lists_failures_and_crashed_runs(tmp_path):
     assert text.startswith(".. Generated by scripts/crossed.py")
     assert "at least 35 ps" in text and "36 pass" in text and "20 fail" in text
     assert "timed out after 40 minutes (fail)" in text
+    flat = " ".join(text.split())
+    assert "signoff sim crossed/saddle_trit_crossed.toml BENCH --corner CROSSING" in flat
+    assert "--at" not in text
     assert (crossings[1].name, "b1", "low_row", "20") in failures
     assert (crossings[0].name, "b2", "high_row", "no figure") in failures
     assert (crossings[1].name, "b2", "high_row", "not run") in failures
@@ -189,6 +398,21 @@ def test_page_lists_failures_and_crashed_runs(tmp_path):
 def test_bench_without_rows_fails(tmp_path):
     with pytest.raises(CrossedError, match="no row"):
         crossed.write_document({}, crossed.CROSSINGS, ["b1"], lambda bench: [], path=tmp_path / "p.rst")
+
+
+def test_record_of_another_command_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "BUILD", tmp_path)
+    folder = tmp_path / "ss_rc_low" / "driver"
+    folder.mkdir(parents=True)
+    old = record({}, fault="refused by signoff: the deck of bench driver never uses {rscale}")
+    old.update(bench="driver", crossing="ss_rc_low",
+               command="signoff sim signoff/saddle_trit.toml driver --corner ss_0p665v_105c --at rscale=0.8")
+    (folder / "record.json").write_text(json.dumps(old))
+    with pytest.raises(CrossedError, match="was run as"):
+        crossed.load_record("ss_rc_low", "driver")
+    old["command"] = " ".join(crossed.sim_command("driver", crossed.CROSSINGS[2]))
+    (folder / "record.json").write_text(json.dumps(old))
+    assert crossed.load_record("ss_rc_low", "driver")["fault"].startswith("refused")
 
 
 def test_garbled_record_fails(tmp_path, monkeypatch):
@@ -206,8 +430,6 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
 
 def test_configuration_names_every_bench():
     corners, benches, rows = crossed.load_config()
-    assert {"ss_0p665v_105c", "ff_0p735v_0c"} <= set(corners)
-    missing = [bench for bench in crossed.BENCHES if bench not in benches]
-    assert not missing, f"benches missing from the configuration: {missing}"
-    for bench in crossed.BENCHES:
+    assert set(corners) == {"tt_0p70v_25c", "ss_0p665v_105c", "ff_0p735v_0c"}
+    for bench in crossed.block_benches(benches):
         assert crossed.bench_rows(rows, bench), f"no row judges bench {bench}"

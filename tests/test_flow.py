@@ -195,7 +195,7 @@ def test_read_clocks_false_to_the_core(tmp_path):
 def test_fifo_crossing_constraints_fail(tmp_path):
     text = (ROOT / "tests" / "cases" / "flow" / "fifo_crossing.sdc").read_text()
     problems = problems_of(tmp_path, text)
-    assert len(problems) == 77
+    assert len(problems) == 79
     for expected in ("setup uncertainty of rx_ck1g4_3 is None ps, not 10.0 ps",
                      "sel: 1536 of 1536 pins have -max output delay of 1428.57 ps, not 0.0 ps (first sel[0])",
                      "no max delay from clock rx_ck1g4_0 to clock tx_ck1g4",
@@ -234,6 +234,21 @@ def test_code_pins_bound(tmp_path):
     problems = problems_of(tmp_path, text)
     assert len(problems) == 3
     assert problems[1].startswith("coarse_pins: 32 of 32 pins have -max output delay on clk rise from the port edge")
+
+
+def test_run_pins_bound(tmp_path):
+    print("rx_run without its bound, half bound, with the code pins' budget and from the port edge")
+    text = edited("set_output_delay {*}[at_mean_arrival clk] -max 800 [get_ports {rx_run[*]}]\n", "")
+    assert problems_of(tmp_path, text) == ["rx_run: 8 of 8 pins have no -max output delay (first rx_run[0])"]
+    text = edited("-min 0 [get_ports {rx_run[*]}]", "-min 0 [get_ports {rx_run[1] rx_run[2]}]")
+    assert problems_of(tmp_path, text) == ["rx_run: 6 of 8 pins have no -min output delay (first rx_run[0])"]
+    text = edited("-max 800 [get_ports {rx_run[*]}]", "-max 0 [get_ports {rx_run[*]}]")
+    assert problems_of(tmp_path, text) == [
+        "rx_run: 8 of 8 pins have -max output delay of 0.0 ps, not 800.0 ps (first rx_run[0])"]
+    text = edited("set_output_delay {*}[at_mean_arrival clk] -max 800",
+                  "set_output_delay -clock clk -max 800")
+    problems = problems_of(tmp_path, text)
+    assert len(problems) == 1 and problems[0].startswith("rx_run: 8 of 8 pins have -max output delay on clk rise")
 
 
 def test_core_and_write_clock_paths(tmp_path):

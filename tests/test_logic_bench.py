@@ -159,3 +159,136 @@ def test_offsets_are_seeded_per_pin():
     draws = np.concatenate([logic_bench.with_offsets(params, seed).slicer_offsets_mv for seed in range(200)])
     print(f"offset sigma over 2400 draws: {draws.std():.3f} mV")
     assert draws.std() == pytest.approx(10 / np.sqrt(24), rel=0.1)
+
+
+CORE = logic_bench.CORE_PS
+
+
+def stop_events(fall=1000, change=None, rise=None, old=0x000, new=0x013, pins=1):
+    """Pin events of one stop on pin 0: run falls, the code pins move, run rises."""
+    change = fall + CORE if change is None else change
+    rise = change + CORE if rise is None else rise
+    others = [0x000] * (pins - 1)
+    rows = {}
+    for time, level, pins_now in ((fall, 0, None), (change, None, new), (rise, 1, None)):
+        row = rows.setdefault(time, [None, None])
+        row[0] = row[0] if level is None else level
+        row[1] = row[1] if pins_now is None else pins_now
+    events, run, code = [[0, (1 << pins) - 1, [old] + others]], 1, old
+    for time in sorted(rows):
+        level, pins_now = rows[time]
+        run = run if level is None else level
+        code = code if pins_now is None else pins_now
+        events.append([time, run | ((1 << pins) - 2), [code] + others])
+    return events
+
+
+def test_code_change_judge_takes_only_a_whole_stop():
+    print("run falls, a core cycle later coarse 3 fine 1, a core cycle later run rises")
+    good = logic_bench.judge_code_changes(stop_events())
+    assert good == [{"stops": 1, "changes": 1, "moves": [[1000 + CORE, 0, 28]], "faults": []}]
+    assert logic_bench.code_order(0x013) == 28 and logic_bench.code_order(0xff7) == 71
+
+    # Half a cycle short either side, no stop, and one event for run and pins together
+    for events in (stop_events(change=1000 + CORE // 2), stop_events(rise=1000 + CORE + CORE // 2),
+                   stop_events(change=500, rise=500 + CORE), stop_events(change=1000)):
+        judged = logic_bench.judge_code_changes(events)[0]
+        print(judged["faults"])
+        assert judged["changes"] == 1 and len(judged["faults"]) == 1
+
+    # A second change in the same stop
+    events = stop_events(rise=1000 + 4 * CORE)
+    events.insert(3, [1000 + 2 * CORE, 0, [0x012]])
+    assert "second code change" in logic_bench.judge_code_changes(events)[0]["faults"][0]
+
+    # Another pin's stop is its own, and a forced stop with no change is clean
+    events = [[0, 3, [0, 0]], [100, 2, [0, 0]], [100 + 2 * CORE, 3, [0, 0]],
+              [200 + 2 * CORE, 1, [0, 0]], [200 + 3 * CORE, 1, [0, 0x011]], [200 + 4 * CORE, 3, [0, 0x011]]]
+    judged = logic_bench.judge_code_changes(events)
+    assert [pin["stops"] for pin in judged] == [1, 1] and [pin["changes"] for pin in judged] == [0, 1]
+    assert not judged[0]["faults"] and not judged[1]["faults"]
+    with pytest.raises(ValueError):
+        logic_bench.judge_code_changes([])
+
+
+def override_result(**changes):
+    """A clean override: trained code 50, override 53 on cycle 30, run low on cycles 31 and 32,
+    the ring restart on cycle 50, words before and after."""
+    log = [[c, int(c not in (31, 32)), int(c == 50), int(c < 31 or c > 52), 0, 53 if c > 31 else 50]
+           for c in range(90)]
+    events = [[0, 1, [0x1f5]], [31 * CORE, 0, [0x1f5]], [32 * CORE, 0, [0xff5]], [33 * CORE, 1, [0xff5]]]
+    result = {"core_ps": CORE, "log": log, "pin_events": events, "written_at": 30, "written_ps": 30 * CORE - 100,
+              "window": [40, 60], "trained_code": 50, "override_code": 53, "readback": 0x58, "runts": 0,
+              "status": 1, "words": [[c, 0, None] for c in range(90) if log[c][3]]}
+    result.update(changes)
+    return result
+
+
+def test_override_judge_needs_the_stop_the_gap_and_the_alignment():
+    good = logic_bench.judge_override(override_result())
+    print(good)
+    assert good["ok"] and (good["low"], good["rise"], good["restart"]) == (31, 33, 50)
+    assert good["before"] == 30 and good["after"] == 37
+
+    bad = override_result()
+    bad["log"][40][3] = 1
+    assert not logic_bench.judge_override(bad)["ignored"]
+    words = [[c, 0, None] for c in range(90) if c < 31 or c > 52]
+    words[-5] = [words[-5][0], 12, 8]
+    judged = logic_bench.judge_override(override_result(words=words))
+    assert judged["slips"] == 1 and not judged["ok"]
+    assert not logic_bench.judge_override(override_result(override_code=61))["inside"]
+    assert not logic_bench.judge_override(override_result(readback=0x53))["ok"]
+    early = override_result()
+    early["pin_events"][2][0] = 31 * CORE + CORE // 2
+    assert not logic_bench.judge_override(early)["through_stop"]
+    twice = override_result()
+    twice["log"][70][2] = 1
+    assert logic_bench.judge_override(twice)["restarts"] == 2 and not logic_bench.judge_override(twice)["ok"]
+    assert logic_bench.judge_override(override_result(log=[[c, 1, 0, 1, 0, 50] for c in range(90)]))["reason"]
+
+
+def sources_result(pin1_late=False, pin0_kept=False):
+    """Two pins: pin 1's DELAY written 0x80 (order 72) at 100 cycles, trained codes 106 and 64,
+    a second start at 1000 cycles."""
+    trained, register = [0x7fb, 0x017], 0x008
+    events, run = [[0, 3, [0, 0]]], 3
+
+    def stop(pin, at, old, new):
+        nonlocal run
+        codes = list(events[-1][2])
+        events.append([at, run & ~(1 << pin), codes])
+        codes = list(codes)
+        codes[pin] = new
+        events.append([at + CORE, run & ~(1 << pin), codes])
+        events.append([at + 2 * CORE, run, codes])
+
+    stop(1, (180 if pin1_late else 103) * CORE, 0, register)
+    stop(0, 300 * CORE, 0, trained[0])
+    stop(1, 700 * CORE, register, trained[1])
+    if not pin0_kept:
+        stop(0, 1004 * CORE, trained[0], 0)
+    stop(1, 1025 * CORE, trained[1], register)
+    pins = [{"delay_code": 106, "coarse": 11, "fine": 7, "delay_read": 0xb7},
+            {"delay_code": 64, "coarse": 7, "fine": 1, "delay_read": 0x71}]
+    run_result = {"done": 1, "timeout": 0, "pins": pins}
+    return {"pin_events": events, "core_ps": CORE, "runs": [run_result, run_result],
+            "starts_ps": [0, 1000 * CORE], "pin_turns": [[0, 0], [600 * CORE, 1], [1000 * CORE, 0]],
+            "writes": [{"time_ps": 100 * CORE, "address": 0x40 + 16 + 1, "value": 0x80}]}
+
+
+def test_code_sources_judge_follows_each_pin():
+    good = logic_bench.judge_code_sources(sources_result(), 1, 0x80)
+    print(good)
+    assert good["untrained"] and good["restart"] and good["readback"] and good["faults"] == 0
+    assert good["written_moves"] == [[104 * CORE, 0, 72]]
+    late = logic_bench.judge_code_sources(sources_result(pin1_late=True), 1, 0x80)
+    assert not late["untrained"]
+    kept = logic_bench.judge_code_sources(sources_result(pin0_kept=True), 1, 0x80)
+    assert not kept["restart"] and kept["untrained"]
+    wrong = sources_result()
+    wrong["runs"][1] = dict(wrong["runs"][1], pins=[dict(wrong["runs"][1]["pins"][0], delay_read=0)] +
+                            wrong["runs"][1]["pins"][1:])
+    assert not logic_bench.judge_code_sources(wrong, 1, 0x80)["readback"]
+    with pytest.raises(ValueError):
+        logic_bench.judge_code_sources(dict(sources_result(), writes=[]), 1, 0x80)

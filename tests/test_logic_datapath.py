@@ -28,6 +28,7 @@ MODULES = {
     "rx_datapath": ["prbs_check", "dec_11b7t", "gearbox_rx"],
     "pin_slice": ["code_pins"],
     "sequencer": ["direction"],
+    "reset_sync": [],
     "trainer": ["level_search", "prbs_check", "delay_centre", "tap_adapt", "rx_datapath",
                 "dec_11b7t", "gearbox_rx"],
 }

@@ -376,7 +376,8 @@ run on ``tx_ck1g4``. In ``phy`` every pin has its own ring and read side, so
 the words of every pin reach the core, and the training engine picks one
 pin's word after ``des8to32`` with a registered mux. The ring has no write
 enable and no full or empty flag, because the rates are equal and the core
-restarts the read side after every delay-code change.
+restarts the read side after every delay-code change, which it makes with the
+read clock stopped (Clock stop).
 
 Ring
 ~~~~
@@ -429,8 +430,34 @@ it moves. No group written before the restart is counted after it, because
 
 ``wrst_n`` and ``rrst_n`` are asserted together, and each is released
 synchronously to its own clock. ``phy`` releases them through the two-flop
-reset synchronisers of the pin's read clock and of ``tx_ck1g4``. A release
-acts on the read side as a restart does.
+reset synchronisers (``reset_sync``) of the pin's read clock and of
+``tx_ck1g4``. A release acts on the read side as a restart does.
+
+Clock stop
+~~~~~~~~~~
+
+For every delay-code change the sequencer stops the pin's read clock
+(``rx_run`` low for two core cycles), writes the code in the middle core
+cycle, waits ``DELAY_WAIT`` cycles after the clock runs again and then
+restarts the ring's read side and ``des8to32`` (Training logic, Delay-code
+changes). While the read clock stands still the write side keeps its pointer
+and entries, and the read side runs on through stale entries with
+``q_valid`` high, so ``des8to32`` goes on giving words that look valid.
+``phy`` therefore holds the pin's word flag (``rx_valid``) low from the core
+edge that drops run to the restart's own cycle, and the restart then sets the
+read pointer again at the new read-to-write phase.
+
+The restart keeps every group two to three read periods old, counted from the
+phase at the restart. A change that moves the read clock's edges across a
+write clock edge (the read-to-write phase passing through a whole period)
+therefore captures each group one read period later or earlier than before,
+and the word framing moves by one group (8 trits) against the stream, even
+when the new code samples the same eye. Training finds its codeword alignment
+after its last delay change, so its result is not affected. A change on a
+trained pin moves its framing with a chance of the move over the read period,
+for a phase spread evenly over the period: about 1 % for a 7 ps move and 8 %
+for a 58 ps move (a whole NRZ window at tt). The logic bench keeps its read
+phase clear of that point, so its override case does not cover it.
 
 des8to32
 ~~~~~~~~

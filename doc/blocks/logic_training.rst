@@ -8,9 +8,10 @@ which run at 1.4 GHz. The engine trains the pins in turn, each from reset
 with no knowledge of the corner: a blind level search, delay centring on NRZ
 PRBS, sign-sign estimation of the DFE levels, and a PAM3 check through the
 11B7T receive path. The sequencer picks the pin, runs its stages, asks the
-bench DRAM for the pattern that each stage needs, and owns the pin's
-direction and the waits after each code change. Every pin keeps its own read
-path, trained codes, code pins and status.
+bench DRAM for the pattern that each stage needs, owns the pin's direction
+and the waits after each code change, and carries out every delay-code change
+of every pin. Every pin keeps its own read path, trained codes, code pins and
+status.
 
 .. list-table:: Modules
    :header-rows: 1
@@ -23,17 +24,19 @@ path, trained codes, code pins and status.
    * - ``regs``
      - register bus, settings, codes and status
    * - ``sequencer``
-     - pin order, stage order, retries, time-out, pattern request, waits and read restarts; holds ``direction``
+     - pin order, stage order, retries, time-out, pattern request, the stop, write and restart of every delay-code change, waits and read restarts; holds ``direction``
    * - ``direction``
      - driver release, termination enable and read turnaround
    * - ``trainer``
      - the training engine: a registered mux of the pins' read words, ``level_search``, ``delay_centre``, ``tap_adapt``, ``rx_decode`` and one ``prbs_check_core``
    * - ``pin_slice``
-     - trained codes, active-code mux, status and ``code_pins`` of one pin
+     - trained codes, wanted-code mux, applied delay code, status and ``code_pins`` of one pin
    * - ``code_pins``
      - codes to the 204 pin levels of the ladder and the delay line
    * - ``rx_ring``, ``des8to32``
      - read crossing of one pin into the write clock domain (Logic data path, Read crossing)
+   * - ``reset_sync``
+     - two-flop reset synchroniser, one for the core, one for ``tx_ck1g4`` and one for each read clock
 
 Training sequence
 -----------------
@@ -86,24 +89,68 @@ change of width at the start of alignment restarts the checker's hunt. The
 status keeps an NRZ and a PAM3 lock bit, and the engine holds the lock of the
 width that is not in use.
 
+Delay-code changes
+~~~~~~~~~~~~~~~~~~
+
+A pin's delay pins (``c0`` to ``c3``, ``f0`` to ``f7``) are driven from the
+pin's applied delay code, a register that only the sequencer writes. Every
+other source of a delay code only changes the pin's wanted code: the
+engine's steps, a write of ``DELAY``, a change of the override bit, a new
+training start that drops the pin back to its register code, and the end of
+training. A pin whose wanted code differs from its applied code raises a
+request, and each delay step of the engine is a request of the pin in
+training even when the code stays the same. The sequencer serves one request
+at a time, the pin in training first and then the lowest pin, in this
+sequence:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Core edge
+     - Action
+   * - a
+     - the pin's ``rx_run`` falls; its read words are held invalid from here
+   * - a + 1
+     - the applied code takes the wanted code, and the delay pins change
+   * - a + 2
+     - ``rx_run`` rises
+   * - a + 3 + ``DELAY_WAIT``
+     - ``rx_restart`` of the pin is high for one cycle, which restarts its ``rx_ring`` and ``des8to32`` (Logic data path, Read crossing)
+   * - a + 4 + ``DELAY_WAIT``
+     - the words of the pin count again; the next request can be taken on the edge after
+
+``rx_run`` stops the pin's read clock at ``rx_delay``'s input, and
+``rx_delay`` retimes it on the line's own clock, so the clock stops and
+starts on whole pulses and no runt pulse reaches the slicers. The core cycle
+before the write lets the line empty (up to 0.59 ns at ss, retiming included), and
+the core cycle after it lets the delay pins settle before the clock runs
+again. ``DELAY_WAIT`` (default 16, 45.7 ns) covers the line and ``rx_demux``
+after the restart of the clock. The pin's words reach the engine only when
+``rx_run`` has been high for the whole wait and the ring has been restarted,
+because ``phy`` holds the pin's word flag low from edge a to the restart's
+own cycle (``RESTART_GUARD``, one core cycle). The restart reaches the read
+side on the strobe edge, a write period before the next core edge, so that
+edge already sees the word flag low, and the guard keeps out the word that
+the engine's mux took on the restart's own edge.
+
+A change of a pin outside training (a register write, an override, a new
+training start) costs that pin one such sequence, about 20 core cycles at
+the default wait, and moves no other pin. A delay step of the engine takes
+two core cycles more than the wait alone, so a nominal training of eight
+pins grows by about 1 %.
+
 Waits after a code change
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When the engine changes a code of the pin in training it tells the
-sequencer, which holds ``quiet`` low, so the engine ignores every read word.
-The code pins change one core cycle after the engine's step, and the wait
-counts from then. After a tap-code change the sequencer waits ``TAP_WAIT``
-core cycles (default 40, 114 ns) for the ladder to settle. After a
-delay-code change it waits ``DELAY_WAIT`` core cycles (default 16, 45.7 ns)
-and then pulses the pin's ``rx_restart`` for one cycle, which restarts the
-pin's ``rx_ring`` and ``des8to32`` (Logic data path, Read crossing).
-``quiet`` stays low through the restart's own cycle (``RESTART_GUARD``, one
-core cycle). The restart reaches the read side on the strobe edge, a write
-period before the next core edge, so that edge already sees the word flag
-low, and the guard keeps out the word that the engine's mux took on the
-restart's own edge. When both codes change together the longer wait applies
-and the restart follows it. The entry into every stage counts as a
-delay-code change.
+While a code change of the pin in training is asked for or under way, the
+sequencer holds ``quiet`` low, so the engine ignores every read word. After
+a tap-code change it waits ``TAP_WAIT`` core cycles (default 40, 114 ns) for
+the ladder to settle, counted from the cycle after the engine's step, in
+which the tap pins change. A delay step holds ``quiet`` low until the
+sequence above has ended. When both codes change together, as on the entry
+into every stage, the two waits run side by side and ``quiet`` rises when
+both have ended.
 
 Level search
 ~~~~~~~~~~~~
@@ -192,20 +239,28 @@ Codes and pins
 A register bit per pin overrides training: with bit 0 of ``OVERRIDE`` set
 the delay code comes from ``DELAY``, with bit 1 the six tap codes come from
 ``TAP0`` to ``TAP5``, and the stages that train those codes report done at
-once. ``code_pins`` turns the active codes into the 204 pin levels of the
-lane deck.
+once. ``code_pins`` turns the active tap codes and the applied delay code
+into the 204 pin levels of the lane deck.
 
 Each pin slice stores its trained codes once. The store has no reset and
 loads the engine's codes on every cycle while the pin trains, and a one-flop
-flag marks it valid from the second cycle of training. The active code is a
+flag marks it valid from the second cycle of training. The wanted codes are a
 mux, in this order: the register code when its override bit is set, the
 stored codes while the pin trains or once it has passed, and the register
-codes otherwise. The code pins are quasi-static and follow the mux directly,
+codes otherwise. The tap pins are quasi-static and follow the mux directly,
 so after a register write or a change of override they change in the same
 cycle as the register. While a pin trains they follow the engine's codes one
-cycle later, which is where the sequencer's waits count from. A new training
-start clears the passed flags, so every pin shows its register codes again
-until its turn comes.
+cycle later, which is where ``TAP_WAIT`` counts from. The delay pins follow
+the applied delay code, which takes the wanted code only through the
+sequencer's stop (Delay-code changes). A new training start clears the
+passed flags, so every pin asks for its register codes again until its turn
+comes.
+
+``rx_run`` of each pin goes to ``rx_delay``'s ``run`` pin and comes straight
+from a flop, so it never glitches. It is high in reset and in normal
+operation, because the read side of the lane starts from reset with its
+clocks running and the applied delay code resets to the ``DELAY`` register's
+reset value, so no change is pending when reset is released.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +281,9 @@ until its turn comes.
    * - ``f0`` .. ``f7``
      - fine 0..8
      - thermometer, ``f_i`` = 1 for i < fine
+   * - ``run`` (``rx_run[p]`` of ``phy``)
+     - read clock run
+     - active high, 1 in reset; low for two core cycles around each delay-code change
 
 In each pin slice's ``code_pins`` bus, bit 32r + c is ``sel{r}_{c}``, bits 192
 to 195 are ``c0`` to ``c3`` and bits 196 to 203 are ``f0`` to ``f7``.
@@ -258,8 +316,8 @@ Resets
 ------
 
 Every clock domain (core, ``tx_ck1g4`` and each pin's read clock) has its own
-two-flop reset synchroniser, asserted at once and released on the second
-edge. Flops that steer the logic and every status value keep their
+two-flop reset synchroniser (``reset_sync``), asserted at once and released
+on the second edge. Flops that steer the logic and every status value keep their
 asynchronous reset. Registers that hold only data have none, because each is
 loaded before it is read, by the start of a stage, a valid flag or a
 pointer: the engine's read word, alignment count and slips, the tap and
@@ -284,8 +342,9 @@ The bus takes ``reg_addr``, ``reg_wdata`` and ``reg_we`` into registers
 first, so a write reaches its register one core cycle after the edge that
 takes ``reg_we``, and ``reg_rdata`` returns the value one core cycle after
 the address is set. Pin p has its
-registers at 0x40 + 16 p (up to 12 pins fit the address). Reads of the code
-registers return the active code, trained or overridden.
+registers at 0x40 + 16 p (up to 12 pins fit the address). Reads of the tap
+code registers return the active code, trained or overridden, and reads of
+``DELAY`` return the applied delay code, the one on the pins.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +374,7 @@ registers return the active code, trained or overridden.
      - ``DELAY_WAIT``
      - 7:0
      - 16
-     - core cycles ignored after a delay-code change, before the read restart
+     - core cycles waited after the read clock restarts, before the read restart; words ignored
    * - 0x04
      - ``TAP_WAIT``
      - 7:0
@@ -375,7 +434,7 @@ registers return the active code, trained or overridden.
      - ``DELAY``
      - 7:0
      - 0
-     - 7:4 coarse, 3:0 fine; the level search runs at this code
+     - 7:4 coarse, 3:0 fine; the level search runs at this code; reads the applied code
    * - pin + 2 .. 7
      - ``TAP0`` .. ``TAP5``
      - 4:0
@@ -431,6 +490,31 @@ boundary (3 + 5 p trits) and its own slicer offsets, drawn with a sigma of
 set ``TRAIN_BUDGET`` to 24000 core cycles a pin (about three nominal
 trainings of a pin).
 
+The bench DRAM's stream runs on in time whatever the pins do. A pin whose
+``rx_run`` is low has no read clock, and its read path gives garbage until
+its ring is restarted, so from the cycle in which the testbench sees the
+pin's run low up to and including the cycle of its ``rx_restart`` the pin's
+words are random bits, still marked valid. A word of the pin that counts in
+that time spoils its training.
+
+Every run watches the delay pins and ``rx_run`` of every pin at the end of
+each time step in which one of them changes. A change of a pin's delay pins
+passes only while its run is low, at least one core cycle (2856 ps) after run
+fell and at least one core cycle before it rises, and once a stop at most.
+Every training case, ``lossy_timeout`` and ``threshold_seeds`` fail on any
+change outside that sequence.
+
+``phy`` itself, with its rings and ``des8to32``, is run with one pin in
+``crossing`` and ``override_trained``. The testbench drives the write clock
+and strobe, and the pin's read clock with its rising edges 100 ps plus the
+applied code's delay after the write clock's, which keeps every code of every
+corner's table clear of the ring's capture wrap. Once a read period it takes
+a group of eight trits, even while stopped. It stops one or two read periods
+after ``rx_run`` falls, as ``rx_delay``'s retiming would, and starts two or
+one periods after it rises (the two alternate from stop to stop). A delay
+code that changes while the read clock still runs cuts in a runt pulse
+carrying a wrong group and is counted.
+
 A trained instant is the pin's phase plus the delay code's entry of the delay
 table plus the aperture, modulo one UI, and is judged against
 ``FrontEnd.eye_centre_ps``. A trained threshold is the reference volts of its
@@ -446,7 +530,7 @@ a quarter of the 60 mV read eye.
    * - Case
      - Passes when
    * - ``training_tt``, ``training_ss``, ``training_ff``
-     - eight pins at eight phases train from reset with no time-out, every instant within 0.1 UI of the eye centre, every threshold within 15 mV, no PAM3 bit error
+     - eight pins at eight phases train from reset with no time-out, every instant within 0.1 UI of the eye centre, every threshold within 15 mV, no PAM3 bit error, and every delay-code change through the stop
    * - ``phases_ss``, ``phases_ff``
      - the eight instants of the slow and fast delay tables are within 0.1 UI of the eye centre (review finding 12)
    * - ``lossy_timeout``
@@ -458,7 +542,13 @@ a quarter of the 60 mV read eye.
    * - ``turnaround``
      - ``tx_idle``, ``term_en_n`` and ``read_open`` change on the cycles of the table above, at three settings (review finding 11)
    * - ``crossing``
-     - ``phy`` with one pin, its write clock and strobe, sweeps the delay code from 0 through the coarse step 7 to 8 up to code 76, with the read clock moving by the slow table's step and a runt read-clock pulse carrying a wrong group at every coarse step: the ring takes exactly one restart for every code, no word is counted up to it, and the checker ends every code locked with no error (review finding 1 and case R3)
+     - ``phy`` with one pin, its write clock and strobe, sweeps the delay code from 0 through the coarse step 7 to 8 up to code 76 on NRZ PRBS15, with the read clock moving by the slow table's step and stopped while the pin's run is low: every code change comes through the stop and under a stopped read clock, the ring takes exactly one restart for every code, no word is counted up to it, and the checker ends every code locked with no error (review finding 1 and case R3)
+   * - ``override_trained``
+     - ``phy`` with one pin at tt trains through its ring around the model front end; the DRAM then goes on sending 11B7T-coded PRBS, and the bench writes ``DELAY`` and then the delay override bit with a code a quarter of the passing window after the trained centre, inside the window. The change comes through the stop, the pin's word flag stays low from the cycle run falls to the restart's cycle, ``DELAY`` reads back the override, and at least 16 words before and 16 after the change all equal the DRAM's stream at the offset of the first word after training, with no trit error (design review, finding 18)
+   * - ``delay_write_untrained``
+     - ``train_top`` with two pins at tt: ``DELAY`` of pin 1 is written with 0x80 while pin 0 trains, and pin 1's delay pins move to code 72 through the stop within 64 core cycles, before pin 1's own training; every ``DELAY`` read gives the code on the pins
+   * - ``training_restart``
+     - in the same run, a second training start after both pins passed moves pin 0 from its trained code to its register code 0 and pin 1 to 72 through the stop within 64 core cycles, and both pins train again
    * - ``code_pins``
      - every code of every selector, loaded through the registers, turns on exactly one switch of the ladder netlist, at tap k + 4 (lower) or k + 32 (upper), and the delay pins follow their codes (review finding 15)
    * - ``threshold_seeds``
@@ -467,7 +557,9 @@ a quarter of the 60 mV read eye.
      - no output bit of the eight-pin ``phy`` is unknown in reset or on any of 64 core edges after it
 
 For other benches, ``tb/training.py`` has ``train(params, phase_ps, seed,
-folder)``, which trains one pin slice in Icarus and returns its codes, and
+folder)``, which trains one pin slice in Icarus and returns its codes,
+``train_pins`` trains several with register writes on chosen cycles and
+more than one start, and
 ``tb/code_pins.py`` has ``code_pins(tap_codes, coarse, fine, folder)``, which
 returns the 204 pin levels read from a short Icarus run of the pin slice
 loaded through its registers with the override bits.
@@ -475,11 +567,12 @@ loaded through its registers with the override bits.
 Results
 -------
 
-These figures come from the logic bench run of 2026-12-20 in
-``build/ring/logic_all`` (``tb/logic_bench.py``, RTL in Icarus around the
+These figures come from the logic bench run of 2026-12-21 through
+``signoff sim signoff/saddle_trit.toml logic --corner tt_0p70v_25c --out
+build/logic_run/clockstop`` (``tb/logic_bench.py``, RTL in Icarus around the
 model) with the measured parameter sets of the three corners in
-``tests/cases/model``. The bench took 236 s wall on one core, and printed
-``failures = 0`` over 14 cases.
+``tests/cases/model``. The bench took 279 s wall on one core (4 min 40 s for
+the whole command), and printed ``failures = 0`` over 17 cases.
 
 .. list-table::
    :header-rows: 1
@@ -491,30 +584,70 @@ model) with the measured parameter sets of the three corners in
      - ff_0p735v_0c
    * - pins trained, retries
      - 8 of 8, 0
-     - 8 of 8, 0
+     - 8 of 8, 1
      - 8 of 8, 0
    * - core cycles of the training, eight pins in turn
-     - 60749
-     - 55912
-     - 61068
+     - 61459
+     - 58308
+     - 62610
+   * - delay-code changes, stops, changes outside the sequence
+     - 858, 906, 0
+     - 669, 719, 0
+     - 921, 969, 0
    * - worst instant from the eye centre
      - 0.039 UI
-     - 0.038 UI
-     - 0.049 UI
+     - 0.037 UI
+     - 0.060 UI
    * - worst threshold error
-     - 10.4 mV
+     - 11.6 mV
      - 11.5 mV
-     - 9.5 mV
+     - 8.8 mV
+
+Each stop without a change is the entry into a stage, which asks for a stop
+whatever the code. The tt training took 61459 core cycles against 60749 in
+the run of 2026-12-20 (``build/ring/logic_all``), before the stop was added.
+At ss pin 2 (phase 25.3 ps) failed its first level search ('no level
+clusters') and passed on the retry. The same training with the garbage words
+replaced by the front end's own words (``build/logic_run/nogarbage``) took
+the same 58308 cycles with the same retry, so no word of a stopped pin was
+used, and the retry comes from the other noise draws that the longer
+training meets.
 
 Over the 20 seeds at the slow corner the worst threshold error was 10.66 mV,
 about one and a half ladder steps, which includes the slicer offsets of each
 pin. The channel with 20 dB of extra loss ended in the time-out after 20001
 core cycles and four retries, the last with the cause 'no passing window'.
-The crossing case saw 76 delay changes through coarse 7 to 8 with eight runt
-read-clock pulses, one ring restart for each code, no word counted before it
-and no checker error. The ring sweep captured every group 1428 to 2142 ps
-after its write, and the reset test found no unknown output
-(``unknown_outputs = 0``).
+The crossing case saw 76 delay changes through coarse 7 to 8, each under a
+stopped read clock (78 stops, no code changed while the clock ran), one ring
+restart for each code, no word counted before it and no checker error. The
+ring sweep captured every group 1428 to 2142 ps after its write, and the
+reset test found no unknown output (``unknown_outputs = 0``).
+
+In ``override_trained`` the pin trained to code 106 in the passing window 79
+to 133, 0.014 UI from the model's eye centre. The override to code 119
+(+14.6 ps, 0.150 UI from the centre) dropped run on cycle 9230, raised it on
+9232 and restarted the ring on 9249. No word was flagged valid in between,
+``DELAY`` read back 0xd2, and 49 words before and 137 after matched the
+DRAM's stream at one offset with no trit error. The read edge moved from 301
+to 316 ps after the write clock's. The same case with the read edges 508 ps
+later (``build/logic_run/wrap``) trained to code 107, and its override to 120
+moved the read edge from 710 ps past a write clock edge to 11 ps past the
+next one. It kept the stop and the gap, but all 137 words after the restart
+were framed one group (8 trits) off the stream (Logic data path, Clock stop).
+
+In ``delay_write_untrained`` pin 1's delay pins moved from code 0 to 72 about
+3.5 core cycles after the write was put on the bus, while pin 0 trained. After
+the second start pin 0 moved from 106 to 0 and pin 1 from 64 to 72, both
+through the stop, and both pins trained again (106 and 65).
+
+A copy of ``pin_slice`` that drives the delay pins from the wanted code, with
+the sequencer's stop still in place, misses the stop checks
+(``build/logic_run/direct_pins``). ``training_tt`` saw all 858 changes with
+run high, ``crossing`` all 76 with a runt read-clock pulse each,
+``delay_write_untrained`` and ``training_restart`` 479 of 481, and
+``override_trained`` all 137, and all five cases missed. With the planted
+fault of the logic bench (``delay_centre`` taking the centre of all passing
+codes) the bench printed ``failures = 9`` (``build/logic_run/fault_centre_all``).
 
 A copy of ``phy`` with the restart tied off misses the crossing case: in its
 run of 2026-12-20 (``build/ring/sliplogic``) 75 codes went without a

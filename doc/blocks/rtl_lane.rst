@@ -149,11 +149,12 @@ wrapper with ideal clocks to give them to the lane bench before its transient.
 The read side is the PHY's own crossing: ``rx_q`` goes into ``rx_ring`` on
 rx_ck1g4, and ``des8to32`` takes the ring's groups on tx_ck1g4 and loads a
 word on the same strobe as ``ser32to8``. Each side leaves reset on the
-second edge of its own clock, as in ``phy``, because the bench read clock
-starts long after the reset pulse; released at once, the ring would set its
-read pointer on the single ck1g4_rx edge at the deck's start and run on
-alone. No restart is given, since the ring sets itself once its write
-pointer first moves. Every valid word is written to the read log at its
+second edge of its own clock through ``reset_sync``, the PHY's own reset
+synchroniser, because the bench read clock starts long after the reset
+pulse; released at once, the ring would set its read pointer on the single
+ck1g4_rx edge at the deck's start and run on alone. No restart is given,
+since the ring sets itself once its write pointer first moves, and the lane
+run ties the trained codes, so no delay code changes during it. Every valid word is written to the read log at its
 strobe edge as four lines of 8 trits, earliest group first.
 
 Files and plusargs
@@ -205,7 +206,7 @@ d_cosim settings
 
 Build the simulation with ``make vvp`` (``iverilog -g2012 -o
 build/lane_slice.vvp tb/lane_slice.sv rtl/ser32to8.sv rtl/rx_ring.sv
-rtl/des8to32.sv rtl/direction.sv``).
+rtl/des8to32.sv rtl/direction.sv rtl/reset_sync.sv``).
 The settings below ran in ``tests/cases/cosim/lane_slice_cosim.cir`` on
 ngspice 45 and Icarus 13. Here they carry the node names of the lane deck:
 

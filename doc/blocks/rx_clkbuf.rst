@@ -23,7 +23,10 @@ vss     ground
 From ``ckin`` to ``ck`` at ``vdd/2`` it takes 7.5 ps on the rising edge and
 10.1 ps on the falling edge at the typical corner, 9.0 and 12.5 ps at the slow
 corner and 6.0 and 8.5 ps at the fast corner (read from the waveforms that the
-``delay`` testbench writes at code 0, schematic simulation).
+``delay`` testbench writes at code 0, schematic simulation, before ``rx_delay``
+gained its run input). The run flop and the gate now load ``ck`` with 7 fins
+instead of 4, and the rising edge of ``ck`` comes about 0.45 ps later at the
+typical corner.
 
 The buffer has no testbench of its own. Its delay is part of every delay in
 the ``delay`` testbench, which measures from ``ckin`` (see ``rx_delay``), and

@@ -16,6 +16,7 @@ module reset_tb;
     logic [192*PINS-1:0]  sel;
     logic [4*PINS-1:0]    coarse_pins;
     logic [8*PINS-1:0]    fine_pins;
+    logic [PINS-1:0]      rx_run;
     logic [1:0]           strobe_count = '0;
 
     phy #(.PINS(PINS)) dut (
@@ -24,7 +25,7 @@ module reset_tb;
         .write_valid(1'b0), .tx_ck1g4(tx_ck1g4), .tx_strobe(strobe_count == 2'd0), .tx_q(tx_q),
         .rx_ck1g4(rx_ck1g4), .rx_q(rx_q),
         .term_en_n(term_en_n), .read_open(read_open), .pattern(pattern),
-        .sel(sel), .coarse_pins(coarse_pins), .fine_pins(fine_pins),
+        .sel(sel), .coarse_pins(coarse_pins), .fine_pins(fine_pins), .rx_run(rx_run),
         .done(done), .timeout(timeout)
     );
 
@@ -35,10 +36,10 @@ module reset_tb;
     always @(posedge tx_ck1g4) strobe_count <= strobe_count + 2'd1;
 
     function automatic int unknown_bits();
-        logic [32+16*PINS+1+1+1+1+2+192*PINS+4*PINS+8*PINS-1:0] outputs;
+        logic [32+16*PINS+1+1+1+1+2+192*PINS+4*PINS+8*PINS+PINS-1:0] outputs;
         int count;
         outputs = {reg_rdata, tx_q, term_en_n, read_open, done, timeout, pattern, sel,
-                   coarse_pins, fine_pins};
+                   coarse_pins, fine_pins, rx_run};
         count = 0;
         for (int i = 0; i < $bits(outputs); i++)
             if ($isunknown(outputs[i]))
@@ -54,7 +55,7 @@ module reset_tb;
         now = unknown_bits();
         worst = now > worst ? now : worst;
         checks++;
-        $display("reset_tb: %0d unknown output bits of %0d in reset", now, 32 + 16*PINS + 6 + 204*PINS);
+        $display("reset_tb: %0d unknown output bits of %0d in reset", now, 32 + 16*PINS + 6 + 205*PINS);
         rst_n = 1'b1;
         repeat (64) begin
             @(negedge clk);

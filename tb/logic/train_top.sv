@@ -17,6 +17,9 @@ module train_top #(
     output logic [1:0]          pattern,
     output logic [38*PINS-1:0]  codes,
     output logic [204*PINS-1:0] code_pins,
+    output logic [12*PINS-1:0]  delay_pins,
+    output logic [PINS-1:0]     rx_run,
+    output logic [PINS-1:0]     rx_restart,
     output logic [2:0]          stage,
     output logic [3:0]          pin,
     output logic                done,
@@ -33,7 +36,8 @@ module train_top #(
     logic [7:0]         delay_wait, tap_wait, read_latency, drain_cycles, search_span, align_words, retries;
     logic [3:0]         level_words, check_words;
     logic [2:0]         cause;
-    logic [PINS-1:0]    delay_override, tap_override, selected, passed, rx_restart;
+    logic [PINS-1:0]    delay_override, tap_override, selected, passed;
+    logic [PINS-1:0]    delay_request, code_write, rx_hold;
     logic [8*PINS-1:0]  delay_reg, ceiling, delay_active;
     logic [30*PINS-1:0] tap_reg, tap_active;
     logic [16*PINS-1:0] bit_errors, word_errors;
@@ -64,12 +68,15 @@ module train_top #(
         .term_en_n(term_en_n), .read_open(read_open), .stage(stage), .stage_go(stage_go),
         .pattern(pattern), .pin(pin), .selected(selected), .passed(passed),
         .stage_done(stage_done), .stage_fail(stage_fail),
-        .step_delay(step_delay), .step_tap(step_tap), .quiet(quiet), .rx_restart(rx_restart),
+        .step_delay(step_delay), .step_tap(step_tap), .quiet(quiet),
+        .delay_request(delay_request), .code_write(code_write), .rx_run(rx_run), .rx_hold(rx_hold),
+        .rx_restart(rx_restart),
         .done(done), .timeout(timeout), .busy(busy), .cause(cause), .cycles(cycles),
         .retries(retries)
     );
 
-    // The words stand in for des8to32's, so no read restart is seen here
+    // The words stand in for des8to32's. The testbench marks a pin's words as
+    // garbage from its stop to its restart, and phy's own gate drops them here too.
     trainer #(.PINS(PINS)) engine (
         .clk(clk), .rst_n(rst_n),
         .prbs_select(prbs_select), .level_words(level_words), .check_words(check_words),
@@ -79,7 +86,7 @@ module train_top #(
         .pin(pin), .stage(stage), .stage_go(stage_go), .quiet(quiet),
         .stage_done(stage_done), .stage_fail(stage_fail),
         .step_delay(step_delay), .step_tap(step_tap),
-        .rx_words(rx_words), .rx_valid({PINS{rx_valid}}),
+        .rx_words(rx_words), .rx_valid({PINS{rx_valid}} & ~rx_hold),
         .delay_code(train_delay), .tap_codes(train_taps),
         .bit_errors(train_bit_errors), .word_errors(train_word_errors), .pin_status(train_status)
     );
@@ -93,6 +100,7 @@ module train_top #(
             .train_delay(train_delay), .train_taps(train_taps),
             .train_bit_errors(train_bit_errors), .train_word_errors(train_word_errors),
             .train_status(train_status),
+            .code_write(code_write[p]), .delay_request(delay_request[p]),
             .delay_active(delay_active[8*p +: 8]), .tap_active(tap_active[30*p +: 30]),
             .sel(code_pins[204*p +: 192]), .coarse_pins(code_pins[204*p + 192 +: 4]),
             .fine_pins(code_pins[204*p + 196 +: 8]),
@@ -101,6 +109,7 @@ module train_top #(
         );
 
         assign codes[38*p +: 38] = {delay_active[8*p +: 8], tap_active[30*p +: 30]};
+        assign delay_pins[12*p +: 12] = code_pins[204*p + 192 +: 12];
     end
 
 endmodule

@@ -44,6 +44,8 @@ set_output_delay {*}$write_clock -min -$ser2_hold_ps [get_ports {tx_q[*]}]
 set code_pins [get_ports {sel[*] coarse_pins[*] fine_pins[*]}]
 set_output_delay {*}[at_mean_arrival clk] -max 0 $code_pins
 set_output_delay {*}[at_mean_arrival clk] -min 0 $code_pins
+set_output_delay {*}[at_mean_arrival clk] -max 800 [get_ports {rx_run[*]}]
+set_output_delay {*}[at_mean_arrival clk] -min 0 [get_ports {rx_run[*]}]
 
 set_multicycle_path 3 -setup -end -from [get_clocks clk] -to [get_clocks tx_ck1g4]
 set_multicycle_path 2 -hold -end -from [get_clocks clk] -to [get_clocks tx_ck1g4]

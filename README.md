@@ -64,7 +64,7 @@ Other targets:
 |---|---|
 | `make bench BENCH=blocks` | one bench of `signoff/saddle_trit.toml` at `CORNER` (default tt_0p70v_25c) |
 | `make model-cases` | regenerates `tests/cases/model/*.json` from the blocks bench at tt, ss and ff |
-| `make crossed` | runs the block benches at four crossed corners (not in CI) and writes doc/crossed_corners.rst |
+| `make crossed` | runs every block bench at the four crossed corners of `crossed/saddle_trit_crossed.toml` (not in CI; `CROSSED_JOBS=N` for parallel runs) and writes doc/crossed_corners.rst |
 | `make wire2x` | runs every bench with corners at nominal and doubled wire loads at tt, ss and ff, six runs at a time (not in CI), and writes doc/wire_loads.rst |
 | `make flow` | runs the flow bench (`flow/run.sh`) with `--power`: the logic of eight pins through the stock ORFS asap7 flow, timed at the slow and fast corners, then the GDS, a gate-level write and read of the routed netlist and its power at typical. `FLOW_CORES` sets the routing threads, 4 by default, and `FLOW_WORK` the run folder |
 | `make channel` | regenerates the channel model and its loss plot |
@@ -85,3 +85,4 @@ Other targets:
 | flow/ | the ORFS configuration and SDC of the logic, the flow script, its timing and power session, the constraint check and the gate-level power testbench |
 | tests/ | pytest tests, own inputs in tests/cases/ |
 | doc/ | datasheet, design review, design notes, block pages and figures |
+| crossed/ | the crossed-corner configuration, which includes the sign-off configuration and adds four corners |
