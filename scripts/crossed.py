@@ -396,6 +396,12 @@ def evaluate(record):
     if refusal:
         record["fault"] = f"refused by signoff: {refusal.group(1).strip()}"
         return record
+    # signoff's own time-out of the simulator, printed where the figures would stand
+    pattern = rf"(?m)^{re.escape(record['bench'])} \S+: (ngspice had not finished after \d+ minutes?)"
+    unfinished = re.search(pattern, text)
+    if unfinished:
+        record["fault"] = f"timed out: {unfinished.group(1)}"
+        return record
     try:
         # Read the run at the crossing itself, not those at the conditions of other rows.
         figures, hidden = summary(text, record["bench"], {})

@@ -333,6 +333,15 @@ def test_crashed_and_timed_out_runs_fail(tmp_path, monkeypatch):
     assert crossed.judge(row, record) == ("no figure", "fail")
 
 
+def test_simulator_time_out_inside_signoff_fails_as_such(tmp_path, monkeypatch):
+    fake_signoff(monkeypatch, "echo 'slicer ff_rc_high: ngspice had not finished after 1 minutes (patience = 3)'; "
+                              "echo 'row slicer_resolve, not measured: 1 of 1 runs gave no value'; exit 1")
+    record = crossed.run_bench("slicer", crossed.CROSSINGS[3], 1, build=tmp_path)
+    say(f"fault: {record['fault']}")
+    assert record["fault"] == "timed out: ngspice had not finished after 1 minutes"
+    assert record["figures"] == {}
+
+
 def test_several_runs_at_a_time(tmp_path, monkeypatch):
     fake_signoff(monkeypatch, "echo 'clkgen x: phase_error_ps=0.5'")
     jobs = [("clkgen", crossing, 1, (), seconds) for crossing, seconds in zip(crossed.CROSSINGS, [1, 4, 2, 3])]
