@@ -259,6 +259,9 @@ Xs5b pad5 sref5 ckb o5bp o5bn vsl 0 rx_slicer
 
 * tighten the solver: at the default reltol a weakly driven reference stops up to 0.5 mV short
 .option reltol=1e-5
+* allow more Newton iterations a point: the tail of each reset slicer is held only by leakage
+* (0.39 V, above its gates), and at ss 0 C the default 100 and 50 failed at the first code step
+.option itl1=1000 itl2=1000
 .dc Vcode 0 31 1
 .control
 run

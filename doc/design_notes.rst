@@ -160,6 +160,19 @@ PMOS on each node, gated by the output of the NAND it feeds, now holds it at
 0.85 of ``vdd`` or more at the slow corner, and the select testbench prints the
 lowest such node as ``dynamic_min_frac``.
 
+Operating point of the tap testbench at ss and 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``make crossed`` run with the crossings as corners of their own (2026-12-21) ran
+``ladder_taps`` at ss devices, 0.665 V and 0 C for the first time, and its DC sweep found no
+operating point after the first code step: gmin stepping, source stepping and the transient
+operating point all failed at ``xladder.tap0``. In each slicer held in reset the tail node is
+held only by leakage, at about 0.39 V above its 0.29 V gates, and at ss and 0 C that leakage is
+so small that Newton did not settle the tails within the default 100 and 50 iterations at a
+reltol of 1e-5. A .nodeset on the slicers' internal nodes did not help. The testbench now allows
+1000 iterations a point (``itl1``, ``itl2``), and every code converges at the first try. The
+figures at tt, ss and ff are unchanged (build/ladder_taps_fix).
+
 Leakage at the top of the ladder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
