@@ -45,21 +45,21 @@ The logic trains each pin on the model before the lane runs. The blocks steps of
      - ss_0p665v_105c
      - ff_0p735v_0c
    * - Delay code (coarse, fine)
-     - 61 (6, 7)
-     - 29 (3, 2)
-     - 87 (9, 6)
+     - 57 (6, 3)
+     - 93 (10, 3)
+     - 83 (9, 2)
    * - Tap codes (vref0 to vref5)
      - 20 10 24 14 28 18
-     - 16 8 21 12 25 16
+     - 17 8 20 12 24 16
      - 25 12 28 16 31 19
    * - Training (core cycles)
-     - 7296
-     - 6114
-     - 7946
+     - 7423
+     - 8157
+     - 8125
    * - Trained instant from the eye centre (UI)
-     - -0.016
-     - -0.025
-     - -0.017
+     - -0.039
+     - +0.027
+     - -0.045
 
 .. image:: figures/training_ss.png
 
@@ -70,7 +70,7 @@ Lane
 
 One transient a corner writes 126 trits (18 codewords of 11B7T-coded PRBS15, 198 data bits) and then reads 126 trits behind an 8-trit preamble, with the trained codes. Every data-path block is transistors, the 12 slicers carry the threshold mismatch of the seeds that the model was characterised with, and the RTL stages (ser32to8, des8to32 and the sequencer's direction logic) run in Icarus through d_cosim. The direction logic enables the termination two core cycles after the last write word, and the read burst starts one core cycle later, on the bench clock edge that launches that core edge. The written trits are decided at the far pad by the bench DRAM's sampler, whose references sit midway between the received class means. The read trits are the ones that rx_demux hands to des8to32. The read eye is taken at the slicer input at the sampling instants of the lane's own clocks, about the trained ladder references, over the 126 read trits, as the worst of the six thresholds and two phases. The model replays the same burst by pulse-response superposition at the same instants and references, with noise, jitter and offset off, and takes the same eye. Energy is the energy of the path's own supplies over the burst divided by 198 data bits. The write path excludes the far-end termination, and the read path includes the termination and the read clock path.
 
-The lane figures are schematic and the replay figures are model, from the lane bench of ``signoff run signoff/saddle_trit.toml`` in the clean-clone CI run of 2026-12-21 on commit c253e72 ("Channel subcircuit regenerated ..."), with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
+The lane figures are schematic and the replay figures are model, from the lane bench of ``signoff run signoff/saddle_trit.toml`` in the clean-clone CI run of 2026-12-21 on commit d4508bd ("Clock stop for delay-code changes ..."), with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -88,25 +88,25 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 0
      - 0
    * - Read inner eye height (mV)
-     - 68.0
-     - 75.6
-     - 68.0
+     - 67.0
+     - 76.9
+     - 67.0
    * - Read inner eye width (UI)
-     - 0.696
-     - 0.688
-     - 0.676
+     - 0.695
+     - 0.671
+     - 0.677
    * - Model replay eye height (mV), model
-     - 70.0
-     - 76.6
-     - 69.5
+     - 69.0
+     - 79.7
+     - 68.9
    * - Model against lane (%)
-     - 2.93
-     - 1.28
-     - 2.26
+     - 3.06
+     - 3.58
+     - 2.83
    * - Lane sampling instant from the model's eye centre (UI)
-     - -0.014
-     - -0.007
-     - -0.011
+     - -0.038
+     - +0.029
+     - -0.039
    * - Termination on before the burst (ns)
      - 2.723
      - 2.709
@@ -116,21 +116,21 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 9.1
      - 23.1
    * - Read energy (pJ/bit)
-     - 0.217
-     - 0.176
-     - 0.268
+     - 0.218
+     - 0.177
+     - 0.269
    * - Write energy (pJ/bit)
      - 0.0182
-     - 0.0148
+     - 0.0149
      - 0.0235
    * - Lane transient (CPU s)
-     - 848
-     - 791
-     - 887
+     - 1000
+     - 944
+     - 1100
    * - Blocks steps (CPU s)
-     - 154
-     - 158
-     - 166
+     - 178
+     - 187
+     - 190
 
 The write margin is the least distance of a far-pad sample from the nearer DRAM reference at the chosen sampling phase. It is thin at the slow corner because the write path has no equalisation. A write-path FFE is the remedy.
 
@@ -147,7 +147,11 @@ Layout is stood in for by doubling every local wire load (``wire_scale`` = 2).
 The full table of every bench at both loads and three corners is in the wire
 loads page, made by ``make wire2x`` on 2026-12-20 (commit 86b4ed6, 84 runs,
 schematic, 252 lane trits a corner and load). Every row met at nominal loads
-is met at doubled loads at every corner.
+is met at doubled loads at every corner. ``make wire2x`` was not run again
+after the clock stop changed rx_delay and rx_demux. In the CI run named under
+Lane, the lane at ss with doubled loads wrote and read its 252 trits with no
+error, with a read eye of 75.1 mV and 0.686 UI and a far-pad write margin of
+7.5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -213,35 +217,35 @@ The statistical eye of the one-tap loop-unrolled DFE is computed by the model at
      - ss_0p665v_105c
      - ff_0p735v_0c
    * - Error propagation a
-     - 1.1e-15
-     - 4.4e-16
-     - 1.2e-17
+     - 3.1e-15
+     - 4.1e-25
+     - 3.1e-16
    * - Decoded BER estimate
-     - 8.2e-46
-     - 2.3e-46
-     - 3.4e-47
+     - 2.1e-44
+     - 8.6e-62
+     - 4.3e-43
    * - SER estimate
-     - 8.4e-46
-     - 2.4e-46
-     - 3.5e-47
+     - 2.2e-44
+     - 8.8e-62
+     - 4.4e-43
    * - Statistical eye height at 1e-12 (mV)
-     - 34.2
-     - 39.4
-     - 35.6
+     - 33.2
+     - 47.2
+     - 34.5
    * - Statistical eye width at 1e-12 (UI)
      - 0.450
-     - 0.436
-     - 0.430
+     - 0.423
+     - 0.431
    * - h1/h0 at the trained references
      - 0.222
-     - 0.220
+     - 0.191
      - 0.207
 
 The statistical eye at 1e-12 is smaller than the lane's burst eye, because the burst of 126 trits meets only some of the channel's tail patterns, while the statistical eye takes all of them with noise and jitter.
 
 .. image:: figures/stat_eye_ss.png
 
-The bathtubs are those of the slow corner at the trained references and sampling instant (model, blocks steps of the lane bench in the clean-clone CI run of commit cf92f57, before the training engine was shared; training at ss in the run above found the same tap codes and the same delay code, 29).
+The bathtubs are those of the slow corner at the trained references and sampling instant of the run above (model, scripts/plot_model.py on the model parameters of the ss lane bench in the CI run of commit d4508bd, references 0.399, 0.519, 0.418, 0.545, 0.443 and 0.570 V, 59.6 ps after the DRAM edge). The plot gives 47.2 mV and 0.423 UI at 1e-12, as the table, and a decoded estimate of 6.6e-62 against the table's 8.6e-62. The script took the references rounded as the run printed them, and the difference was not traced further.
 
 Blocks
 ------
@@ -286,12 +290,12 @@ The figures are schematic, from each block's own bench in ``signoff/saddle_trit.
      - see rx_delay
    * - rx_delay
      - 136
-     - largest step 1.29, 1.57 and 1.89 ps and range 160, 202 and 139 ps at tt, ss and ff, 0.37 mW (delay, build/delay_run, 2026-12-21). run stops the line within 0.59 ns at ss. Over 36 events of stop, coarse step between 7 and 8 and restart, with the stop and restart swept over a clock period, the shortest pulse at the slicers is 85.0, 83.2 and 85.5 ps on ck and 87.2, 86.0 and 87.4 ps on ckb at tt, ss and ff, and rx_demux is a pure shift of the stream 1.44, 1.86 and 1.59 ns after the last restart (codechange, build/codechange_run/full_CORNER, 2026-12-21)
+     - largest step 1.29, 1.57 and 1.89 ps and range 160, 202 and 139 ps at tt, ss and ff, 0.37 mW (delay, build/delay_run, 2026-12-21). run stops the line within 0.59 ns at ss. Over 36 events of stop, coarse step between 7 and 8 and restart, with the stop and restart swept over a clock period, the shortest pulse at the slicers is 85.0, 83.2 and 85.5 ps on ck and 87.2, 86.0 and 87.4 ps on ckb at tt, ss and ff, and rx_demux is a pure shift of the stream 1.44, 1.86 and 1.59 ns after the last restart (codechange, clean-clone CI run of commit d4508bd)
 
 Logic interface
 ---------------
 
-The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at 1.4 GHz. One training engine trains the pins in turn, so training takes 57,726 to 64,045 core cycles for eight pins around the model at the three corners, about 183 us at most (logic bench, ``signoff sim signoff/saddle_trit.toml logic``, build/logic/pins_in_turn, 2026-12-20, RTL). The integration needs the following.
+The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at 1.4 GHz. One training engine trains the pins in turn, so training takes 58,308 to 62,610 core cycles for eight pins around the model at the three corners, about 179 us at most, with every delay step carried out through the sequencer's clock stop (logic bench, ``signoff sim signoff/saddle_trit.toml logic``, build/logic_run/clockstop, 2026-12-21, RTL). The integration needs the following.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +319,7 @@ The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at
 Logic flow and energy
 ---------------------
 
-The logic of eight pins is placed and routed by the flow bench (flow/run.sh), which runs the stock ORFS asap7 flow on four routing threads and then times the routed design one corner at a time with its extracted parasitics. The figures below come from the clean-clone CI run of 2026-12-21 on commit c253e72, where the bench ran beside the four lane runs. The power is OpenSTA's at the typical corner's Liberty, with switching activity from a gate-level simulation of the same routed netlist writing and then reading for 32 core cycles each (``flow/run.sh --power`` on the CI run's layout, build/flow/ci_routed).
+The logic of eight pins is placed and routed by the flow bench (flow/run.sh), which runs the stock ORFS asap7 flow on four routing threads and then times the routed design one corner at a time with its extracted parasitics. The layout figures below come from the clean-clone CI run of 2026-12-21 on commit d4508bd, where the bench ran beside the four lane runs. The power is OpenSTA's at the typical corner's Liberty, with switching activity from a gate-level simulation of a routed netlist writing and then reading for 32 core cycles each (``flow/run.sh --power`` on the layout of the CI run of commit c253e72, build/flow/ci_routed, before the sequencer's clock stop and the rx_run outputs were added; it was not run again on this layout).
 
 .. list-table::
    :header-rows: 1
@@ -324,37 +328,37 @@ The logic of eight pins is placed and routed by the flow bench (flow/run.sh), wh
    * - Figure
      - Value
      - Source
-   * - Cells, flops, area
-     - 28,671, 4,178, 4,129 um2
+   * - Cells, flops
+     - 29,182, 4,265
      - routed layout
    * - Setup slack at slow, at fast (ns)
-     - +0.0282, +0.1210
+     - +0.0353, +0.1274
      - routed layout, 5 % derate, 10 ps setup uncertainty
    * - Hold slack at slow, at fast (ns)
-     - +0.0487, +0.0205
+     - +0.0434, +0.0167
      - routed layout, 5 % derate
    * - Detailed-route violations
      - 0
      - routed layout
    * - Mean arrival of tx_ck1g4 at the registers, slow and fast (ns)
-     - 0.1707, 0.1045
+     - 0.1686, 0.1032
      - routed layout
    * - Flow wall time, CPU time, peak memory
-     - 38.4 min, 108 CPU min, 9.69 GB
+     - 43.8 min, 106 CPU min, 9.59 GB
      - flow bench in CI
    * - Logic power, eight pins (mW)
      - 11.89
-     - routed netlist, Liberty, typical
+     - routed netlist of commit c253e72, Liberty, typical
    * - Logic power a pin (mW), energy a bit (pJ/bit)
      - 1.49, 0.084
-     - routed netlist, Liberty, typical
+     - routed netlist of commit c253e72, Liberty, typical
 
 The logic's 0.084 pJ/bit is the average over the write and the read burst. Added to the transistor paths' figures at tt, it gives about 0.30 pJ/bit for the read path and 0.10 pJ/bit for the write path with the RTL stages, each an upper bound, because the logic's average includes the other direction's activity.
 
 .. image:: figures/flow_routed.png
    :width: 60 %
 
-The figure shows the routed logic's metal layers (flow/plot_routed.py on the GDS of the same layout).
+The figure shows the routed logic's metal layers (flow/plot_routed.py on the GDS of the layout of commit c253e72, build/flow/ci_routed; the CI run writes no GDS).
 
 Not yet built
 -------------

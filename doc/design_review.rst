@@ -101,7 +101,7 @@ Second reading
      - medium
      - The read clock is stopped around each code change, and the read ring and des8to32 are restarted before data are checked.
      - A simulation of one coarse code change through rx_delay and rx_demux, and a logic bench case across the change.
-     - Fixed. rx_delay stops the clock at its input on run, and the sequencer drops run a core cycle before it writes a delay code and raises it a core cycle after, then waits and restarts the read ring and des8to32 (finding 16). Bench codechange runs rx_clkbuf, rx_delay, rx_ladder with tied codes, twelve loaded slicers, both select latches and the static rx_demux through 36 events of stop, coarse step between 7 and 8 and restart, with the stop and the restart swept over a whole clock period in 9.92 ps steps for each direction. The shortest ck pulse at the slicers was 85.0, 83.2 and 85.5 ps and the shortest ckb pulse 87.2, 86.0 and 87.4 ps at tt, ss and ff (rows codechange_ck_pulse and codechange_ckb_pulse, at least 35 ps), all of them running pulses, and rx_demux was a pure shift of the stream 1.44, 1.86 and 1.59 ns after the last restart (row codechange_recovery). Those runs used signoff's deck of the bench with ngspice directly (build/codechange_run/full_CORNER, 2026-12-21). At the four crossed corners the shortest pulses were 83.6 to 85.5 ps on ck and 86.4 to 87.5 ps on ckb, and the recovery 1.42 to 1.84 ns (make crossed, doc/crossed_corners.rst). Logic bench case crossing steps the code 76 times with the pin's read clock stopped around each change. The word framing of a trained pin can still move at a delay change (case C1).
+     - Fixed. rx_delay stops the clock at its input on run, and the sequencer drops run a core cycle before it writes a delay code and raises it a core cycle after, then waits and restarts the read ring and des8to32 (finding 16). Bench codechange runs rx_clkbuf, rx_delay, rx_ladder with tied codes, twelve loaded slicers, both select latches and the static rx_demux through 36 events of stop, coarse step between 7 and 8 and restart, with the stop and the restart swept over a whole clock period in 9.92 ps steps for each direction. The shortest ck pulse at the slicers was 85.0, 83.2 and 85.5 ps and the shortest ckb pulse 87.2, 86.0 and 87.4 ps at tt, ss and ff (rows codechange_ck_pulse and codechange_ckb_pulse, at least 35 ps), all of them running pulses, and rx_demux was a pure shift of the stream 1.44, 1.86 and 1.59 ns after the last restart (row codechange_recovery). Those figures come from the clean-clone CI run of 2026-12-21 on commit d4508bd, and runs of the bench's deck with ngspice alone (build/codechange_run/full_CORNER) gave the same. At the four crossed corners the shortest pulses were 83.6 to 85.5 ps on ck and 86.4 to 87.5 ps on ckb, and the recovery 1.42 to 1.84 ns (make crossed, doc/crossed_corners.rst). Logic bench case crossing steps the code 76 times with the pin's read clock stopped around each change. The word framing of a trained pin can still move at a delay change (case C1).
    * - R4
      - The 1.4 GHz boundary between rx_demux and the routed logic had no timing contract, so a hold violation at the capturing flops could mix words.
      - medium

@@ -226,6 +226,7 @@ codechange_events                      36              36              36
 
 The shortest pulses are ordinary running pulses. The last pulse before a stop
 and the first after a restart are at most 0.5 ps shorter than the shortest
-running pulse. These figures come from the testbench's deck as ``signoff
-sim`` writes it, run with ngspice directly (``build/codechange_run/full_CORNER``
-for each corner, 2 ps maximum step, 1040 to 1110 CPU s a corner).
+running pulse. These figures come from the clean-clone CI run of 2026-12-21 on commit
+d4508bd (2 ps maximum step), and runs of the testbench's deck with ngspice
+alone (``build/codechange_run/full_CORNER``, 1040 to 1110 CPU s a corner) gave
+the same.

@@ -14,33 +14,34 @@ A pseudo-open-drain driver with 40 ohm and 120 ohm pull-down segments writes the
 
 ## Results
 
-The logic trains each pin on the model, and the lane then runs on transistors with the trained codes. The schematic figures come from ngspice on the transistor netlists with estimated wire loads, and the model figures from the statistical model on block parameters that the same bench measured at the same corner. All come from `signoff run signoff/saddle_trit.toml` in the clean-clone CI run of 2026-12-21 on commit c253e72, whose code and benches this tree keeps. The lane figures come from one transient a corner of 252 trits (126 written, 126 read, 396 data bits), which proves no low error rate. Every error rate below is a model estimate that assumes 2 mV rms noise and 1 ps rms random jitter. [doc/datasheet.rst](doc/datasheet.rst) has the per-corner tables and the block figures.
+The logic trains each pin on the model, and the lane then runs on transistors with the trained codes. The schematic figures come from ngspice on the transistor netlists with estimated wire loads, and the model figures from the statistical model on block parameters that the same bench measured at the same corner. All come from `signoff run signoff/saddle_trit.toml` in the clean-clone CI run of 2026-12-21 on commit d4508bd, whose code and benches this tree keeps except for one solver option of the ladder_taps testbench (see below). The lane figures come from one transient a corner of 252 trits (126 written, 126 read, 396 data bits), which proves no low error rate. Every error rate below is a model estimate that assumes 2 mV rms noise and 1 ps rms random jitter. [doc/datasheet.rst](doc/datasheet.rst) has the per-corner tables and the block figures.
 
 | Row | Limit | Figure | Source | Corner | Status |
 |---|---|---|---|---|---|
 | Lane trit errors, write then read, trained codes | 0 | 0 of 252 at tt, ss and ff | schematic | every | met |
-| Read inner eye height, DFE active | at least 60 mV | 75.6 mV (68.0 at tt, 68.0 at ff) | schematic | ss | met |
-| Read inner eye width | at least 0.30 UI | 0.688 UI | schematic | ss | met |
-| Read energy, termination and clocks included | at most 0.7 pJ/bit (stretch 0.5) | 0.217 pJ/bit | schematic | tt | met |
+| Read inner eye height, DFE active | at least 60 mV | 76.9 mV (67.0 at tt, 67.0 at ff) | schematic | ss | met |
+| Read inner eye width | at least 0.30 UI | 0.671 UI | schematic | ss | met |
+| Read energy, termination and clocks included | at most 0.7 pJ/bit (stretch 0.5) | 0.218 pJ/bit | schematic | tt | met |
 | Write energy, far-end termination excluded | at most 0.7 pJ/bit (stretch 0.5) | 0.0182 pJ/bit | schematic | tt | met |
 | Driver level ratio | at least 0.85 | 0.871 (worst, ff) | schematic | every | met |
-| Read delay step | at most 3 ps | 1.81 ps (worst, ff) | schematic | every | met |
-| Read delay range | at least 100 ps | 138 ps (worst, ff) | schematic | every | met |
+| Read delay step | at most 3 ps | 1.89 ps (worst, ff) | schematic | every | met |
+| Read delay range | at least 100 ps | 139 ps (worst, ff) | schematic | every | met |
 | Untrimmed slicer offset, 64 seeds | at most 12 mV at 3 sigma | 9.01 mV (worst, ff) | schematic | every | met |
-| Error propagation a at the trained tap | at most 0.15 | 4.4e-16 | model | ss | met |
-| Decoded bit error estimate | at most 1e-12 | 2.3e-46 | model | ss | met |
-| Model eye against the lane | within 20 % | 2.93 % (worst, tt; 1.28 at ss, 2.26 at ff) | model and schematic | every | met |
+| Error propagation a at the trained tap | at most 0.15 | 4.1e-25 | model | ss | met |
+| Decoded bit error estimate | at most 1e-12 | 8.6e-62 | model | ss | met |
+| Model eye against the lane | within 20 % | 3.58 % (worst, ss; 3.06 at tt, 2.83 at ff) | model and schematic | every | met |
 | IBIS-AMI eye against the lane | within 20 % | not built | | tt | pending |
 | Logic bench around the model | 0 failures, 2048 patterns, time-out flag, 0 unknowns after reset | 0, 2048, 1, 0 | RTL | | met |
-| Logic flow slack and routing | no negative slack at slow and fast with a 5 % derate, no route violation | setup +28.2 ps (slow), +121.0 ps (fast), hold +48.7 ps (slow), +20.5 ps (fast), 0 violations, derate 5 % | routed layout | slow, fast | met |
-| Read eye, wire loads doubled | 60 mV, 0.30 UI (reported) | 74.0 mV, 0.687 UI | schematic | ss | met |
-| Coarse delay-code step on a running clock (own rows) | pulses of 35 ps, ordered within 45.7 ns | 13.9 ps (ss), 1.50 ns | schematic | every | pulses pending |
+| Logic flow slack and routing | no negative slack at slow and fast with a 5 % derate, no route violation | setup +35.3 ps (slow), +127.4 ps (fast), hold +43.4 ps (slow), +16.7 ps (fast), 0 violations, derate 5 % | routed layout | slow, fast | met |
+| Read eye, wire loads doubled | 60 mV, 0.30 UI (reported) | 75.1 mV, 0.686 UI | schematic | ss | met |
+| Delay-code change with the read clock stopped, 36 swept events (own rows) | pulses of at least 35 ps, ordered within 45.7 ns | 83.2 ps on ck, 86.0 ps on ckb, 1.86 ns (worst, ss) | schematic | every | met |
+| rx_demux held through four 6 ns clock stops (own rows) | no stored node moved, no group out of order | 0, 0 | schematic | ss | met |
 
-The statistical eye at 1e-12 is 39.4 mV and 0.436 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. Every local wire load doubled stands in for layout, since no analog block is drawn on ASAP7. `make wire2x` runs every bench with corners at both loads and writes [doc/wire_loads.rst](doc/wire_loads.rst); the run of 2026-12-20 (commit 86b4ed6, 84 runs, 9272 CPU s, schematic) is summarised here. Every row met at nominal loads is also met at doubled loads at all three corners, and the only failures are those already open at nominal loads (the codechange pulse rows, and the AMI eye, which is not built). The lane wrote and read its 252 trits with no error at every corner and load. The far-pad write margin moved from 16.9, 9.1 and 23.1 mV to 16.3, 7.5 and 25.1 mV at tt, ss and ff, after tx_mux4's clocked stacks were widened (before that, one written trit of 126 was wrong at ss with doubled loads). The closest margins at doubled loads are all at ss: tx_mux4 setup 0.316 UI against 0.25 (0.452 nominal), select decision 67.6 ps against 75 (59.6), slicer resolve 26.9 ps against 35 (22.9) and the write margin of the mux4 bench 16.1 mV against the own row's 12 mV (18.3). Energies per bit rose by 1 to 4 %.
+The statistical eye at 1e-12 is 47.2 mV and 0.423 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. Every local wire load doubled stands in for layout, since no analog block is drawn on ASAP7. `make wire2x` runs every bench with corners at both loads and writes [doc/wire_loads.rst](doc/wire_loads.rst); the run of 2026-12-20 (commit 86b4ed6, 84 runs, 9272 CPU s, schematic) is summarised here. Every row met at nominal loads was also met at doubled loads at all three corners, and the only failures were those then open at nominal loads (the codechange pulse rows, since met with the clock stop, and the AMI eye, which is not built). `make wire2x` has not been run again since the clock stop changed rx_delay and rx_demux; in the CI run above the ss lane with doubled loads wrote and read its 252 trits with no error. The lane wrote and read its 252 trits with no error at every corner and load. The far-pad write margin moved from 16.9, 9.1 and 23.1 mV to 16.3, 7.5 and 25.1 mV at tt, ss and ff, after tx_mux4's clocked stacks were widened (before that, one written trit of 126 was wrong at ss with doubled loads). The closest margins at doubled loads are all at ss: tx_mux4 setup 0.316 UI against 0.25 (0.452 nominal), select decision 67.6 ps against 75 (59.6), slicer resolve 26.9 ps against 35 (22.9) and the write margin of the mux4 bench 16.1 mV against the own row's 12 mV (18.3). Energies per bit rose by 1 to 4 %.
 
-The logic of eight pins carries each pin's read data into the write clock's domain through a 4-entry ring of 16-bit groups, and des8to32 hands 64-bit words to the core on the load strobe, as ser32to8 does the other way. That replaced eight 8-deep 64-bit FIFOs, 45 % of the cells, and with one PRBS checker for both training stages, each pin's codes stored once and no reset on data registers, Yosys puts the logic at 23,199 cells and 3,762 flops before placement, down from 40,186 and 8,474. The flow bench (`flow/run.sh`, listed first in the configuration) runs the stock ORFS asap7 flow on it with `flow/constraint.sdc` on four routing threads and times the routed layout one corner at a time. The read-input windows come from bench demux (q settled 250 ps before and held 268 ps after the capturing edge at the worst corner) and the write-output windows from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss), and port budgets count from the mean clock arrival at phy's registers, so tx_ser2's ck1g4 must reach tx_ser2 at that arrival. Each ring path from a read clock to the write clock is held to one read period, and every 1.4 GHz and core clock carries 10 ps of setup uncertainty. In the CI run above the flow placed 28,671 cells with 4,178 flops, routed them with no violation in seven iterations and met every flow row: setup slack +28.2 ps at slow and +121.0 ps at fast, hold slack +48.7 and +20.5 ps, with the 5 % derate read back from its timing sessions. It took 38.4 minutes wall and 108 CPU minutes beside the four lane runs, 29.8 minutes of it in detailed routing (96.6 CPU minutes), and peaked at 9.69 GB. Own row flow_constraints checks the SDC's clocks, windows, uncertainty, ring crossing and code-pin bound in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it. The routed logic draws 11.9 mW at the typical corner, 1.49 mW and 0.084 pJ/bit a pin (Liberty power with the activity of a gate-level write and read of 32 core cycles each), from `flow/run.sh --power` on the CI run's routed layout (build/flow/ci_routed).
+The logic of eight pins carries each pin's read data into the write clock's domain through a 4-entry ring of 16-bit groups, and des8to32 hands 64-bit words to the core on the load strobe, as ser32to8 does the other way. Every change of a pin's delay code, from training, a register write, an override or a new training start, is a request that the sequencer carries out alone: it drops the pin's rx_run, which stops the read clock at rx_delay's input on whole pulses, writes the code a core cycle later, raises rx_run a core cycle after that, and restarts the pin's ring and des8to32 after its wait. The flow bench (`flow/run.sh`, listed first in the configuration) runs the stock ORFS asap7 flow on the logic with `flow/constraint.sdc` on four routing threads and times the routed layout one corner at a time. The read-input windows come from bench demux (q settled 240 ps before and held 272 ps after the capturing edge at the worst corner) and the write-output windows from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss), and port budgets count from the mean clock arrival at phy's registers, so tx_ser2's ck1g4 must reach tx_ser2 at that arrival. Each ring path from a read clock to the write clock is held to one read period, every 1.4 GHz and core clock carries 10 ps of setup uncertainty, the code pins get a core period and rx_run a core period less the 0.8 ns that rx_delay needs to stop. In the CI run above the flow placed 29,182 cells with 4,265 flops, routed them with no violation and met every flow row: setup slack +35.3 ps at slow and +127.4 ps at fast, hold slack +43.4 and +16.7 ps, with the 5 % derate read back from its timing sessions. It took 43.8 minutes wall and 106 CPU minutes beside the four lane runs and peaked at 9.59 GB. Own row flow_constraints checks the SDC's clocks, windows, uncertainty, ring crossing and code-pin and rx_run bounds in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it. The routed logic of commit c253e72, before the clock stop, drew 11.9 mW at the typical corner, 1.49 mW and 0.084 pJ/bit a pin (Liberty power with the activity of a gate-level write and read of 32 core cycles each, `flow/run.sh --power`, build/flow/ci_routed); it was not measured again.
 
-The lane holds 979 transistors. In the clean-clone CI run of 2026-12-21 on 8 cores (commit c253e72, empty HOME), each lane bench spent 154 to 170 CPU s measuring the blocks and training, and 726 to 887 CPU s in its transient at a 2 ps maximum step, which now runs 4.29 ns longer so that the read ring sets itself before the burst. `make test` took 236 s (322 tests passed), the spec check of `signoff run` 2464 s and its three faults 455 s, and the whole of `.ci/run` took 3192 s, ending SIGNOFF OPEN with 45 of 48 spec items passed (the 3 others are in signoff/pending) and 3 of 3 faults caught. That misses the 30-minute aim. The cause is the flow bench, which runs 38.4 minutes beside the lanes and so sets the length of the spec check, and the longer lane transients. The last clean-clone runs without the flow bench took 1355 s and 3064 s on two machines about twice apart in speed; no machine of the slower class has run this tree yet. The flow bench's limit is 75 minutes, about twice its wall time here.
+The lane holds 1125 transistors, 146 more than before the clock stop (32 in rx_delay's run retiming and gate, 114 in rx_demux's static storage). In the clean-clone CI run of 2026-12-21 on 8 cores (commit d4508bd, empty HOME), each lane bench spent 178 to 246 CPU s measuring the blocks and training, and 896 to 1100 CPU s in its transient at a 2 ps maximum step. `make test` took 276 s (365 tests passed), the spec check of `signoff run` 3402 s and its four faults 558 s, and the whole of `.ci/run` took 4278 s, ending SIGNOFF OPEN with 49 of 50 spec items passed (the other, the AMI eye, is in signoff/pending) and 4 of 4 faults caught. That misses the 30-minute aim. The spec check is as long as the flow bench (43.8 minutes) and the three codechange benches (36 swept stop and restart events on about 1100 transistors, 17 to 19 minutes wall a corner alone), which started after the lanes. The machine also ran `make crossed` (up to five ngspice runs) during the first half hour of that CI run, so part of the time is the load of that run. The last clean-clone runs without the flow bench took 1355 s and 3064 s on two machines about twice apart in speed; no machine of the slower class has run this tree yet. The commits after d4508bd add the crossed-corner page, report a simulator time-out inside signoff as such in `scripts/crossed.py`, give the ladder_taps testbench 1000 Newton iterations a point (its figures at tt, ss and ff are unchanged in `signoff sim` runs, build/ladder_taps_fix) and update the documents.
 
 ## Running it
 
