@@ -41,7 +41,7 @@ The statistical eye at 1e-12 is 47.2 mV and 0.423 UI at ss (model), smaller than
 
 The logic of eight pins carries each pin's read data into the write clock's domain through a 4-entry ring of 16-bit groups, and des8to32 hands 64-bit words to the core on the load strobe, as ser32to8 does the other way. Every change of a pin's delay code, from training, a register write, an override or a new training start, is a request that the sequencer carries out alone: it drops the pin's rx_run, which stops the read clock at rx_delay's input on whole pulses, writes the code a core cycle later, raises rx_run a core cycle after that, and restarts the pin's ring and des8to32 after its wait. The flow bench (`flow/run.sh`, listed first in the configuration) runs the stock ORFS asap7 flow on the logic with `flow/constraint.sdc` on four routing threads and times the routed layout one corner at a time. The read-input windows come from bench demux (q settled 240 ps before and held 272 ps after the capturing edge at the worst corner) and the write-output windows from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss), and port budgets count from the mean clock arrival at phy's registers, so tx_ser2's ck1g4 must reach tx_ser2 at that arrival. Each ring path from a read clock to the write clock is held to one read period, every 1.4 GHz and core clock carries 10 ps of setup uncertainty, the code pins get a core period and rx_run a core period less the 0.8 ns that rx_delay needs to stop. In the CI run above the flow placed 29,182 cells with 4,265 flops, routed them with no violation and met every flow row: setup slack +35.3 ps at slow and +127.4 ps at fast, hold slack +43.4 and +16.7 ps, with the 5 % derate read back from its timing sessions. It took 43.8 minutes wall and 106 CPU minutes beside the four lane runs and peaked at 9.59 GB. Own row flow_constraints checks the SDC's clocks, windows, uncertainty, ring crossing and code-pin and rx_run bounds in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it. The routed logic of commit c253e72, before the clock stop, drew 11.9 mW at the typical corner, 1.49 mW and 0.084 pJ/bit a pin (Liberty power with the activity of a gate-level write and read of 32 core cycles each, `flow/run.sh --power`, build/flow/ci_routed); it was not measured again.
 
-The lane holds 1125 transistors, 146 more than before the clock stop (32 in rx_delay's run retiming and gate, 114 in rx_demux's static storage). In the clean-clone CI run of 2026-12-21 on 8 cores (commit d4508bd, empty HOME), each lane bench spent 178 to 246 CPU s measuring the blocks and training, and 896 to 1100 CPU s in its transient at a 2 ps maximum step. `make test` took 276 s (365 tests passed), the spec check of `signoff run` 3402 s and its four faults 558 s, and the whole of `.ci/run` took 4278 s, ending SIGNOFF OPEN with 49 of 50 spec items passed (the other, the AMI eye, is in signoff/pending) and 4 of 4 faults caught. That misses the 30-minute aim. The spec check is as long as the flow bench (43.8 minutes) and the three codechange benches (36 swept stop and restart events on about 1100 transistors, 17 to 19 minutes wall a corner alone), which started after the lanes. The machine also ran `make crossed` (up to five ngspice runs) during the first half hour of that CI run, so part of the time is the load of that run. The last clean-clone runs without the flow bench took 1355 s and 3064 s on two machines about twice apart in speed; no machine of the slower class has run this tree yet. The commits after d4508bd add the crossed-corner page, report a simulator time-out inside signoff as such in `scripts/crossed.py`, give the ladder_taps testbench 1000 Newton iterations a point (its figures at tt, ss and ff are unchanged in `signoff sim` runs, build/ladder_taps_fix) and update the documents.
+The lane holds 1125 transistors, 146 more than before the clock stop (32 in rx_delay's run retiming and gate, 114 in rx_demux's static storage). In the clean-clone CI run of 2026-12-21 on 8 cores (commit d4508bd, empty HOME), each lane bench spent 178 to 246 CPU s measuring the blocks and training, and 896 to 1100 CPU s in its transient at a 2 ps maximum step. `make test` took 276 s (365 tests passed), the spec check of `signoff run` 3402 s and its four faults 558 s, and the whole of `.ci/run` took 4278 s, ending SIGNOFF OPEN with 49 of 50 spec items passed (the other, the AMI eye, is in signoff/pending) and 4 of 4 faults caught. That misses the 30-minute aim. The spec check is as long as the flow bench (43.8 minutes) and the three codechange benches (36 swept stop and restart events on about 1100 transistors, 17 to 19 minutes wall a corner alone), which started after the lanes. The machine also ran `make crossed` (up to five ngspice runs) during the first half hour of that CI run. A second clean-clone run on commit 1462433, which adds the crossed-corner page, reports a simulator time-out inside signoff as such in `scripts/crossed.py`, gives the ladder_taps testbench 1000 Newton iterations a point and updates the documents, took 4039 s on the otherwise idle machine (make test 299 s with 366 tests passed, spec check 3116 s, faults 578 s) and ended the same way, SIGNOFF OPEN with 49 of 50 spec items and 4 of 4 faults, with the flow bench at 41.6 minutes and the codechange figures unchanged. There the three codechange benches started 30 minutes into the spec check and ran about 24 minutes, ending 13 minutes after the flow bench, so they set its length. The last clean-clone runs without the flow bench took 1355 s and 3064 s on two machines about twice apart in speed; no machine of the slower class has run this tree yet.
 
 ## Running it
 
