@@ -19,7 +19,7 @@ for _path in (str(ROOT), str(LOGIC), str(ROOT / "tb")):
 import numpy as np  # noqa: E402
 
 import harness  # noqa: E402
-from dram import UI_PS, vref_volts  # noqa: E402
+from dram import UI_PS, delay_index, vref_volts  # noqa: E402
 from model.parameters import BlockParameters  # noqa: E402
 
 CORNERS = {"tt": "tt_0p70v_25c", "ss": "ss_0p665v_105c", "ff": "ff_0p735v_0c"}
@@ -167,7 +167,7 @@ def judge_code_sources(result, pin, value, core_ps=CORE_PS):
     start: each pin's move to its register code, through the stop."""
     pins = judge_code_changes(result["pin_events"], core_ps)
     faults = sum(len(judged["faults"]) for judged in pins)
-    target, runs = 9 * (value >> 4) + min(value & 15, 8), result["runs"]
+    target, runs = delay_index(value >> 4, value & 15), result["runs"]
     writes = [w for w in result["writes"] if w["address"] == PIN_BASE + 16 * pin + DELAY and w["value"] == value]
     if len(writes) != 1 or len(runs) != 2 or len(result["starts_ps"]) != 2:
         raise ValueError("the run holds no single delay write and two trainings")

@@ -51,6 +51,11 @@ def vref_volts(params, tap_codes):
     return [params.tap_volts[code + (32 if r % 2 else 4)] for r, code in enumerate(tap_codes)]
 
 
+def delay_index(coarse, fine):
+    """Delay order of a code: nine steps a coarse stage, fine codes above 8 as 8."""
+    return 9 * coarse + min(fine, 8)
+
+
 def unpack_codes(value, pins):
     """Split the codes bus into (delay code index, coarse, fine, six tap codes) a pin."""
     out = []
@@ -58,7 +63,7 @@ def unpack_codes(value, pins):
         field = (value >> (38 * p)) & ((1 << 38) - 1)
         taps = [(field >> (5 * r)) & 31 for r in range(6)]
         coarse, fine = (field >> 34) & 15, (field >> 30) & 15
-        out.append((9 * coarse + min(fine, 8), coarse, fine, taps))
+        out.append((delay_index(coarse, fine), coarse, fine, taps))
     return out
 
 
