@@ -49,8 +49,10 @@ Cw1 ck_out 0 {2f*wire_scale*cscale}
 Cw2 ckb_out 0 {2f*wire_scale*cscale}
 
 * Every code is timed on the second rising edge from a DC start, because the first edge out
-* of a line at rest runs up to 2.3 ps late. The codes in settle_codes also run to the third
-* edge, and settle_ps is the largest change between the two.
+* of a line at rest runs up to 2.3 ps late. The ckb slicers sample on the rising edge of
+* ckb_out, the delayed falling edge of ckin, so that edge is timed from the second falling
+* edge of ckin and gets figures of its own. The codes in settle_codes also run to the third
+* edges, and settle_ps is the largest change between the two on either output.
 * Codes go in the logic's delay order, 9 * coarse + fine, and steps are signed.
 * Each code's operating point took 300 to 3200 iterations with the default solver and about
 * 450 with KLU, to the same delays.
@@ -61,7 +63,7 @@ let vh = @vcode[dc]
 let vm = vh / 2
 set vmid = "$&vm"
 set settle_codes = ( 0 8 9 71 72 135 143 )
-echo "code,delay_ps" > delay_table.csv
+echo "code,delay_ps,ckb_delay_ps" > delay_table.csv
 
 * sweep state, kept in variables because vectors die with each plot
 set prev = 0
@@ -78,6 +80,13 @@ set skewmax = 0
 set dutymax = 0
 set settlemax = 0
 set power = -1
+set bprev = 0
+set bstepmax = 0
+set bbackmax = 0
+set bfinemax = 0
+set bfinemin = 1e6
+set bmin = 1e6
+set bmax = 0
 
 let code = 0
 while code < 144
@@ -116,7 +125,7 @@ while code < 144
       set check = 1
     end
   end
-  let stop = 310e-12 + $prev * 1e-12
+  let stop = 330e-12 + $bprev * 1e-12
   if code = 0
     let stop = 600e-12
   end
@@ -135,13 +144,20 @@ while code < 144
   let tbar2_s = 1
   let tin3_s = 0
   let tout3_s = 1
+  let tinf2_s = 0
+  let tbr2_s = 1
+  let tinf3_s = 0
+  let tbr3_s = 1
 
   * delay, crossing skew and high time of the second clock edge
   meas tran tin2_s when v(ckin)=$vmid rise=2
   meas tran tout2_s when v(ck_out)=$vmid rise=2
   meas tran toutf2_s when v(ck_out)=$vmid fall=2
   meas tran tbar2_s when v(ckb_out)=$vmid fall=2
+  meas tran tinf2_s when v(ckin)=$vmid fall=2
+  meas tran tbr2_s when v(ckb_out)=$vmid rise=2
   let d = (tout2_s - tin2_s) * 1e12
+  let db = (tbr2_s - tinf2_s) * 1e12
   let sk = abs(tbar2_s - tout2_s) * 1e12
   let du = abs(toutf2_s - tout2_s - 89.285e-12) * 1e12
   if $check = 1
@@ -151,6 +167,12 @@ while code < 144
     let ds = floor(abs((tout3_s - tin3_s) * 1e12 - d) * 1e4 + 0.5) / 1e4
     if ds > $settlemax
       set settlemax = "$&ds"
+    end
+    meas tran tinf3_s when v(ckin)=$vmid fall=3
+    meas tran tbr3_s when v(ckb_out)=$vmid rise=3
+    let dsb = floor(abs((tbr3_s - tinf3_s) * 1e12 - db) * 1e4 + 0.5) / 1e4
+    if dsb > $settlemax
+      set settlemax = "$&dsb"
     end
   end
   if code = 0
@@ -163,7 +185,8 @@ while code < 144
     wrdata delay_wave_code143.txt v(ckin) v(ck) v(ck_out) v(ckb_out)
   end
   set dtext = "$&d"
-  echo "$codetext,$dtext" >> delay_table.csv
+  set dbtext = "$&db"
+  echo "$codetext,$dtext,$dbtext" >> delay_table.csv
 
   * signed step from the previous code in delay order
   let st = d - $prev
@@ -210,6 +233,34 @@ while code < 144
     set dutymax = "$&du"
   end
   set prev = "$&d"
+
+  * the same figures for the ckb_out rising edge
+  let stb = db - $bprev
+  if code > 0
+    if abs(stb) > $bstepmax
+      let sab = abs(stb)
+      set bstepmax = "$&sab"
+    end
+    let sbb = -stb
+    if sbb > $bbackmax
+      set bbackmax = "$&sbb"
+    end
+  end
+  if fine > 0
+    if stb > $bfinemax
+      set bfinemax = "$&stb"
+    end
+    if stb < $bfinemin
+      set bfinemin = "$&stb"
+    end
+  end
+  if db < $bmin
+    set bmin = "$&db"
+  end
+  if db > $bmax
+    set bmax = "$&db"
+  end
+  set bprev = "$&db"
   destroy all
   let code = code + 1
 end
@@ -234,6 +285,18 @@ echo "duty_error_ps = $dutymax"
 echo "delay_min_ps = $dmin"
 echo "settle_ps = $settlemax"
 echo "delay_mw = $power"
+let brng = $bmax - $bmin
+let bratio = 1000
+if $bfinemin > 0
+  let bratio = $bbackmax / $bfinemin
+end
+echo "ckb_step_ps = $bstepmax"
+echo "ckb_backward_step_ps = $bbackmax"
+echo "ckb_backward_step_fine = $&bratio"
+echo "ckb_range_ps = $&brng"
+echo "ckb_fine_step_max_ps = $bfinemax"
+echo "ckb_fine_step_min_ps = $bfinemin"
+echo "ckb_delay_min_ps = $bmin"
 .endc
 
 .end
