@@ -123,15 +123,21 @@ N35 c2b c2 vdd vdd pmos_lvt nfin=1 $ 1 fin: static select
 N36 c3b c3 vss vss nmos_lvt nfin=1 $ 1 fin: static select
 N37 c3b c3 vdd vdd pmos_lvt nfin=1 $ 1 fin: static select
 
+* Every coarse stage loads its chain nodes with NMOS and PMOS gates in turn, because the
+* chain passes the rising and the falling clock edge with opposite polarities. An NMOS gate
+* load holds back a falling node more than a rising one and a PMOS load the reverse, so the
+* mix on each node sets that stage's unit for the ckb_out rising edge against ck_out's.
+* The totals set the unit itself. Both edges then step within 3 ps at every corner.
+
 * stage 0, one unit
 N40 d0a fd vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
 N41 d0a fd vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
 N42 d0b d0a vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
 N43 d0b d0a vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
-N44 vss d0a vss vss nmos_lvt nfin=14 $ 14 fins: with the next node, one unit between ss with doubled wires and ff
-N45 vdd d0a vdd vdd pmos_lvt nfin=14 $ 14 fins: equal PMOS load so both edges slow alike
-N46 vss d0b vss vss nmos_lvt nfin=14 $ 14 fins: same as the first node
-N47 vdd d0b vdd vdd pmos_lvt nfin=14 $ 14 fins: equal PMOS load so both edges slow alike
+N44 vss d0a vss vss nmos_lvt nfin=6 $ 6 fins: with N45, PMOS-heavy first node; see the stage 0 note
+N45 vdd d0a vdd vdd pmos_lvt nfin=26 $ 26 fins: delays the rising edge of d0a more than its falling edge
+N46 vss d0b vss vss nmos_lvt nfin=26 $ 26 fins: NMOS-heavy second node, the mirror of d0a
+N47 vdd d0b vdd vdd pmos_lvt nfin=6 $ 6 fins: with N46, one unit between ss with doubled wires and ff
 N48 m0 c0b fd vss nmos_lvt nfin=4 $ 4 fins: bypass gate
 N49 m0 c0 fd vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
 N50 m0 c0 d0b vss nmos_lvt nfin=4 $ 4 fins: equal to the bypass gate
@@ -144,10 +150,10 @@ N60 d1a x1 vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small shar
 N61 d1a x1 vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
 N62 d1b d1a vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
 N63 d1b d1a vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
-N64 vss d1a vss vss nmos_lvt nfin=44 $ 44 fins: with the next node, two units
-N65 vdd d1a vdd vdd pmos_lvt nfin=44 $ 44 fins: equal PMOS load so both edges slow alike
-N66 vss d1b vss vss nmos_lvt nfin=44 $ 44 fins: same as the first node
-N67 vdd d1b vdd vdd pmos_lvt nfin=44 $ 44 fins: equal PMOS load so both edges slow alike
+N64 vss d1a vss vss nmos_lvt nfin=38 $ 38 fins: with N65, two units, 12 fins PMOS-heavy
+N65 vdd d1a vdd vdd pmos_lvt nfin=50 $ 50 fins: evens out the edges of stage 1
+N66 vss d1b vss vss nmos_lvt nfin=50 $ 50 fins: the mirror of d1a
+N67 vdd d1b vdd vdd pmos_lvt nfin=38 $ 38 fins: the mirror of d1a
 N68 m1 c1b x1 vss nmos_lvt nfin=4 $ 4 fins: bypass gate
 N69 m1 c1 x1 vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
 N70 m1 c1 d1b vss nmos_lvt nfin=4 $ 4 fins: equal to the bypass gate
@@ -160,10 +166,10 @@ N80 d2a x2 vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small shar
 N81 d2a x2 vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
 N82 d2b d2a vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
 N83 d2b d2a vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
-N84 vss d2a vss vss nmos_lvt nfin=130 $ 130 fins: most of four units
-N85 vdd d2a vdd vdd pmos_lvt nfin=130 $ 130 fins: equal PMOS load so both edges slow alike
-N86 vss d2b vss vss nmos_lvt nfin=80 $ 80 fins: lighter last node keeps the mux edge sharp
-N87 vdd d2b vdd vdd pmos_lvt nfin=80 $ 80 fins: equal PMOS load so both edges slow alike
+N84 vss d2a vss vss nmos_lvt nfin=142 $ 142 fins: with N85, most of four units, NMOS-heavy
+N85 vdd d2a vdd vdd pmos_lvt nfin=117 $ 117 fins: offsets the slow rise of this heavy node
+N86 vss d2b vss vss nmos_lvt nfin=67 $ 67 fins: lighter last node keeps the mux edge sharp
+N87 vdd d2b vdd vdd pmos_lvt nfin=92 $ 92 fins: PMOS-heavy, the mirror of d2a
 N88 m2 c2b x2 vss nmos_lvt nfin=4 $ 4 fins: bypass gate
 N89 m2 c2 x2 vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
 N90 m2 c2 d2b vss nmos_lvt nfin=4 $ 4 fins: equal to the bypass gate
@@ -180,14 +186,14 @@ N104 d3c d3b vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small sh
 N105 d3c d3b vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
 N106 d3d d3c vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
 N107 d3d d3c vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
-N108 vss d3a vss vss nmos_lvt nfin=92 $ 92 fins: a quarter of eight units
-N109 vdd d3a vdd vdd pmos_lvt nfin=92 $ 92 fins: equal PMOS load so both edges slow alike
-N110 vss d3b vss vss nmos_lvt nfin=92 $ 92 fins: a quarter of eight units
-N111 vdd d3b vdd vdd pmos_lvt nfin=92 $ 92 fins: equal PMOS load so both edges slow alike
-N112 vss d3c vss vss nmos_lvt nfin=92 $ 92 fins: a quarter of eight units
-N113 vdd d3c vdd vdd pmos_lvt nfin=92 $ 92 fins: equal PMOS load so both edges slow alike
-N114 vss d3d vss vss nmos_lvt nfin=91 $ 91 fins: one fin less keeps the 7 to 8 step under 3 ps at ss
-N115 vdd d3d vdd vdd pmos_lvt nfin=91 $ 91 fins: equal PMOS load so both edges slow alike
+N108 vss d3a vss vss nmos_lvt nfin=88 $ 88 fins: with N109, a quarter of eight units
+N109 vdd d3a vdd vdd pmos_lvt nfin=98 $ 98 fins: odd nodes PMOS-heavy to even out the edges
+N110 vss d3b vss vss nmos_lvt nfin=99 $ 99 fins: even nodes NMOS-heavy
+N111 vdd d3b vdd vdd pmos_lvt nfin=88 $ 88 fins: the mirror of d3a
+N112 vss d3c vss vss nmos_lvt nfin=88 $ 88 fins: as d3a
+N113 vdd d3c vdd vdd pmos_lvt nfin=98 $ 98 fins: as d3a
+N114 vss d3d vss vss nmos_lvt nfin=97 $ 97 fins: as d3b, trimmed for the step into coarse code 8
+N115 vdd d3d vdd vdd pmos_lvt nfin=88 $ 88 fins: as d3b
 N116 m3 c3b x3 vss nmos_lvt nfin=4 $ 4 fins: bypass gate
 N117 m3 c3 x3 vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
 N118 m3 c3 d3d vss nmos_lvt nfin=4 $ 4 fins: equal to the bypass gate

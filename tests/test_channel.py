@@ -66,13 +66,57 @@ def compare_numbers(generated, committed, name):
         assert np.allclose(new_values, old_values, rtol=1e-5, atol=1e-12), f"{name} line {number} differs"
 
 
+def subcircuit_response(path, folder, tag):
+    """S21 and S11 of a channel subcircuit from an ngspice AC run between Z_REF ports."""
+    deck = folder / f"ac_{tag}.cir"
+    table = folder / f"ac_{tag}.txt"
+    deck.write_text(f"""channel response
+.include {path}
+Vsource source 0 dc 0 ac 1
+Rsource source a {model.Z_REF}
+Xchannel a b channel
+Rload b 0 {model.Z_REF}
+.control
+ac lin 201 10meg 20g
+wrdata {table} v(a) v(b)
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0 and table.exists(), f"ngspice AC run of {path} failed: {run.stderr[-500:]}"
+    values = np.loadtxt(table)
+    assert values.shape == (201, 6), f"unexpected AC table shape {values.shape} from {path}"
+    v_a = values[:, 1] + 1j * values[:, 2]
+    v_b = values[:, 4] + 1j * values[:, 5]
+    return 2 * v_b, 2 * v_a - 1
+
+
 def test_generated_files_are_current(tmp_path):
     say("regenerating the channel into a temporary folder")
     result = build.build(tmp_path)
     say(f"fit of {result['poles']} poles, S21 error {result['s21_error']:.2e}, delay {result['delay'] * 1e12:.2f} ps")
-    for name in ("channel.s2p", "channel.sp", "board_to_dram.s2p"):
+    for name in ("channel.s2p", "board_to_dram.s2p"):
         compare_numbers(tmp_path / name, ROOT / "channel" / name, name)
         say(f"{name} matches the committed file")
+
+    # compare the fitted subcircuit by its response, because the fit's coefficients follow the CPU's rounding
+    new_s21, new_s11 = subcircuit_response(tmp_path / "channel.sp", tmp_path, "new")
+    old_s21, old_s11 = subcircuit_response(ROOT / "channel" / "channel.sp", tmp_path, "old")
+    s21_error = float(np.abs(new_s21 - old_s21).max())
+    s11_error = float(np.abs(new_s11 - old_s11).max())
+    say(f"channel.sp against the committed file: largest difference {s21_error:.2e} in S21, {s11_error:.2e} in S11")
+    assert s21_error < 2e-3 and s11_error < 1e-2
+
+
+def test_subcircuit_response_sees_a_changed_channel(tmp_path):
+    committed = ROOT / "channel" / "channel.sp"
+    longer = tmp_path / "longer.sp"
+    longer.write_text(re.sub(r"td=([0-9.eE+-]+)", lambda m: f"td={float(m.group(1)) * 1.05:.6e}",
+                             committed.read_text()))
+    base_s21, _ = subcircuit_response(committed, tmp_path, "base")
+    moved_s21, _ = subcircuit_response(longer, tmp_path, "longer")
+    say(f"5 % more bulk delay moves S21 by {np.abs(moved_s21 - base_s21).max():.2e}")
+    assert np.abs(moved_s21 - base_s21).max() > 2e-3
 
 
 # Subcircuit against the FFT
