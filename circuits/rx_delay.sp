@@ -134,7 +134,7 @@ N40 d0a fd vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small shar
 N41 d0a fd vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
 N42 d0b d0a vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
 N43 d0b d0a vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
-N44 vss d0a vss vss nmos_lvt nfin=6 $ 6 fins: with N45, PMOS-heavy first node; see the stage 0 note
+N44 vss d0a vss vss nmos_lvt nfin=6 $ 6 fins: with N45, PMOS-heavy first node; see the note above stage 0
 N45 vdd d0a vdd vdd pmos_lvt nfin=26 $ 26 fins: delays the rising edge of d0a more than its falling edge
 N46 vss d0b vss vss nmos_lvt nfin=26 $ 26 fins: NMOS-heavy second node, the mirror of d0a
 N47 vdd d0b vdd vdd pmos_lvt nfin=6 $ 6 fins: with N46, one unit between ss with doubled wires and ff
@@ -167,9 +167,9 @@ N81 d2a x2 vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
 N82 d2b d2a vss vss nmos_lvt nfin=8 $ 8 fins: keeps the 0.15 fF wire a small share of the node
 N83 d2b d2a vdd vdd pmos_lvt nfin=8 $ 8 fins: matches the NMOS
 N84 vss d2a vss vss nmos_lvt nfin=142 $ 142 fins: with N85, most of four units, NMOS-heavy
-N85 vdd d2a vdd vdd pmos_lvt nfin=117 $ 117 fins: offsets the slow rise of this heavy node
+N85 vdd d2a vdd vdd pmos_lvt nfin=117 $ 117 fins: 25 fewer than N84, the mix set with the other stages' for equal ck and ckb steps
 N86 vss d2b vss vss nmos_lvt nfin=67 $ 67 fins: lighter last node keeps the mux edge sharp
-N87 vdd d2b vdd vdd pmos_lvt nfin=92 $ 92 fins: PMOS-heavy, the mirror of d2a
+N87 vdd d2b vdd vdd pmos_lvt nfin=92 $ 92 fins: PMOS-heavy, leaning the other way from d2a
 N88 m2 c2b x2 vss nmos_lvt nfin=4 $ 4 fins: bypass gate
 N89 m2 c2 x2 vdd pmos_lvt nfin=4 $ 4 fins: matches the NMOS half
 N90 m2 c2 d2b vss nmos_lvt nfin=4 $ 4 fins: equal to the bypass gate
