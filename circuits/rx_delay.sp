@@ -59,9 +59,9 @@ N26 fd fc vdd vdd pmos_lvt nfin=6 $ 6 fins: matches N9
 
 * fine loads
 * A set bit takes its PMOS loads to vdd and its NMOS loads to vss, the same pair of MOS
-* loads as a coarse unit. Loading fa and fb alike delays both clock edges and keeps the duty
-* cycle. The span of eight steps still grows against the unit from ss to ff (0.89 of a unit
-* at ss with doubled wires, 1.04 at ff), so stage 0 and 1 are sized between those corners.
+* loads as a coarse unit. Equal loads on fa and fb delay both clock edges alike and keep the
+* duty cycle. The span of eight steps still grows against the unit from ss to ff (0.86 of a
+* unit at ss with doubled wires, 1.03 at ff), so stage 0 and 1 are sized between those corners.
 N10 f0 fa f0 vdd pmos_lvt nfin=2 $ 2 fins: with N180, one fine step
 N11 f0 fb f0 vdd pmos_lvt nfin=2 $ 2 fins: same load on fb
 N12 f1 fa f1 vdd pmos_lvt nfin=2 $ 2 fins: with N182, one fine step

@@ -35,7 +35,7 @@ The channel and the bench DRAM are bench elements and do not change with the cor
 Training
 --------
 
-The logic trains each pin on the model before the lane runs. The blocks steps of the lane bench measure the blocks at the corner on the transistor netlists (termination, pad loading, ladder taps, the delay-code table, ck and ckb skew, the 12 slicers' offsets for the seeds 7101 to 7112, the slicer aperture, the driver levels and edges), build the model from them, and run the real RTL's training (one pin with its registers, sequencer and training engine) in Icarus around the model's front end, at the clock-to-data phase of the lane's bench clocks. Training runs blind level search, delay centring on NRZ PRBS, sign-sign estimation of the DFE levels and a PAM3 check. The lane then loads the trained codes into the pin slice through its registers in a short Icarus run and ties exactly the 204 code-pin levels that the RTL drives. The codes below are from the lane bench of the CI run named under Lane.
+The logic trains each pin on the model before the lane runs. The blocks steps of the lane bench measure the blocks at the corner on the transistor netlists (termination, pad loading, ladder taps, the delay-code table, ck and ckb skew, the 12 slicers' offsets for the seeds 7101 to 7112, the slicer aperture, the driver levels and edges), build the model from them, and run the real RTL's training (one pin with its registers, sequencer and training engine) in Icarus around the model's front end, at the clock-to-data phase of the lane's bench clocks. Training runs blind level search, delay centring on NRZ PRBS, sign-sign estimation of the DFE levels and a PAM3 check. The lane then loads the trained codes into the pin slice through its registers in a short Icarus run and ties exactly the 204 code-pin levels that the RTL drives. The codes below are from the lane bench of the make wire2x run named under Lane.
 
 .. list-table::
    :header-rows: 1
@@ -47,30 +47,30 @@ The logic trains each pin on the model before the lane runs. The blocks steps of
    * - Delay code (coarse, fine)
      - 58 (6, 4)
      - 27 (3, 0)
-     - 85 (9, 4)
+     - 83 (9, 2)
    * - Tap codes (vref0 to vref5)
      - 20 10 24 14 28 18
-     - 16 8 20 12 25 16
-     - 25 12 28 16 31 19
+     - 16 8 21 12 25 16
+     - 25 13 29 16 31 19
    * - Training (core cycles)
-     - 7529
-     - 6461
-     - 8157
+     - 7480
+     - 6395
+     - 8271
    * - Trained instant from the eye centre (UI)
-     - -0.040
-     - -0.024
-     - -0.046
+     - -0.031
+     - -0.016
+     - -0.054
 
 .. image:: figures/training_ss.png
 
-The figure shows the references and the delay code during training at ss_0p665v_105c (model, blocks steps of the lane bench in the CI run named under Lane): level search sweeps every reference together, delay centring sweeps the delay codes in order and returns to the centre of the first complete window, and tap estimation moves one reference at a time onto a class level before the six references are set.
+The figure shows the references and the delay code during training at ss_0p665v_105c (model, blocks steps of the lane bench in the make wire2x run named under Lane): level search sweeps every reference together, delay centring sweeps the delay codes in order and returns to the centre of the first complete window, and tap estimation moves one reference at a time onto a class level before the six references are set.
 
 Lane
 ----
 
 One transient a corner writes 126 trits (18 codewords of 11B7T-coded PRBS15, 198 data bits) and then reads 126 trits behind an 8-trit preamble, with the trained codes. Every data-path block is transistors, the 12 slicers carry the threshold mismatch of the seeds that the model was characterised with, and the RTL stages (ser32to8, des8to32 and the sequencer's direction logic) run in Icarus through d_cosim. The direction logic enables the termination two core cycles after the last write word, and the read burst starts one core cycle later, on the bench clock edge that launches that core edge. The written trits are decided at the far pad by the bench DRAM's sampler, whose references sit midway between the received class means. The read trits are the ones that rx_demux hands to des8to32. The read eye is taken at the slicer input at the sampling instants of the lane's own clocks, about the trained ladder references, over the 126 read trits, as the worst of the six thresholds and two phases. The model replays the same burst by pulse-response superposition at the same instants and references, with noise, jitter and offset off, and takes the same eye. Energy is the energy of the path's own supplies over the burst divided by 198 data bits. On the write path the pull-down current comes from the far end's termination supply, so the write energy adds the energy that this current dissipates in our own driver (the integral of the pad voltage times the pad current into the driver) to our own supplies' energy, and leaves out only the far-end termination. The read path includes the termination and the read clock path. The read eye is taken at the slicer input (``pad_in``, behind the 30 ohm pad route), and the lane carries every inter-block wire load that the block benches assume.
 
-The lane figures are schematic and the replay figures are model, from the lane bench of ``signoff run signoff/saddle_trit.toml`` in the clean-clone CI run of 2026-12-21 on commit 8ffd329 ("Wire loads again on the final circuits ..."), with 252 trits (396 data bits) simulated at each corner. A run this short proves no low error rate.
+The lane figures are schematic and the replay figures are model, from the lane bench at nominal wire loads in ``make wire2x`` of 2026-12-22 at commit 9def98c (``signoff sim signoff/saddle_trit.toml lane --corner CORNER --at wire_scale=1``, the bench, rows and configuration that ``signoff run`` uses, in ``build/wire2x/lane/CORNER/w1``), with 252 trits (396 data bits) simulated at each corner. The runs went five at a time on an 8-core AMD EPYC. A run this short proves no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -88,31 +88,31 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 0
      - 0
    * - Read inner eye height (mV)
-     - 72.0
-     - 76.8
-     - 70.9
+     - 72.1
+     - 76.2
+     - 70.6
    * - Read inner eye width (UI)
-     - 0.696
-     - 0.689
-     - 0.676
+     - 0.695
+     - 0.688
+     - 0.677
    * - Model replay eye height (mV), model
-     - 69.5
-     - 76.7
-     - 69.1
+     - 69.8
+     - 77.1
+     - 68.7
    * - Model against lane (%)
-     - 3.47
-     - 0.16
-     - 2.60
+     - 3.22
+     - 1.16
+     - 2.76
    * - Lane sampling instant from the model's eye centre (UI)
-     - -0.025
-     - -0.001
-     - -0.033
+     - -0.016
+     - 0.007
+     - -0.042
    * - Termination on before the burst (ns)
      - 2.762
      - 2.745
      - 2.772
    * - Termination gate from its rail, write / read (mV)
-     - 14.1 / 1.7
+     - 14.0 / 1.7
      - 13.8 / 2.6
      - 15.3 / 1.5
    * - Write margin at the far pad (mV)
@@ -122,7 +122,7 @@ The lane figures are schematic and the replay figures are model, from the lane b
    * - Read energy (pJ/bit)
      - 0.222
      - 0.182
-     - 0.273
+     - 0.274
    * - Write energy (pJ/bit)
      - 0.120
      - 0.103
@@ -136,15 +136,15 @@ The lane figures are schematic and the replay figures are model, from the lane b
      - 0.088
      - 0.114
    * - Lane transient (CPU s)
-     - 1419
-     - 1312
-     - 1457
+     - 716
+     - 677
+     - 737
    * - Blocks steps (CPU s)
-     - 534
-     - 541
-     - 606
+     - 260
+     - 249
+     - 266
 
-The write energy is 0.120 pJ/bit at tt against the budget of about 0.27 pJ/bit (Architecture, Budgets). The budget's pull-down current in our own driver, 1.8 mW, is met almost exactly (0.101 pJ/bit, 1.78 mW). Our own supplies take 0.018 pJ/bit (0.32 mW) for the clock generator, tx_ser2, tx_mux4 and the pre-driver, against the 3.0 mW budgeted for them. Bench mux4 at tt splits its 0.266 mW of the write chain into 0.033 mW for its part of the clock generator, 0.005 mW for tx_ser2, 0.013 mW for tx_mux4 and 0.214 mW for the pre-driver (build/wire2x, 2026-12-21). The far-end termination's dissipation is left out, as the specification says.
+The write energy is 0.120 pJ/bit at tt against the budget of about 0.27 pJ/bit (Architecture, Budgets). The budget's pull-down current in our own driver, 1.8 mW, is met almost exactly (0.101 pJ/bit, 1.78 mW). Our own supplies take 0.018 pJ/bit (0.32 mW) for the clock generator, tx_ser2, tx_mux4 and the pre-driver, against the 3.0 mW budgeted for them. Bench mux4 at tt splits its 0.266 mW of the write chain into 0.033 mW for its part of the clock generator, 0.005 mW for tx_ser2, 0.013 mW for tx_mux4 and 0.214 mW for the pre-driver (build/wire2x, 2026-12-22). The far-end termination's dissipation is left out, as the specification says.
 
 The write margin is the least distance of a far-pad sample from the nearer DRAM reference at the chosen sampling phase. It is thin at the slow corner because the write path has no equalisation. A write-path FFE is the remedy.
 
@@ -157,7 +157,7 @@ The write margin is the least distance of a far-pad sample from the nearer DRAM 
 Wire loads doubled
 ~~~~~~~~~~~~~~~~~~
 
-Layout is stood in for by doubling every local and inter-block wire load (``wire_scale`` = 2). The full table of every bench at both loads and three corners is in the wire loads page, made by ``make wire2x`` on 2026-12-21 (build/wire2x, 90 runs, schematic, 252 lane trits a corner and load). Its lane, blocks and codechange runs are of commit 14025ec, before the last widening of rx_slicer's regeneration pair and rx_select's latch (commit 8d29327), and its slicer, select and mismatch runs are of 8d29327. With the widened devices every row met at nominal loads is met at doubled loads at every corner. Before them, bench slicer at ss with doubled loads resolved in 36.8 ps (limit 35) and bench select took 81.5 ps (limit 75) with six near-zero cases wrong (Design notes, Decision time at doubled wires). The lane of the final circuits at ss with doubled loads is the one of the CI run named under Lane.
+Layout is stood in for by doubling every local and inter-block wire load (``wire_scale`` = 2). The full table of every bench at both loads and three corners is in the wire loads page, made by ``make wire2x`` on 2026-12-22 at commit 9def98c (build/wire2x, 96 runs, schematic, 252 lane trits a corner and load). Nineteen of its runs read ``circuits/rx_delay.sp`` as committed in c295c13, which changed comments only. Every row met at nominal loads is met at doubled loads at every corner. The page lists three failures, all of the lane at tt with doubled loads: the lane computes the IBIS-AMI eye only at tt with nominal loads, where the specification binds it, so ``ami_eye_error_pct`` and the AMI eye figures are printed at one load only. Before the last widening of rx_slicer's regeneration pair and rx_select's latch (commit 8d29327), bench slicer at ss with doubled loads resolved in 36.8 ps (limit 35) and bench select took 81.5 ps (limit 75) with six near-zero cases wrong (Design notes, Decision time at doubled wires).
 
 .. list-table::
    :header-rows: 1
@@ -171,21 +171,21 @@ Layout is stood in for by doubling every local and inter-block wire load (``wire
      - 0 / 0
      - 0 / 0
    * - Read eye (mV)
-     - 72.0 / 75.6
-     - 76.8 / 78.4
-     - 70.8 / 70.0
+     - 72.1 / 75.4
+     - 76.2 / 78.1
+     - 70.6 / 71.2
    * - Read eye (UI)
-     - 0.696 / 0.697
-     - 0.688 / 0.679
-     - 0.676 / 0.676
+     - 0.695 / 0.698
+     - 0.688 / 0.682
+     - 0.677 / 0.676
    * - Far-pad write margin (mV)
      - 17.7 / 17.3
      - 10.0 / 7.7
      - 22.1 / 20.8
    * - Read energy (pJ/bit)
-     - 0.221 / 0.225
-     - 0.181 / 0.185
-     - 0.272 / 0.275
+     - 0.222 / 0.226
+     - 0.182 / 0.186
+     - 0.274 / 0.277
    * - Write energy with our driver (pJ/bit)
      - 0.120 / 0.120
      - 0.103 / 0.103
@@ -203,25 +203,29 @@ Layout is stood in for by doubling every local and inter-block wire load (``wire
      - 63.3 / 73.3
      - 40.3 / 44.3
    * - Read delay step (ps, delay, max 3)
-     - 1.79 / 1.36
-     - 1.92 / 2.52
-     - 1.24 / 1.13
+     - 1.75 / 1.29
+     - 2.27 / 2.73
+     - 1.37 / 1.14
    * - Read delay backward step (fine steps, delay, max 1)
-     - 0 / 0.07
-     - 0 / 0.57
-     - 0.80 / 0.71
+     - 0 / 0
+     - 0 / 0.64
+     - 0.61 / 0.52
+   * - Read delay step, ckb_out (ps, delay, max 3 at 1x)
+     - 1.30 / 1.19
+     - 2.50 / 1.96
+     - 1.12 / 1.12
 
 The read eye moves with the codes that training finds at each load more than
 with the loads themselves. Before tx_mux4's clocked stacks were widened to 4
 and 6 fins, the lane at ss with doubled loads wrote one trit of 126 wrong
 (margin 3.4 mV). Own row ``write_margin_wire2x`` now holds the mux4 bench's
 far-pad margin at ss with doubled loads at 12 mV or more in every sign-off
-run (16.1 mV in that run).
+run (16.1 mV in the run above).
 
 Error estimates
 ---------------
 
-The statistical eye of the one-tap loop-unrolled DFE is computed by the model at the trained references and sampling instant, with the measured slicer offsets, and assumes 2 mV rms of Gaussian noise at the slicer input and 1 ps rms of random jitter. The symbol error rate and the bit error rate follow equations (1) to (3) of "Analysis of High Efficiency Coding Scheme for PAM3 Based Physical Link", section III, and the error-propagation probability a follows its equation (4) at the trained tap. The decoded bit error estimate counts, over all 2048 11-bit words, the bits that each single-trit error costs after decoding. Every figure below is a model estimate under those assumptions, not a measured rate, from the blocks steps of the lane bench of the CI run named under Lane. The specification binds a and the decoded estimate at the slow corner.
+The statistical eye of the one-tap loop-unrolled DFE is computed by the model at the trained references and sampling instant, with the measured slicer offsets, and assumes 2 mV rms of Gaussian noise at the slicer input and 1 ps rms of random jitter. The symbol error rate and the bit error rate follow equations (1) to (3) of "Analysis of High Efficiency Coding Scheme for PAM3 Based Physical Link", section III, and the error-propagation probability a follows its equation (4) at the trained tap. The decoded bit error estimate counts, over all 2048 11-bit words, the bits that each single-trit error costs after decoding. Every figure below is a model estimate under those assumptions, not a measured rate, from the blocks steps of the lane bench of the make wire2x run named under Lane. The specification binds a and the decoded estimate at the slow corner.
 
 The decoded estimate is below 1e-12 at every corner under those assumptions. Its Gaussian tail falls far below that target, so the tail's own value says little, and the datasheet gives instead the margins: the rms noise at which the estimate reaches 1e-12 with the jitter held at 1 ps, and the rms random jitter at which it reaches 1e-12 with the noise held at 2 mV. The estimate leaves out supply noise, crosstalk from other pins and deterministic jitter (duty error, clock skew and data-dependent jitter of the clocks), each of which takes from those margins.
 
@@ -237,40 +241,40 @@ The decoded estimate is below 1e-12 at every corner under those assumptions. Its
      - below 1e-12
      - below 1e-12
    * - Noise at which it reaches 1e-12, 1 ps rms jitter (mV rms)
-     - 5.32
-     - 5.80
-     - 5.40
+     - 5.35
+     - 5.81
+     - 5.05
    * - Jitter at which it reaches 1e-12, 2 mV rms noise (ps rms)
-     - 4.04
-     - 3.85
-     - 4.15
+     - 4.02
+     - 3.82
+     - 3.77
    * - Error propagation a
      - below 1e-12
      - below 1e-12
      - below 1e-12
    * - Statistical eye height at 1e-12 (mV)
-     - 33.1
-     - 39.3
-     - 34.4
+     - 33.4
+     - 39.7
+     - 30.9
    * - Statistical eye width at 1e-12 (UI)
      - 0.451
      - 0.436
-     - 0.430
+     - 0.416
    * - h1/h0 at the trained references
      - 0.222
-     - 0.216
-     - 0.207
+     - 0.220
+     - 0.192
 
 Own rows ber_noise_margin and ber_jitter_margin hold the two margins at ss to at least the assumed 2 mV and 1 ps in every sign-off run. The statistical eye at 1e-12 is smaller than the lane's burst eye, because the burst of 126 trits meets only some of the channel's tail patterns, while the statistical eye takes all of them with noise and jitter.
 
 .. image:: figures/stat_eye_ss.png
 
-The bathtubs are those of the slow corner at the trained references and sampling instant of the ss lane bench of the run above (model, ``scripts/plot_model.py`` on that run's folder, which checks the estimate, eye height and width against the run's own figures). The plot gives 39.3 mV and 0.436 UI at 1e-12, as the table.
+The bathtubs are those of the slow corner at the trained references and sampling instant of the ss lane bench of the run above (model, ``scripts/plot_model.py`` on that run's folder, which checks the estimate, eye height and width against the run's own figures). The plot gives 39.7 mV and 0.436 UI at 1e-12, as the table.
 
 Blocks
 ------
 
-The figures are schematic, from each block's own bench in ``signoff/saddle_trit.toml`` in the clean-clone CI run named under Lane, at the typical corner unless named. The lane holds 1205 transistors, 69 resistors and 491 capacitors (lane bench at tt of that run), 80 more transistors than before the inter-block wires: 36 in rx_delay, 36 in rx_demux's output and clock buffers and 8 in rx_term's gate driver.
+The figures are schematic, from each block's own bench in ``signoff/saddle_trit.toml`` at nominal loads in the ``make wire2x`` run named under Lane (``build/wire2x/BENCH/CORNER/w1``), at the typical corner unless named. The lane holds 1205 transistors, 69 resistors and 491 capacitors (lane bench at tt of that run), 80 more transistors than before the inter-block wires: 36 in rx_delay, 36 in rx_demux's output and clock buffers and 8 in rx_term's gate driver.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +314,7 @@ The figures are schematic, from each block's own bench in ``signoff/saddle_trit.
      - see rx_delay
    * - rx_delay
      - 172
-     - largest step 1.79, 1.92 and 1.24 ps between adjacent codes on settled edges, largest backward step 0, 0 and 0.80 of a fine step, range 157, 196 and 136 ps at tt, ss and ff, duty error 6.3, 10.3 and 5.1 ps, 0.36 mW (delay). The run input stops the line within 0.59 ns at ss (bench delay, build/delay_run, 2026-12-21, on the 136-transistor line before the mend, not run again). Over 36 events of stop, coarse step between 7 and 8 and restart, with the stop and restart swept over a clock period, the shortest pulse at the slicers is 84.1, 81.6 and 84.6 ps on ck and 86.4, 84.5 and 86.6 ps on ckb at tt, ss and ff, and rx_demux is a pure shift of the stream 1.46, 1.89 and 1.60 ns after the last restart (codechange)
+     - largest step between adjacent codes on settled edges 1.75, 2.27 and 1.37 ps on the rising edge of ck_out and 1.30, 2.50 and 1.12 ps on the rising edge of ckb_out, largest backward step 0, 0 and 0.61 of a fine step on ck_out (0, 0 and 0.65 on ckb_out), range 159, 199 and 138 ps on ck_out and 158, 201 and 136 ps on ckb_out at tt, ss and ff, duty error 4.3, 7.1 and 3.8 ps, 0.36 mW (delay). The run input stops the line within 0.59 ns at ss (bench delay, build/delay_run, 2026-12-21, on the 136-transistor line before the mend, not run again). Over 36 events of stop, coarse step between 7 and 8 and restart, with the stop and restart swept over a clock period, the shortest pulse at the slicers is 84.9, 82.7 and 85.5 ps on ck and 87.2, 85.6 and 87.5 ps on ckb at tt, ss and ff, and rx_demux is a pure shift of the stream 1.46, 1.71 and 1.60 ns after the last restart (codechange)
 
 IBIS-AMI model
 --------------
@@ -406,7 +410,7 @@ pyibis-ami cuts the wave into whole UIs, so the sample interval must be exactly 
 Agreement with the lane
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The lane bench at tt builds the read eye as a board team would. The pad wave is the convolution of the bench DRAM's 40 ohm source with the path through ``channel/board_to_dram.s2p``, the package of the .ibs, C_comp (235.3 fF) and the termination as the typical power clamp. The wave passes through AMI_Init and AMI_GetWave in pyibis-ami, and the eye is taken on the returned wave at the lane's sampling instants and trained thresholds over the 126 read trits. The lane's own eye is taken at the slicer input. The figures below are from bench lane at tt_0p70v_25c (build/ami/lane_tt_check, 2026-12-21), and the lane bench of the clean-clone CI run of commit cf7920d printed the same figures (ami_eye_error_pct 5.16 %). The lane figure is schematic, and the replay and IBIS-AMI figures are model.
+The lane bench at tt builds the read eye as a board team would. The pad wave is the convolution of the bench DRAM's 40 ohm source with the path through ``channel/board_to_dram.s2p``, the package of the .ibs, C_comp (235.3 fF) and the termination as the typical power clamp. The wave passes through AMI_Init and AMI_GetWave in pyibis-ami, and the eye is taken on the returned wave at the lane's sampling instants and trained thresholds over the 126 read trits. The lane's own eye is taken at the slicer input. The figures below are from the lane bench at tt_0p70v_25c with nominal loads in the ``make wire2x`` run named under Lane (build/wire2x/lane/tt_0p70v_25c/w1, 2026-12-22). The lane figure is schematic, and the replay and IBIS-AMI figures are model.
 
 .. list-table::
    :header-rows: 1
@@ -415,23 +419,23 @@ The lane bench at tt builds the read eye as a board team would. The pad wave is 
      - Height (mV)
      - Width (UI)
    * - Lane, at the slicer input
-     - 71.97
-     - 0.696
+     - 72.13
+     - 0.695
    * - IBIS-AMI
-     - 75.69
+     - 77.44
      - 0.590
    * - Model replay
-     - 69.48
+     - 69.81
      - 0.698
 
-The IBIS-AMI eye is 5.16 % from the lane's (row ami_eye_agreement, at most 20 %), and the AMI model decided all 126 read trits right. The eye is narrower in the AMI path than in the lane, 0.590 against 0.696 UI. A copy of the .ibs with C_comp doubled moves the AMI eye down by 2.2 % (75.69 to 74.00 mV) and the pad 5.6 ps later (``tests/test_ami_eye.py`` on the lane case taken from the lane run in build/ami/lane_tt, 2026-12-21, model).
+The IBIS-AMI eye is 7.36 % from the lane's (row ami_eye_agreement, at most 20 %), and the AMI model decided all 126 read trits right. The eye is narrower in the AMI path than in the lane, 0.590 against 0.695 UI. A copy of the .ibs with C_comp doubled moves the AMI eye down by 2.2 % (75.69 to 74.00 mV) and the pad 5.6 ps later (``tests/test_ami_eye.py`` on the lane case taken from the lane run in build/ami/lane_tt, 2026-12-21, model).
 
 R_pkg is the package line's DC resistance (0.18 ohm), because a tool applies R_pkg at every frequency down to DC. With the line's skin resistance at 5.6 GHz (6.24 ohm) the trit-0 read level moved by 24 mV and the AMI eye fell to 33.6 mV (ami/eye.py on the same lane case, build/ami/lane_tt and build/ami/rdc, 2026-12-21, model). The skin loss of the package line is therefore left out of the .ibs.
 
 Logic interface
 ---------------
 
-The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at 1.4 GHz. One training engine trains the pins in turn, so training takes 58,308 to 62,610 core cycles for eight pins around the model at the three corners, about 179 us at most, with every delay step carried out through the sequencer's clock stop (logic bench, ``signoff sim signoff/saddle_trit.toml logic``, build/logic_run/clockstop, 2026-12-21, RTL). The integration needs the following.
+The logic of eight pins (``phy``) runs at 350 MHz, with ser32to8 and des8to32 at 1.4 GHz. One training engine trains the pins in turn, so training takes 58,526 to 64,342 core cycles for eight pins around the model at the three corners, about 184 us at most, with every delay step carried out through the sequencer's clock stop (logic bench, ``signoff sim signoff/saddle_trit.toml logic``, build/logic_run/ckb_fix, 2026-12-22, RTL). The integration needs the following.
 
 .. list-table::
    :header-rows: 1

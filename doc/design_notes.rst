@@ -563,11 +563,39 @@ found 3.03 ps, and it hid a backward step of about 1.9 ps at every coarse bounda
 eight fine steps did not track the coarse unit over corners (0.121 of it at ss, 0.141 at ff). The
 bench now times every code on the second edge and prints signed steps. The line has a buffer
 pair after the fine section, each fine bit switches a PMOS and an NMOS load like a coarse unit,
-and stages 0 and 1 are sized between the ss and ff spans. The largest step is now 1.92 ps at ss
+and stages 0 and 1 are sized between the ss and ff spans. The largest step was then 1.92 ps at ss
 and 2.52 ps at ss with doubled loads, and the largest backward step 0.80 of a fine step at ff
 (build/wire2x, 2026-12-21). The buffers cost duty cycle: the duty error of ck_out rose from 6.7
 to 10.3 ps at ss (12.5 ps with doubled loads). The lane's eye takes both phases at their own
 instants, so it includes this, and it stays 0.688 UI wide at ss.
+
+Sampling edge of the ckb phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ckb slicers sample on the rising edge of ckb_out, the delayed falling edge of the read clock,
+but bench delay timed only the rising edge of ck_out for its steps. Timed from the falling edge of
+ckin, the line stepped 4.59 ps at ss, 3.10 ps at tt and 1.95 ps at ff from coarse code 3 to 4,
+against the 3 ps limit, and fell back by 1.65 fine steps at ff (build/ckb_fault, 2026-12-22).
+Every chain node carried equal NMOS and PMOS gate loads, and a heavy node rose more slowly than it
+fell, so the coarse stages delayed the falling clock edge more than the rising one. At ss the
+unit of ckb_out less that of ck_out was +3.21 ps in stage 2, +0.75 ps in stage 1 and +0.55 ps in
+stage 3, and -1.32 ps in stage 0. The fine span had been sized against the unit of the rising
+edge. Equal loads of 105 fins on both stage-2 nodes took the ss step only to 3.13 ps. Moving load
+from one node of a stage to the other moved the two edges apart by amounts that changed strongly
+with the corner, most at ss, while an NMOS or PMOS lean of a node moved them by nearly the same
+amount at every corner (build/delay_trial, 2026-12-22).
+
+Every chain node now leans NMOS-heavy or PMOS-heavy in turn, with the four stages' leans fitted
+together at tt, ss, ff and slow_cold. Bench delay times both rising edges and prints the ckb step,
+range and backward step beside those of ck_out, and locked rows delay_step_ckb and
+delay_range_ckb judge them. In make wire2x (build/wire2x, 2026-12-22) the largest step is 1.75,
+2.27 and 1.37 ps on ck_out and 1.30, 2.50 and 1.12 ps on ckb_out at tt, ss and ff, and 2.73 ps on
+ck_out at ss with doubled loads. In make crossed (build/crossed, 2026-12-22) it is at most 2.50 ps
+on ck_out and 2.83 ps on ckb_out (ss_rc_low) at nominal loads. At slow_cold with doubled loads,
+which no sign-off row judges, ck_out steps 2.95 ps into a coarse boundary, 0.05 ps inside the
+limit. The duty error of ck_out fell from 10.3 to 7.1 ps at ss. The waveforms of ck_out and
+ckb_out at codes 0 and 143 at ss (build/wire2x/delay/ss_0p665v_105c/w1) swing from -9 mV to
+676 mV with 20 to 80 % rises of 12 to 14 ps and settle before the next edge.
 
 Demultiplexer outputs with no load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -641,8 +669,11 @@ The pins did not settle it. On 2026-12-21, with exactly those packages on an AVX
 the regenerated subcircuit's coefficients again moved by up to 5.1e-5 of their value (6.3e-5
 with OpenBLAS forced to its Haswell kernels), while channel.s2p and board_to_dram.s2p came out
 unchanged. The fit is ill-conditioned enough for the machine's vector kernels to move its
-coefficients, so channel.sp was regenerated there. The generated-files test still compares at
-1e-5 and fails on a machine whose kernels give the other fit; its message names the line.
+coefficients, so channel.sp was regenerated there. On 2026-12-22 an AMD EPYC gave yet another
+fit, and the generated-files test failed on it again. The test now compares channel.sp by what it
+means: S21 and S11 of the regenerated and the committed subcircuit from an ngspice AC run between
+40 ohm ports, to 2e-3 in S21 and 1e-2 in S11. The two fits were 1e-8 apart there, and a copy
+with 5 % more bulk delay moves S21 by 0.27, far past that bound (a case of the same test file).
 
 Delay removal broke passivity
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -344,3 +344,23 @@ Building the clock stop and the sequencer's requests showed one more failing cas
      - A new codeword alignment of the pin after any delay change once it is trained, or a restart that keeps the ring's read offset, which the delay span of 0.28 read periods leaves inside the ring.
      - Logic bench cases override_write_edge_later and override_write_edge_earlier, with the read edge moved from 710 to 11 ps past a write edge and back.
      - Fixed. phy no longer restarts the read ring after a delay change, only des8to32, so the ring keeps its read offset and a plain DELAY write needs no training pattern from the DRAM. The stop removes exactly 8 groups, two turns of the ring, and the delay span keeps every group 1.72 to 3.28 read periods old when captured. On a copy of the previous RTL both cases framed all 137 words after the restart one group off the stream (-8 and +8 trits, build/logic_c1/old_rtl_edge2). On the fixed RTL both pass with 49 words before and 138 after the change, no trit error and every one of the 142 stops 8 read periods long (build/logic_c1/full_w2b). Both runs are RTL in Icarus around the model front end at tt, 2026-12-21. A run edge inside the retiming flop's aperture would still remove 31 or 33 pulses and move the framing, as it would under either fix.
+
+Read delay edges
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - ckb_out's rising edge stepped 4.6 ps at ss; bench delay timed only ck_out.
+     - high
+     - NMOS- and PMOS-heavy gate loads in turn on coarse chain nodes.
+     - Bench delay ckb rows.
+     - Fixed: 2.50 ps at ss (build/wire2x).

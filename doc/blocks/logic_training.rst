@@ -598,13 +598,12 @@ loaded through its registers with the override bits.
 Results
 -------
 
-These figures come from the logic bench run of 2026-12-21 in
-``build/logic_c1/full_w2b`` (``tb/logic_bench.py`` with ``LOGIC_WORKERS=2``,
-RTL in Icarus around the model) with the measured parameter sets of the three
-corners in ``tests/cases/model``. The bench took 5.1 minutes wall and 10.0 CPU
-minutes, and printed ``failures = 0`` over 19 cases. The training figures
-below are the same as in the single-process run of the same day through
-``signoff sim`` (``build/logic_run/clockstop``).
+These figures come from the logic bench run of 2026-12-22 in
+``build/logic_run/ckb_fix`` (``signoff sim signoff/saddle_trit.toml logic``,
+``tb/logic_bench.py`` on four workers, RTL in Icarus around the model) with
+the measured parameter sets of the three corners in ``tests/cases/model``,
+which the blocks bench measured on the present read delay line. The bench took
+91 s wall and printed ``failures = 0`` over 19 cases.
 
 .. list-table::
    :header-rows: 1
@@ -616,72 +615,66 @@ below are the same as in the single-process run of the same day through
      - ff_0p735v_0c
    * - pins trained, retries
      - 8 of 8, 0
-     - 8 of 8, 1
+     - 8 of 8, 0
      - 8 of 8, 0
    * - core cycles of the training, eight pins in turn
-     - 61459
-     - 58308
-     - 62610
+     - 59049
+     - 58526
+     - 64342
    * - delay-code changes, stops, changes outside the sequence
-     - 858, 906, 0
-     - 669, 719, 0
-     - 921, 969, 0
+     - 763, 811, 0
+     - 712, 760, 0
+     - 981, 1029, 0
    * - worst instant from the eye centre
-     - 0.039 UI
-     - 0.037 UI
-     - 0.060 UI
+     - 0.052 UI
+     - 0.049 UI
+     - 0.082 UI
    * - worst threshold error
-     - 11.6 mV
-     - 11.5 mV
-     - 8.8 mV
+     - 10.4 mV
+     - 8.3 mV
+     - 8.9 mV
 
 Each stop without a change is the entry into a stage, which asks for a stop
-whatever the code. The tt training took 61459 core cycles against 60749 in
-the run of 2026-12-20 (``build/ring/logic_all``), before the stop was added.
-At ss pin 2 (phase 25.3 ps) failed its first level search ('no level
-clusters') and passed on the retry. The same training with the garbage words
-replaced by the front end's own words (``build/logic_run/nogarbage``) took
-the same 58308 cycles with the same retry, so no word of a stopped pin was
-used, and the retry comes from the other noise draws that the longer
-training meets.
+whatever the code.
 
-Over the 20 seeds at the slow corner the worst threshold error was 10.66 mV,
-about one and a half ladder steps, which includes the slicer offsets of each
-pin. The channel with 20 dB of extra loss ended in the time-out after 20001
-core cycles and four retries, the last with the cause 'no passing window'.
-The crossing case saw 76 delay changes through coarse 7 to 8, each under a
+Over the 20 seeds at the slow corner the worst threshold error was 8.09 mV,
+about 1.2 ladder steps, which includes the slicer offsets of each pin. The
+channel with 20 dB of extra loss ended in the time-out after 20001 core
+cycles and four retries, the last with the cause 'no passing window'. The
+crossing case saw 76 delay changes through coarse 7 to 8, each under a
 stopped read clock (78 stops, no code changed while the clock ran), one
 ``des8to32`` restart for each code, no word counted before it and no checker
 error. The ring sweep captured every group 1428 to 2142 ps after its write,
 and the reset test found no unknown output (``unknown_outputs = 0``).
 
-In ``override_trained`` the pin trained to code 106 in the passing window 79
-to 132, 0.014 UI from the model's eye centre. The override to code 119
-(+14.6 ps, 0.150 UI from the centre) dropped run on cycle 8621, raised it on
-8623 and restarted ``des8to32`` on 8640. No word was flagged valid in
-between, ``DELAY`` read back 0xd2, and 49 words before and 138 after matched
+In ``override_trained`` the pin trained to code 104 in the passing window 77
+to 130, 0.016 UI from the model's eye centre. The override to code 117
+(+14.9 ps, 0.151 UI from the centre) dropped run on cycle 8391, raised it on
+8393 and restarted ``des8to32`` on 8410. No word was flagged valid in
+between, ``DELAY`` read back 0xd0, and 49 words before and 138 after matched
 the DRAM's stream at one offset with no trit error. The read edge moved from
-301 to 316 ps after the write clock's, and each of the 142 read-clock stops
+301 to 316 ps after the write clock's, and each of the 140 read-clock stops
 left out 8 read periods.
 
-The two ``override_write_edge`` cases trained to the same code 106. The
-override to 119 moved the read edge from 710 ps past a write edge to 11 ps
-past the next one, and the override to 93 (-14.9 ps, 0.181 UI from the
-centre, read back 0xa3) moved it from 11 ps to 710 ps past the one before.
-Both kept 49 words before and 138 after the change on the stream with no trit
-error. On a copy of the previous ``phy``, which restarted the ring with
-``des8to32``, both cases missed (``build/logic_c1/old_rtl_edge2``): the pin
-trained to 107, and all 137 words after the restart were framed one group
-off the stream (-8 and +8 trits, 2944 and 2955 trit errors).
+The two ``override_write_edge`` cases trained to the same code 105 (window 79
+to 130). The override to 117 (+13.7 ps) moved the read edge from 711 ps past
+a write edge to 11 ps past the next one, and the override to 93 (-13.5 ps,
+0.154 UI from the centre, read back 0xa3) moved it from 12 ps to 713 ps past
+the one before. Both kept 49 words before and 138 after the change on the
+stream with no trit error. On a copy of the previous ``phy``, which restarted
+the ring with ``des8to32``, both cases missed in the run of 2026-12-21 on the
+parameter sets of that day (``build/logic_c1/old_rtl_edge2``): the pin
+trained to 107, and all 137 words after the restart were framed one group off
+the stream (-8 and +8 trits, 2944 and 2955 trit errors).
 
-In ``delay_write_untrained`` pin 1's delay pins moved from code 0 to 72 about
-3.5 core cycles after the write was put on the bus, while pin 0 trained. After
-the second start pin 0 moved from 106 to 0 and pin 1 from 64 to 72, both
-through the stop, and both pins trained again (106 and 65).
+In ``delay_write_untrained`` pin 1's delay pins moved from code 0 to 72
+through the stop while pin 0 trained. After the second start pin 0 moved from
+105 to 0 and pin 1 from 61 to 72, both through the stop, and both pins
+trained again (103 and 62).
 
 A copy of ``pin_slice`` that drives the delay pins from the wanted code, with
 the sequencer's stop still in place, misses the stop checks
-(``build/logic_run/direct_pins``). ``training_tt`` saw all 858 changes with
+(``build/logic_run/direct_pins``, 2026-12-21, on the parameter sets of that day). ``training_tt`` saw all 858 changes with
 run high, ``crossing`` all 76 with a runt read-clock pulse each,
 ``delay_write_untrained`` and ``training_restart`` 479 of 481, and
 ``override_trained`` all 137, and all five cases missed. With the planted

@@ -14,33 +14,33 @@ A pseudo-open-drain driver with 40 ohm and 120 ohm pull-down segments writes the
 
 ## Results
 
-The logic trains each pin on the model, and the lane then runs on transistors with the trained codes and the estimated inter-block wire loads. The schematic figures come from ngspice on the transistor netlists with estimated wire loads, and the model figures from the statistical model on block parameters that the same bench measured at the same corner. All come from `signoff run signoff/saddle_trit.toml` in the clean-clone CI run of 2026-12-21 on commit cf7920d (see below), which ended SIGNOFF PASS. The lane figures come from one transient a corner of 252 trits (126 written, 126 read, 396 data bits), which proves no low error rate. Every error rate below is a model estimate that assumes 2 mV rms noise and 1 ps rms random jitter at the slicer input and leaves out supply noise, crosstalk and deterministic jitter. [doc/datasheet.rst](doc/datasheet.rst) has the per-corner tables and the block figures.
+The logic trains each pin on the model, and the lane then runs on transistors with the trained codes and the estimated inter-block wire loads. The schematic figures come from ngspice on the transistor netlists with estimated wire loads, and the model figures from the statistical model on block parameters that the same bench measured at the same corner. The rows of the lane, the model, the IBIS-AMI eye, the read delay line and the delay-code change come from `make wire2x` of 2026-12-22 at commit 9def98c, which runs the benches of `signoff/saddle_trit.toml` one corner and wire load at a time (nominal loads unless named, in build/wire2x), after the last change to rx_delay. The logic bench row comes from `signoff sim signoff/saddle_trit.toml logic` on the same commit (build/logic_run/ckb_fix). The other rows come from `signoff run signoff/saddle_trit.toml` in the clean-clone CI run of 2026-12-21 on commit cf7920d (see below), which ended SIGNOFF PASS; their circuits and benches have not changed since. The lane figures come from one transient a corner of 252 trits (126 written, 126 read, 396 data bits), which proves no low error rate. Every error rate below is a model estimate that assumes 2 mV rms noise and 1 ps rms random jitter at the slicer input and leaves out supply noise, crosstalk and deterministic jitter. [doc/datasheet.rst](doc/datasheet.rst) has the per-corner tables and the block figures.
 
 | Row | Limit | Figure | Source | Corner | Status |
 |---|---|---|---|---|---|
-| Lane trit errors, write then read, trained codes | 0 | 0 of 252 at tt, ss and ff, and at ss with doubled wire loads | schematic | every | met |
-| Read inner eye height, DFE active | at least 60 mV | 76.8 mV (72.0 at tt, 70.9 at ff) | schematic | ss | met |
-| Read inner eye width | at least 0.30 UI | 0.689 UI | schematic | ss | met |
+| Lane trit errors, write then read, trained codes | 0 | 0 of 252 at tt, ss and ff, at nominal and doubled wire loads | schematic | every | met |
+| Read inner eye height, DFE active | at least 60 mV | 76.2 mV (72.1 at tt, 70.6 at ff) | schematic | ss | met |
+| Read inner eye width | at least 0.30 UI | 0.688 UI | schematic | ss | met |
 | Read energy, termination and clocks included | at most 0.7 pJ/bit (stretch 0.5) | 0.222 pJ/bit | schematic | tt | met |
 | Write energy, our supplies and our driver's dissipation, far-end termination excluded | at most 0.7 pJ/bit (stretch 0.5) | 0.120 pJ/bit (0.018 our supplies, 0.101 our driver) | schematic | tt | met |
 | Driver level ratio | at least 0.85 | 0.871 (worst, ff) | schematic | every | met |
-| Read delay step, settled edges | at most 3 ps | 1.92 ps (worst, ss) | schematic | every | met |
-| Read delay backward step (own row) | at most one fine step | 0.79 of a fine step (worst, ff) | schematic | every | met |
-| Read delay range | at least 100 ps | 136 ps (worst, ff) | schematic | every | met |
+| Read delay step, settled edges, rising edges of ck_out and ckb_out | at most 3 ps | 2.27 ps on ck_out, 2.50 ps on ckb_out (worst, ss) | schematic | every | met |
+| Read delay backward step of ck_out (own row) | at most one fine step | 0.61 of a fine step (worst, ff; 0.65 on ckb_out, which no row judges) | schematic | every | met |
+| Read delay range, ck_out and ckb_out | at least 100 ps | 138 ps on ck_out, 136 ps on ckb_out (worst, ff) | schematic | every | met |
 | Untrimmed slicer offset, 64 seeds | at most 12 mV at 3 sigma | 8.96 mV (worst, ff) | schematic | every | met |
 | Select near zero overdrive, 42 cases (own row) | no double or empty class selection | 0 | schematic | ss | met |
 | Termination gate from its rail (own rows) | at most 30 mV | 15.7 mV in bench term, 15.3 mV in the lane (worst, ff) | schematic | every | met |
 | Error propagation a at the trained tap | at most 0.15 | below 1e-12 | model | ss | met |
-| Decoded bit error estimate | at most 1e-12 | below 1e-12; it reaches 1e-12 at 5.80 mV rms noise or 3.85 ps rms jitter | model | ss | met |
-| Model eye against the lane | within 20 % | 3.47 % (worst, tt; 0.16 at ss, 2.60 at ff) | model and schematic | every | met |
-| IBIS-AMI eye against the lane, the .ibs receiver and board_to_dram.s2p by convolution, equalised by the AMI model through pyibis-ami | within 20 % | 5.16 % (75.69 mV against the lane's 71.97 mV, 126 read trits) | model and schematic | tt | met |
+| Decoded bit error estimate | at most 1e-12 | below 1e-12; it reaches 1e-12 at 5.81 mV rms noise or 3.82 ps rms jitter | model | ss | met |
+| Model eye against the lane | within 20 % | 3.22 % (worst, tt; 1.16 at ss, 2.76 at ff) | model and schematic | every | met |
+| IBIS-AMI eye against the lane, the .ibs receiver and board_to_dram.s2p by convolution, equalised by the AMI model through pyibis-ami | within 20 % | 7.36 % (77.44 mV against the lane's 72.13 mV, 126 read trits) | model and schematic | tt | met |
 | Logic bench around the model | 0 failures, 2048 patterns, time-out flag, 0 unknowns after reset | 0, 2048, 1, 0 | RTL | | met |
 | Logic flow slack and routing | no negative slack at slow and fast with a 5 % derate, no route violation | setup +35.3 ps (slow), +127.4 ps (fast), hold +43.4 ps (slow), +16.7 ps (fast), 0 violations, derate 5 % | routed layout | slow, fast | met |
-| Read eye, wire loads doubled | 60 mV, 0.30 UI (reported) | 78.0 mV, 0.680 UI | schematic | ss | met |
-| Delay-code change with the read clock stopped, 36 swept events (own rows) | pulses of at least 35 ps, ordered within 45.7 ns | 81.6 ps on ck, 84.5 ps on ckb, 1.89 ns (worst, ss) | schematic | every | met |
+| Read eye, wire loads doubled | 60 mV, 0.30 UI (reported) | 78.1 mV, 0.682 UI | schematic | ss | met |
+| Delay-code change with the read clock stopped, 36 swept events (own rows) | pulses of at least 35 ps, ordered within 45.7 ns | 82.7 ps on ck, 85.6 ps on ckb, 1.71 ns (worst, ss) | schematic | every | met |
 | rx_demux held through four 6 ns clock stops (own rows) | no stored node moved, no group out of order | 0, 0 | schematic | ss | met |
 
-The statistical eye at 1e-12 is 39.3 mV and 0.436 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. Every local and inter-block wire load doubled stands in for layout, since no analog block is drawn on ASAP7. `make wire2x` runs every bench with corners at both loads and writes [doc/wire_loads.rst](doc/wire_loads.rst). In its run of 2026-12-21 (build/wire2x, 90 runs, 42,918 CPU s, schematic; lane, blocks and codechange of commit 14025ec, slicer, select and mismatch of 8d29327, which widened rx_slicer's regeneration pair and rx_select's latch) every row met at nominal loads was also met at doubled loads at all three corners, and the only failure is the AMI eye, which is not built. The lane wrote and read its 252 trits with no error at every corner and load, with read eyes of 72.0, 76.8 and 70.8 mV at nominal loads and 75.6, 78.4 and 70.0 mV at doubled loads at tt, ss and ff. The closest margins at doubled loads are all at ss: slicer resolve 34.3 ps against 35 (30.5 nominal), slicer plus select 73.3 ps against 75 (63.3), tx_mux4 setup 0.316 UI against 0.25 (0.451) and the far-pad write margin of the lane, 7.7 mV (10.0). Before the widening, the slicer took 36.8 ps and the select 81.5 ps there.
+The statistical eye at 1e-12 is 39.7 mV and 0.436 UI at ss (model), smaller than the burst eye above because a burst of 126 trits meets only some of the channel's tail patterns. Every local and inter-block wire load doubled stands in for layout, since no analog block is drawn on ASAP7. `make wire2x` runs every bench with corners at both loads and writes [doc/wire_loads.rst](doc/wire_loads.rst). In its run of 2026-12-22 at commit 9def98c (build/wire2x, 96 runs, 18,542 CPU s, schematic) every row met at nominal loads was also met at doubled loads at all three corners. The page lists three failures, all of the lane at tt with doubled loads: the lane computes the IBIS-AMI eye only at tt with nominal loads, where the specification binds it, so its figures are printed at one load only. The lane wrote and read its 252 trits with no error at every corner and load, with read eyes of 72.1, 76.2 and 70.6 mV at nominal loads and 75.4, 78.1 and 71.2 mV at doubled loads at tt, ss and ff. The closest margins at doubled loads are all at ss: slicer resolve 34.3 ps against 35 (30.5 nominal), slicer plus select 73.3 ps against 75 (63.3), tx_mux4 setup 0.316 UI against 0.25 (0.451), the read delay step 2.73 ps against 3 (2.27) and the far-pad write margin of the lane, 7.7 mV (10.0). Before the last widening of rx_slicer's regeneration pair and rx_select's latch (commit 8d29327), the slicer took 36.8 ps and the select 81.5 ps there.
 
 The logic of eight pins carries each pin's read data into the write clock's domain through a 4-entry ring of 16-bit groups, and des8to32 hands 64-bit words to the core on the load strobe, as ser32to8 does the other way. Every change of a pin's delay code, from training, a register write, an override or a new training start, is a request that the sequencer carries out alone: it drops the pin's rx_run, which stops the read clock at rx_delay's input on whole pulses, writes the code a core cycle later, raises rx_run a core cycle after that, and restarts the pin's des8to32 after its wait. The ring is never restarted, so it keeps its read offset through the stop, which removes exactly two turns of it (design review, case C1). The flow bench (`flow/run.sh`, listed first in the configuration) runs the stock ORFS asap7 flow on the logic with `flow/constraint.sdc` on four routing threads and times the routed layout one corner at a time. The read-input windows come from bench demux, the worse of nominal and doubled wire loads (q settled 204 ps before the capturing edge at ss with doubled loads and held 274 ps after it at ff, with the read ring's pin loads) and the write-output windows from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss), and port budgets count from the mean clock arrival at phy's registers, so tx_ser2's ck1g4 must reach tx_ser2 at that arrival. Each ring path from a read clock to the write clock is held to one read period, every 1.4 GHz and core clock carries 10 ps of setup uncertainty, the code pins get a core period and rx_run a core period less the 0.8 ns that rx_delay needs to stop. In the CI run above the flow placed 29,182 cells with 4,265 flops, routed them with no violation and met every flow row: setup slack +35.3 ps at slow and +127.4 ps at fast, hold slack +43.4 and +16.7 ps, with the 5 % derate read back from its timing sessions. It took 71.4 minutes wall and 181.8 CPU minutes beside the four lane runs on the slower machine class and peaked at 9.44 GB. Own row flow_constraints checks the SDC's clocks, windows, uncertainty, ring crossing and code-pin and rx_run bounds in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it. The routed logic of commit c253e72, before the clock stop, drew 11.9 mW at the typical corner, 1.49 mW and 0.084 pJ/bit a pin (Liberty power with the activity of a gate-level write and read of 32 core cycles each, `flow/run.sh --power`, build/flow/ci_routed); it was not measured again.
 
