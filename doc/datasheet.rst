@@ -35,7 +35,7 @@ The channel and the bench DRAM are bench elements and do not change with the cor
 Training
 --------
 
-The logic trains each pin on the model before the lane runs. The blocks steps of the lane bench measure the blocks at the corner on the transistor netlists (termination, pad loading, ladder taps, the delay-code table, ck and ckb skew, the 12 slicers' offsets for the seeds 7101 to 7112, the slicer aperture, the driver levels and edges), build the model from them, and run the real RTL's training (one pin with its registers, sequencer and training engine) in Icarus around the model's front end, at the clock-to-data phase of the lane's bench clocks. Training runs blind level search, delay centring on NRZ PRBS, sign-sign estimation of the DFE levels and a PAM3 check. The lane then loads the trained codes into the pin slice through its registers in a short Icarus run and ties exactly the 204 code-pin levels that the RTL drives. The codes below are from the lane bench of the make wire2x run named under Lane.
+The logic trains each pin on the model before the lane runs. The blocks steps of the lane bench measure the blocks at the corner on the transistor netlists (termination, pad loading, ladder taps, the delay-code table, ck and ckb skew, the 12 slicers' offsets for the seeds 7101 to 7112, the slicer aperture, the driver levels and edges), build the model from them, and run the real RTL's training (one pin with its registers, sequencer and training engine) in Icarus around the model's front end, at the clock-to-data phase of the lane's bench clocks. Training runs blind level search, delay centring on NRZ PRBS, sign-sign estimation of the DFE levels and a PAM3 check. The lane then loads the trained codes into the pin slice through its registers in a short Icarus run and ties exactly the 204 code-pin levels that the RTL drives. The codes below are from the lane bench of the make wire2x run named under Lane. The trained codes hold at the temperature and supply at which the pin was trained: after the pin's temperature or supply has moved, train it again (``CONTROL`` bit 0). At a fixed code the read clock's edges move by 0.10 to 0.32 UI between 0 and 105 C at the slow devices and 0.665 V (Training logic, Training sequence).
 
 .. list-table::
    :header-rows: 1

@@ -49,6 +49,19 @@ each. When a stage fails, that pin starts again from the level search,
 ``TRAIN_BUDGET`` core cycles have passed the sequencer stops, sets the
 time-out flag and keeps the codes where they are.
 
+The trained codes hold at the temperature and supply at which the pin was
+trained. After the pin's temperature or supply has moved, train it again by
+writing 1 to bit 0 of ``CONTROL``. The ladder's references are ratiometric,
+but the read clock's insertion delay through ``rx_clkbuf`` and ``rx_delay``
+moves at a fixed delay code. With slow devices at 0.665 V and R and C +20 %,
+the rising edges of ``ck_out`` and ``ckb_out`` come 9.3 and 8.9 ps later at
+105 C than at 0 C at code 0, 16.4 and 18.0 ps later at code 64 and 27.1 and
+28.9 ps later at code 143, that is 0.10 to 0.32 UI (schematic, bench delay at
+``ss_0p665v_105c`` in ``build/wire2x/delay/ss_0p665v_105c/w1`` against the
+crossing ``slow_cold`` of ``make crossed`` in ``build/crossed/slow_cold/delay``,
+both 2026-12-22). A pin trained cold and run hot therefore samples that far
+from the centre that training found.
+
 .. list-table::
    :header-rows: 1
    :widths: 8 18 22 52
