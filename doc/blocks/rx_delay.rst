@@ -94,7 +94,8 @@ them by an amount that depends strongly on the corner.
 Stage ``k`` adds 2\ :sup:`k` units. The mean unit from coarse code 0 to 15
 is 10.00 ps for the rising edge of ``ck_out`` and 9.92 ps for the rising edge
 of ``ckb_out`` at the typical corner, 12.55 and 12.63 ps at the slow corner
-and 8.61 and 8.49 ps at the fast corner. Stage 2 keeps its last node light
+and 8.61 and 8.49 ps at the fast corner (schematic, bench delay, build/wire2x,
+2026-12-22). Stage 2 keeps its last node light
 and has a 12-fin buffer so that stage 3 sees the same edge from either path,
 and the 9-fin stage-3 buffer does the same for the splitter. The last node of
 stage 3 carries two NMOS fins fewer than the second, which trims the step
@@ -104,11 +105,11 @@ Fine and coarse delays both come from gate loads, but the span of the eight
 fine steps still grows against the coarse unit from the slow corner to the
 fast corner: it is 0.88 of a unit at the slow corner and 1.03 at the fast
 corner for ``ck_out``, 0.90 and 1.03 for ``ckb_out``, and 0.84 at
-``slow_cold`` of ``make crossed``. Stages 0 and 1 are therefore sized for a
+``slow_cold`` of ``make crossed`` (build/crossed, 2026-12-22). Stages 0 and 1 are therefore sized for a
 unit between those corners, so the delay rises a little at a coarse boundary
 at the typical and slow corners and falls a little at the fast corner (see
-Results). The wire load is a small share of every chain node, so doubled wire
-loads change the steps little.
+Results). The wire load is a small share of every chain node, yet doubled wire
+loads raise the largest ``ck_out`` step at the slow corner from 2.27 to 2.73 ps.
 
 The splitter drives ``ck_out`` through an inverter and ``ckb_out`` through an
 always-on pass gate, both of 6 fins, and two weak cross-coupled inverters pull

@@ -44,7 +44,7 @@ The statistical eye at 1e-12 is 39.7 mV and 0.436 UI at ss (model), smaller than
 
 The logic of eight pins carries each pin's read data into the write clock's domain through a 4-entry ring of 16-bit groups, and des8to32 hands 64-bit words to the core on the load strobe, as ser32to8 does the other way. Every change of a pin's delay code, from training, a register write, an override or a new training start, is a request that the sequencer carries out alone: it drops the pin's rx_run, which stops the read clock at rx_delay's input on whole pulses, writes the code a core cycle later, raises rx_run a core cycle after that, and restarts the pin's des8to32 after its wait. The ring is never restarted, so it keeps its read offset through the stop, which removes exactly two turns of it (design review, case C1). The flow bench (`flow/run.sh`, listed first in the configuration) runs the stock ORFS asap7 flow on the logic with `flow/constraint.sdc` on four routing threads and times the routed layout one corner at a time. The read-input windows come from bench demux, the worse of nominal and doubled wire loads (q settled 204 ps before the capturing edge at ss with doubled loads and held 274 ps after it at ff, with the read ring's pin loads) and the write-output windows from bench mux4 (tx_ser2 needs its inputs 521 ps before its capturing edge at ss), and port budgets count from the mean clock arrival at phy's registers, so tx_ser2's ck1g4 must reach tx_ser2 at that arrival. Each ring path from a read clock to the write clock is held to one read period, every 1.4 GHz and core clock carries 10 ps of setup uncertainty, the code pins get a core period and rx_run a core period less the 0.8 ns that rx_delay needs to stop. In the CI run above the flow placed 29,182 cells with 4,265 flops, routed them with no violation and met every flow row: setup slack +35.3 ps at slow and +127.4 ps at fast, hold slack +43.4 and +16.7 ps, with the 5 % derate read back from its timing sessions. It took 71.4 minutes wall and 181.8 CPU minutes beside the four lane runs on the slower machine class and peaked at 9.44 GB. Own row flow_constraints checks the SDC's clocks, windows, uncertainty, ring crossing and code-pin and rx_run bounds in every sign-off run, and the planted fault flow_clock_period (two digits of the core clock's period swapped) is caught by it. The routed logic of commit c253e72, before the clock stop, drew 11.9 mW at the typical corner, 1.49 mW and 0.084 pJ/bit a pin (Liberty power with the activity of a gate-level write and read of 32 core cycles each, `flow/run.sh --power`, build/flow/ci_routed); it was not measured again.
 
-The lane holds 1205 transistors. The clean-clone CI run of 2026-12-21 on commit cf7920d (8 cores, empty HOME, a machine of the slower class, a 2.0 GHz Xeon) took 4285 s and exited 0: `make test` ran 543 tests in 70 s on 8 processes, the spec check of `signoff run` passed 58 of 58 items in 3700 s, the five planted faults were all caught in 464 s, and the run ended SIGNOFF PASS with `signoff/pending` empty. For its last 3 minutes the fault phase shared the machine with the set-up and start of a release run (below). That misses the 30-minute aim: the spec check is CPU-bound, about 8 benches at a time on 8 cores. Its longest runs were the flow bench (56.1 minutes wall and 146.4 CPU minutes on four routing threads, most of it in detailed routing, peak 9.72 GB), the four lanes (28 to 32 minutes each, the lane at ss with doubled wires 32 minutes; the typical lane spent 337 CPU s measuring the blocks and training and 1164 CPU s in its transient) and the three codechange benches (31 to 33 minutes). The previous clean-clone CI run, on commit 8ffd329, took 7560 s on the same machine class. Four changes brought it down, none of which changes what is checked: the tests run in 8 processes (pytest-xdist); bench delay steps at 0.75 ps instead of 0.5 ps with KLU, which cuts its CPU by 42 % and moves every figure by under a tenth of its margin; the logic bench runs its steps in four worker processes, so its planted fault took minutes instead of 22; and bench demux_stop holds the stopped-clock run of rx_demux on its own, so the planted fault on it reruns 5 minutes of simulation instead of 18. The codechange rows also come first among the own rows, so that signoff starts those runs early.
+The lane holds 1205 transistors. The latest clean-clone CI run, of 2026-12-22 on commit c24907d (8 cores, empty HOME, an AMD EPYC of the faster class), took 2376 s and exited 0: `make test` ran 544 tests in 41 s, the spec check passed 60 of 60 items in 1981 s, the five planted faults were all caught in 324 s, and the run ended SIGNOFF PASS with `signoff/pending` empty. The clean-clone CI run of 2026-12-21 on commit cf7920d (8 cores, empty HOME, a machine of the slower class, a 2.0 GHz Xeon) took 4285 s and exited 0: `make test` ran 543 tests in 70 s on 8 processes, the spec check of `signoff run` passed 58 of 58 items in 3700 s, the five planted faults were all caught in 464 s, and the run ended SIGNOFF PASS with `signoff/pending` empty. For its last 3 minutes the fault phase shared the machine with the set-up and start of a release run (below). That misses the 30-minute aim: the spec check is CPU-bound, about 8 benches at a time on 8 cores. Its longest runs were the flow bench (56.1 minutes wall and 146.4 CPU minutes on four routing threads, most of it in detailed routing, peak 9.72 GB), the four lanes (28 to 32 minutes each, the lane at ss with doubled wires 32 minutes; the typical lane spent 337 CPU s measuring the blocks and training and 1164 CPU s in its transient) and the three codechange benches (31 to 33 minutes). The previous clean-clone CI run, on commit 8ffd329, took 7560 s on the same machine class. Four changes brought it down, none of which changes what is checked: the tests run in 8 processes (pytest-xdist); bench delay steps at 0.75 ps instead of 0.5 ps with KLU, which cuts its CPU by 42 % and moves every figure by under a tenth of its margin; the logic bench runs its steps in four worker processes, so its planted fault took minutes instead of 22; and bench demux_stop holds the stopped-clock run of rx_demux on its own, so the planted fault on it reruns 5 minutes of simulation instead of 18. The codechange rows also come first among the own rows, so that signoff starts those runs early.
 
 A release run, `signoff run signoff/saddle_trit.toml --release`, was made once on a second clean clone of commit cf7920d on the same machine, from 2026-12-21 20:35 UTC, its first 2 minutes beside the end of the CI run above (its Python environment was made before that and is not counted). It took 4317 s and exited 0. Its verdict lines, as printed (the N/A lines and the notes left out):
 
