@@ -365,7 +365,7 @@ Read delay edges
      - Bench delay ckb rows.
      - Fixed: 2.50 ps at ss (build/wire2x).
    * - D2
-     - Trained codes drift 0.10 to 0.32 UI between 0 and 105 C at ss; no document said to train again.
+     - At a fixed code the read clock moves 0.10 to 0.32 UI between 0 and 105 C at ss; no document said to train again.
      - medium
      - Train again after temperature or supply moves.
      - Bench delay, ss against slow_cold.
